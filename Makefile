@@ -1,0 +1,37 @@
+# dobcolreadout: build, run and sign off the self-calibrating pixel column readout.
+#   make                 build everything that is built from source (the controller for d_cosim)
+#   make column          the main job: the whole column at tt, printing the frame's figures
+#   make sim BENCH=x CORNER=tt   one bench at one corner (signoff sim)
+#   make test            what CI runs: own tests, then signoff run on every configuration, then the pending list
+SHELL := /bin/bash
+BENCH ?= column
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= /usr/bin/python3
+
+.PHONY: all rtl column sim test unit signoff pending clean
+
+all: rtl
+
+include rtl/rtl.mk
+
+column: all
+	signoff sim signoff/colreadout.toml column --corner tt
+
+sim: all
+	signoff sim signoff/colreadout.toml $(BENCH) --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (every unmet row and every part not built yet)"; cat signoff/pending
+
+test: all unit signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,144 @@
+* loop: loop gain of the CDS loop in both phases, real switches in their states and the real caps
+* Middlebrook's double injection at the OTA's inverting input (the summing node X feeds INN through
+* a series voltage source; a shunt current source injects at INN): two AC runs, then
+* T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(X)/v(INN) (voltage run), Ti = i(X side)/i(INN side)
+* (current run); exact for a loop of any impedance on either side. Four copies of the loop, each
+* with its own bias, references and column, so no alter is needed:
+*   r   phase R (S1, S2 closed, S3 open): OTA in unity feedback through S1, OUT = X = VREF + Vos
+*   a09, a15, a21  phase A (S3 closed, S1, S2 open): Cf closes the loop; the DC level of X, which
+*       floats in phase A, is set by a 1 TH inductor OUT - Vsh -> X (open above ~1 Hz), placing OUT
+*       at 0.9, 1.5 and 2.1 V (the ends and middle of the output range); the worst is printed.
+* Trim DAC at mid code (100000), half cell at VTRIML; the column side through 1 kOhm and 2 pF.
+.include ../cells/col_bias.spice
+.include ../cells/cds_ota.spice
+.include ../cells/cds_sw.spice
+.include ../cells/cds_caps.spice
+.include ../cells/trim_dac.spice
+
+* one CDS stage with its bench fixture; ports: the summing node X (feedback side) and the OTA's
+* inverting input INN, between which the injection sources sit at top level
+.subckt cds_phase x inn out s1v=0 s2v=0 s3v=0 vsh=0
+Vdda  vdda 0 {vdd}
+* bias from the project's col_bias (bias contract: VBN, VBNC, VBP, VBPC)
+XBIAS vdda 0 vbn vbnc vbp vbpc col_bias
+* references through 1 kOhm, 10 pF of cap_cmim on chip
+Vref  vrefs 0 1.5
+Rref  vrefs vref 1k
+XCref vref 0 cap_cmim w=81.6u l=81.6u
+Vo0   vo0s 0 0.9
+Ro0   vo0s vout0 1k
+XCo0  vout0 0 cap_cmim w=81.6u l=81.6u
+Vtl   vtls 0 1.5
+Rtl   vtls vtriml 1k
+XCtl  vtriml 0 cap_cmim w=81.6u l=81.6u
+Vth   vths 0 1.7
+Rth   vths vtrimh 1k
+XCth  vtrimh 0 cap_cmim w=81.6u l=81.6u
+* switch controls through 1 kOhm (level-shifter outputs)
+Vs1  s1s 0 {s1v*vdd}
+Rs1  s1s s1 1k
+Vs1b s1bs 0 {(1-s1v)*vdd}
+Rs1b s1bs s1b 1k
+Vs2  s2s 0 {s2v*vdd}
+Rs2  s2s s2 1k
+Vs2b s2bs 0 {(1-s2v)*vdd}
+Rs2b s2bs s2b 1k
+Vs3  s3s 0 {s3v*vdd}
+Rs3  s3s s3 1k
+Vs3b s3bs 0 {(1-s3v)*vdd}
+Rs3b s3bs s3b 1k
+* trim code 100000 (D5 = 1), half cell low
+Vdhi dhis 0 {vdd}
+Rdhi dhis dhi 1k
+Vdlo dlos 0 0
+Rdlo dlos dlo 1k
+* column: bench source through 1 kOhm and the 2 pF line
+Vcol cols 0 1.7
+Rcol cols col 1k
+Ccol col 0 2p
+* the stage
+XO   vdda 0 vref inn out vbn vbnc vbp vbpc cds_ota
+XSW  x out cfb vout0 s1 s1b s2 s2b s3 s3b vdda 0 cds_sw
+XCP  col x cfb 0 cds_caps
+XDAC x vtriml vtrimh dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dlo dlo dhi vdda 0 trim_dac
+Cnext out 0 1p                        $ next stage (1 pF)
+Cwout out 0 20f                       $ OUT wire (estimate)
+Cwx   x 0 10f                         $ X wire (estimate)
+* DC level of OUT in phase A (X floats there): 1 TH from OUT - vsh to X
+Vsh  out outs {vsh}
+Lfb  outs x 1T
+.ends cds_phase
+
+Xr   xr   innr   outr   cds_phase s1v=1 s2v=1 s3v=0 vsh=0
+Xa09 xa09 inna09 outa09 cds_phase s1v=0 s2v=0 s3v=1 vsh=-0.6
+Xa15 xa15 inna15 outa15 cds_phase s1v=0 s2v=0 s3v=1 vsh=0
+Xa21 xa21 inna21 outa21 cds_phase s1v=0 s2v=0 s3v=1 vsh=0.6
+* injection: series voltage source X -> INN (+ at INN), shunt current into INN
+Vir   innr   xr   0 ac 1
+Iir   0 innr   0 ac 0
+Via09 inna09 xa09 0 ac 1
+Iia09 0 inna09 0 ac 0
+Via15 inna15 xa15 0 ac 1
+Iia15 0 inna15 0 ac 0
+Via21 inna21 xa21 0 ac 1
+Iia21 0 inna21 0 ac 0
+
+.control
+set num_threads=1
+op
+echo "out levels: phase R $&v(outr), phase A $&v(outa09) $&v(outa15) $&v(outa21) V"
+* voltage injection
+ac dec 40 100 1g
+let tv_r   = -v(xr)/v(innr)
+let tv_a09 = -v(xa09)/v(inna09)
+let tv_a15 = -v(xa15)/v(inna15)
+let tv_a21 = -v(xa21)/v(inna21)
+* current injection
+alter vir ac = 0
+alter via09 ac = 0
+alter via15 ac = 0
+alter via21 ac = 0
+alter iir ac = 1
+alter iia09 ac = 1
+alter iia15 ac = 1
+alter iia21 ac = 1
+ac dec 40 100 1g
+* i(V) flows from INN (+) through the source into the X side: the current into the return side
+let ti_r   = i(vir)/(1 - i(vir))
+let ti_a09 = i(via09)/(1 - i(via09))
+let ti_a15 = i(via15)/(1 - i(via15))
+let ti_a21 = i(via21)/(1 - i(via21))
+let t_r   = (ac1.tv_r*ti_r - 1)/(ac1.tv_r + ti_r + 2)
+let t_a09 = (ac1.tv_a09*ti_a09 - 1)/(ac1.tv_a09 + ti_a09 + 2)
+let t_a15 = (ac1.tv_a15*ti_a15 - 1)/(ac1.tv_a15 + ti_a15 + 2)
+let t_a21 = (ac1.tv_a21*ti_a21 - 1)/(ac1.tv_a21 + ti_a21 + 2)
+let m_r = db(t_r)
+let m_a09 = db(t_a09)
+let m_a15 = db(t_a15)
+let m_a21 = db(t_a21)
+let p_r = 180 + 180/pi*cph(t_r)
+let p_a09 = 180 + 180/pi*cph(t_a09)
+let p_a15 = 180 + 180/pi*cph(t_a15)
+let p_a21 = 180 + 180/pi*cph(t_a21)
+let t0_r = m_r[0]
+let t0_a15 = m_a15[0]
+meas ac ugf_r   when m_r=0
+meas ac ugf_a09 when m_a09=0
+meas ac ugf_a15 when m_a15=0
+meas ac ugf_a21 when m_a21=0
+meas ac pm_r   find p_r   when m_r=0
+meas ac pm_a09 find p_a09 when m_a09=0
+meas ac pm_a15 find p_a15 when m_a15=0
+meas ac pm_a21 find p_a21 when m_a21=0
+echo "loop gain at 100 Hz: phase R $&t0_r dB, phase A (OUT 1.5 V) $&t0_a15 dB"
+echo "phase A by OUT level 0.9 / 1.5 / 2.1 V: pm $&pm_a09 / $&pm_a15 / $&pm_a21 deg, ugf $&ugf_a09 / $&ugf_a15 / $&ugf_a21 Hz"
+let pm_reset_deg = pm_r
+let ugf_reset_mhz = ugf_r/1e6
+let pm_amplify_deg = min(min(pm_a09, pm_a15), pm_a21)
+let ugf_amplify_mhz = ugf_a15/1e6
+echo "pm_reset_deg = $&pm_reset_deg"
+echo "ugf_reset_mhz = $&ugf_reset_mhz"
+echo "pm_amplify_deg = $&pm_amplify_deg"
+echo "ugf_amplify_mhz = $&ugf_amplify_mhz"
+.endc
+.end

@@ -1,0 +1,90 @@
+* ota: open-loop AC of cds_ota with its CDS load (gain_db over OUT 0.9..2.1 V, gbw, pm, idd)
+* The OTA drives the 1 pF next stage, the OUT wire (20 fF estimate) and the feedback network as in
+* phase A (S3 closed, S1 and S2 open, Cf to X), with X = INN held at AC ground: the heaviest load
+* the feedback network can put on OUT. DC operating point: a 1 TH / 1 F loop from OUT to INN
+* (bench elements: 6e12 Ohm at 1 Hz against an OTA output resistance ~1e8 Ohm) with a level
+* shift Vsh that places OUT at VREF + Vsh, so the output level is swept 0.9..2.1 V in 0.1 V steps
+* at an input common mode of 1.5 V (VREF); gain_db, gbw_mhz, pm_open_deg are the worst over it.
+.include ../cells/col_bias.spice
+.include ../cells/cds_ota.spice
+.include ../cells/cds_sw.spice
+.include ../cells/cds_caps.spice
+
+* ---- supplies
+Vdda  vdda 0 {vdd}
+Vidd  vdda vdda_ota 0                 $ ammeter: the OTA's own VDDA current
+* bias from the project's col_bias (bias contract: VBN, VBNC, VBP, VBPC)
+XBIAS vdda 0 vbn vbnc vbp vbpc col_bias
+* ---- references through 1 kOhm, decoupled on chip by 10 pF of cap_cmim
+Vref  vrefs 0 1.5 ac 1
+Rref  vrefs vref 1k
+XCref vref 0 cap_cmim w=81.6u l=81.6u
+Vo0   vo0s 0 0.9
+Ro0   vo0s vout0 1k
+XCo0  vout0 0 cap_cmim w=81.6u l=81.6u
+* ---- switch controls (from level shifters, through 1 kOhm): phase A, S3 closed
+Vs1  s1s 0 0
+Rs1  s1s s1 1k
+Vs1b s1bs 0 {vdd}
+Rs1b s1bs s1b 1k
+Vs2  s2s 0 0
+Rs2  s2s s2 1k
+Vs2b s2bs 0 {vdd}
+Rs2b s2bs s2b 1k
+Vs3  s3s 0 {vdd}
+Rs3  s3s s3 1k
+Vs3b s3bs 0 0
+Rs3b s3bs s3b 1k
+* ---- column side of Cin: bench source through 1 kOhm and the 2 pF line
+Vcol cols 0 1.7
+Rcol cols col 1k
+Ccol col 0 2p
+
+* ---- device under test
+XO   vdda_ota 0 vref x out vbn vbnc vbp vbpc cds_ota
+XSW  x out cfb vout0 s1 s1b s2 s2b s3 s3b vdda 0 cds_sw
+XCP  col x cfb 0 cds_caps
+Cnext out 0 1p                        $ next stage (1 pF)
+Cwout out 0 20f                       $ OUT wire (estimate)
+* ---- DC loop: OUT - Vsh -> 1 TH -> X, X held at AC ground by 1 F
+Vsh  out outs 0
+Lfb  outs x 1T
+Cbig x 0 1
+
+.control
+set num_threads=1
+op
+let idd_ua = 1e6*i(vidd)
+echo "idd_ua = $&idd_ua"
+set gworst = 1000
+set ugfworst = 1e12
+set pmworst = 1000
+* stepped out from the centre in 0.1 V steps so each operating point starts near the last
+foreach lv 0 -0.1 -0.2 -0.3 -0.4 -0.5 -0.6 -0.4 -0.2 0 0.1 0.2 0.3 0.4 0.5 0.6
+  alter vsh dc = $lv
+  ac dec 20 1 1g
+  let gdc = db(v(out)[0]/v(vref)[0])
+  let hmag = db(v(out)/v(vref))
+  meas ac ugf when hmag=0
+  let ph = 180 + 180/pi*cph(v(out)/v(vref))
+  meas ac pmx find ph when hmag=0
+  echo "out_level $lv V above VREF: gain $&gdc dB, ugf $&ugf Hz, pm $&pmx deg"
+  if gdc < $gworst
+    set gworst = $&gdc
+  end
+  if ugf < $ugfworst
+    set ugfworst = $&ugf
+  end
+  if pmx < $pmworst
+    set pmworst = $&pmx
+  end
+  destroy
+end
+let gain_db = $gworst
+let gbw_mhz = $ugfworst/1e6
+let pm_open_deg = $pmworst
+echo "gain_db = $&gain_db"
+echo "gbw_mhz = $&gbw_mhz"
+echo "pm_open_deg = $&pm_open_deg"
+.endc
+.end

@@ -1,0 +1,90 @@
+startup: col_bias from a forced zero-current state and from a 1 ms VDDA ramp
+* Two copies of col_bias, each loaded with its next stage (a col_sink on a 1.5 V column and the
+* estimated gate wiring of the OTA, latch and sink: 0.8 pF on VBN and VBP, 0.2 pF on the cascode
+* gates). Copy A: VDDA at {vdd} from t = 0, every internal node forced to the zero-current state
+* (.ic with uic). Copy B: VDDA ramps from 0 to {vdd} in 1 ms, every node starting at 0.
+* The measured branch current is each copy's own VDDA current (the bias alone; the sink draws
+* from its own column source). time_us = the worse of (a) 0 -> last crossing of 90% of the
+* operating current and (b) VDDA at 90% -> last crossing of 90%. A copy that never reaches 90%
+* reports 1000 us.
+.include ../cells/col_bias.spice
+.include ../cells/col_sink.spice
+
+* ---- (a) forced zero-current state ----
+VDDA_A VDDA_A 0 {vdd}
+XBA VDDA_A 0 VBN_A VBNC_A VBP_A VBPC_A col_bias
+XSA COLA VBN_A VBNC_A 0 col_sink
+VCOLA COLA 0 1.5
+CNA VBN_A 0 0.8p
+CPA VBP_A VDDA_A 0.8p
+CNCA VBNC_A 0 0.2p
+CPCA VBPC_A VDDA_A 0.2p
+.ic v(VBN_A)=0 v(VBP_A)={vdd} v(VBNC_A)=0 v(VBPC_A)={vdd}
+.ic v(XBA.NR)=0 v(XBA.R1)=0 v(XBA.R2)=0 v(XBA.R3)=0 v(XBA.MN)=0 v(XBA.MP)={vdd}
+.ic v(XBA.S1)={vdd} v(XBA.S2)={vdd} v(XSA.MID)=0
+
+* ---- (b) slow VDDA ramp, 0 to {vdd} in 1 ms ----
+VDDA_B VDDA_B 0 PWL(0 0 1m {vdd})
+XBB VDDA_B 0 VBN_B VBNC_B VBP_B VBPC_B col_bias
+XSB COLB VBN_B VBNC_B 0 col_sink
+VCOLB COLB 0 PWL(0 0 1m 1.5)
+CNB VBN_B 0 0.8p
+CPB VBP_B VDDA_B 0.8p
+CNCB VBNC_B 0 0.2p
+CPCB VBPC_B VDDA_B 0.2p
+
+.control
+set num_threads=1
+save i(VDDA_A) i(VDDA_B)
+* (a): 20 us from the forced state
+tran 5n 20u uic
+let ia = -i(VDDA_A)
+let ia_end = ia[length(ia)-1]
+set ia_end = $&ia_end
+* (b): the ramp and 50 us beyond
+tran 100n 1.05m uic
+let ib = -i(VDDA_B)
+let ib_end = ib[length(ib)-1]
+* operating current: the larger final value of the two copies (a copy stuck at zero cannot set it)
+let iop = $ia_end
+if ib_end > iop
+  let iop = ib_end
+end
+set iop = $&iop
+let tb = 1000e-6
+* (b) crossing: VDDA reaches 90% at t = 0.9 ms
+if iop > 5e-6
+  let thr = 0.9*iop
+  if ib_end > thr
+    meas tran tbx when ib=$&thr cross=last
+    let tb = tbx - 0.9e-3
+    if tb < 0
+      let tb = 0
+    end
+  end
+end
+set tb = $&tb
+* (a) crossing, back in the first run
+setplot tran1
+let ta = 1000e-6
+let iop = $iop
+if iop > 5e-6
+  let thr = 0.9*iop
+  if ia_end > thr
+    meas tran tax when ia=$&thr cross=last
+    let ta = tax
+  end
+end
+let ta_us = ta*1e6
+let tb_us = $tb*1e6
+let time_us = ta_us
+if tb_us > time_us
+  let time_us = tb_us
+end
+let idd_ua = ia_end*1e6
+echo "ta_us = $&ta_us"
+echo "tb_us = $&tb_us"
+echo "time_us = $&time_us"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

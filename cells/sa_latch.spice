@@ -1,0 +1,94 @@
+* sa_latch: pMOS-input StrongARM comparator of the trim search, with SR latch and VDDD output.
+* INP = OTA output (OUT), INN = VOUT0, input common mode ~0.9 V (hence a pMOS pair).
+* CMP = 1 means INP > INN. CLK high = evaluate, CLK low = reset; the SR latch holds the decision
+* through the reset phase.
+* Clocking: CLK comes at VDDD level (1.08-1.32 V) from a kit sg13g2_buf_1. A pMOS tail switch
+* on VDDA cannot be turned off from that level, so the cell has its own level shifter (the
+* lvl_shift core: kit inverter, cross-coupled hv pair, same sizes as cells/lvl_shift.spice) that
+* makes CKR, the reset clock at VDDA level (high = reset). CKR drives the nMOS reset switches,
+* CKT (CKR delayed) the pMOS tail switch: the tail is off while idle, no static current.
+* Tail: 8 PU units (sg13_hv_pmos 6u/2u at VBP, 5 uA each) = 40 uA while evaluating only;
+* a current-limited tail keeps the pair at low overdrive (DR-4), where its offset is its Vth
+* mismatch alone.
+* Offset: input pair 40u/2.5u (100 um2 each): kit HV pMOS 4.5 mV.um -> sigma(dVth) = 0.64 mV;
+* the cross-coupled pMOS (8u/1u) and nMOS (4u/1u) are referred to the input divided by the
+* pair's gain during integration. Equal capacitance on INP and INN by symmetry.
+* Junction areas for one finger: as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
+.subckt sa_latch VDDA VDDD VSS INP INN CLK VBP CMP
+* ---- clock level shifter: CLK (VDDD) -> CKR (VDDA, high = reset) ----
+XCI CLKI CLK VDDD VSS sg13g2_inv_1
+* pull-downs wide (0.3 V overdrive at ss 0 C, VDDD 1.08 V), loads weak: see lvl_shift.spice
+XCN1 CKA CLK VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XCN2 CKB CLKI VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XCP1 CKA CKB VDDA VDDA sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCP2 CKB CKA VDDA VDDA sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* CKB = CLK at VDDA level; CKR = its complement, driving ~25 fF (4 reset switches, delay chain)
+XCN3 CKR CKB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCP3 CKR CKB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* dummy inverter load on CKA so both sides of the core see the same load
+XCN4 CKD CKA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCP4 CKD CKA VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ---- tail: 8 PU units at VBP (40 uA), then the switch (on while CKT is low) ----
+* 40 uA for the decision time (<= 20 ns at 1 mV); it flows only while CLK is high (one cycle
+* in ten of the search, none in frames)
+XT1 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT2 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT3 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT4 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT5 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT6 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT7 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT8 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* CKT: CKR delayed by two inverters, so the tail turns on only after the reset switches are
+* off (their Vth mismatch would otherwise steer tail current: an offset term); first stage
+* small (slow), second drives the switch gate
+XD1 CKM CKR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD2 CKM CKR VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD3 CKT CKM VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD4 CKT CKM VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* switch: wide enough to drop < 0.1 V at 40 uA, short
+XTS TAIL CKT TS VDDA sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* ---- input pair: 100 um2 each for sigma(offset) ~0.65 mV; W/L 16 gives Vov ~0.25 V at 20 uA ----
+* 4 fingers of 10u (drains: 2 inner strips, sources: 3) to keep DP/DN light;
+* own n-well tied to TAIL (b = s): no body effect, no well-to-source mismatch term
+XM1 DP INP TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4 as=10.2p ad=6.8p ps=62u pd=41.4u
+XM2 DN INN TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4 as=10.2p ad=6.8p ps=62u pd=41.4u
+* ---- regenerative latch: cross-coupled pMOS on the pair drains, cross-coupled nMOS to VSS ----
+* OUTP rises when INP > INN: less current in XM1 (higher gate) -> DN leads -> OUTP leads
+XM3 OUTN OUTP DP VDDA sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM4 OUTP OUTN DN VDDA sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM5 OUTN OUTP VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM6 OUTP OUTN VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ---- reset switches: pair drains and outputs to VSS while CKR is high ----
+XR1 DP CKR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XR2 DN CKR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XR3 OUTN CKR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XR4 OUTP CKR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- SR latch (NOR pair on VDDA): both StrongARM outputs low in reset = hold ----
+* QN = NOR(OUTP, QP), QP = NOR(OUTN, QN): OUTP high -> QN low -> QP high (polarity below).
+* NOR A: inputs OUTP (outer) and QP; output QN
+XSA1 QN_M1 OUTP VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSA2 QN QP QN_M1 VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSA3 QN OUTP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSA4 QN QP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* NOR B: inputs OUTN (outer) and QN; output QP
+XSB1 QP_M1 OUTN VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSB2 QP QN QP_M1 VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSB3 QP OUTN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB4 QP QN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* OUTP high -> QN low -> QP high: QP = 1 holds "INP > INN"
+* ---- output: thick-oxide inverter on VDDD, input QN (VDDA level), CMP = NOT QN = QP ----
+* gate oxide takes VDDA; the pMOS sees only VDDD - 0 = 1.08 V of drive at worst: wide
+XO1 CMP QN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XO2 CMP QN VDDD VDDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* load-matching dummy on QP (same gate as the output inverter)
+XO3 VSS QP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XO4 VDDD QP VDDD VDDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* estimated wire loads (estimates, not extracted): equal on both sides
+CDP DP VSS 5f
+CDN DN VSS 5f
+COP OUTP VSS 3f
+CON OUTN VSS 3f
+CTL TAIL VSS 5f
+CKRW CKR VSS 5f
+.ends sa_latch
