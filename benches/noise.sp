@@ -1,4 +1,4 @@
-* noise: input-referred temporal noise of the CDS core, an ESTIMATE from .noise plus sampled kT/C
+* noise: input-referred temporal noise of the column readout, an ESTIMATE from .noise plus sampled kT/C
 * (ngspice has no periodic noise analysis; its devices are silent in transient).
 * Terms, each referred to the column input:
 *   noise_r_uv  phase R (S1, S2 closed): noise on X integrated 10 kHz..1 GHz, sampled when S1 opens,
@@ -7,29 +7,45 @@
 *   noise_a_uv  phase A (S3 closed): noise at OUT, 10 kHz..1 GHz, divided by the gain 4.
 *   ktc_uv      switch kT/C on X: sqrt(k T / C_X) * C_X/Cin at the corner's temperature. S1's share
 *               is also inside noise_r_uv, so the sum counts it twice: conservative.
-*   input_uv    RSS of the three.
+*   column_uv   the column line: the pixel's source follower and SEL, the col_sink and its col_bias,
+*               on the 2 pF line with the CDS input capacitors (cds_caps, X and CFB held), FD held
+*               at its reset level by a noiseless 1 TH inductor, RST, TX off. Its rms on COL over
+*               10 kHz..1 GHz (the band is set by the column's own pole, gm_SF / ~3 pF, ~3 MHz), times
+*               sqrt(2): the column is sampled twice, at S1 opening (phase R) and at the end of
+*               phase A, microseconds apart, so for white noise the two samples are independent.
+*   ref_uv      the references VREF and VOUT0, each from the bench through 1 kOhm with 10 pF of
+*               cap_cmim on chip (their kT/C, ~20 uV each): the 1 kOhm resistors made noisy in a
+*               second copy of each phase; VREF's sampled noise on X in phase R (times C_X/Cin) and
+*               at OUT in phase A (/4) from the difference of the two copies' noise powers, and
+*               VOUT0's noise on CFB when S2 opens (it reaches OUT 1:1, so /4).
+*   input_uv    RSS of the five.
 * The lower limit of 10 kHz stands for the CDS high-pass (reset and signal ~ 2-4 us apart): below
-* it the two samples' noise cancels. Left out: the column line term (pixel source follower and
-* sink, sampled twice) and the references; the bench's own source and control resistors are
-* noiseless (noisy=0) so that they add nothing of their own. C_X and Cin are measured by AC at
-* 1 MHz on copies of the same cells (X driven with S1 open; Cin with X and CFB held).
-* Temperature: a 1 Ohm bench resistor with tc1 = 1/300.15 K reads T/300.15 K (TNOM 27 C).
+* it the two samples' noise cancels. Left out: S2's kT/C on CFB and S3's channel noise; the bench's
+* own source and control resistors are noiseless (noisy=0) except where a term names them. C_X and
+* Cin are measured by AC at 1 MHz on copies of the same cells (X driven with S1 open; Cin with X
+* and CFB held). Temperature: a 1 Ohm bench resistor with tc1 = 1/300.15 K reads T/300.15 K (TNOM
+* 27 C).
 .include ../cells/col_bias.spice
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice
 .include ../cells/cds_caps.spice
 .include ../cells/trim_dac.spice
+.include ../cells/col_sink.spice
+.include ../cells/pixel.spice
 
-.subckt cds_phase x inn out s1v=0 s2v=0 s3v=0 vsh=0
+.subckt cds_phase x inn out s1v=0 s2v=0 s3v=0 vsh=0 rnz=0
 Vdda  vdda 0 {vdd}
 * bias from the project's col_bias
 XBIAS vdda 0 vbn vbnc vbp vbpc col_bias
-* references through 1 kOhm (noiseless bench parts), 10 pF of cap_cmim on chip
+* references through 1 kOhm, 10 pF of cap_cmim on chip; the 1 kOhm is noisy only where rnz = 1
+* (a noisy and a noiseless part in series, 1 kOhm in all)
 Vref  vrefs 0 1.5
-Rref  vrefs vref 1k noisy=0
+Rrefn vrefs vrefm {1m + rnz*1k}
+Rref  vrefm vref {1m + (1-rnz)*1k} noisy=0
 XCref vref 0 cap_cmim w=81.6u l=81.6u
 Vo0   vo0s 0 0.9
-Ro0   vo0s vout0 1k noisy=0
+Ro0n  vo0s vout0m {1m + rnz*1k}
+Ro0   vout0m vout0 {1m + (1-rnz)*1k} noisy=0
 XCo0  vout0 0 cap_cmim w=81.6u l=81.6u
 Vtl   vtls 0 1.5
 Rtl   vtls vtriml 1k noisy=0
@@ -74,6 +90,9 @@ Lfb  outs x 1T
 * phase R: unity feedback through S1; phase A: OUT at VOUT0 = 0.9 V (dark level)
 Xr xr xr outr cds_phase s1v=1 s2v=1 s3v=0 vsh=0
 Xa xa xa outa cds_phase s1v=0 s2v=0 s3v=1 vsh=-0.6
+* the same two phases with the references' 1 kOhm noisy
+Xr2 xr2 xr2 outr2 cds_phase s1v=1 s2v=1 s3v=0 vsh=0 rnz=1
+Xa2 xa2 xa2 outa2 cds_phase s1v=0 s2v=0 s3v=1 vsh=-0.6 rnz=1
 * C_X: the instant S1 opens (S1 open, S2 closed, S3 open), X driven by 1 A AC
 Xs xs xs outs cds_phase s1v=0 s2v=1 s3v=0 vsh=0
 Iinj 0 xs 0 ac 1
@@ -82,6 +101,31 @@ XCm colm xm cfbm 0 cds_caps
 Vcm colm 0 0 ac 1
 Vxm xm 0 0
 Vfm cfbm 0 0
+* column line: pixel (SEL on, RST and TX off) + col_sink + its col_bias, 2 pF line, CDS input caps
+Vddc  vddc 0 {vdd}
+XBc   vddc 0 vbnl vbncl vbpl vbpcl col_bias
+Vtxc  txcs 0 0
+Rtxc  txcs txc 1k noisy=0
+Vrsc  rstcs 0 {vdd}
+Rrsc  rstcs rstbc 1k noisy=0
+Vsec  selcs 0 {vdd}
+Rsec  selcs selc 1k noisy=0
+XCpdc pdc 0 cap_cmim w=1.16u l=1.16u
+XPc   vddc pdc txc rstbc selc colc 0 pixel
+Ccolc colc 0 2p
+XSc   colc vbnl vbncl 0 col_sink
+XCPc  colc xcl cfbcl 0 cds_caps
+Vxcl  xcls 0 1.5 ac 1
+Rxcl  xcls xcl 1k noisy=0
+Vfcl  fcls 0 0.9
+Rfcl  fcls cfbcl 1k noisy=0
+* FD at its reset level (VDDA + ~0.04 V after the RST release: benches/pixel.sp fd_v reads
+* VDDA + 0.040..0.043 V at the four corners) through 1 TH (noiseless, open above ~1 Hz);
+* PD below the TX barrier the same way
+Vfdc  fdcs 0 {vdd+0.04}
+Lfdc  fdcs XPc.FD 1T
+Vpdc  pdcs 0 1.0
+Lpdc  pdcs pdc 1T
 * thermometer
 Vt tk 0 1
 Rt tk 0 1 tc1=3.331667e-3 noisy=0
@@ -92,6 +136,8 @@ set num_threads=1
 op
 let tkelvin = 300.15/(-i(vt))
 set tk = $&tkelvin
+let colv = v(colc)
+set colv = $&colv
 ac lin 1 1meg 1meg
 let cx = imag(1/v(xs))/(2*pi*1e6)
 let cin = abs(imag(i(vxm)))/(2*pi*1e6)
@@ -101,17 +147,54 @@ noise v(xr) iinj dec 20 1e4 1e9
 set vrv = $&onoise_total
 noise v(outa) iinj dec 20 1e4 1e9
 set vav = $&onoise_total
+* column line on COL
+noise v(colc) vxcl dec 20 1e4 1e9
+set vcv = $&onoise_total
+* references: the same outputs with the references' 1 kOhm noisy, and CFB in phase R
+noise v(xr2) iinj dec 20 1e4 1e9
+set vrv2 = $&onoise_total
+noise v(outa2) iinj dec 20 1e4 1e9
+set vav2 = $&onoise_total
+noise v(xr.cfb) iinj dec 20 1e4 1e9
+set vfv = $&onoise_total
+noise v(xr2.cfb) iinj dec 20 1e4 1e9
+set vfv2 = $&onoise_total
 let cx_cin = $cxv/$cinv
-echo "measured: C_X $cxv F, Cin $cinv F, C_X/Cin $&cx_cin, T $tk K"
-echo "X rms in phase R $vrv V, OUT rms in phase A $vav V (10 kHz..1 GHz)"
+echo "measured: C_X $cxv F, Cin $cinv F, C_X/Cin $&cx_cin, T $tk K, COL at $colv V"
+echo "X rms in phase R $vrv V, OUT rms in phase A $vav V, COL rms $vcv V (10 kHz..1 GHz)"
 let noise_r_uv = 1e6*$vrv*cx_cin
 let noise_a_uv = 1e6*$vav/4
 let ktc_uv = 1e6*sqrt(boltz*$tk/$cxv)*cx_cin
-let input_uv = sqrt(noise_r_uv^2 + noise_a_uv^2 + ktc_uv^2)
+let column_uv = 1e6*sqrt(2)*$vcv
+* references: noise power added by the noisy 1 kOhm (clipped at zero)
+let pr = $vrv2^2 - $vrv^2
+let pa = $vav2^2 - $vav^2
+let pf = $vfv2^2 - $vfv^2
+if pr < 0
+  let pr = 0
+end
+if pa < 0
+  let pa = 0
+end
+if pf < 0
+  let pf = 0
+end
+let vref_r_uv = 1e6*sqrt(pr)*cx_cin
+let vref_a_uv = 1e6*sqrt(pa)/4
+let vout0_uv = 1e6*sqrt(pf)/4
+let ref_uv = sqrt(vref_r_uv^2 + vref_a_uv^2 + vout0_uv^2)
+let ref_ktc_uv = 1e6*sqrt(boltz*$tk/10e-12)
+let input_uv = sqrt(noise_r_uv^2 + noise_a_uv^2 + ktc_uv^2 + column_uv^2 + ref_uv^2)
 echo "noise_r_uv = $&noise_r_uv"
 echo "noise_a_uv = $&noise_a_uv"
 echo "ktc_uv = $&ktc_uv"
-echo "* input_uv: estimate from .noise (both phases) plus sampled kT/C; column line term left out"
+echo "column_uv = $&column_uv"
+echo "vref_r_uv = $&vref_r_uv"
+echo "vref_a_uv = $&vref_a_uv"
+echo "vout0_uv = $&vout0_uv"
+echo "ref_ktc_uv = $&ref_ktc_uv"
+echo "ref_uv = $&ref_uv"
+echo "* input_uv: estimate from .noise (both phases, column line, references) plus sampled kT/C"
 echo "input_uv = $&input_uv"
 .endc
 .end

@@ -1,19 +1,40 @@
-pixel: response per unit photocharge, faint against full light, with the column sink and bias
+pixel: FD-to-column response per unit of transferred charge, faint against full light
 * The pixel drives a 2 pF column line loaded by the col_sink (biased by col_bias) and the CDS
-* input capacitor (1 pF to a 1.5 V node through 1 kOhm). The photodiode is a bench element on
-* PD: a capacitor CPD plus a constant photocurrent IPH (flowing out of PD). TX, RSTB and SEL
-* come from 0..{vdd} sources with 2 ns edges through 1 kOhm.
-* Sequence (us): SEL on from 0.2; shutter RST 1.0-3.0 with TX 2.5-2.9 (TX falls at 2.9:
-* integration starts); RST pulse 20.0-21.0; reset level of COL sampled at 22.9; TX pulse
-* 23.0-23.4 (as long as the shutter's, so PD ends at the same TX barrier; integration ends at
-* 23.4); signal level sampled at 26.0.
-* Photocharge Q = IPH x (23.4 - 2.9) us: the charge the photocurrent takes from PD between the
-* two TX falls is refilled from FD during the transfer.
-* Runs: dark (IPH = 0), faint and full light; gain = (COL swing - dark swing) / Q, uV per e-.
+* input capacitor (1 pF to a 1.5 V node through 1 kOhm). TX, RSTB and SEL come from 0..{vdd}
+* sources with 2 ns edges through 1 kOhm.
+* Photodiode (bench element on PD): a kit MIM capacitor (cap_cmim, ~2.2 fF, near the smallest the
+* kit draws) plus a constant photocurrent IPH out of its node, joined to the pixel's PD port
+* through a 0 V source VQ that meters the charge. A capacitor photodiode is not pinned: it is
+* reset, and refilled at transfer, through TX's subthreshold barrier, so for a faint signal it
+* does not give back all of IPH x integration time (lag). The figure therefore does not use
+* IPH x time but the charge that crosses TX, measured here:
+*   - FQ copies the current through VQ into CQ = 1 fF (bench integrator: v(QI) in fC), so the
+*     simulator integrates it with its own charge-conserving method (a post-run trapezoid
+*     `meas integ` of i(VQ) missed 8-25% of the sub-ns spike at TX's rising edge);
+*   - the PD port also carries the pixel's own capacitance (TX's source junction and overlap,
+*     ~0.3 fF), which sits behind VQ: C_int = (charge through VQ) / (PD's voltage change) over
+*     the integration, when TX is off, and its share C_int x dV(PD) is added back over the
+*     transfer window 22.95-23.60 us;
+*   - the dark run's charge over the same window is subtracted (TX's channel charge at turn-off,
+*     and the dark frame's own lag refill, ~300 e-), as is its column swing.
+* Check in each run: the charge from C_tot x dV(PD) + IPH x window agrees with it (qcheck_pct).
+* Sequence (us): SEL on from 0.2; shutter RST 1.0-3.0 with TX 2.5-2.7 (TX falls at 2.7:
+* integration starts); RST pulse 20.0-21.0 (at its release the pMOS RST's gate lifts FD above
+* VDDA); reset level of COL sampled at 22.9; TX pulse 23.0-23.2 (two cycles, as the controller's); signal level sampled at 26.0.
+* Runs: dark (IPH = 0), faint (~25 mV of column swing) and full light (~280 mV);
+*   gain_X  = (COL swing - dark swing) / ((Q_X - Q_dark)/q), uV per transferred electron;
+*   ratio   = gain_faint / gain_full: does FD -> SF -> SEL -> COL follow the first mV of signal
+*             as it follows a full swing (the review case of the pMOS reset);
+*   transfer_X = (Q_X - Q_dark) / (IPH x integration time): the bench photodiode's transfer
+*             efficiency (reported, a property of the bench element, not of the pixel).
 .include ../cells/col_bias.spice
 .include ../cells/col_sink.spice
 .include ../cells/pixel.spice
-.param iph=0 cpd=2f
+.param iph=0
+* FD and PD are floating nodes of a few fF carrying tens of aC: the default charge tolerance
+* (chgtol 1e-14 C) lets the timestep skip over the RST and TX edges (RST's release feedthrough
+* differed by 7 mV between runs at ss_cold); 1e-18 C and abstol 1e-15 A make the edges' charge exact
+.option chgtol=1e-18 abstol=1e-15
 
 VDDA VDDA 0 {vdd}
 XB VDDA 0 VBN VBNC VBP VBPC col_bias
@@ -23,12 +44,23 @@ CBP VBP VDDA 0.8p
 CBNC VBNC 0 0.2p
 CBPC VBPC VDDA 0.2p
 
-* photodiode: capacitance and photocurrent
-CPD PD 0 {cpd}
-IPH PD 0 {iph}
+* photodiode: MIM capacitance (1.16 um square, 1.35 um^2: ~2.2 fF with fringe) and photocurrent,
+* metered by VQ. A kit MIM rather than a plain C: a linear capacitor like the spec's "capacitor
+* with a photocurrent", with the kit's corner spread (the transfer efficiency follows it).
+XCPD PDC 0 cap_cmim w=1.16u l=1.16u
+IPH PDC 0 {iph}
+VQ PDC PD 0
+* PD floats in the dark run's operating point (TX off, no photocurrent), where gmin alone set it
+* (2.43 V, above the TX barrier, against ~1.6 V in light): every run starts it at 1.0 V, below the
+* barrier, as after an exposed frame, so that the shutter leaves the same state in all three
+.ic v(PD)=1.0
+* bench charge meter: v(QI) = integral of i(VQ) in fC (starts at 0 V)
+FQ 0 QI VQ 1
+CQ QI 0 1f
+.ic v(QI)=0
 
 * controls 0..vdd, 2 ns edges, 1 kOhm source impedance
-VTX TXS 0 PWL(0 0 2.5u 0 2.502u {vdd} 2.9u {vdd} 2.902u 0 23u 0 23.002u {vdd} 23.4u {vdd} 23.402u 0)
+VTX TXS 0 PWL(0 0 2.5u 0 2.502u {vdd} 2.7u {vdd} 2.702u 0 23u 0 23.002u {vdd} 23.2u {vdd} 23.202u 0)
 RTX TXS TX 1k
 VRST RSTS 0 PWL(0 {vdd} 1u {vdd} 1.002u 0 3u 0 3.002u {vdd} 20u {vdd} 20.002u 0 21u 0 21.002u {vdd})
 RRST RSTS RSTB 1k
@@ -51,7 +83,7 @@ VCOLC COLC 0 1.0
 .control
 set num_threads=1
 let q_e = 1.602e-19
-let tq = 23.4e-6 - 2.9e-6
+let tq = 23.2e-6 - 2.7e-6
 * photocurrents of the two runs (A)
 set iphf = 7.5e-12
 set iphh = 84e-12
@@ -59,6 +91,7 @@ set iphh = 84e-12
 dc VCOLC 0 1.5 0.005
 let isnk = -i(VCOLC)
 let iref = isnk[200]
+let vcomp_x = 0
 meas dc vcomp_x when isnk=$&iref*0.99 rise=1
 let vcomp = 1.5
 if iref > 1e-6
@@ -67,54 +100,118 @@ end
 set vcomp = $&vcomp
 let isink_ua = iref*1e6
 set isink_ua = $&isink_ua
-* ---- dark ----
-alterparam iph=0
-reset
-tran 10n 27u
-meas tran vrst_d find v(COL) at=22.9u
-meas tran vsig_d find v(COL) at=26.0u
-let sw_d = vrst_d - vsig_d
-set sw_d = $&sw_d
-* ---- faint light ----
-alterparam iph=$iphf
-reset
-tran 10n 27u
-let vcol = v(COL)
-meas tran vrst_f find v(COL) at=22.9u
-meas tran vsig_f find v(COL) at=26.0u
-meas tran vfd_f find v(XP.FD) at=22.9u
-let sw_f = vrst_f - vsig_f
-let q_f = $iphf*tq
-let gain_faint = (sw_f - $sw_d)/(q_f/q_e)*1e6
-set gain_faint = $&gain_faint
-set sw_f = $&sw_f
-* ---- full light ----
-alterparam iph=$iphh
-reset
-tran 10n 27u
-meas tran vrst_h find v(COL) at=22.9u
-meas tran vsig_h find v(COL) at=26.0u
-meas tran vmin_h min v(COL) from=22.9u to=27u
-meas tran vfd_h find v(XP.FD) at=22.9u
-meas tran vpd_h find v(PD) at=22.5u
-meas tran vsfs_h find v(XP.SFS) at=22.9u
-meas tran vsfs_l find v(XP.SFS) at=26.0u
-let sw_h = vrst_h - vsig_h
-let q_h = $iphh*tq
-let gain_full = (sw_h - $sw_d)/(q_h/q_e)*1e6
-let gain_faint = $gain_faint
+* ---- three runs: full light, faint light, dark (the dark run uses the full run's C_int) ----
+* per run: swing (V), charge through TX over the window (C), C_int, check (%)
+set cintv = 0
+* k = 1 full, 2 faint, 3 dark
+foreach k 1 2 3
+  if $k = 1
+    set run = full
+    set ipv = $iphh
+  end
+  if $k = 2
+    set run = faint
+    set ipv = $iphf
+  end
+  if $k = 3
+    set run = dark
+    set ipv = 0
+  end
+  alterparam iph=$ipv
+  reset
+  tran 5n 27u
+  let vrst = -1
+  let vsig = -1
+  let pd0 = -1
+  let pd1 = -1
+  let pd2 = -1
+  let qi0 = -1
+  let qi1 = -1
+  let qi2 = -1
+  meas tran vrst find v(COL) at=22.9u
+  meas tran vsig find v(COL) at=26.0u
+  meas tran pd0 find v(PD) at=2.95u
+  meas tran pd1 find v(PD) at=22.95u
+  meas tran pd2 find v(PD) at=23.6u
+  meas tran qi0 find v(QI) at=2.95u
+  meas tran qi1 find v(QI) at=22.95u
+  meas tran qi2 find v(QI) at=23.6u
+  if vrst < 0 or vsig < 0 or pd2 < 0
+    echo "ERROR: a measurement failed in the $run run"
+  end
+  let cint = $cintv
+  if $k < 3
+    let cint = 1e-15*(qi1 - qi0)/(pd1 - pd0)
+    set cintv = $&cint
+  end
+  * charge that crossed TX from FD into PD (C): what VQ delivered plus what the pixel's own PD cap took
+  let qch = cint*(pd2 - pd1) - 1e-15*(qi2 - qi1)
+  let sw = vrst - vsig
+  set sw_{$run} = $&sw
+  set qch_{$run} = $&qch
+  set cint_{$run} = $&cint
+  * independent check: C_tot from the integration (IPH x 20 us over PD's drop), times PD's rise,
+  * plus IPH over the window
+  let qchk = qch
+  if $k < 3
+    let ctot = $ipv*20e-6/(pd0 - pd1)
+    let qchk = ctot*(pd2 - pd1) + $ipv*0.65e-6
+  end
+  let qcheck = 100*(qch - qchk)/qch
+  set qcheck_{$run} = $&qcheck
+  if $k = 1
+    let vmin_h = 0
+    let vfd_h = 0
+    let vsfs_h = 0
+    let vsfs_l = 0
+    meas tran vmin_h min v(COL) from=22.9u to=27u
+    meas tran vfd_h find v(XP.FD) at=22.9u
+    meas tran vsfs_h find v(XP.SFS) at=22.9u
+    meas tran vsfs_l find v(XP.SFS) at=26.0u
+    set vrst_h = $&vrst
+    set vsig_h = $&vsig
+    set vmin_h = $&vmin_h
+    set vfd_h = $&vfd_h
+    set vsfs_h = $&vsfs_h
+    set vsfs_l = $&vsfs_l
+  end
+end
+* ---- figures ----
+let qt_f = $qch_faint - $qch_dark
+let qt_h = $qch_full - $qch_dark
+let gain_faint = ($sw_faint - $sw_dark)/(qt_f/q_e)*1e6
+let gain_full = ($sw_full - $sw_dark)/(qt_h/q_e)*1e6
 let ratio = gain_faint/gain_full
-let col_dark_v = vrst_h
-let swing_mv = sw_h*1e3
-let faint_mv = $sw_f*1e3
-let dark_mv = $sw_d*1e3
-let sink_margin_v = vmin_h - $vcomp
+let transfer_faint = qt_f/($iphf*tq)
+let transfer_full = qt_h/($iphh*tq)
+let qfaint_e = qt_f/q_e
+let qfull_e = qt_h/q_e
+let qdark_e = $qch_dark/q_e
+let cint_ff = $cint_full*1e15
+let qcheck_faint_pct = $qcheck_faint
+let qcheck_full_pct = $qcheck_full
+let col_dark_v = $vrst_h
+let swing_mv = $sw_full*1e3
+let faint_mv = $sw_faint*1e3
+let dark_mv = $sw_dark*1e3
+let sink_margin_v = $vmin_h - $vcomp
 let vcomp_v = $vcomp
-let fd_v = vfd_h
+let fd_v = $vfd_h
 let isink_ua = $isink_ua
+let sf_vgs_v = $vfd_h - $vsfs_h
+let sel_vds_mv = ($vsfs_h - $vrst_h)*1e3
+let sel_vds_low_mv = ($vsfs_l - $vsig_h)*1e3
 echo "gain_faint = $&gain_faint"
 echo "gain_full = $&gain_full"
 echo "ratio = $&ratio"
+echo "transfer_faint = $&transfer_faint"
+echo "transfer_full = $&transfer_full"
+echo "qfaint_e = $&qfaint_e"
+echo "qfull_e = $&qfull_e"
+echo "qdark_e = $&qdark_e"
+echo "cint_ff = $&cint_ff"
+echo "qcheck_faint_pct = $&qcheck_faint_pct"
+echo "qcheck_full_pct = $&qcheck_full_pct"
 echo "col_dark_v = $&col_dark_v"
 echo "swing_mv = $&swing_mv"
 echo "faint_mv = $&faint_mv"
@@ -122,9 +219,6 @@ echo "dark_mv = $&dark_mv"
 echo "sink_margin_v = $&sink_margin_v"
 echo "vcomp_v = $&vcomp_v"
 echo "isink_ua = $&isink_ua"
-let sf_vgs_v = vfd_h - vsfs_h
-let sel_vds_mv = (vsfs_h - vrst_h)*1e3
-let sel_vds_low_mv = (vsfs_l - vsig_h)*1e3
 echo "fd_v = $&fd_v"
 echo "sf_vgs_v = $&sf_vgs_v"
 echo "sel_vds_mv = $&sel_vds_mv"

@@ -7,6 +7,10 @@ startup: col_bias from a forced zero-current state and from a 1 ms VDDA ramp
 * from its own column source). time_us = the worse of (a) 0 -> last crossing of 90% of the
 * operating current and (b) VDDA at 90% -> last crossing of 90%. A copy that never reaches 90%
 * reports 1000 us.
+* sink_us: copy A's col_sink current (its column source's current) from t = 0 until it stays
+* within 0.1% of its value at 20 us: the sink's own gate filter (RC on VBN inside col_sink) must
+* settle within the 12 us between VDDA at 90% and the start of calibration (DR-5: RST_N >= 10 us
+* after VDDA at 90%, then 20 cycles of wait). Reported; the bench's row is time_us.
 .include ../cells/col_bias.spice
 .include ../cells/col_sink.spice
 
@@ -35,12 +39,23 @@ CPCB VBPC_B VDDA_B 0.2p
 
 .control
 set num_threads=1
-save i(VDDA_A) i(VDDA_B)
+save i(VDDA_A) i(VDDA_B) i(VCOLA)
 * (a): 20 us from the forced state
 tran 5n 20u uic
 let ia = -i(VDDA_A)
 let ia_end = ia[length(ia)-1]
 set ia_end = $&ia_end
+let isa = -i(VCOLA)
+let isa_end = isa[length(isa)-1]
+let isa_err = abs(isa - isa_end)/abs(isa_end)
+let tsa = 1000e-6
+if isa_end > 5e-6
+  meas tran tsax when isa_err=1e-3 cross=last
+  let tsa = tsax
+end
+set sink_us = $&tsa
+let isink_ua = isa_end*1e6
+set isink_ua = $&isink_ua
 * (b): the ramp and 50 us beyond
 tran 100n 1.05m uic
 let ib = -i(VDDA_B)
@@ -86,5 +101,8 @@ echo "ta_us = $&ta_us"
 echo "tb_us = $&tb_us"
 echo "time_us = $&time_us"
 echo "idd_ua = $&idd_ua"
+let sink_us = $sink_us*1e6
+echo "sink_us = $&sink_us"
+echo "isink_ua = $isink_ua"
 .endc
 .end

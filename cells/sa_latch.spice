@@ -7,12 +7,14 @@
 * lvl_shift core: kit inverter, cross-coupled hv pair, same sizes as cells/lvl_shift.spice) that
 * makes CKR, the reset clock at VDDA level (high = reset). CKR drives the nMOS reset switches,
 * CKT (CKR delayed) the pMOS tail switch: the tail is off while idle, no static current.
-* Tail: 8 PU units (sg13_hv_pmos 6u/2u at VBP, 5 uA each) = 40 uA while evaluating only;
+* Tail: 12 PU units (sg13_hv_pmos 6u/2u at VBP, 5 uA each) = 60 uA while evaluating only;
 * a current-limited tail keeps the pair at low overdrive (DR-4), where its offset is its Vth
 * mismatch alone.
 * Offset: input pair 40u/2.5u (100 um2 each): kit HV pMOS 4.5 mV.um -> sigma(dVth) = 0.64 mV;
-* the cross-coupled pMOS (8u/1u) and nMOS (4u/1u) are referred to the input divided by the
-* pair's gain during integration. Equal capacitance on INP and INN by symmetry.
+* whole cell: sigma ~1.35 mV over 8 tt seeds (OPEN against the 1 mV row, see design notes);
+* the cross-coupled pMOS and nMOS are referred to the input divided by the
+* pair's gain during integration (pMOS 16u/2u, nMOS 8u/1u); reset switches released under
+* equalisers; SR latch behind buffers. Equal capacitance on INP and INN by symmetry.
 * Junction areas for one finger: as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
 .subckt sa_latch VDDA VDDD VSS INP INN CLK VBP CMP
 * ---- clock level shifter: CLK (VDDD) -> CKR (VDDA, high = reset) ----
@@ -28,8 +30,8 @@ XCP3 CKR CKB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u
 * dummy inverter load on CKA so both sides of the core see the same load
 XCN4 CKD CKA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCP4 CKD CKA VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* ---- tail: 8 PU units at VBP (40 uA), then the switch (on while CKT is low) ----
-* 40 uA for the decision time (<= 20 ns at 1 mV); it flows only while CLK is high (one cycle
+* ---- tail: 12 PU units at VBP (60 uA), then the switch (on while CKT is low) ----
+* 60 uA for the decision time (<= 20 ns at 1 mV); it flows only while CLK is high (one cycle
 * in ten of the search, none in frames)
 XT1 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XT2 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -39,6 +41,10 @@ XT5 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=
 XT6 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XT7 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XT8 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT9 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT10 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT11 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT12 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * CKT: CKR delayed by two inverters, so the tail turns on only after the reset switches are
 * off (their Vth mismatch would otherwise steer tail current: an offset term); first stage
 * small (slow), second drives the switch gate
@@ -46,37 +52,49 @@ XD1 CKM CKR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XD2 CKM CKR VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD3 CKT CKM VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD4 CKT CKM VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* switch: wide enough to drop < 0.1 V at 40 uA, short
+* switch: wide enough to drop < 0.1 V at 60 uA, short
 XTS TAIL CKT TS VDDA sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* ---- input pair: 100 um2 each for sigma(offset) ~0.65 mV; W/L 16 gives Vov ~0.25 V at 20 uA ----
+* ---- input pair: 100 um2 each for sigma(offset) ~0.65 mV; W/L 16 gives Vov ~0.3 V at 30 uA ----
 * 4 fingers of 10u (drains: 2 inner strips, sources: 3) to keep DP/DN light;
 * own n-well tied to TAIL (b = s): no body effect, no well-to-source mismatch term
 XM1 DP INP TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4 as=10.2p ad=6.8p ps=62u pd=41.4u
 XM2 DN INN TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4 as=10.2p ad=6.8p ps=62u pd=41.4u
 * ---- regenerative latch: cross-coupled pMOS on the pair drains, cross-coupled nMOS to VSS ----
 * OUTP rises when INP > INN: less current in XM1 (higher gate) -> DN leads -> OUTP leads
-XM3 OUTN OUTP DP VDDA sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM4 OUTP OUTN DN VDDA sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM5 OUTN OUTP VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM6 OUTP OUTN VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pMOS 16u/2u: its Vth mismatch reaches the input divided by ~3.5 (simulated): 1.1 mV -> 0.32 mV
+XM3 OUTN OUTP DP VDDA sg13_hv_pmos w=16u l=2u ng=2 as=3.6p ad=2.72p ps=18.7u pd=16.3u
+XM4 OUTP OUTN DN VDDA sg13_hv_pmos w=16u l=2u ng=2 as=3.6p ad=2.72p ps=18.7u pd=16.3u
+* nMOS 8u/1u: divided by ~3 (simulated): 3.5 mV -> ~1.1 mV, the largest term (OPEN: 16u/2u
+* cost 4 ns of decision for no gain in sigma over 8 seeds; a long, low-gm latch pair made both
+* terms worse: the latch's own threshold sets when each side starts)
+XM5 OUTN OUTP VSS VSS sg13_hv_nmos w=8u l=1u ng=2 as=1.8p ad=1.36p ps=10.7u pd=8.3u
+XM6 OUTP OUTN VSS VSS sg13_hv_nmos w=8u l=1u ng=2 as=1.8p ad=1.36p ps=10.7u pd=8.3u
 * ---- reset switches: pair drains and outputs to VSS while CKR is high ----
 XR1 DP CKR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XR2 DN CKR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XR3 OUTN CKR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XR4 OUTP CKR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ---- SR latch (NOR pair on VDDA): both StrongARM outputs low in reset = hold ----
-* QN = NOR(OUTP, QP), QP = NOR(OUTN, QN): OUTP high -> QN low -> QP high (polarity below).
-* NOR A: inputs OUTP (outer) and QP; output QN
-XSA1 QN_M1 OUTP VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSA2 QN QP QN_M1 VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSA3 QN OUTP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSA4 QN QP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* NOR B: inputs OUTN (outer) and QN; output QP
-XSB1 QP_M1 OUTN VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSB2 QP QN QP_M1 VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSB3 QP OUTN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSB4 QP QN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* OUTP high -> QN low -> QP high: QP = 1 holds "INP > INN"
+* equalisers DP-DN and OUTP-OUTN on CKT (released after the reset switches): the four reset
+* switches (sigma(dVth) ~15 mV each) release with unequal charge; one device shorting the two
+* sides until later leaves them equal (simulated: 5 mV on one reset switch moved the trip 0.34 mV)
+XE1 DP CKT DN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XE2 OUTP CKT OUTN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- buffers: the SR latch's load on OUTP/OUTN depends on its state (Miller), which gave the
+* comparator a memory of its last decision; equal inverters isolate it (both start high) ----
+XB1 SB OUTP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB2 SB OUTP VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XB3 RB OUTN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB4 RB OUTN VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- SR latch (NAND pair on VDDA): SB, RB both high in reset = hold ----
+* QP = NAND(SB, QN), QN = NAND(RB, QP): OUTP high -> SB low -> QP high -> QN low
+XSA1 QP SB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSA2 QP QN VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSA3 QP SB QP_M VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSA4 QP_M QN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSB1 QN RB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB2 QN QP VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB3 QN RB QN_M VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSB4 QN_M QP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * ---- output: thick-oxide inverter on VDDD, input QN (VDDA level), CMP = NOT QN = QP ----
 * gate oxide takes VDDA; the pMOS sees only VDDD - 0 = 1.08 V of drive at worst: wide
 XO1 CMP QN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,0 +1,33 @@
+calsign: calibration from a forced positive or negative pre-trim residual (DR-1 sign chain)
+* A bench-side charge step onto X during the phase-A settle of the calibration, before the search:
+* 20 fF of cap_cmim from a source that steps by -resid x 50, i.e. an input-referred residual of
+* about +resid volts added to the column's own (Cin / 20 fF ~ 50). The search must end with the
+* residual within 0 .. +1 LSB whatever the sign (the half cell is not stepped in calibration).
+* Figures (input-referred, OUT - VOUT0 over the gain 4):
+*   pre_mv      residual at mid code before the search (first latch clock)
+*   resid_mv    residual with the held code, read as CAL_DONE rises
+*   code        the held code (above 32 for a positive residual, below for a negative one)
+.include ../cells/column.spice
+.include rig/column_rig.spi
+.param t_rel=4.025u t_start1=40u t_start2=41u iph=0 t_light=1 t_stop=16u
+.param resid=0.012
+
+* residual step: S1 opens 32 cycles after release (2 sync + 20 wait + 10 phase R); step 5 later
+xcr  x rstep cap_cmim w=3.65u l=3.65u
+VRS  rstep 0 PWL(0 0 {t_rel+3.7u} 0 {t_rel+3.71u} {-resid*50})
+
+.control
+set num_threads=1
+tran 10n 15.6u
+meas tran t_lat1 when v(xcol.latch_clk)=0.5 rise=1
+meas tran t_done when v(cal_done_a)=0.5 rise=1
+meas tran res_u  find v(out,vout0) at=t_lat1
+meas tran res_e  find v(out,vout0) at=t_done
+let pre_mv = res_u/4*1e3
+let resid_mv = res_e/4*1e3
+let last = length(time) - 1
+let code = (v(code0_a)[last] gt 0.5) + 2*(v(code1_a)[last] gt 0.5) + 4*(v(code2_a)[last] gt 0.5)
+let code = code + 8*(v(code3_a)[last] gt 0.5) + 16*(v(code4_a)[last] gt 0.5) + 32*(v(code5_a)[last] gt 0.5)
+print pre_mv resid_mv code
+.endc
+.end

@@ -1,0 +1,138 @@
+sa_latch bench: input offset of one mismatch sample, decision time at 1 mV overdrive
+* One sa_latch as in the column: VBP from a PU diode carrying 5 uA (the bias contract's VBP),
+* INN at 0.9 V (VOUT0) through 1 kOhm, INP from a source through 1 kOhm, CLK from a kit
+* sg13g2_buf_1 on VDDD fed through 1 kOhm with 1 ns edges, CMP loaded by a kit sg13g2_buf_1
+* (the controller's input flop).
+* Clock: 200 ns period, high (evaluate) 100 ns, as LATCH in the controller (one cycle high,
+* reset before and after). Offset: a binary search over 12 clock cycles inside one transient:
+* in each reset phase the deck reads CMP (held by the SR latch) and moves INP (stop / alter /
+* resume), from +-16 mV down to 8 uV. offset_mv = INP - INN at the trip point (CMP = 1 above).
+* Then decision_ns: CLK rise (VDDD/2) to CMP (VDDD/2), worse of the two directions, at trip +1 mV
+* after a decision at trip -10 mV, and at trip -1 mV after one at trip +10 mV.
+.include ../cells/sa_latch.spice
+
+va vdda 0 {vdd}
+vd vddd 0 {vddd}
+* bias: the contract's VBP, a PU diode (sg13_hv_pmos 6u/2u) carrying 5 uA
+xpb vbp vbp vdda vdda sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+ib vbp 0 5u
+* inputs through 1 kOhm
+vinn inns 0 0.9
+rinn inns inn 1k
+vinp inps 0 0.9
+rinp inps inp 1k
+* clock: kit buffer on VDDD
+vclk clks 0 pulse(0 {vddd} 100n 1n 1n 99n 200n)
+rclk clks clka 1k
+xcb clk clka vddd 0 sg13g2_buf_1
+xl vdda vddd 0 inp inn clk vbp cmp sa_latch
+xld cmpo cmp vddd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(cmp) v(clk) v(vddd) v(inp) i(va)
+* stops in the reset phase of each cycle, 150 ns after the rising edge
+let k = 0
+repeat 15
+  let tstop = 250n + k*200n
+  stop when time = $&tstop
+  let k = k + 1
+end
+let lo = -16m
+let hi = 16m
+let mid = 0
+let bad = 0
+tran 0.1n 3.3u
+* ---- binary search, cycles 0..11 ----
+let k = 0
+repeat 12
+  let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
+  if c > 0.5
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let mid = (lo+hi)/2
+  let k = k + 1
+  if k < 12
+    let vnew = 0.9 + mid
+  else
+    let vnew = 0.9 + mid - 10m
+  end
+  alter vinp dc = $&vnew
+  resume
+end
+let trip = mid
+* ---- cycle 12 decided at trip -10 mV; cycle 13 at trip +1 mV ----
+let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
+if c > 0.5
+  let bad = bad + 1
+end
+let vnew = 0.9 + trip + 1m
+alter vinp dc = $&vnew
+resume
+let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
+if c < 0.5
+  let bad = bad + 1
+end
+let vnew = 0.9 + trip + 10m
+alter vinp dc = $&vnew
+resume
+* ---- cycle 14 at trip +10 mV; cycle 15 at trip -1 mV ----
+let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
+if c < 0.5
+  let bad = bad + 1
+end
+let vnew = 0.9 + trip - 1m
+alter vinp dc = $&vnew
+resume
+let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
+if c > 0.5
+  let bad = bad + 1
+end
+* ---- figures ----
+let vh = v(vddd)[0]/2
+let t13 = 100n + 13*200n - 5n
+let t15 = 100n + 15*200n - 5n
+let t_ck_r = -1
+let t_cmp_r = -1
+let t_ck_f = -1
+let t_cmp_f = -1
+meas tran t_ck_r when v(clk)=$&vh rise=1 td=$&t13
+meas tran t_cmp_r when v(cmp)=$&vh rise=1 td=$&t13
+meas tran t_ck_f when v(clk)=$&vh rise=1 td=$&t15
+meas tran t_cmp_f when v(cmp)=$&vh fall=1 td=$&t15
+let dec_r = (t_cmp_r - t_ck_r)*1e9
+let dec_f = (t_cmp_f - t_ck_f)*1e9
+let decision_ns = dec_r
+if dec_f > dec_r
+  let decision_ns = dec_f
+end
+if t_cmp_r < 0
+  let decision_ns = 1e3
+end
+if t_cmp_f < 0
+  let decision_ns = 1e3
+end
+* a wrong decision at +-1 mV or +-10 mV, or a trip at the end of the range, is a failure
+if bad > 0
+  let decision_ns = 1e3
+end
+let offset_mv = trip*1e3
+if abs(trip) > 15.9m
+  let offset_mv = 1e3*trip/abs(trip)
+end
+* supply current: idle (reset phase) and while evaluating, tail included, bias diode excluded
+meas tran i_idle avg i(va) from=3.02u to=3.09u
+meas tran i_eval avg i(va) from=3.11u to=3.19u
+let idd_idle_ua = -i_idle*1e6 - 5
+let idd_eval_ua = -i_eval*1e6 - 5
+echo "rise_ns = $&dec_r"
+echo "fall_ns = $&dec_f"
+echo "wrong_decisions = $&bad"
+echo "idd_idle_ua = $&idd_idle_ua"
+echo "idd_eval_ua = $&idd_eval_ua"
+echo "decision_ns = $&decision_ns"
+echo "offset_mv = $&offset_mv"
+.endc
+.end

@@ -1,0 +1,71 @@
+* column_rig: the whole column with its controller through d_cosim, as the column, offset and
+* calsign benches drive it. Included by those decks, which set the .params below.
+* Hand-written.
+*
+* Supplies ramp from 0.1 us to 1.1 us (90 % at 1.0 us) through 1 Ohm. CLK (10 MHz, 1 ns edges),
+* RST_N, START and DARK are 0..VDDD bench sources through 50 Ohm into the kit's sg13g2_buf_1
+* input buffers; XSPICE adc_bridges (0.1 ns delay, threshold VDDD/2) take the buffered levels
+* into the controller (rtl/col_ctrl.sv, compiled by make into build/col_ctrl.vvp), and
+* dac_bridges (0.2 ns edges) bring its outputs out at VDDD levels into the column's kit
+* buffers. CMP comes back from the latch's VDDD inverter through an adc_bridge.
+* References: VREF 1.5 V, VOUT0 0.9 V, VTRIML 1.5 V, VTRIMH 1.7 V from the bench through
+* 1 kOhm each (10 pF on chip, inside column). The column line is 2 pF; OUT drives the next
+* stage, a 1 pF cap_cmim. The photodiode is a bench element: CPD with a photocurrent IPH.
+.param t_rel=11.025u t_start1=24u t_start2=30u dark1=0 dark2=0 iph=0 t_light=29u t_stop=36u
+.param cpd=2f
+
+* supplies
+VDDA  vdda_s 0 PWL(0 0 0.1u 0 1.1u {vdd})
+RDDA  vdda_s vdda 1
+VDDD  vddd_s 0 PWL(0 0 0.1u 0 1.1u {vddd})
+RDDD  vddd_s vddd 1
+
+* references, through their source impedance
+VREF  vref_s   0 1.5
+RREF  vref_s   vref 1k
+VOUT0 vout0_s  0 0.9
+ROUT0 vout0_s  vout0 1k
+VTL   vtriml_s 0 1.5
+RTL   vtriml_s vtriml 1k
+VTH   vtrimh_s 0 1.7
+RTH   vtrimh_s vtrimh 1k
+
+* clock and control inputs: 1 ns edges, 50 Ohm, kit input buffers on VDDD
+VCLK  clk_s 0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)
+RCLK  clk_s clk_p 50
+VRSTN rstn_s 0 PWL(0 0 {t_rel} 0 {t_rel+1n} {vddd})
+RRSTN rstn_s rstn_p 50
+VSTRT start_s 0 PWL(0 0 {t_start1} 0 {t_start1+1n} {vddd} {t_start1+300n} {vddd} {t_start1+301n} 0
++ {t_start2} 0 {t_start2+1n} {vddd} {t_start2+300n} {vddd} {t_start2+301n} 0)
+RSTRT start_s start_p 50
+VDARK dark_s 0 PWL(0 {vddd*dark1} {t_start2-1u} {vddd*dark1} {t_start2-1u+1n} {vddd*dark2})
+RDARK dark_s dark_p 50
+xbclk  clk_b   clk_p   vddd 0 sg13g2_buf_1
+xbrstn rstn_b  rstn_p  vddd 0 sg13g2_buf_1
+xbstrt start_b start_p vddd 0 sg13g2_buf_1
+xbdark dark_b  dark_p  vddd 0 sg13g2_buf_1
+
+* controller (d_cosim, Icarus): din = {CMP, DARK, START, RST_N, CLK}
+abin [cmp_a dark_b start_b rstn_b clk_b] [cmp_d dark_d start_d rstn_d clk_d] bridge_in
+.model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n)
+actrl [cmp_d dark_d start_d rstn_d clk_d]
++ [code5 code4 code3 code2 code1 code0 valid cal_sat cal_done latch sel rstb tx h
++  d5 d4 d3 d2 d1 d0 s3 s2 s1] ctrl_model
+.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/col_ctrl.vvp"]
+about [s1 s2 s3 d0 d1 d2 d3 d4 d5 h tx rstb sel latch]
++ [s1_l s2_l s3_l d0_l d1_l d2_l d3_l d4_l d5_l h_l tx_l rstb_l sel_l latch_l] bridge_out
+* observation only: flags and the held code, at VDDD levels
+aobs [cal_done cal_sat valid code0 code1 code2 code3 code4 code5]
++ [cal_done_a cal_sat_a valid_a code0_a code1_a code2_a code3_a code4_a code5_a] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.2n t_fall=0.2n)
+
+* the column
+xcol vdda vddd 0 vref vout0 vtriml vtrimh pd col x out cmp_a
++ s1_l s2_l s3_l d0_l d1_l d2_l d3_l d4_l d5_l h_l tx_l rstb_l sel_l latch_l column
+
+* photodiode (bench): capacitance and a photocurrent that is on from t_light
+CPD  pd 0 {cpd}
+IPH  pd 0 PWL(0 0 {t_light} 0 {t_light+1n} {iph})
+* column line and next stage
+CCOL col 0 2p
+xcl  out 0 cap_cmim w=25.8u l=25.8u
