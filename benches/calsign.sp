@@ -21,13 +21,19 @@ set num_threads=1
 tran 10n 15.6u
 meas tran t_lat1 when v(xcol.latch_clk)=0.5 rise=1
 meas tran t_done when v(cal_done_a)=0.5 rise=1
-meas tran res_u  find v(out,vout0) at=t_lat1
-meas tran res_e  find v(out,vout0) at=t_done
+meas tran res_u_o find v(out) at=t_lat1
+meas tran res_u_r find v(vout0) at=t_lat1
+let res_u = res_u_o - res_u_r
+meas tran res_e_o find v(out) at=t_done
+meas tran res_e_r find v(vout0) at=t_done
+let res_e = res_e_o - res_e_r
 let pre_mv = res_u/4*1e3
 let resid_mv = res_e/4*1e3
 let last = length(time) - 1
 let code = (v(code0_a)[last] gt 0.5) + 2*(v(code1_a)[last] gt 0.5) + 4*(v(code2_a)[last] gt 0.5)
 let code = code + 8*(v(code3_a)[last] gt 0.5) + 16*(v(code4_a)[last] gt 0.5) + 32*(v(code5_a)[last] gt 0.5)
-print pre_mv resid_mv code
+print pre_mv
+print resid_mv
+print code
 .endc
 .end

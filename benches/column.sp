@@ -45,7 +45,16 @@ let last = length(time) - 1
 let code = (v(code0_a)[last] gt 0.5) + 2*(v(code1_a)[last] gt 0.5) + 4*(v(code2_a)[last] gt 0.5)
 let code = code + 8*(v(code3_a)[last] gt 0.5) + 16*(v(code4_a)[last] gt 0.5) + 32*(v(code5_a)[last] gt 0.5)
 let cal_sat = v(cal_sat_a)[last] gt 0.5
-print cal_cycles gain idd_ua swing_mv dark_swing_mv out_dark_mv col_min_v sink_margin_v code cal_sat
+print cal_cycles
+print gain
+print idd_ua
+print swing_mv
+print dark_swing_mv
+print out_dark_mv
+print col_min_v
+print sink_margin_v
+print code
+print cal_sat
 rusage time
 .endc
 .end

@@ -119,10 +119,10 @@ Vxcl  xcls 0 1.5 ac 1
 Rxcl  xcls xcl 1k noisy=0
 Vfcl  fcls 0 0.9
 Rfcl  fcls cfbcl 1k noisy=0
-* FD at its reset level (VDDA + ~0.04 V after the RST release: benches/pixel.sp fd_v reads
-* VDDA + 0.040..0.043 V at the four corners) through 1 TH (noiseless, open above ~1 Hz);
+* FD at its reset level (VDDA + ~0.045 V after the RST release: benches/pixel.sp fd_v reads
+* VDDA + 0.043..0.046 V at the four corners) through 1 TH (noiseless, open above ~1 Hz);
 * PD below the TX barrier the same way
-Vfdc  fdcs 0 {vdd+0.04}
+Vfdc  fdcs 0 {vdd+0.045}
 Lfdc  fdcs XPc.FD 1T
 Vpdc  pdcs 0 1.0
 Lpdc  pdcs pdc 1T

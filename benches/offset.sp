@@ -20,9 +20,15 @@ meas tran t_lat1  when v(xcol.latch_clk)=0.5 rise=1
 meas tran t_done  when v(cal_done_a)=0.5 rise=1
 meas tran t_v1    when v(valid_a)=0.5 rise=1
 meas tran t_v2    when v(valid_a)=0.5 rise=2
-meas tran res_u   find v(out,vout0) at=t_lat1
-meas tran res_t1  find v(out,vout0) at=t_v1
-meas tran res_t2  find v(out,vout0) at=t_v2
+meas tran res_u_o find v(out) at=t_lat1
+meas tran res_u_r find v(vout0) at=t_lat1
+let res_u = res_u_o - res_u_r
+meas tran res_t1_o find v(out) at=t_v1
+meas tran res_t1_r find v(vout0) at=t_v1
+let res_t1 = res_t1_o - res_t1_r
+meas tran res_t2_o find v(out) at=t_v2
+meas tran res_t2_r find v(vout0) at=t_v2
+let res_t2 = res_t2_o - res_t2_r
 let untrimmed_mv = res_u/4*1e3
 let trimmed_mv = res_t1/4*1e3
 let trimmed2_mv = res_t2/4*1e3
@@ -31,6 +37,11 @@ let last = length(time) - 1
 let code = (v(code0_a)[last] gt 0.5) + 2*(v(code1_a)[last] gt 0.5) + 4*(v(code2_a)[last] gt 0.5)
 let code = code + 8*(v(code3_a)[last] gt 0.5) + 16*(v(code4_a)[last] gt 0.5) + 32*(v(code5_a)[last] gt 0.5)
 let cal_sat = v(cal_sat_a)[last] gt 0.5
-print untrimmed_mv trimmed_mv trimmed2_mv drift_mv code cal_sat
+print untrimmed_mv
+print trimmed_mv
+print trimmed2_mv
+print drift_mv
+print code
+print cal_sat
 .endc
 .end

@@ -6,7 +6,7 @@
 * FD above VDDA: RST's release and TX's rising edge couple FD up (pMOS reset, gates swing only
 * 0..VDDA); above VDDA the RST pMOS (gate and well at VDDA) conducts from FD, by an amount that
 * differs between dark, faint and full frames and so survives the dark subtraction. TX and RST are
-* therefore the narrowest contacted devices: FD ends VDDA + 0.04 V after release and
+* therefore the narrowest contacted devices: FD ends VDDA + 0.045 V after release and
 * VDDA + 0.10 V while TX is high (was + 0.07 / + 0.17 V with 0.5u devices); RST's conduction
 * during TX falls from 33 pA to ~2 pA at tt (benches/pixel.sp: ratio 0.99 at every corner).
 .subckt pixel VDDA PD TX RSTB SEL COL VSS
