@@ -3,7 +3,7 @@
 * half cell to VTRIMH at 1.1 us), then in phase A the column ramps slowly from 1.7 V down to 1.4 V
 * over 20 us (2..22 us), driven by a bench source through 1 kOhm onto the 2 pF line, so OUT rises
 * from 0.9 V to 2.1 V. OUT is resampled every 10 ns (linearize) and fitted against the column node
-* by least squares over 2.3..22 us (the ramp less its first 1.5%, where the loop's constant lag
+* by least squares over 2.3..22 us (benches/inl_fit.py, run after the deck) (the ramp less its first 1.5%, where the loop's constant lag
 * of ~50 ns builds up). inl_pct = largest deviation from that line / 1.2 V * 100; gain = -slope.
 .include ../cells/col_bias.spice
 .include ../cells/cds_ota.spice
@@ -66,18 +66,13 @@ set num_threads=1
 save v(out) v(col)
 tran 10n 22u 0 5n
 linearize v(out) v(col)
-* samples 230..2200 of the 10 ns grid = 2.3..22 us
-let xs = v(col)[230,2200]
-let ys = v(out)[230,2200]
-let mx = mean(xs)
-let my = mean(ys)
-let slope = mean((xs - mx)*(ys - my))/mean((xs - mx)^2)
-let resid = ys - (my + slope*(xs - mx))
-let inl_pct = 100*vecmax(abs(resid))/1.2
-let gain = -slope
+* the whole record goes to the fit, which keeps 2.3..22 us (its --from and --to)
+let xs = v(col)
+let ys = v(out)
 let span = vecmax(ys) - vecmin(ys)
 echo "OUT span in the fit window $&span V"
-echo "gain = $&gain"
-echo "inl_pct = $&inl_pct"
+* the least-squares fit is benches/inl_fit.py (the bench's post script): inl_pct and gain
+set wr_vecnames
+wrdata inl_data.txt xs ys
 .endc
 .end

@@ -30,7 +30,7 @@ XD5  VSS VSS cap_cmim w=9.07u l=9.07u
 XD6  VSS VSS cap_cmim w=9.07u l=9.07u
 * estimated parasitics (estimates, before extraction): bottom plates ~1 fF a unit to the substrate,
 * X routing and top-plate fringe ~5 fF
-Cpcol COL VSS 8f
-Cpcfb CFB VSS 2f
-Cpx   X   VSS 5f
+XCpcol COL VSS cparasitic c=8f
+XCpcfb CFB VSS cparasitic c=2f
+XCpx   X   VSS cparasitic c=5f
 .ends cds_caps

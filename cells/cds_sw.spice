@@ -22,5 +22,5 @@ XS2D CFB S2B CFB VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1
 XS3N CFB S3  OUT VSS  sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS3P CFB S3B OUT VDDA sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * estimated wire loads (estimates, before extraction)
-Cw1 CFB VSS 3f
+XCw1 CFB VSS cparasitic c=3f
 .ends cds_sw

@@ -35,6 +35,6 @@ XMB2 MID VBNF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMC1 COL VBNC MID VSS sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMC2 COL VBNC MID VSS sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * wire load on the internal nodes (estimate)
-CMID MID VSS 3f
-CVBNF VBNF VSS 2f
+XCMID MID VSS cparasitic c=3f
+XCVBNF VBNF VSS cparasitic c=2f
 .ends col_sink

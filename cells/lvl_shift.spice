@@ -24,7 +24,7 @@ XP3 OUT A VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XN4 OUTB B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP4 OUTB B VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * estimated wire loads of the internal nodes (estimates, not extracted)
-CA A VSS 3f
-CB B VSS 3f
-CINB INB VSS 2f
+XCA A VSS cparasitic c=3f
+XCB B VSS cparasitic c=3f
+XCINB INB VSS cparasitic c=2f
 .ends lvl_shift

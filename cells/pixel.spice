@@ -25,7 +25,7 @@ XSF VDDA FD SFS VSS sg13_hv_nmos w=0.6u l=1.2u ng=1 as=0.204p ad=0.204p ps=1.88u
 * column level, so the faint-light gain matches the full swing's (2u gave -2.3% at the top)
 XSEL SFS SEL COL VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * wire load on FD (estimate)
-CFD FD VSS 3.5f
+XCFD FD VSS cparasitic c=3.5f
 * wire load on the SF's source (estimate)
-CSFS SFS VSS 1f
+XCSFS SFS VSS cparasitic c=1f
 .ends pixel

@@ -113,12 +113,12 @@ XNHH ph H  VTRIMH VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd
 XPHH ph HB VTRIMH VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * estimated wire loads (estimates, before extraction): X routing over the array ~5 fF; each plate
 * net ~1 fF plus its bottom-plate parasitic (~1% of its units)
-Cwx X  VSS 5f
-Cw0 p0 VSS 1f
-Cw1 p1 VSS 1f
-Cw2 p2 VSS 1.5f
-Cw3 p3 VSS 2f
-Cw4 p4 VSS 3f
-Cw5 p5 VSS 5f
-Cwh ph VSS 1f
+XCwx X  VSS cparasitic c=5f
+XCw0 p0 VSS cparasitic c=1f
+XCw1 p1 VSS cparasitic c=1f
+XCw2 p2 VSS cparasitic c=1.5f
+XCw3 p3 VSS cparasitic c=2f
+XCw4 p4 VSS cparasitic c=3f
+XCw5 p5 VSS cparasitic c=5f
+XCwh ph VSS cparasitic c=1f
 .ends trim_dac
