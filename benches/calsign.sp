@@ -1,4 +1,5 @@
 calsign: calibration from a forced positive or negative pre-trim residual (DR-1 sign chain)
+* Supplies up at 1.0 us, RST_N released 10 us later (datasheet timing: the sink's bias is settled).
 * A bench-side charge step onto X during the phase-A settle of the calibration, before the search:
 * 20 fF of cap_cmim from a source that steps by -resid x 50, i.e. an input-referred residual of
 * about +resid volts added to the column's own (Cin / 20 fF ~ 50). The search must end with the
@@ -9,7 +10,7 @@ calsign: calibration from a forced positive or negative pre-trim residual (DR-1 
 *   code        the held code (above 32 for a positive residual, below for a negative one)
 .include ../cells/column.spice
 .include rig/column_rig.spi
-.param t_rel=4.025u t_start1=40u t_start2=41u iph=0 t_light=1 t_stop=16u
+.param t_rel=11.025u t_start1=40u t_start2=41u iph=0 t_light=1 t_stop=22.7u
 .param resid=0.012
 
 * residual step: S1 opens 32 cycles after release (2 sync + 20 wait + 10 phase R); step 5 later
@@ -18,7 +19,7 @@ VRS  rstep 0 PWL(0 0 {t_rel+3.7u} 0 {t_rel+3.71u} {-resid*50})
 
 .control
 set num_threads=1
-tran 10n 15.6u
+tran 10n 22.7u
 meas tran t_lat1 when v(xcol.latch_clk)=0.5 rise=1
 meas tran t_done when v(cal_done_a)=0.5 rise=1
 meas tran res_u_o find v(out) at=t_lat1

@@ -7,7 +7,8 @@ column: the whole column from power-up, controller through d_cosim: calibration,
 *   idd_ua      mean VDDA current from RST_N's release to the end of the light frame
 *   swing_mv    column swing of the light frame (reset level at S1's opening - level at VALID)
 *   col_min_v   lowest column level of the light frame; sink_margin_v = col_min_v - 0.45 V,
-*               the column sink's compliance budget (measured 0.37-0.42 V by benches/pixel.sp)
+*               the column sink's compliance budget (measured 0.37-0.44 V by benches/pixel.sp)
+*   code, sat   the held trim code and CAL_SAT (1: the search ended at code 0 or 63)
 .include ../cells/column.spice
 .include rig/column_rig.spi
 .param t_rel=11.025u t_start1=23.2u t_start2=29.2u iph=440p t_light=29u t_stop=35u
@@ -44,7 +45,7 @@ let idd_ua = -idd*1e6
 let last = length(time) - 1
 let code = (v(code0_a)[last] gt 0.5) + 2*(v(code1_a)[last] gt 0.5) + 4*(v(code2_a)[last] gt 0.5)
 let code = code + 8*(v(code3_a)[last] gt 0.5) + 16*(v(code4_a)[last] gt 0.5) + 32*(v(code5_a)[last] gt 0.5)
-let cal_sat = v(cal_sat_a)[last] gt 0.5
+let sat = v(cal_sat_a)[last] gt 0.5
 print cal_cycles
 print gain
 print idd_ua
@@ -54,7 +55,7 @@ print out_dark_mv
 print col_min_v
 print sink_margin_v
 print code
-print cal_sat
+print sat
 rusage time
 .endc
 .end

@@ -1,7 +1,8 @@
 sa_latch bench: input offset of one mismatch sample, decision time at 1 mV overdrive
-* One sa_latch as in the column: VBP from a PU diode carrying 5 uA (the bias contract's VBP),
-* INN at 0.9 V (VOUT0) through 1 kOhm, INP from a source through 1 kOhm, CLK from a kit
-* sg13g2_buf_1 on VDDD fed through 1 kOhm with 1 ns edges, CMP loaded by a kit sg13g2_buf_1
+* One sa_latch as in the column: VBP from the column's col_bias (the bias contract's VBP), its
+* other VBP loads in the column estimated as 0.5 pF (the OTA's two 36u/2u PU arrays, 0.23 pF
+* each by .op at tt, and 40 fF of wire), INN at 0.9 V (VOUT0) through 1 kOhm, INP from a
+* source through 1 kOhm, CLK from a kit sg13g2_buf_1 on VDDD fed through 1 kOhm with 1 ns edges, CMP loaded by a kit sg13g2_buf_1
 * (the controller's input flop).
 * Clock: 200 ns period, high (evaluate) 100 ns, as LATCH in the controller (one cycle high,
 * reset before and after). Offset: a binary search over 12 clock cycles inside one transient:
@@ -9,13 +10,18 @@ sa_latch bench: input offset of one mismatch sample, decision time at 1 mV overd
 * resume), from +-16 mV down to 8 uV. offset_mv = INP - INN at the trip point (CMP = 1 above).
 * Then decision_ns: CLK rise (VDDD/2) to CMP (VDDD/2), worse of the two directions, at trip +1 mV
 * after a decision at trip -10 mV, and at trip -1 mV after one at trip +10 mV.
+* vbp_kick_mv: peak-to-peak of VBP over the last two cycles (the latch's tail switching as the
+* column's other VBP loads see it).
 .include ../cells/sa_latch.spice
+.include ../cells/col_bias.spice
 
+* the latch on its own VDDA source (va) so that its current is read alone; col_bias on vab
 va vdda 0 {vdd}
+vab vddab 0 {vdd}
 vd vddd 0 {vddd}
-* bias: the contract's VBP, a PU diode (sg13_hv_pmos 6u/2u) carrying 5 uA
-xpb vbp vbp vdda vdda sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-ib vbp 0 5u
+* bias: the column's col_bias; VBP's other loads (OTA folded sources, wire) as a cap (estimate)
+xbias vddab 0 vbn vbnc vbp vbpc col_bias
+cvbp vbp 0 0.5p
 * inputs through 1 kOhm
 vinn inns 0 0.9
 rinn inns inn 1k
@@ -30,7 +36,7 @@ xld cmpo cmp vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(cmp) v(clk) v(vddd) v(inp) i(va)
+save v(cmp) v(clk) v(vddd) v(inp) v(vbp) i(va)
 * stops in the reset phase of each cycle, 150 ns after the rising edge
 let k = 0
 repeat 15
@@ -122,16 +128,21 @@ let offset_mv = trip*1e3
 if abs(trip) > 15.9m
   let offset_mv = 1e3*trip/abs(trip)
 end
-* supply current: idle (reset phase) and while evaluating, tail included, bias diode excluded
+* VBP disturbance by the latch's tail switching: peak-to-peak over the last two cycles
+meas tran vbp_max max v(vbp) from=2.9u to=3.3u
+meas tran vbp_min min v(vbp) from=2.9u to=3.3u
+let vbp_kick_mv = (vbp_max - vbp_min)*1e3
+* latch supply current (col_bias excluded): idle (reset phase) and while evaluating
 meas tran i_idle avg i(va) from=3.02u to=3.09u
 meas tran i_eval avg i(va) from=3.11u to=3.19u
-let idd_idle_ua = -i_idle*1e6 - 5
-let idd_eval_ua = -i_eval*1e6 - 5
+let idd_idle_ua = -i_idle*1e6
+let idd_eval_ua = -i_eval*1e6
 echo "rise_ns = $&dec_r"
 echo "fall_ns = $&dec_f"
 echo "wrong_decisions = $&bad"
 echo "idd_idle_ua = $&idd_idle_ua"
 echo "idd_eval_ua = $&idd_eval_ua"
+echo "vbp_kick_mv = $&vbp_kick_mv"
 echo "decision_ns = $&decision_ns"
 echo "offset_mv = $&offset_mv"
 .endc

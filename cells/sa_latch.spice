@@ -7,14 +7,16 @@
 * lvl_shift core: kit inverter, cross-coupled hv pair, same sizes as cells/lvl_shift.spice) that
 * makes CKR, the reset clock at VDDA level (high = reset). CKR drives the nMOS reset switches,
 * CKT (CKR delayed) the pMOS tail switch: the tail is off while idle, no static current.
-* Tail: 12 PU units (sg13_hv_pmos 6u/2u at VBP, 5 uA each) = 60 uA while evaluating only;
-* a current-limited tail keeps the pair at low overdrive (DR-4), where its offset is its Vth
-* mismatch alone.
-* Offset: input pair 40u/2.5u (100 um2 each): kit HV pMOS 4.5 mV.um -> sigma(dVth) = 0.64 mV;
-* whole cell: sigma ~1.35 mV over 8 tt seeds (OPEN against the 1 mV row, see design notes);
-* the cross-coupled pMOS and nMOS are referred to the input divided by the
-* pair's gain during integration (pMOS 16u/2u, nMOS 8u/1u); reset switches released under
-* equalisers; SR latch behind buffers. Equal capacitance on INP and INN by symmetry.
+* Tail: 20 PU units (sg13_hv_pmos 6u/2u at VBP, 5 uA each) = 100 uA while evaluating only,
+* then a switch to TAIL; no current while idle.
+* Offset (kit mismatch: dVth 4.5 mV.um pMOS, 7 mV.um nMOS, and dL, dW 3 nm per device NOT
+* scaled by area). Simulated sensitivities at tt (one device shifted at a time, col_bias bench),
+* referred sigma of each pair: input pair dVth 0.46 mV, input pair dL 0.64 mV, pMOS latch
+* dVth 0.36 / dL 0.53 mV, nMOS latch dVth 0.99 / dL 0.28 mV: rss ~1.44 mV (OPEN against the
+* 1 mV row, see docs/notes-latch-offset.md). dL acts through beta (Vov/2 * dL/L): the pair runs
+* at high overdrive just after the tail switch closes, when the tail devices' drain node (TS,
+* idle at VDDA) dumps its charge into TAIL; the latch devices see large Vgs.
+* Equal capacitance on INP and INN by symmetry.
 * Junction areas for one finger: as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
 .subckt sa_latch VDDA VDDD VSS INP INN CLK VBP CMP
 * ---- clock level shifter: CLK (VDDD) -> CKR (VDDA, high = reset) ----
@@ -30,9 +32,10 @@ XCP3 CKR CKB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u
 * dummy inverter load on CKA so both sides of the core see the same load
 XCN4 CKD CKA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCP4 CKD CKA VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* ---- tail: 12 PU units at VBP (60 uA), then the switch (on while CKT is low) ----
-* 60 uA for the decision time (<= 20 ns at 1 mV); it flows only while CLK is high (one cycle
-* in ten of the search, none in frames)
+* ---- tail: 20 PU units at VBP (100 uA), then the switch (on while CKT is low) ----
+* 100 uA for the decision time (<= 20 ns at 1 mV with the 80u pair: 16 units gave 20.7 ns at
+* ss_hot, 20 units 18.5 ns; each added unit raises the latch pairs' referred share);
+* it flows only while CLK is high (one cycle in ten of the search, none in frames)
 XT1 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XT2 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XT3 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -45,28 +48,39 @@ XT9 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=
 XT10 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XT11 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XT12 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT13 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT14 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT15 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT16 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT17 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT18 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT19 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT20 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * CKT: CKR delayed by two inverters, so the tail turns on only after the reset switches are
 * off (their Vth mismatch would otherwise steer tail current: an offset term); first stage
-* small (slow), second drives the switch gate
+* small (slow); second stage: strong pull-up (switch off fast), weak long pull-down, so the
+* switch closes over ~1 ns and TS's charge enters TAIL less abruptly (pair dL term 0.37 -> 0.34 mV/3 nm)
 XD1 CKM CKR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XD2 CKM CKR VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD3 CKT CKM VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD3 CKT CKM VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XD4 CKT CKM VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* switch: wide enough to drop < 0.1 V at 60 uA, short
-XTS TAIL CKT TS VDDA sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* ---- input pair: 100 um2 each for sigma(offset) ~0.65 mV; W/L 16 gives Vov ~0.3 V at 30 uA ----
-* 4 fingers of 10u (drains: 2 inner strips, sources: 3) to keep DP/DN light;
+* switch: wide enough to drop < 0.1 V at 100 uA, short
+XTS TAIL CKT TS VDDA sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* ---- input pair: 200 um2 each for sigma(dVth) 0.45 mV; W/L 32 lowers Vov (gm/I up, which also
+* divides the latch devices' terms; dL/beta term 0.47 -> 0.37 mV per 3 nm against 40u/2.5u) ----
+* gate area ~0.96 pF each (Cox ~4.8 fF/um2); the OTA sees Cgd and, in reset, Cgs in series with TAIL
+* 8 fingers of 10u (drains: 4 inner strips, sources: 5) to keep DP/DN light;
 * own n-well tied to TAIL (b = s): no body effect, no well-to-source mismatch term
-XM1 DP INP TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4 as=10.2p ad=6.8p ps=62u pd=41.4u
-XM2 DN INN TAIL TAIL sg13_hv_pmos w=40u l=2.5u ng=4 as=10.2p ad=6.8p ps=62u pd=41.4u
+XM1 DP INP TAIL TAIL sg13_hv_pmos w=80u l=2.5u ng=8 as=17p ad=13.6p ps=103.4u pd=82.7u
+XM2 DN INN TAIL TAIL sg13_hv_pmos w=80u l=2.5u ng=8 as=17p ad=13.6p ps=103.4u pd=82.7u
 * ---- regenerative latch: cross-coupled pMOS on the pair drains, cross-coupled nMOS to VSS ----
 * OUTP rises when INP > INN: less current in XM1 (higher gate) -> DN leads -> OUTP leads
-* pMOS 16u/2u: its Vth mismatch reaches the input divided by ~3.5 (simulated): 1.1 mV -> 0.32 mV
+* pMOS 16u/2u: its Vth mismatch reaches the input divided by ~3.1 (simulated): 1.1 mV -> 0.36 mV
 XM3 OUTN OUTP DP VDDA sg13_hv_pmos w=16u l=2u ng=2 as=3.6p ad=2.72p ps=18.7u pd=16.3u
 XM4 OUTP OUTN DN VDDA sg13_hv_pmos w=16u l=2u ng=2 as=3.6p ad=2.72p ps=18.7u pd=16.3u
-* nMOS 8u/1u: divided by ~3 (simulated): 3.5 mV -> ~1.1 mV, the largest term (OPEN: 16u/2u
-* cost 4 ns of decision for no gain in sigma over 8 seeds; a long, low-gm latch pair made both
-* terms worse: the latch's own threshold sets when each side starts)
+* nMOS 8u/1u: divided by ~3.5 (simulated, 100 uA tail): 3.5 mV -> 0.99 mV, the largest term (OPEN:
+* 16u/2u cost 4 ns of decision; a long, low-gm latch pair made both terms worse: the latch's own
+* threshold sets when each side starts)
 XM5 OUTN OUTP VSS VSS sg13_hv_nmos w=8u l=1u ng=2 as=1.8p ad=1.36p ps=10.7u pd=8.3u
 XM6 OUTP OUTN VSS VSS sg13_hv_nmos w=8u l=1u ng=2 as=1.8p ad=1.36p ps=10.7u pd=8.3u
 * ---- reset switches: pair drains and outputs to VSS while CKR is high ----

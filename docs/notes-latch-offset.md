@@ -1,0 +1,95 @@
+# Design notes: StrongARM latch offset (group latch-offset)
+
+Design failures met, cause and fix, one line each; then the measurements behind them and what
+is still open.
+
+- sa_latch, per-device breakdown with the kit's `mm_ok=0` on all devices but one: the pieces did
+  not add up to the whole (seed 6: -0.60 mV summed against -2.93 mV), since a device with
+  `mm_ok=0` draws no random numbers and every later device gets another draw. Fix: read each
+  device's drawn delvto, factuo, l, w from `show all` of the full run and apply them explicitly,
+  one device at a time, through a scratch wrapper of the PSP model; the pieces then add up
+  (seed 6: -2.92 against -2.93 mV).
+- sa_latch, offset budget counted dVth only: the kit also draws dL and dW of 3 nm per device,
+  not scaled by area. dL acts through beta (Vov/2 * dL/L) and is as large as dVth: input pair
+  40u/2.5u 0.66 mV (dVth 0.65 mV), pMOS latch 16u/2u 0.62 mV (dVth 0.32 mV). Area does not
+  reduce it; a longer L or a lower overdrive does. Not fixed (see Open).
+- sa_latch, tail switch between the PU units and TAIL: while idle the PU drains (TS) sit at VDDA;
+  when the switch closes their charge dumps into TAIL and the pair starts at a high overdrive
+  (low gm/I), so the preamp gain before the latch pairs engage is only ~3 (nMOS latch term 1.18 mV).
+  Switch at the VDDA side instead (no dump) cut the nMOS term to 0.29 mV and the whole to 0.85
+  mV, but the decision took 28.6-33 ns and VBP was kicked 127 mV. Kept the switch at TAIL; it
+  closes more slowly now (weak CKT pull-down), a small gain (0.99 -> 0.94 mV).
+- sa_latch, bench VBP from an ideal 5 uA and a diode: it hid that the tail switching kicks the
+  column's VBP by 63 mV peak-to-peak (first cut; 70 mV now), which also slowed the decision
+  1.5 ns. Fix of the bench: col_bias and a 0.5 pF estimate of the column's other VBP loads; the
+  kick itself is open.
+- sa_latch, input pair 80u/2.5u with the first cut's 60 uA tail: sigma estimate 0.94 mV but the
+  decision took 22.6 ns (tt, col_bias). 16 PU units (80 uA): 18.9 ns at tt but 20.7 ns at ss_hot
+  (12 samples: up to 21.1 ns), sigma estimate 1.16 mV (12 samples at tt: 1.49 mV). Fix: 20 PU
+  units (100 uA) only while evaluating: 18.5 ns at ss_hot, sigma estimate 1.44 mV.
+- sa_latch, cross-coupled pMOS in wells tied to their sources (DP, DN) to remove their body
+  effect (DP rises to ~1.8 V, near TAIL, putting the pair in triode): the search ended at the
+  range end with two wrong decisions. Reverted; not analysed further.
+
+## Method
+
+Scratch decks only (nothing of it in the project): the bench's netlist at a seed with the kit's
+mismatch sections, an `op` with `show all` gives every device's drawn delvto, factuo, l and w;
+the same netlist with the nominal sections and a wrapper of the kit's PSP model taking
+delvto, factuo, l + dl, w + dw per instance applies any subset of the draws. The offset is linear
+in them (sum of the parts within 0.02 mV of the whole). Sensitivities: +2 mV delvto and +3 nm dl
+on one device of each pair, nominal otherwise; referred sigma of a pair = shift/2 mV *
+sigma(dVth of one device) * sqrt(2), or shift/3 nm * 3 nm * sqrt(2).
+
+## Seed 6 of the first cut (-2.93 mV at tt)
+
+| part | offset | draw |
+|---|---|---|
+| nMOS latch pair M5/M6 | -1.91 mV | dVth(M5) - dVth(M6) = -6.4 mV (2.6 sigma of 3.5 mV) |
+| input pair M1/M2 | -1.23 mV | dVth 0.55 mV -> -0.56 mV; dL 3.4 nm -> -0.53 mV |
+| pMOS latch pair M3/M4 | +0.20 mV | |
+| all others (reset, equalisers, buffers, SR latch, tail, clock) | +0.03 mV | |
+
+The nMOS latch pair dominates it, with the input pair's dL second.
+
+## Variants, tt, referred sigma of each pair (mV)
+
+| variant | pair dVth | pair dL | pMOS dVth | pMOS dL | nMOS dVth | nMOS dL | rss | decision ns | VBP kick mV |
+|---|---|---|---|---|---|---|---|---|---|
+| first cut: 40u/2.5u, 60 uA, switch at TAIL (ideal VBP) | 0.65 | 0.66 | 0.32 | 0.62 | 1.18 | 0.32 | 1.69 | 14.8 (16.3 col_bias) | 63 |
+| switch at VDDA, 60 uA (ideal VBP) | 0.65 | 0.35 | 0.25 | 0.17 | 0.29 | 0.08 | 0.85 | 33.4 (28.6 col_bias) | 127 |
+| 80u/2.5u pair, 60 uA | 0.46 | 0.53 | 0.34 | 0.32 | 0.51 | 0.14 | 0.99 | 22.0 | 65 |
+| 80u/2.5u, switch at VDDA, 100 uA | 0.46 | 0.40 | 0.31 | 0.22 | 0.32 | 0.09 | 0.79 | 30.0 | 161 |
+| 80u/2.5u, 60 uA, slow switch | 0.46 | 0.48 | 0.32 | 0.28 | 0.49 | 0.14 | 0.94 | 22.6 | 63 |
+| 80u/2.5u, 80 uA, slow switch | 0.46 | 0.55 | 0.34 | 0.39 | 0.73 | 0.20 | 1.16 | 18.9 (20.7 ss_hot) | 70 |
+| **chosen: 80u/2.5u, 100 uA, slow switch** | 0.46 | 0.64 | 0.36 | 0.53 | 0.99 | 0.28 | 1.44 | 16.6 (18.5 ss_hot) | 75 |
+
+The nMOS latch term follows the preamp gain: it falls from 1.18 to 0.29 mV when the tail
+charge dump is removed, and rises again with the tail current: at a fixed decision time the
+switch-at-TAIL StrongARM trades the two rows against each other. The estimate (rss) is for the
+true sigma; the 12 fixed samples are in the table below.
+
+## Sample 12 of the 80 uA variant (+3.37 mV at tt)
+
+Input pair +1.93 mV (dL 7.5 nm between M1 and M2, 1.8 sigma, and dVth -0.98 mV), pMOS latch
+pair +0.99 mV (dL 8.2 nm, 1.9 sigma), nMOS latch pair +0.45 mV, all others +0.05 mV. The
+area-independent dL draws dominate it.
+
+## Open
+
+- latch.offset_mv sigma: 1.49 mV at tt over the 12 samples (row: 1 mV), not met. What is left
+  to try, from the numbers above: (1) longer L where dL dominates: pair 5u (dL term halves at
+  the same Vov; keep W/L with the area, which doubles the gate area to ~1.9 pF a side) and
+  pMOS latch 4u; (2) remove the tail charge dump without moving the switch to VDDA (the VDDA
+  switch cuts the latch terms 3x but is slow and kicks VBP), e.g. a tail that stays in
+  saturation during reset by another path than VDDA, or a precharge of TAIL to its evaluation
+  level; (3) raise the preamp gain with the pair kept in saturation: DP/DN rise to ~1.8 V, close
+  to TAIL, because the cross-coupled pMOS sit in a VDDA well (body effect); a well at TAIL
+  shared with the pair may keep it in saturation (not tried).
+- VBP kick: 70 mV peak-to-peak on the column's VBP at every latch evaluation (col_bias with 0.5
+  pF of other loads), recovering in tens of ns. It modulates the OTA's folded current sources
+  while the latch decides. The column/offset benches should show whether it moves OUT at the
+  decision; a local RC (rhigh + MIM to VDDA) on the latch's tail gates would confine it.
+- Input capacitance: the pair is now 80u/2.5u (gate area ~0.96 pF a side, Cox ~4.8 fF/um2); in
+  evaluation the OTA output sees Cgs bootstrapped by TAIL plus Cgd and the kickback of DP; the
+  column's settle bench should be rerun with this cell.
