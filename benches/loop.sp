@@ -63,6 +63,10 @@ XCP  col x cfb 0 cds_caps
 XDAC x vtriml vtrimh dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dlo dlo dhi vdda 0 trim_dac
 Cnext out 0 1p                        $ next stage (1 pF)
 Cwout out 0 20f                       $ OUT wire (estimate)
+* the trim comparator's input on OUT: latch_pre's pair gate (120u/1.5u, ~0.4 pF), as a capacitor
+* (with latch_pre itself in this deck the operating point fails to converge; the column bench
+* carries the real cell)
+Cpre  out 0 0.4p
 Cwx   x 0 10f                         $ X wire (estimate)
 * DC level of OUT in phase A (X floats there): 1 TH from OUT - vsh to X
 Vsh  out outs {vsh}
