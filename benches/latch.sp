@@ -1,4 +1,8 @@
-sa_latch bench: input offset of one mismatch sample, decision time at 1 mV overdrive
+sa_latch bench: input offset of one mismatch sample, alone and behind latch_pre; decision time at 1 mV
+* Two comparators of one mismatch sample side by side: (1) the sa_latch alone, as below; (2) the
+* comparator as the column wires it, latch_pre in front of a second sa_latch whose VBP comes
+* through the column's RC filter (0.5 MOhm rhigh, 2 pF cap_cmim). Both are searched at once.
+* comp_offset_mv: the comparator's (2) input offset, found by the same search on its own input.
 * One sa_latch as in the column: VBP from the column's col_bias (the bias contract's VBP), its
 * other VBP loads in the column estimated as 0.5 pF (the OTA's two 36u/2u PU arrays, 0.23 pF
 * each by .op at tt, and 40 fF of wire), INN at 0.9 V (VOUT0) through 1 kOhm, INP from a
@@ -14,6 +18,7 @@ sa_latch bench: input offset of one mismatch sample, decision time at 1 mV overd
 * column's other VBP loads see it).
 .include ../cells/sa_latch.spice
 .include ../cells/col_bias.spice
+.include ../cells/latch_pre.spice
 
 * the latch on its own VDDA source (va) so that its current is read alone; col_bias on vab
 va vdda 0 {vdd}
@@ -33,10 +38,20 @@ rclk clks clka 1k
 xcb clk clka vddd 0 sg13g2_buf_1
 xl vdda vddd 0 inp inn clk vbp cmp sa_latch
 xld cmpo cmp vddd 0 sg13g2_buf_1
+* (2) the comparator as in the column: latch_pre, then sa_latch on the filtered VBP
+vinn2 inn2s 0 0.9
+rinn2 inn2s inn2 1k
+vinp2 inp2s 0 0.9
+rinp2 inp2s inp2 1k
+xpre2 vddab 0 inp2 inn2 lp2 ln2 vbp latch_pre
+xl2 vddab vddd 0 lp2 ln2 clk vbpl cmp2 sa_latch
+xrf2 vbp vbpl 0 rhigh w=0.5u l=184u b=0
+xcf2 vbpl vddab cap_cmim w=36.5u l=36.5u
+xld2 cmpo2 cmp2 vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(cmp) v(clk) v(vddd) v(inp) v(vbp) i(va)
+save v(cmp) v(cmp2) v(clk) v(vddd) v(inp) v(vbp) i(va)
 * stops in the reset phase of each cycle, 150 ns after the rising edge
 let k = 0
 repeat 15
@@ -47,6 +62,9 @@ end
 let lo = -16m
 let hi = 16m
 let mid = 0
+let lo2 = -16m
+let hi2 = 16m
+let mid2 = 0
 let bad = 0
 tran 0.1n 3.3u
 * ---- binary search, cycles 0..11 ----
@@ -59,6 +77,13 @@ repeat 12
     let lo = mid
   end
   let mid = (lo+hi)/2
+  let c2 = v(cmp2)[length(v(cmp2))-1]/v(vddd)[length(v(vddd))-1]
+  if c2 > 0.5
+    let hi2 = mid2
+  else
+    let lo2 = mid2
+  end
+  let mid2 = (lo2+hi2)/2
   let k = k + 1
   if k < 12
     let vnew = 0.9 + mid
@@ -66,9 +91,12 @@ repeat 12
     let vnew = 0.9 + mid - 10m
   end
   alter vinp dc = $&vnew
+  let vnew2 = 0.9 + mid2
+  alter vinp2 dc = $&vnew2
   resume
 end
 let trip = mid
+let trip2 = mid2
 * ---- cycle 12 decided at trip -10 mV; cycle 13 at trip +1 mV ----
 let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
 if c > 0.5
@@ -145,5 +173,10 @@ echo "idd_eval_ua = $&idd_eval_ua"
 echo "vbp_kick_mv = $&vbp_kick_mv"
 echo "decision_ns = $&decision_ns"
 echo "offset_mv = $&offset_mv"
+let comp_offset_mv = trip2*1e3
+if abs(trip2) > 15.9m
+  let comp_offset_mv = 1e3*trip2/abs(trip2)
+end
+echo "comp_offset_mv = $&comp_offset_mv"
 .endc
 .end

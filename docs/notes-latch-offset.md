@@ -69,6 +69,22 @@ charge dump is removed, and rises again with the tail current: at a fixed decisi
 switch-at-TAIL StrongARM trades the two rows against each other. The estimate (rss) is for the
 true sigma; the 12 fixed samples are in the table below.
 
+## Sign-off figures of the chosen cell (12 samples each)
+
+`signoff sim signoff/colreadout.toml latch --corner C --samples 12 -j 2` (ss_cold without
+--samples, which ran the row's 12 samples too):
+
+| corner | offset sigma (row <= 1 mV) | offset mean | decision, nominal (samples) (row <= 20 ns) | VBP kick | latch I_eval avg / idle |
+|---|---|---|---|---|---|
+| tt | 1.34 mV, missed | +0.35 mV | 16.6 ns (16.3-16.9) | 75 mV | 40.8 / 0.06 uA |
+| ss_hot | 1.27 mV, missed | +0.35 mV | 18.5 ns (18.3-18.8) | 70 mV | 33.1 / 0.05 uA |
+| ss_cold | 0.90 mV, met | +0.19 mV | 17.8 ns (17.5-18.1) | 62 mV | 31.4 / 0.05 uA |
+| ff_cold | 1.66 mV, missed | +0.47 mV | 14.7 ns (14.5-14.9) | 84 mV | 50.4 / 0.06 uA |
+
+I_eval is the average over 80 ns of the evaluation phase (100 uA while the tail runs, none after
+the decision). Fixed seeds draw other values once the device count changes, so samples of
+different variants are not paired.
+
 ## Sample 12 of the 80 uA variant (+3.37 mV at tt)
 
 Input pair +1.93 mV (dL 7.5 nm between M1 and M2, 1.8 sigma, and dVth -0.98 mV), pMOS latch
@@ -77,7 +93,8 @@ area-independent dL draws dominate it.
 
 ## Open
 
-- latch.offset_mv sigma: 1.49 mV at tt over the 12 samples (row: 1 mV), not met. What is left
+- latch.offset_mv sigma: 1.34 mV tt, 1.27 ss_hot, 1.66 ff_cold over 12 samples (row: 1 mV),
+  not met; 0.90 mV at ss_cold. What is left
   to try, from the numbers above: (1) longer L where dL dominates: pair 5u (dL term halves at
   the same Vov; keep W/L with the area, which doubles the gate area to ~1.9 pF a side) and
   pMOS latch 4u; (2) remove the tail charge dump without moving the switch to VDDA (the VDDA
