@@ -1,4 +1,4 @@
-# Design notes: latch, level shifter, controller (group latch-logic)
+# Design notes: latch, level shifter, controller
 
 Design failures met, cause and fix, one line each.
 

@@ -1,4 +1,4 @@
-# Design notes: StrongARM latch offset (group latch-offset)
+# Design notes: StrongARM latch offset
 
 Design failures met, cause and fix, one line each; then the measurements behind them and what
 is still open.

@@ -1,6 +1,6 @@
 # Design notes: pixel and column sink against pixel.ratio and noise.input_uv
 
-Schematic figures from `cd /work/main && signoff sim signoff/colreadout.toml BENCH --corner C`
+Schematic figures from `signoff sim signoff/colreadout.toml BENCH --corner C`
 (no extraction). Cells changed: cells/pixel.spice, cells/col_sink.spice (col_bias unchanged).
 Benches changed: pixel.sp (TX pulses 0.2 us, as the controller's), noise.sp (FD held at its new
 reset level), startup.sp (new reported figure sink_us).

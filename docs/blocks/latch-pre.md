@@ -1,4 +1,4 @@
-# Design notes: kickback-isolating preamplifier latch_pre (group latch-pre)
+# Design notes: kickback-isolating preamplifier latch_pre
 
 Design failures met, cause and fix, one line each.
 

@@ -1,0 +1,101 @@
+# Design notes: each failure met, its cause and its fix
+
+One line or two a failure, by block. The block records in `docs/blocks/` hold the measurements
+behind them (each figure with the bench and corner that made it). All figures are schematic.
+
+## Whole column (cells/column.spice, benches column, offset, calsign)
+
+- Trim search ran to code 63 (or 55) whatever the residual: CMP read 1 at every bit. Cause: the
+  StrongARM's input pair (~0.15-0.23 pF of gate) sat directly on OUT, the OTA output in the
+  closed CDS loop (~1.3 pF), while its other input sat on VOUT0 (10 pF): at each evaluation OUT
+  jumped +300 mV within 30 ns (-400 mV at the reset edge) against 20 mV on VOUT0 (column bench
+  waveform, tt). Fix: latch_pre, a continuous-time preamplifier (gain 4.1, cascoded, diode
+  loads, 0.3 pF on each output) between (OUT, VOUT0) and the StrongARM, and the StrongARM's VBP
+  through 0.5 MOhm of rhigh and 2 pF of cap_cmim, since its tail gates kicked the shared VBP
+  by -57 mV and the OTA's folded sources carried that to OUT (8 mV). Kick at OUT now 0.18 mV
+  tt, 0.31 mV ss_hot, 0.24 mV ff_cold (latch_kick bench). The plan had counted on equal input
+  capacitance to cancel the kick (DR-4); the kick was a hundred times the residual, so matching
+  could not have done it.
+- Search from a forced -12 mV residual ended 3.4 mV off, and the residual kept creeping through
+  the search (16.4, 9.2, 5.7, 4.0, 3.2 mV at successive bits instead of halving). Cause: the
+  offset and calsign benches released RST_N 3 us after the supplies, before the column sink's
+  filtered gate (tau 0.64 us tt, settles to 0.1 % in 6-11 us) had settled: the column drifted
+  3 mV during the search (DR-5's failing case). Fix: both benches keep the datasheet timing,
+  RST_N 10 us after VDDA reaches 90 %: calsign then ends at +0.52 mV (code 21) and +0.24 mV
+  (code 46) from -10.6 mV and +14.0 mV (tt).
+- loop, settle and noise benches with latch_pre on OUT: the operating point failed (gmin and
+  source stepping), ngspice fell back to a transient operating point, and the settle bench read
+  a column drifting 1 mV/us (time_us 3.7). Cause: the convergence of the loop benches with the
+  preamplifier (latch_pre alone converges). Fix: these three benches load OUT with latch_pre's
+  input gate as a 0.4 pF capacitor and say so; the column, offset and calsign benches carry the
+  cell itself (they start from a supply ramp, not an operating point).
+- Bench measurement slips, each fixed in the deck: `meas ... find v(out,vout0)` is no vector in
+  a measure (two finds, then a difference); `{vddd}` is not expanded inside `.control` (fixed
+  0.5 V thresholds, below half the lowest VDDD); `print a b c` of scalars can fall into a table
+  with the time scale (one print a figure); a figure named like a digital node (`cal_sat`)
+  printed that node's event vector (renamed `sat`).
+
+## Pixel, column sink, bias (docs/blocks/pixel-bias.md, pixel-noise.md, column-path.md)
+
+- col_bias core current 3.9 uA against 5 uA: the square law overestimates an NU in moderate
+  inversion. Fix: rppd 27.5 um segments: 5.02 uA tt.
+- Start-up chain ending on VBNC did not start at ss_cold within 10 us (five thresholds in
+  series). Fix: the chain ends on VBN.
+- Start-up time and running leakage trade 1:1 through the same VBP - VBN window; chosen 4u/1u
+  diodes: leak 3.6 nA tt, 85 nA ff_cold (into VBN; no path of its own to the supply).
+- Sink compliance 0.46 V at ss_hot, then 0.452 V: cascode widened twice (now 2 x 6u/2u):
+  0.444 V.
+- Pixel dark frame lost 40 mV: TX's edge and RST's release lifted FD to VDDA + 0.22 V, where
+  RST conducts. Fix: FD ~5 fF, shorter TX pulses; then the resizing below.
+- Pixel faint/full ratio 0.91-0.94 (row 0.97..1.03): SEL's level-dependent drop (2u in triode)
+  and RST conducting from FD above VDDA during the transfer. Fix: SEL 10u/0.5u, TX 0.3u/0.5u,
+  RST 0.3u/0.4u (FD + 0.045 V after release, + 0.10 V under TX; RST's conduction 2 pA, was
+  33 pA), SF 0.6u/1.2u to keep 27 uV/e-: 0.990-0.994 at the four corners.
+- A longer RST (0.5u/2u) lifted FD to VDDA + 0.25 V by its own channel charge (ratio 0.46);
+  two stacked RST pMOS pumped FD from their middle node. Both dropped.
+- Column-line noise 498 uV tt (budget 60 uV, row 500 uV in all): col_bias's noise on VBN
+  turned into sink current. Fix: an RC on the sink's gate inside col_sink (rhigh ~0.6 MOhm,
+  1 pF of nMOS gate): input_uv 382 tt, 445 ss_hot, 331 ss_cold, 352 ff_cold.
+- A 2 pF MIM filter cap stopped col_bias's start-up chain (52 us in the ramp case at ss_cold);
+  tau 0.93 us left the sink 15 us from settled at ss_cold. Fix: 1 pF of MOS gate (1/3 of it
+  below Vth helps the start), 0.6 MOhm: start-up 4.8 us, sink within 0.1 % in 11.2 us.
+- Pixel bench: the photocharge taken as IPH x time followed the bench photodiode's image lag
+  (a capacitor photodiode refilled through TX's subthreshold barrier), not the pixel: ratio 0.52
+  at ss_cold. Fix: the charge that reaches FD is metered in the bench (an integrator on a 0 V
+  source, the pixel's own PD-port capacitance added back, checked against C dV within 0.05 %).
+- Pixel bench: chgtol 1e-14 C is coarse for a 5 fF node (feedthrough differed by 7 mV between
+  runs). Fix: chgtol=1e-18 in that deck. PD floating in the operating point (0.03 V or 2.4 V by
+  gmin) changed the dark reference. Fix: `.ic v(pd)=1.0`.
+
+## CDS core (docs/blocks/cds.md)
+
+- A control variable named `gmin` set ngspice's gmin option (1000 S). Renamed.
+- `let` vectors vanish when a later analysis opens a new plot. Kept in shell variables.
+- A 1 MOhm DC-feedback resistor loaded OUT (45 dB read). A 1 TH inductor with 1 F instead.
+- `linearize` resampled on the tran step, not the assumed grid: INL read 48 %. The fit now
+  takes the time window from the data (benches/inl_fit.py).
+- OTA current is 60 uA, not 90: the tail's 30 uA comes out of the folded sources. Kept.
+
+## Latch, level shifter, controller (docs/blocks/latch-logic.md, latch-offset.md, latch-pre.md)
+
+- A pMOS tail switch on VDDA cannot be turned off by a 1.2 V clock: the latch has its own
+  level-shift stage making the reset clock at VDDA.
+- 20 uA tail: 25 ns decision. Now 100 uA during evaluation only: 16.6 ns tt, 18.5 ns ss_hot.
+- Reset switches released with the tail on moved the trip by 0.34 mV per 5 mV of their Vth:
+  the tail now turns on after them (delayed clock) under equalisers.
+- A NOR SR latch on the StrongARM outputs gave the comparator a memory of its last decision:
+  equal inverters and a NAND SR latch.
+- Offset budget counted Vth mismatch only; the kit also draws a ~3 nm L and W mismatch per
+  device that no area removes (0.64 mV on the pair, 0.53 mV on the pMOS latch pair). Not fixed:
+  the StrongARM alone reads 1.34 mV sigma at tt over 12 samples (row 1 mV, pending); behind
+  latch_pre its share at the comparator's input is divided by 4.1.
+- Switch between the tail units and TAIL dumps the units' drain charge into TAIL at turn-on: the
+  pair starts at high overdrive, little gain before the latch pairs engage. A switch on the VDDA
+  side cut the latch terms 3x but took 28-33 ns and kicked VBP 127-161 mV: reverted, kept a
+  slower turn-on.
+- latch_pre with its wells on the sources: the kick drove the outputs past the cascodes, which
+  conducted backwards (17 mV at OUT). Wells on VDDA give 0.7 V of headroom. Without output
+  capacitance the kick at OUT was 1.8 mV: 0.3 pF of MIM a side. A cross-coupled load (gain 6-8)
+  gave 0.9-1.07 mV of offset: diode loads (gain 4.1), 0.70 mV.
+- `ln` as a subcircuit parameter is ngspice's log function; Icarus 13 has no `inside` and wants
+  a cast on an enum `?:`.
