@@ -16,6 +16,8 @@ all: rtl
 
 include rtl/rtl.mk
 
+rtl: build/col_ctrl.vvp
+
 column: all
 	signoff sim signoff/colreadout.toml column --corner tt
 
