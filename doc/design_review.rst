@@ -16,8 +16,13 @@ Held: yes. Fixed in the controller (``rtl/col_ctrl.sv``): the half cell ``H`` st
 phase R and through the whole search, so the search truncates (residual 0 to +1 LSB); in frames
 and dark frames it steps to VTRIMH with the plates, one cycle after S1 opens, taking half an LSB
 off: ``OUT = VOUT0 + 4 dVcol - LSB (code - 32 + 1/2 [frames only]) + residual``, residual within
-+-0.5 LSB. Runs: ``offset`` (trimmed residuals of the dark frames over 12 samples at each corner,
-on both sides of zero) and ``calsign`` (search from a forced +12 mV and -12 mV residual).
++-0.5 LSB. Runs (CI run of this revision): ``calsign`` (search from a forced -12 mV and +12 mV
+residual) ends at +0.24 to +0.72 mV, inside 0..+1 LSB as a truncating search should, at tt,
+ss_hot and ff_cold; ``offset`` dark frames after the search read -1.15..-0.05 mV at tt and
+-1.27..+0.53 mV at ff_cold. They sit ~0.35 mV (tt) and ~1.4 mV (ss_hot) below the calibration's
+own residual less half an LSB, a shift not yet explained, so the rounding is not yet shown
+centred; ss_cold fails for another cause (the bias starts too late, DR-5). Both stay in
+``signoff/pending``.
 
 Case 2 - reset release lifts FD above VDDA
 ------------------------------------------
@@ -33,7 +38,8 @@ drain-side option is dropped). The pixel was resized against a new row at every 
 over full light (~280 mV), within 0.97..1.03. First cut 0.91-0.94 at three corners; after SEL
 10u/0.5u (its drop 6 mV at the top, 3.5 mV at the bottom) and TX and RST at minimum size (FD at
 VDDA + 0.045 V after release, + 0.10 V while TX is high; RST's conduction 2 pA, was 33 pA), the
-``pixel`` bench reads 0.990-0.994 at tt, ss_hot, ss_cold and ff_cold. FD still sits above VDDA
+``pixel`` bench reads 0.992 tt, 0.991 ss_hot, 0.995 ss_cold and 0.988 ff_cold in the CI run of
+this revision. FD still sits above VDDA
 while RST is off; no arrangement of a pMOS reset with gates swinging 0..VDDA removes that.
 
 Case 3 - noise and settling not tied to the extracted core
