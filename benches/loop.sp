@@ -8,69 +8,35 @@
 *   a09, a15, a21  phase A (S3 closed, S1, S2 open): Cf closes the loop; the DC level of X, which
 *       floats in phase A, is set by a 1 TH inductor OUT - Vsh -> X (open above ~1 Hz), placing OUT
 *       at 0.9, 1.5 and 2.1 V (the ends and middle of the output range); the worst is printed.
-* Trim DAC at mid code (100000), half cell at VTRIML; the column side through 1 kOhm and 2 pF.
+* Trim DAC at mid code (100000), half cell at VTRIML; the column side through 1 kOhm and 2 pF;
+* OUT loaded as in the column (benches/rig/cds_fixture.spi: next stage, wires, latch_pre).
 .include ../cells/col_bias.spice
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice
 .include ../cells/cds_caps.spice
 .include ../cells/trim_dac.spice
+.include ../cells/latch_pre.spice
+.include rig/cds_fixture.spi
+* op start: 1 TOhm on every node (X floats in phase A; RL-5)
+.option rshunt=1e12
 
 * one CDS stage with its bench fixture; ports: the summing node X (feedback side) and the OTA's
 * inverting input INN, between which the injection sources sit at top level
 .subckt cds_phase x inn out s1v=0 s2v=0 s3v=0 vsh=0
 Vdda  vdda 0 {vdd}
-* bias from the project's col_bias (bias contract: VBN, VBNC, VBP, VBPC)
 XBIAS vdda 0 vbn vbnc vbp vbpc col_bias
-* references through 1 kOhm, 10 pF of cap_cmim on chip
-Vref  vrefs 0 1.5
-Rref  vrefs vref 1k
-XCref vref 0 cap_cmim w=81.6u l=81.6u
-Vo0   vo0s 0 0.9
-Ro0   vo0s vout0 1k
-XCo0  vout0 0 cap_cmim w=81.6u l=81.6u
-Vtl   vtls 0 1.5
-Rtl   vtls vtriml 1k
-XCtl  vtriml 0 cap_cmim w=81.6u l=81.6u
-Vth   vths 0 1.7
-Rth   vths vtrimh 1k
-XCth  vtrimh 0 cap_cmim w=81.6u l=81.6u
-* switch controls through 1 kOhm (level-shifter outputs)
-Vs1  s1s 0 {s1v*vdd}
-Rs1  s1s s1 1k
-Vs1b s1bs 0 {(1-s1v)*vdd}
-Rs1b s1bs s1b 1k
-Vs2  s2s 0 {s2v*vdd}
-Rs2  s2s s2 1k
-Vs2b s2bs 0 {(1-s2v)*vdd}
-Rs2b s2bs s2b 1k
-Vs3  s3s 0 {s3v*vdd}
-Rs3  s3s s3 1k
-Vs3b s3bs 0 {(1-s3v)*vdd}
-Rs3b s3bs s3b 1k
-* trim code 100000 (D5 = 1), half cell low
-Vdhi dhis 0 {vdd}
-Rdhi dhis dhi 1k
-Vdlo dlos 0 0
-Rdlo dlos dlo 1k
+XREF  vref vout0 vtriml vtrimh cds_refs
+XCTL  s1 s1b s2 s2b s3 s3b dhi dlo cds_ctl_dc s1v={s1v} s2v={s2v} s3v={s3v}
 * column: bench source through 1 kOhm and the 2 pF line
-Vcol cols 0 1.7
-Rcol cols col 1k
-Ccol col 0 2p
-* the stage
-XO   vdda 0 vref inn out vbn vbnc vbp vbpc cds_ota
-XSW  x out cfb vout0 s1 s1b s2 s2b s3 s3b vdda 0 cds_sw
-XCP  col x cfb 0 cds_caps
-XDAC x vtriml vtrimh dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dlo dlo dhi vdda 0 trim_dac
-Cnext out 0 1p                        $ next stage (1 pF)
-Cwout out 0 20f                       $ OUT wire (estimate)
-* the trim comparator's input on OUT: latch_pre's pair gate (120u/1.5u, ~0.4 pF), as a capacitor
-* (with latch_pre itself in this deck the operating point fails to converge; the column bench
-* carries the real cell)
-Cpre  out 0 0.4p
-Cwx   x 0 10f                         $ X wire (estimate)
+Vcol  cols 0 1.7
+Rcol  cols col 1k noisy=0
+Ccol  col 0 2p
+* the stage, half cell at VTRIML
+XST   vdda col x inn out vref vout0 vtriml vtrimh s1 s1b s2 s2b s3 s3b dhi dlo dlo dhi
++ vbn vbnc vbp vbpc cds_stage
 * DC level of OUT in phase A (X floats there): 1 TH from OUT - vsh to X
-Vsh  out outs {vsh}
-Lfb  outs x 1T
+Vsh   out outs {vsh}
+Lfb   outs x 1T
 .ends cds_phase
 
 Xr   xr   innr   outr   cds_phase s1v=1 s2v=1 s3v=0 vsh=0

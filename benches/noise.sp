@@ -32,63 +32,26 @@
 .include ../cells/trim_dac.spice
 .include ../cells/col_sink.spice
 .include ../cells/pixel.spice
+.include ../cells/latch_pre.spice
+.include rig/cds_fixture.spi
+* op start: 1 TOhm on every node (X floats in phase A; RL-5)
+.option rshunt=1e12
 
 .subckt cds_phase x inn out s1v=0 s2v=0 s3v=0 vsh=0 rnz=0
 Vdda  vdda 0 {vdd}
-* bias from the project's col_bias
 XBIAS vdda 0 vbn vbnc vbp vbpc col_bias
-* references through 1 kOhm, 10 pF of cap_cmim on chip; the 1 kOhm is noisy only where rnz = 1
-* (a noisy and a noiseless part in series, 1 kOhm in all)
-Vref  vrefs 0 1.5
-Rrefn vrefs vrefm {1m + rnz*1k}
-Rref  vrefm vref {1m + (1-rnz)*1k} noisy=0
-XCref vref 0 cap_cmim w=81.6u l=81.6u
-Vo0   vo0s 0 0.9
-Ro0n  vo0s vout0m {1m + rnz*1k}
-Ro0   vout0m vout0 {1m + (1-rnz)*1k} noisy=0
-XCo0  vout0 0 cap_cmim w=81.6u l=81.6u
-Vtl   vtls 0 1.5
-Rtl   vtls vtriml 1k noisy=0
-XCtl  vtriml 0 cap_cmim w=81.6u l=81.6u
-Vth   vths 0 1.7
-Rth   vths vtrimh 1k noisy=0
-XCth  vtrimh 0 cap_cmim w=81.6u l=81.6u
-* switch controls through 1 kOhm
-Vs1  s1s 0 {s1v*vdd}
-Rs1  s1s s1 1k noisy=0
-Vs1b s1bs 0 {(1-s1v)*vdd}
-Rs1b s1bs s1b 1k noisy=0
-Vs2  s2s 0 {s2v*vdd}
-Rs2  s2s s2 1k noisy=0
-Vs2b s2bs 0 {(1-s2v)*vdd}
-Rs2b s2bs s2b 1k noisy=0
-Vs3  s3s 0 {s3v*vdd}
-Rs3  s3s s3 1k noisy=0
-Vs3b s3bs 0 {(1-s3v)*vdd}
-Rs3b s3bs s3b 1k noisy=0
-* trim code 100000, half cell low
-Vdhi dhis 0 {vdd}
-Rdhi dhis dhi 1k noisy=0
-Vdlo dlos 0 0
-Rdlo dlos dlo 1k noisy=0
-* column: bench source through 1 kOhm (noiseless) and the 2 pF line
-Vcol cols 0 1.7
-Rcol cols col 1k noisy=0
-Ccol col 0 2p
-XO   vdda 0 vref inn out vbn vbnc vbp vbpc cds_ota
-XSW  x out cfb vout0 s1 s1b s2 s2b s3 s3b vdda 0 cds_sw
-XCP  col x cfb 0 cds_caps
-XDAC x vtriml vtrimh dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dlo dlo dhi vdda 0 trim_dac
-Cnext out 0 1p                        $ next stage (1 pF)
-Cwout out 0 20f                       $ OUT wire (estimate)
-* the trim comparator's input on OUT: latch_pre's pair gate (120u/1.5u, ~0.4 pF), as a capacitor
-* (with latch_pre itself in this deck the operating point fails to converge; the column bench
-* carries the real cell)
-Cpre  out 0 0.4p
-Cwx   x 0 10f                         $ X wire (estimate)
+XREF  vref vout0 vtriml vtrimh cds_refs rnz={rnz}
+XCTL  s1 s1b s2 s2b s3 s3b dhi dlo cds_ctl_dc s1v={s1v} s2v={s2v} s3v={s3v}
+* column: bench source through 1 kOhm (noiseless), 2 pF line
+Vcol  cols 0 1.7
+Rcol  cols col 1k noisy=0
+Ccol  col 0 2p
+* the stage, half cell at VTRIML
+XST   vdda col x inn out vref vout0 vtriml vtrimh s1 s1b s2 s2b s3 s3b dhi dlo dlo dhi
++ vbn vbnc vbp vbpc cds_stage
 * DC level of X where it floats (S1 open): 1 TH from OUT - vsh (noiseless, open above ~1 Hz)
-Vsh  out outs {vsh}
-Lfb  outs x 1T
+Vsh   out outs {vsh}
+Lfb   outs x 1T
 .ends cds_phase
 
 * phase R: unity feedback through S1; phase A: OUT at VOUT0 = 0.9 V (dark level)
@@ -159,9 +122,9 @@ noise v(xr2) iinj dec 20 1e4 1e9
 set vrv2 = $&onoise_total
 noise v(outa2) iinj dec 20 1e4 1e9
 set vav2 = $&onoise_total
-noise v(xr.cfb) iinj dec 20 1e4 1e9
+noise v(xr.xst.cfb) iinj dec 20 1e4 1e9
 set vfv = $&onoise_total
-noise v(xr2.cfb) iinj dec 20 1e4 1e9
+noise v(xr2.xst.cfb) iinj dec 20 1e4 1e9
 set vfv2 = $&onoise_total
 let cx_cin = $cxv/$cinv
 echo "measured: C_X $cxv F, Cin $cinv F, C_X/Cin $&cx_cin, T $tk K, COL at $colv V"

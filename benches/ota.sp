@@ -9,32 +9,16 @@
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice
 .include ../cells/cds_caps.spice
+.include rig/cds_fixture.spi
 
 * ---- supplies
 Vdda  vdda 0 {vdd}
 Vidd  vdda vdda_ota 0                 $ ammeter: the OTA's own VDDA current
 * bias from the project's col_bias (bias contract: VBN, VBNC, VBP, VBPC)
 XBIAS vdda 0 vbn vbnc vbp vbpc col_bias
-* ---- references through 1 kOhm, decoupled on chip by 10 pF of cap_cmim
-Vref  vrefs 0 1.5 ac 1
-Rref  vrefs vref 1k
-XCref vref 0 cap_cmim w=81.6u l=81.6u
-Vo0   vo0s 0 0.9
-Ro0   vo0s vout0 1k
-XCo0  vout0 0 cap_cmim w=81.6u l=81.6u
-* ---- switch controls (from level shifters, through 1 kOhm): phase A, S3 closed
-Vs1  s1s 0 0
-Rs1  s1s s1 1k
-Vs1b s1bs 0 {vdd}
-Rs1b s1bs s1b 1k
-Vs2  s2s 0 0
-Rs2  s2s s2 1k
-Vs2b s2bs 0 {vdd}
-Rs2b s2bs s2b 1k
-Vs3  s3s 0 {vdd}
-Rs3  s3s s3 1k
-Vs3b s3bs 0 0
-Rs3b s3bs s3b 1k
+* ---- references (AC on VREF) and switch controls in phase A, S3 closed
+XREF  vref vout0 vtriml vtrimh cds_refs vac=1
+XCTL  s1 s1b s2 s2b s3 s3b dhi dlo cds_ctl_dc s1v=0 s2v=0 s3v=1
 * ---- column side of Cin: bench source through 1 kOhm and the 2 pF line
 Vcol cols 0 1.7
 Rcol cols col 1k

@@ -13,7 +13,7 @@
 * scaled by area). Simulated sensitivities at tt (one device shifted at a time, col_bias bench),
 * referred sigma of each pair: input pair dVth 0.46 mV, input pair dL 0.64 mV, pMOS latch
 * dVth 0.36 / dL 0.53 mV, nMOS latch dVth 0.99 / dL 0.28 mV: rss ~1.44 mV (OPEN against the
-* 1 mV row, see docs/notes-latch-offset.md). dL acts through beta (Vov/2 * dL/L): the pair runs
+* 1 mV row, see doc/blocks/latch-offset.md). dL acts through beta (Vov/2 * dL/L): the pair runs
 * at high overdrive just after the tail switch closes, when the tail devices' drain node (TS,
 * idle at VDDA) dumps its charge into TAIL; the latch devices see large Vgs.
 * Equal capacitance on INP and INN by symmetry.

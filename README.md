@@ -135,6 +135,6 @@ column's real bias loads and takes 1-3 minutes a corner.)
 - `rtl/` the controller and its d_cosim wrapper; `rtl/rtl.mk` builds it
 - `benches/` ngspice decks, one a bench; `benches/rig/` the whole-column rig they share
 - `signoff/` the sign-off configuration, the locked limits (a copy, never edited) and `pending`
-- `docs/` design notes (each failure, its cause and fix), the review table (DR-1..DR-10)
+- `doc/` design notes (each failure, its cause and fix), the review table (DR-1..DR-10)
 - `doc/design_review.rst` the cases of the second review of the plan
 - `tests/` the project's own tests of its measurement code

@@ -49,7 +49,7 @@ Two mechanisms, both in the pixel cell, none in the bench any more:
    does not cancel it; the faint response comes out 3-6% low (direct charge injection into FD after
    TX fell, which avoids the TX-high interval, gives an FD conversion ratio of 0.994-0.998).
    The same conduction makes a noise term (below).
-Proposed cell changes (not made in this step; unverified unless stated; docs/blocks/pixel-noise.md made them):
+Proposed cell changes (not made in this step; unverified unless stated; doc/blocks/pixel-noise.md made them):
 widen SEL to 6u (verified on the DC slope above); keep FD below VDDA at transfer: a half-size
 pMOS dummy on FD driven by RSTB's complement to take back the release feedthrough, and an nMOS
 dummy on FD driven by TX's complement against TX's rising-edge coupling, or a smaller TX overlap

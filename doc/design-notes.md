@@ -1,6 +1,6 @@
 # Design notes: each failure met, its cause and its fix
 
-One line or two a failure, by block. The block records in `docs/blocks/` hold the measurements
+One line or two a failure, by block. The block records in `doc/blocks/` hold the measurements
 behind them (each figure with the bench and corner that made it). All figures are schematic.
 
 ## Whole column (cells/column.spice, benches column, offset, calsign)
@@ -35,7 +35,7 @@ behind them (each figure with the bench and corner that made it). All figures ar
   with the time scale (one print a figure); a figure named like a digital node (`cal_sat`)
   printed that node's event vector (renamed `sat`).
 
-## Pixel, column sink, bias (docs/blocks/pixel-bias.md, pixel-noise.md, column-path.md)
+## Pixel, column sink, bias (doc/blocks/pixel-bias.md, pixel-noise.md, column-path.md)
 
 - col_bias core current 3.9 uA against 5 uA: the square law overestimates an NU in moderate
   inversion. Fix: rppd 27.5 um segments: 5.02 uA tt.
@@ -67,7 +67,7 @@ behind them (each figure with the bench and corner that made it). All figures ar
   runs). Fix: chgtol=1e-18 in that deck. PD floating in the operating point (0.03 V or 2.4 V by
   gmin) changed the dark reference. Fix: `.ic v(pd)=1.0`.
 
-## CDS core (docs/blocks/cds.md)
+## CDS core (doc/blocks/cds.md)
 
 - A control variable named `gmin` set ngspice's gmin option (1000 S). Renamed.
 - `let` vectors vanish when a later analysis opens a new plot. Kept in shell variables.
@@ -75,8 +75,22 @@ behind them (each figure with the bench and corner that made it). All figures ar
 - `linearize` resampled on the tran step, not the assumed grid: INL read 48 %. The fit now
   takes the time window from the data (benches/inl_fit.py).
 - OTA current is 60 uA, not 90: the tail's 30 uA comes out of the folded sources. Kept.
+- RL-5, latch_pre on OUT in the loop, noise, settle and inl benches: the operating point failed
+  (gmin and source stepping, then a transient op) and the benches had carried a 0.4 pF stand-in.
+  Cause: in phase R OUT sits at VREF (1.5 V) against VOUT0 (0.9 V), so latch_pre is fully
+  unbalanced and one output sits near 0.16 V on a diode carrying almost no current; in phase A
+  X floats behind a 1 TH inductor as well. Fix, in benches/rig/cds_fixture.spi and its users:
+  the AC benches (loop, noise) put 1 TOhm on every node (`.option rshunt=1e12`, 100x the
+  impedance of X's ~1.3 pF at 1 Hz); the transient benches (settle, inl) hold VOUT0 at 1.5 V in
+  the operating point and step it to 0.9 V at 50-150 ns, inside phase R (S2 closed, CFB
+  follows in ~10 ns). Figures at tt with the cell against the stand-in: phase margin 89.0 / 82.6
+  deg (was 89.1 / 82.6), noise 378.9 uV (378), settling 0.965 us (0.98), INL 0.0054 % FS.
+- Hazard met on the way: after the failed operating point, the settle bench's floating pixel
+  nodes (PD, FD) leaked ~2 mV/us through the transient and OUT drifted +4.5 mV/us (settling
+  read 3.73 us); the same deck with a converged operating point reads 0.965 us. A rshunt on every
+  node does the same to floating nodes, so it stays out of the transient decks.
 
-## Latch, level shifter, controller (docs/blocks/latch-logic.md, latch-offset.md, latch-pre.md)
+## Latch, level shifter, controller (doc/blocks/latch-logic.md, latch-offset.md, latch-pre.md)
 
 - A pMOS tail switch on VDDA cannot be turned off by a 1.2 V clock: the latch has its own
   level-shift stage making the reset clock at VDDA.
