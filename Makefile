@@ -2,6 +2,8 @@
 #   make                 build everything that is built from source (the controller for d_cosim)
 #   make column          the main job: the whole column at tt, printing the frame's figures
 #   make sim BENCH=x CORNER=tt   one bench at one corner (signoff sim)
+#   make crossings       block benches at the crossings, then the column at WORST (outside CI)
+#   make offset100       100 mismatch samples of the offset bench at ff_cold (outside CI)
 #   make test            what CI runs: own tests, then signoff run on every configuration, then the pending list
 SHELL := /bin/bash
 BENCH ?= column
@@ -10,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl column sim test unit signoff pending clean
+.PHONY: all rtl column sim test unit signoff pending clean crossings offset100
 
 all: rtl
 
@@ -37,3 +39,18 @@ test: all unit signoff pending
 
 clean:
 	rm -rf build
+
+# ---- long runs outside CI (results recorded in doc/)
+XCORNERS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
+XBENCHES := pixel startup ota loop settle noise lvl_shift latch_kick latch
+WORST ?= ss_cold_hv
+JOBS ?= 4
+
+crossings: all
+	signoff sim crossings/crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 -j $(JOBS) --out build/crossings/blocks
+	signoff sim crossings/crossings.toml column --corner $(WORST) --out build/crossings/column
+	cat build/crossings/blocks/spec/table.md build/crossings/column/spec/table.md
+
+offset100: all
+	signoff sim signoff/colreadout.toml offset --corner ff_cold --samples 100 -j $(JOBS) --out build/offset100
+	$(PYTHON) benches/offset_stats.py build/offset100 --corner ff_cold --limit 2
