@@ -1,10 +1,7 @@
-* inl: integral nonlinearity of the CDS amplifier, column input to OUT, over a 300 mV swing
-* A CDS cycle as in settle.sp (phase R to 1.0 us; S1 opens at 1.0, S2 at 1.1, S3 closes at 1.2 us;
-* half cell to VTRIMH at 1.1 us), then in phase A the column ramps slowly from 1.7 V down to 1.4 V
-* over 20 us (2..22 us), driven by a bench source through 1 kOhm onto the 2 pF line, so OUT rises
-* from 0.9 V to 2.1 V. OUT is resampled every 10 ns (linearize) and fitted against the column node
-* by least squares over 2.3..22 us (benches/inl_fit.py, run after the deck) (the ramp less its first 1.5%, where the loop's constant lag
-* of ~50 ns builds up). inl_pct = largest deviation from that line / 1.2 V * 100; gain = -slope.
+* CDS integral nonlinearity
+* Phase A, column ramped 1.7 -> 1.4 V over 2..22 us; benches/inl_fit.py fits OUT against it.
+* Prints (through inl_fit.py) inl_pct and gain.
+* Method: doc/benches.md, inl.
 .include ../cells/col_bias.spice
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice

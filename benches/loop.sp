@@ -1,15 +1,7 @@
-* loop: loop gain of the CDS loop in both phases, real switches in their states and the real caps
-* Middlebrook's double injection at the OTA's inverting input (the summing node X feeds INN through
-* a series voltage source; a shunt current source injects at INN): two AC runs, then
-* T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(X)/v(INN) (voltage run), Ti = i(X side)/i(INN side)
-* (current run); exact for a loop of any impedance on either side. Four copies of the loop, each
-* with its own bias, references and column, so no alter is needed:
-*   r   phase R (S1, S2 closed, S3 open): OTA in unity feedback through S1, OUT = X = VREF + Vos
-*   a09, a15, a21  phase A (S3 closed, S1, S2 open): Cf closes the loop; the DC level of X, which
-*       floats in phase A, is set by a 1 TH inductor OUT - Vsh -> X (open above ~1 Hz), placing OUT
-*       at 0.9, 1.5 and 2.1 V (the ends and middle of the output range); the worst is printed.
-* Trim DAC at mid code (100000), half cell at VTRIML; the column side through 1 kOhm and 2 pF;
-* OUT loaded as in the column (benches/rig/cds_fixture.spi: next stage, wires, latch_pre).
+* CDS loop gain, both phases
+* Middlebrook double injection at INN; phase R and phase A at OUT 0.9, 1.5, 2.1 V.
+* Prints pm_reset_deg, pm_amplify_deg (worst level) and the unity-gain frequencies.
+* Method: doc/benches.md, loop.
 .include ../cells/col_bias.spice
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice

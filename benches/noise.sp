@@ -1,30 +1,7 @@
-* noise: input-referred temporal noise of the column readout, an ESTIMATE from .noise plus sampled kT/C
-* (ngspice has no periodic noise analysis; its devices are silent in transient).
-* Terms, each referred to the column input:
-*   noise_r_uv  phase R (S1, S2 closed): noise on X integrated 10 kHz..1 GHz, sampled when S1 opens,
-*               times C_X/Cin (a charge error q = vx C_X reaches OUT as q/Cf = 4 vx C_X/Cin).
-*               It holds the OTA, its bias (col_bias) and S1's channel noise inside the loop.
-*   noise_a_uv  phase A (S3 closed): noise at OUT, 10 kHz..1 GHz, divided by the gain 4.
-*   ktc_uv      switch kT/C on X: sqrt(k T / C_X) * C_X/Cin at the corner's temperature. S1's share
-*               is also inside noise_r_uv, so the sum counts it twice: conservative.
-*   column_uv   the column line: the pixel's source follower and SEL, the col_sink and its col_bias,
-*               on the 2 pF line with the CDS input capacitors (cds_caps, X and CFB held), FD held
-*               at its reset level by a noiseless 1 TH inductor, RST, TX off. Its rms on COL over
-*               10 kHz..1 GHz (the band is set by the column's own pole, gm_SF / ~3 pF, ~3 MHz), times
-*               sqrt(2): the column is sampled twice, at S1 opening (phase R) and at the end of
-*               phase A, microseconds apart, so for white noise the two samples are independent.
-*   ref_uv      the references VREF and VOUT0, each from the bench through 1 kOhm with 10 pF of
-*               cap_cmim on chip (their kT/C, ~20 uV each): the 1 kOhm resistors made noisy in a
-*               second copy of each phase; VREF's sampled noise on X in phase R (times C_X/Cin) and
-*               at OUT in phase A (/4) from the difference of the two copies' noise powers, and
-*               VOUT0's noise on CFB when S2 opens (it reaches OUT 1:1, so /4).
-*   input_uv    RSS of the five.
-* The lower limit of 10 kHz stands for the CDS high-pass (reset and signal ~ 2-4 us apart): below
-* it the two samples' noise cancels. Left out: S2's kT/C on CFB and S3's channel noise; the bench's
-* own source and control resistors are noiseless (noisy=0) except where a term names them. C_X and
-* Cin are measured by AC at 1 MHz on copies of the same cells (X driven with S1 open; Cin with X
-* and CFB held). Temperature: a 1 Ohm bench resistor with tc1 = 1/300.15 K reads T/300.15 K (TNOM
-* 27 C).
+* Input-referred noise estimate
+* .noise in both phases, sampled kT/C, the column line and the references, each term printed.
+* Prints input_uv, the RSS of the terms (an estimate: ngspice has no periodic noise).
+* Method: doc/benches.md, noise.
 .include ../cells/col_bias.spice
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice

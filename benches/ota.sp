@@ -1,10 +1,7 @@
-* ota: open-loop AC of cds_ota with its CDS load (gain_db over OUT 0.9..2.1 V, gbw, pm, idd)
-* The OTA drives the 1 pF next stage, the OUT wire (20 fF estimate) and the feedback network as in
-* phase A (S3 closed, S1 and S2 open, Cf to X), with X = INN held at AC ground: the heaviest load
-* the feedback network can put on OUT. DC operating point: a 1 TH / 1 F loop from OUT to INN
-* (bench elements: 6e12 Ohm at 1 Hz against an OTA output resistance ~1e8 Ohm) with a level
-* shift Vsh that places OUT at VREF + Vsh, so the output level is swept 0.9..2.1 V in 0.1 V steps
-* at an input common mode of 1.5 V (VREF); gain_db, gbw_mhz, pm_open_deg are the worst over it.
+* OTA open-loop gain
+* cds_ota with its phase-A CDS load; OUT swept 0.9..2.1 V by a 1 TH / 1 F DC loop.
+* Prints the worst gain_db, gbw_mhz, pm_open_deg over the sweep, and idd_ua.
+* Method: doc/benches.md, ota.
 .include ../cells/col_bias.spice
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice

@@ -1,16 +1,7 @@
-* settle: CDS output settling after a ~300 mV column step made by a pixel transfer, in phase A
-* (OUT moves ~1.2 V into 1 pF). The column is the real one: cells/pixel.spice on a 2 pF line with
-* its col_sink, biased by the same col_bias as the OTA. The step is a charge transfer: a bench
-* photodiode (a kit MIM cap, ~2.2 fF, on PD) holds a photocharge of 1.8 fC (~280-300 mV of column
-* swing) from a light flash, and TX moves it to FD at 2.0 us, as in a frame. Chosen over a charge
-* step through a small capacitor onto PD with TX held on: the transfer carries TX's own edges
-* onto FD (+~0.1 V at its rise, back at its fall) and the 10 uA sink slewing the 2 pF line, which
-* is what a frame's OUT has to settle from.
-* Sequence (us): RST on (RSTB low) 0-0.6 with a shutter TX pulse 0.1-0.3 (PD set to the TX
-* barrier); flash 0.4-1.4 (1.8 nA); phase R (S1, S2 closed) to 1.0; S1 opens at 1.0, S2 at 1.1,
-* S3 closes at 1.2 (one 100 ns cycle apart); the half cell moves to VTRIMH at 1.1 us as in a
-* frame; TX pulse 2.0-2.2 (two cycles, as the controller's). time_us = time from the start of the
-* transfer (2.0 us) until OUT stays within 1.2 mV (0.1% of 1.2 V) of its value at 6 us.
+* CDS output settling
+* A pixel transfer of ~300 mV on the real column, in phase A; OUT moves ~1.2 V into 1 pF.
+* Prints time_us: from the transfer (2.0 us) to OUT within 1.2 mV of its value at 6 us.
+* Method: doc/benches.md, settle.
 .include ../cells/col_bias.spice
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice
