@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl column sim test unit signoff pending clean crossings offset100
+.PHONY: all rtl column sim test unit signoff citime pending clean crossings offset100
 
 all: rtl
 
@@ -32,10 +32,14 @@ unit:
 signoff: all
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
+# seconds per bench of the signoff run just made (the README's CI table)
+citime:
+	@echo "== CI time: seconds per bench of this signoff run"; $(PYTHON) tools/ci_time.py build/signoff
+
 pending:
 	@echo "== signoff/pending (every unmet row and every part not built yet)"; cat signoff/pending
 
-test: all unit signoff pending
+test: all unit signoff citime pending
 
 clean:
 	rm -rf build
