@@ -1,56 +1,220 @@
-Second review of the plan: cases and what became of them
-========================================================
+Review table
+============
 
-Three cases were found by reading the plan and the specification, before simulation. Each is
-entered here with what the design does about it and the run that shows it. Figures are from the
-schematic (no cell is drawn yet); the run is named beside each.
+Every finding of the reviews, what the design does about it, and the run that covers it. You
+find the failing case of each finding in full in the review it comes from: the architecture
+review (DR), the second review of the plan (SR, its cases 1 to 3), the review of the first
+landing (RL) and the review of the revised plan (RV). Severity: S serious, M moderate.
 
-Case 1 - the half cell did not centre the trim
-----------------------------------------------
+Unless a row names another run, figures come from the CI run of this revision (``make test``:
+``signoff run`` on signoff/colreadout.toml and signoff/core.toml; each run's deck and log are in
+build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss_cold / ff_cold.
 
-As planned, the half cell moved in the search exactly as in frames, so it shifted both alike and
-the held residual stayed between 0 and +1 LSB (with the LSB at +30 % and the other terms, 2.2 mV
-against the 2 mV limit). The stated move also gave ``code - 32 - 1/2``, not ``+ 1/2``.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 4 18 22 20 8
 
-Held: yes. Fixed in the controller (``rtl/col_ctrl.sv``): the half cell ``H`` stays at VTRIML in
-phase R and through the whole search, so the search truncates (residual 0 to +1 LSB); in frames
-and dark frames it steps to VTRIMH with the plates, one cycle after S1 opens, taking half an LSB
-off: ``OUT = VOUT0 + 4 dVcol - LSB (code - 32 + 1/2 [frames only]) + residual``, residual within
-+-0.5 LSB. Runs (CI run of this revision): ``calsign`` (search from a forced -12 mV and +12 mV
-residual) ends at +0.24 to +0.72 mV, inside 0..+1 LSB as a truncating search should, at tt,
-ss_hot and ff_cold; ``offset`` dark frames after the search read -1.15..-0.05 mV at tt and
--1.27..+0.53 mV at ff_cold. They sit ~0.35 mV (tt) and ~1.4 mV (ss_hot) below the calibration's
-own residual less half an LSB, a shift not yet explained, so the rounding is not yet shown
-centred; ss_cold fails for another cause (the bias starts too late, DR-5). Both stay in
-``signoff/pending``.
-
-Case 2 - reset release lifts FD above VDDA
-------------------------------------------
-
-The pMOS reset's gate edge at release pushes FD above VDDA (budgeted before as a drop). With SEL
-below the source follower, the lift comes off SEL's overdrive; and with FD above VDDA the reset
-pMOS conducts from FD during the transfer, differently for dark, faint and full frames. Neither
-the gain row (column swing) nor the INL row (column ramp) sees it.
-
-Held: yes. The feedthrough is budgeted as positive; SEL stays below the source follower (the
-drain-side option is dropped). The pixel was resized against a new row at every corner,
-``pixel_faint_light``: column response per unit of transferred photocharge, faint light (~25 mV)
-over full light (~280 mV), within 0.97..1.03. First cut 0.91-0.94 at three corners; after SEL
-10u/0.5u (its drop 6 mV at the top, 3.5 mV at the bottom) and TX and RST at minimum size (FD at
-VDDA + 0.045 V after release, + 0.10 V while TX is high; RST's conduction 2 pA, was 33 pA), the
-``pixel`` bench reads 0.992 tt, 0.991 ss_hot, 0.995 ss_cold and 0.988 ff_cold in the CI run of
-this revision. FD still sits above VDDA
-while RST is off; no arrangement of a pMOS reset with gates swinging 0..VDDA removes that.
-
-Case 3 - noise and settling not tied to the extracted core
-----------------------------------------------------------
-
-The specification judges noise and settling on the extracted core, but the plan ran them only in
-the configuration of kind models (schematics), and the extracted configuration had one row per
-drawn block.
-
-Held: yes, for the plan. Not built yet: the core (cds_ota, cds_caps) is not drawn. Every figure of
-``signoff/colreadout.toml`` is printed by signoff as "on the schematic", and the README's table
-says so. When the core is drawn, ``signoff/core.toml`` (kind analog) runs the ``noise`` and
-``settle`` benches with the extracted cds_ota and cds_caps together, at every corner, with the
-locked limits. That configuration stands on the pending list (``core``) until then.
+   * - id
+     - finding
+     - sev
+     - failing case
+     - fix, or the reason for none
+     - run that covers it
+     - status
+   * - DR-1
+     - trim sign chain
+     - S
+     - a SAR written to the old formula walks a positive residual to code 0
+     - INP = OUT (through latch_pre), INN = VOUT0; CMP = 1 means OUT > VOUT0; raising the code
+       lowers OUT; a trial bit is kept on CMP = 1 (rtl/col_ctrl.sv)
+     - ``calsign``, row calibration_sign: a forced -12 and +12 mV residual at every corner
+     - @DR1
+   * - DR-2
+     - held nMOS soft reset creeps during the search
+     - S
+     - FD rises 20-37 mV between S1 opening and the last decision
+     - pixel reset is a pMOS to VDDA (hard reset)
+     - ``offset``, row offset_repeat: a later dark frame against the first, 12 samples a corner
+     - @DR2
+   * - DR-3
+     - column headroom at ss_cold overstated
+     - S
+     - a 300 mV signal takes COL to 0.05-0.45 V, the sink out of saturation
+     - hard reset; SEL below the follower; light frame sized for 250-300 mV; rows column_swing
+       and sink_margin at every corner
+     - ``column``: swing_mv, col_min_v, sink_margin_v; ``pixel``
+     - @DR3
+   * - DR-4
+     - offset after trim cannot meet +-2 mV
+     - S
+     - ss_hot or ff_cold, LSB +30 %, latch at 3 sigma: 2.4-3.1 mV
+     - half cell rounds the truncating search (SR-1); latch_pre (gain 4.1) in front of a
+       current-limited StrongARM; rows latch_offset_sigma, comparator_offset_sigma
+     - ``offset`` (offset_trimmed, 12 samples a corner); ``latch`` (12 samples at tt)
+     - @DR4
+   * - DR-5
+     - calibration before the bias is up; a start-up bench passing from .op
+     - S
+     - RST_N at VDDA 90 %: phase R auto-zeroes an unbiased OTA
+     - start-up that injects until the core conducts, then turns off; controller waits 20
+       cycles; RST_N at least 10 us after both supplies stop rising; planted fault on the
+       start-up
+     - ``startup`` from a forced zero-current state (uic) and a 1 ms ramp, with the column's
+       real bias loads; fault startup_chain_open
+     - @DR5
+   * - DR-6
+     - no locked corner reaches the level-shifter crossing
+     - S
+     - a shifter sized at tt freezes at ss, VDDD 1.08 V, VDDA 3.6 V
+     - wide pull-downs against weak cross-coupled loads; row lvl_shift_crossing at VDDA 3.6 V,
+       VDDD 1.08 V at every corner
+     - ``lvl_shift``; ``make crossings`` (doc/crossings.md)
+     - @DR6
+   * - DR-7
+     - trim plates switched on S1's opening edge
+     - S
+     - level-shifter skew decides whether the trim charge is stored
+     - plates take the code one cycle after S1 opens, in calibration and frames alike
+     - ``offset``, offset_repeat (as DR-2)
+     - @DR7
+   * - DR-8
+     - noise budget omits the OTA's noise sampled on X
+     - S
+     - total 200-250 uV, not 200
+     - ``.noise`` in both phases (phase R referred by C_X/Cin, phase A by 1/4), switch kT/C,
+       column line, references; every term printed
+     - ``noise`` at every corner, on the schematic (colreadout) and with the extracted core
+       (core)
+     - @DR8
+   * - DR-9
+     - CI time unbudgeted
+     - S
+     - 48 offset runs and 4 column runs at 3-5 s a cycle
+     - per-bench table measured in every CI run (tools/ci_time.py); see RL-3
+     - CI run: ``make citime``
+     - @DR9
+   * - DR-10
+     - SAR settle of 5 cycles leaves 2 % of a step
+     - M
+     - 0.22 mV at every corner
+     - 7 settle cycles a bit (10 a bit), calibration 111 cycles
+     - ``column``: cal_cycles
+     - @DR10
+   * - SR-1
+     - the half cell does not centre the trim
+     - S
+     - 1.3 mV a code, residual +1.29 mV at code 40: 2.2 mV with the other terms
+     - half cell at VTRIML in phase R and through the search; to VTRIMH one cycle after S1 opens
+       in frames only
+     - ``calsign`` (search ends 0..+1 LSB, truncating); ``offset`` dark frames (rounded)
+     - @SR1
+   * - SR-2
+     - reset release lifts FD above VDDA
+     - S
+     - faint light lost in the reset pMOS while every row passes
+     - feedthrough budgeted as positive; SEL below the follower; TX and RST at minimum size;
+       row pixel_faint_light (faint over full light response, 0.97-1.03)
+     - ``pixel`` at every corner
+     - @SR2
+   * - SR-3
+     - noise and settling not tied to the extracted core
+     - S
+     - schematic settles in 1.45 us, the extracted core in 1.6 us, and no run sees it
+     - cds_ota and cds_caps drawn (layout/core.py); signoff/core.toml runs noise and settle
+       with both extracted, at every corner, with the locked limits; colreadout.toml takes the
+       two cells from their layout (parasitics c)
+     - ``signoff run signoff/core.toml``: noise, settle
+     - @SR3
+   * - RL-1
+     - frame samples picked by counting S1 edges from t = 0
+     - S
+     - ss_hot: the second edge is the calibration's; gain reads 2.89
+     - samples from the frame's own events; sample times printed
+     - ``column`` at every corner: gain, sample times
+     - @RL1
+   * - RL-2
+     - the bias settles slowly
+     - S
+     - ss_cold start-up 16.7 us; ss_hot column falls 2.3 mV during calibration
+     - @RL2FIX
+     - ``startup`` at every corner; ``column``: drift row; ``offset``, ``calsign``
+     - @RL2
+   * - RL-3
+     - CI costs 9.2 CPU-hours
+     - S
+     - a 2-core CI machine takes 4.6 h against 120 minutes
+     - @RL3FIX
+     - CI run: ``make citime`` (README, CI time)
+     - @RL3
+   * - RL-4
+     - a no-light frame is not dark at the column
+     - M
+     - FD at VDDA + 0.116 V after the frame's reset pulse (ss_hot)
+     - the dark level is stated per corner; the model carries it (next issue)
+     - ``column``: no-light level
+     - open (model)
+   * - RL-5
+     - loop, settle and noise benches used a 0.4 pF stand-in for latch_pre
+     - M
+     - rows judged on a stand-in load
+     - the benches carry latch_pre (benches/rig/cds_fixture.spi); operating point started by a
+       1 TOhm shunt (AC) or by VOUT0 held at 1.5 V in the op (transient) (design notes)
+     - ``loop``, ``noise``, ``settle``, ``inl`` at every corner
+     - closed
+   * - RV-1
+     - a 2 CPU-hour CI could not close with the named levers
+     - S
+     - 48 runs x 195 cycles x 1.59 CPU-s is 3.9 CPU-h
+     - ceiling 3 CPU-h, aim 2; mismatch benches from a settled state; per-bench table
+     - as RL-3
+     - @RL3
+   * - RV-2
+     - RST_N timed from VDDA at 90 % on a rising supply
+     - S
+     - 1 ms ramp: the column follows at 2.4 mV/us through the search
+     - RST_N at least 10 us after both supplies stop rising (doc/power-up.md)
+     - ``make crossings``: column with a 1 ms ramp
+     - @RV2
+   * - RV-3
+     - the model-moving fault would be caught by nothing
+     - S
+     - a patch to a drawn cell's SPICE changes nothing that runs
+     - the slip goes in a cell that stays schematic, caught by a row not from the model's runs
+     - next issue (model)
+     - open (model not built)
+   * - RV-4
+     - model agreement decided by the noise seed
+     - S
+     - 39 % of draws fail at ss_hot
+     - agreement ramp with the model's noise at zero; noise checked apart
+     - next issue (model)
+     - open (model not built)
+   * - RV-5
+     - no tests of the new measurement code
+     - S
+     - a flow script reading the last report prints the fast corner's slack
+     - known-answer, both-order and garbled-input tests for every measurement the project
+       writes (tests/)
+     - ``make unit`` (tests/test_inl_fit.py, test_offset_stats.py, test_ci_time.py, layout rules)
+     - @RV5
+   * - RV-6
+     - the plan still moved the half cell in the search
+     - M
+     - a model from the plan puts half an LSB into the search
+     - plan and controller agree: half cell in frames only
+     - ``calsign``
+     - closed
+   * - RV-7
+     - column_swing cannot hold with one photocurrent
+     - M
+     - 250.5 to 306.1 mV over the corners
+     - @RV7FIX
+     - ``column``: swing_mv
+     - @RV7
+   * - RV-8
+     - shortening the latch VBP filter could bring the kick back unseen
+     - M
+     - without the filter OUT moved 8 mV
+     - row latch_kick (at most 0.4 mV at OUT) at every corner, before the filter changed
+     - ``latch_kick`` at every corner
+     - @RV8
