@@ -1,5 +1,7 @@
 # dobcolreadout: build, run and sign off the self-calibrating pixel column readout.
-#   make                 build everything that is built from source (the controller for d_cosim)
+#   make                 build everything that is built from source (the controller for d_cosim,
+#                        the drawn core's GDS)
+#   make layout          the drawn CDS core: build/layout/cds_ota.gds, cds_caps.gds (layout/core.py)
 #   make column          the main job: the whole column at tt, printing the frame's figures
 #   make sim BENCH=x CORNER=tt   one bench at one corner (signoff sim)
 #   make test            what CI runs: own tests, then signoff run on every configuration, then the pending list
@@ -10,13 +12,26 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl column sim test unit signoff pending clean
+.PHONY: all rtl layout rules column sim test unit signoff pending clean
 
-all: rtl
+all: rtl layout
 
 include rtl/rtl.mk
 
 rtl: build/col_ctrl.vvp
+
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/layout/cds_ota.gds build/layout/cds_caps.gds
+
+layout: $(GDS)
+
+$(GDS) &: layout/core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -t -r layout/core.py -rd out=build/layout
+
+# own rule checks (LU.b, wide-metal spacing) on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py $(GDS)
 
 column: all
 	signoff sim signoff/colreadout.toml column --corner tt
@@ -33,7 +48,7 @@ signoff: all
 pending:
 	@echo "== signoff/pending (every unmet row and every part not built yet)"; cat signoff/pending
 
-test: all unit signoff pending
+test: all unit rules signoff pending
 
 clean:
 	rm -rf build

@@ -5,9 +5,8 @@
 * middle) has 6 dummies with both plates at VSS, listed here so the schematic matches the layout.
 * Plate choice: the top plate (PLUS) of every used unit is on X, the high-impedance summing node;
 * the bottom plate, which carries the larger parasitic to the substrate, sits on the driven nets
-* (COL: the column line; CFB: OUT or VOUT0 through a switch). The bottom-plate parasitics are
-* modelled below as estimates (~1% of a unit each, 82 um^2 of plate over ~6 um of oxide plus
-* fringe), as is X's routing.
+* (COL: the column line; CFB: OUT or VOUT0 through a switch). Plate and wiring parasitics come
+* from the extraction of the drawn array (layout/core.py), which replaces this netlist in signoff.
 .subckt cds_caps COL X CFB VSS
 * Cin: 8 units, top plate on X
 XC1  X COL cap_cmim w=9.07u l=9.07u
@@ -28,9 +27,4 @@ XD3  VSS VSS cap_cmim w=9.07u l=9.07u
 XD4  VSS VSS cap_cmim w=9.07u l=9.07u
 XD5  VSS VSS cap_cmim w=9.07u l=9.07u
 XD6  VSS VSS cap_cmim w=9.07u l=9.07u
-* estimated parasitics (estimates, before extraction): bottom plates ~1 fF a unit to the substrate,
-* X routing and top-plate fringe ~5 fF
-XCpcol COL VSS cparasitic c=8f
-XCpcfb CFB VSS cparasitic c=2f
-XCpx   X   VSS cparasitic c=5f
 .ends cds_caps

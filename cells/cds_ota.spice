@@ -32,11 +32,4 @@ XM10 OUT  VBNC sb   VSS sg13_hv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12
 * mirror bottom: 3 NU units each (w=6u l=2u) at 15 uA, gates at the diode node d1
 XM7  sa   d1   VSS  VSS sg13_hv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XM8  sb   d1   VSS  VSS sg13_hv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* estimated wire loads on internal nets (estimates, before extraction)
-XCw1 tail VSS cparasitic c=3f
-XCw2 fa   VSS cparasitic c=4f
-XCw3 fb   VSS cparasitic c=4f
-XCw4 d1   VSS cparasitic c=4f
-XCw5 sa   VSS cparasitic c=2f
-XCw6 sb   VSS cparasitic c=2f
 .ends cds_ota
