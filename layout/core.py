@@ -73,10 +73,10 @@ def trunk_x(net):
     return -0.6 - TPITCH * (len(TRUNKS) - TRUNKS.index(net))
 
 
-def mos(c, kind, x, y, w, l, ng, sd, gate, gate_side, rails, dummy=False):
+def mos(c, kind, x, y, w, l, ng, sd, gate, gate_side, rails, dummy=None):
     """A kit MOS PCell of ng fingers (w total) at (x, y); sd = (net of even strips, odd strips);
     gate bar of poly and M1 above ('top') or below ('bot'); rails = {net: y} of the row's M2 rails.
-    Returns {net: [x of its vias]} of this device."""
+    dummy: the net that every terminal of a dummy ties to. Returns {net: [x of its vias]}."""
     cell = c.pcell(kind, x, y, w="%gu" % w, l="%gu" % l, ng=ng)
     wf = w / ng
     strips = sorted(b.center().x for b in c.shapes_of(cell, M1, x, y))
@@ -97,11 +97,11 @@ def mos(c, kind, x, y, w, l, ng, sd, gate, gate_side, rails, dummy=False):
     vias = {}
     if dummy:
         c.box(M1, strips[0] - 0.08, mb[0], strips[-1] + 0.08, mb[1])
-        # dummy: every strip tied to the gate bar; all on the row's VSS rail
+        # dummy: every strip tied to the gate bar, all on the row's rail of that net
         for sx in strips:
             c.box(M1, sx - 0.08, y + wf - 0.1, sx + 0.08, mb[1])
-            c.v1(sx, rails["VSS"])
-            vias.setdefault("VSS", []).append(sx)
+            c.v1(sx, rails[dummy])
+            vias.setdefault(dummy, []).append(sx)
         return vias
     c.box(M1, p0, mb[0], p1, mb[1])
     for k, sx in enumerate(strips):
@@ -140,81 +140,74 @@ def tap_row(c, kind, x0, x1, y, net, rail_y):
     return {net: xs}
 
 
+def row(c, y, plan, units, rails, x0=0.0, gap=0.8):
+    """One row of MOS units left to right as in plan (a letter a unit); units[letter] =
+    (kind, w, l, ng, sd, gate, gate side) or (kind, w, l, ng, dummy net). Returns (vias, right end)."""
+    v, x = {}, x0
+    for ch in plan:
+        u = units[ch]
+        kind, w, l, ng = u[:4]
+        if len(u) == 5:
+            got = mos(c, kind, x, y, w, l, ng, None, None, "top", rails, dummy=u[4])
+        else:
+            got = mos(c, kind, x, y, w, l, ng, u[4], u[5], u[6], rails)
+        for net, xs in got.items():
+            v.setdefault(net, []).extend(xs)
+        x += ng * (l + 0.38) + 0.30 + gap          # Activ width of the kit's HV PCell
+    return v, x - gap
+
+
 def draw_ota():
     c = Cell("cds_ota")
-    gap = 0.8                       # Activ to Activ in a row
-    vias_by_row = []
     x0 = 0.0
     # row y origins (bottom of Activ); rails in each row at distinct heights
     y_tap0, y_r0, y_r1, y_tap1, y_r2 = -2.2, 0.0, 5.0, 9.0, 11.6
     y_r3, y_tap2, y_r4, y_tap3 = 20.6, 28.4, 31.0, 38.6
-    rows = []
+    rows, ends = [], []
+    DN = ("nmosHV", 3, 2, 1, "VSS")               # nMOS dummy, one 3u finger
+    DP = ("pmosHV", 6, 2, 1, "VDDA")              # pMOS dummy, one 6u finger
 
-    # row 0: mirror bottoms XM7 XM8 (3 units each side by side), tail XM0
+    # row 0: mirror bottoms XM7 (A) XM8 (B) common-centroid, one 3u finger a unit; tail XM0
     r = {"VSS": y_r0 + 0.45, "sa": y_r0 + 1.15, "sb": y_r0 + 1.85, "tail": y_r0 + 2.55,
          "d1": y_r0 + 3.35, "VBN": y_r0 - 0.35}
-    v = {}
-    x = x0
-    for sd, g, side in [(("VSS", "sa"), "d1", "top"), (("VSS", "sb"), "d1", "top")]:
-        for net, xs in mos(c, "nmosHV", x, y_r0, 6, 2, 2, sd, g, side, r).items():
-            v.setdefault(net, []).extend(xs)
-        x += 2 * 2.38 + 0.30 + gap
-    for net, xs in mos(c, "nmosHV", x, y_r0, 12, 2, 4, ("VSS", "tail"), "VBN", "bot", r).items():
-        v.setdefault(net, []).extend(xs)
-    x_end = x + 4 * 2.38 + 0.30
-    rows.append((v, r))
+    u = {"A": ("nmosHV", 3, 2, 1, ("VSS", "sa"), "d1", "top"),
+         "B": ("nmosHV", 3, 2, 1, ("VSS", "sb"), "d1", "top"),
+         "T": ("nmosHV", 12, 2, 4, ("VSS", "tail"), "VBN", "bot"), "D": DN}
+    v, e = row(c, y_r0, "DABBADTD", u, r)
+    rows.append((v, r)), ends.append(e)
 
-    # row 1: mirror cascodes XM9 (d1 over sa), XM10 (OUT over sb)
-    r = {"sa": y_r1 + 0.45, "d1": y_r1 + 1.15, "sb": y_r1 + 1.85, "OUT": y_r1 + 2.55,
-         "VBNC": y_r1 + 3.35}
-    v = {}
-    x = x0
-    for sd in [("sa", "d1"), ("sb", "OUT")]:
-        for net, xs in mos(c, "nmosHV", x, y_r1, 6, 2, 2, sd, "VBNC", "top", r).items():
-            v.setdefault(net, []).extend(xs)
-        x += 2 * 2.38 + 0.30 + gap
-    rows.append((v, r))
+    # row 1: mirror cascodes XM9 (A: d1 over sa), XM10 (B: OUT over sb), common-centroid
+    r = {"VSS": y_r1 + 0.35, "sa": y_r1 + 0.95, "d1": y_r1 + 1.55, "sb": y_r1 + 2.15,
+         "OUT": y_r1 + 2.75, "VBNC": y_r1 + 3.35}
+    u = {"A": ("nmosHV", 3, 2, 1, ("sa", "d1"), "VBNC", "top"),
+         "B": ("nmosHV", 3, 2, 1, ("sb", "OUT"), "VBNC", "top"), "D": DN}
+    v, e = row(c, y_r1, "DABBAD", u, r)
+    rows.append((v, r)), ends.append(e)
 
     # row 2: input pair, common centroid D A B B A D (A = XM1, B = XM2, 10u of 2 x 5u each)
     r = {"VSS": y_r2 + 0.6, "tail": y_r2 + 1.6, "fa": y_r2 + 2.6, "fb": y_r2 + 3.6,
          "INP": y_r2 + 5.35, "INN": y_r2 - 0.35}
-    v = {}
-    x = x0
-    unit = 2 * 1.38 + 0.30
-    for kind in ["D", "A", "B", "B", "A", "D"]:
-        if kind == "D":
-            got = mos(c, "nmosHV", x, y_r2, 10, 1, 2, None, None, "top", r, dummy=True)
-        elif kind == "A":
-            got = mos(c, "nmosHV", x, y_r2, 10, 1, 2, ("tail", "fa"), "INP", "top", r)
-        else:
-            got = mos(c, "nmosHV", x, y_r2, 10, 1, 2, ("tail", "fb"), "INN", "bot", r)
-        for net, xs in got.items():
-            v.setdefault(net, []).extend(xs)
-        x += unit + gap
-    x_end = max(x_end, x - gap)
-    rows.append((v, r))
+    u = {"A": ("nmosHV", 10, 1, 2, ("tail", "fa"), "INP", "top"),
+         "B": ("nmosHV", 10, 1, 2, ("tail", "fb"), "INN", "bot"),
+         "D": ("nmosHV", 10, 1, 2, "VSS")}
+    v, e = row(c, y_r2, "DABBAD", u, r)
+    rows.append((v, r)), ends.append(e)
 
-    # row 3 (n-well): pMOS cascodes XM5 (d1 over fa), XM6 (OUT over fb)
+    # row 3 (n-well): pMOS cascodes XM5 (A: d1 over fa), XM6 (B: OUT over fb), one 6u finger a unit
     r = {"fa": y_r3 + 0.6, "d1": y_r3 + 1.6, "fb": y_r3 + 2.6, "OUT": y_r3 + 3.6,
-         "VBPC": y_r3 + 6.35}
-    v = {}
-    x = x0
-    for sd in [("fa", "d1"), ("fb", "OUT")]:
-        for net, xs in mos(c, "pmosHV", x, y_r3, 12, 1, 2, sd, "VBPC", "top", r).items():
-            v.setdefault(net, []).extend(xs)
-        x += 2 * 1.38 + 0.30 + gap
-    rows.append((v, r))
+         "VDDA": y_r3 + 4.6, "VBPC": y_r3 + 6.35}
+    u = {"A": ("pmosHV", 6, 1, 1, ("fa", "d1"), "VBPC", "top"),
+         "B": ("pmosHV", 6, 1, 1, ("fb", "OUT"), "VBPC", "top"), "D": DP}
+    v, e = row(c, y_r3, "DABBAD", u, r)
+    rows.append((v, r)), ends.append(e)
 
-    # row 4 (n-well): folded sources XM3 (fa), XM4 (fb), 6 fingers of 6u each
+    # row 4 (n-well): folded sources XM3 (A: fa), XM4 (B: fb), common-centroid, 3 x 6u a unit
     r = {"VDDA": y_r4 + 0.6, "fa": y_r4 + 2.0, "fb": y_r4 + 3.4, "VBP": y_r4 + 6.35}
-    v = {}
-    x = x0
-    for sd in [("VDDA", "fa"), ("VDDA", "fb")]:
-        for net, xs in mos(c, "pmosHV", x, y_r4, 36, 2, 6, sd, "VBP", "top", r).items():
-            v.setdefault(net, []).extend(xs)
-        x += 6 * 2.38 + 0.30 + gap
-    x_end = max(x_end, x - gap)
-    rows.append((v, r))
+    u = {"A": ("pmosHV", 18, 2, 3, ("VDDA", "fa"), "VBP", "top"),
+         "B": ("pmosHV", 18, 2, 3, ("VDDA", "fb"), "VBP", "top"), "D": DP}
+    v, e = row(c, y_r4, "DABBAD", u, r)
+    rows.append((v, r)), ends.append(e)
+    x_end = max(ends)
 
     # ties: substrate below row 0 and between rows 1 and 2; n-well between rows 3, 4 and on top
     for kind, y, net in [("ptap1", y_tap0, "VSS"), ("ptap1", y_tap1, "VSS"),
