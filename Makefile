@@ -2,6 +2,8 @@
 #   make                 build everything that is built from source (the controller for d_cosim,
 #                        the drawn core's GDS)
 #   make layout          the drawn CDS core: build/layout/cds_ota.gds, cds_caps.gds (layout/core.py)
+#   make rules           own rule checks on it (LU.b, wide-metal spacing: layout/rules.py)
+#   make layout-png      doc/layout.png from the drawn core (layout/plot.py)
 #   make column          the main job: the whole column at tt, printing the frame's figures
 #   make sim BENCH=x CORNER=tt   one bench at one corner (signoff sim)
 #   make test            what CI runs: own tests, then signoff run on every configuration, then the pending list
@@ -12,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout rules column sim test unit signoff pending clean
+.PHONY: all rtl layout rules layout-png column sim test unit signoff pending clean
 
 all: rtl layout
 
@@ -32,6 +34,9 @@ $(GDS) &: layout/core.py
 # own rule checks (LU.b, wide-metal spacing) on the drawn core
 rules: layout
 	$(PYTHON) layout/rules.py $(GDS)
+
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py
 
 column: all
 	signoff sim signoff/colreadout.toml column --corner tt

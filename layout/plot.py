@@ -1,5 +1,5 @@
 # Core layout plot: cds_ota and cds_caps side by side, kit colours, into doc/layout.png.
-# Run: klayout -zz -r layout/plot.py  (after make layout)
+# Run: make layout-png
 import os
 import pya
 
@@ -23,7 +23,6 @@ for path in GDS:
 
 # view: kit layer colours, no fill of the marker layers
 view = pya.LayoutView()
-view.load_layout_from(ly) if hasattr(view, "load_layout_from") else None
 idx = view.create_layout(True)
 view.cellview(idx).layout().assign(ly)
 view.cellview(idx).cell_name = "core"

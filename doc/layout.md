@@ -10,7 +10,7 @@ the drawn core.
 
 ![the CDS core: cds_ota left, cds_caps right](layout.png)
 
-`doc/layout.png` is made by `klayout -zz -r layout/plot.py` after `make layout`.
+`doc/layout.png` is made by `make layout-png` (layout/plot.py).
 
 ## Area
 
