@@ -100,3 +100,19 @@ drawn GDS with its own code, and prints a count for each:
 
 A missing or unreadable GDS exits 2, a violation 1. `tests/layout/test_rules.py` holds the
 known answers: for each rule a case just inside and one just past, in both orders.
+
+## Locked rows on the extracted core
+
+`signoff sim signoff/colreadout.toml BENCH --corner C` with the two `[[cell]]` entries (cds_ota
+and cds_caps extracted, the other blocks schematic), against `--schematic` at tt, the schematic
+having no estimated wire loads any more:
+
+| bench, figure | limit | tt schematic | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| noise, input_uv (uV rms) | <= 500 | 377.7 | 376.8 | 430.2 | 321.9 | 353.6 |
+| settle, time_us (us) | <= 1.5 | 0.974 | 1.007 | 1.117 | 1.069 | 0.872 |
+| settle, gain_step | | 3.9956 | 3.9879 | 3.9876 | 3.9878 | 3.9880 |
+
+Run folders: /tmp/layout/ns_tt2, st_tt2 (tt), ns_tt_sch, st_tt_sch (tt, schematic), ns_ss_hot,
+ns_ss_cold, ns_ff_cold, st_ss_hot, st_ss_cold, st_ff_cold. The extracted core costs settling
+33 ns at tt and 0.2 % of step gain (the Cin/Cf error above and X's wiring).
