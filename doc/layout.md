@@ -82,8 +82,10 @@ CFB-X coupling stand 3.4 : 1, not 4 : 1 (10.0 fF and 2.9 fF extracted).
 | caps_ratio | 3.992 - 4.008 | 3.9936 | 3.9942 | 3.9942 | 3.9929 |
 
 caps_ratio is the drawn array's systematic ratio (nominal units, wiring included). The kit's MIM
-mismatch (1 % / sqrt(area in um^2) a unit, 0.11 % for this unit) adds a random part of about
-0.09 % sigma to Cin/Cf, which the gain rows of colreadout.toml carry.
+mismatch (1 % / sqrt(area in um^2) a unit, 0.11 % for this unit) adds a random part: 12 samples at
+tt (`signoff sim signoff/core.toml caps_ratio --samples 12`, /tmp/layout/cr_mc) gave 3.9904 to
+4.0000, sigma 0.0030 (0.075 %). The row judges the systematic part only; the gain rows of
+colreadout.toml carry the whole.
 
 ## Own rule checks
 
