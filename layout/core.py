@@ -129,7 +129,7 @@ def rails_to_left(c, vias, rail_y, labels):
                 c.port(M2, net, PORT_X + 0.15, y)
 
 
-def tap_row(c, kind, x0, x1, y, net, rail_y):
+def tap_row(c, kind, x0, x1, y, net):
     """Substrate (ptap1) or n-well (ntap1) tie strip, 1 um tall, on a M2 rail to its trunk."""
     cell = c.pcell(kind, x0, y, w="%gu" % (x1 - x0), l="1u")
     for b in c.shapes_of(cell, M1, x0, y):
@@ -212,7 +212,7 @@ def draw_ota():
     # ties: substrate below row 0 and between rows 1 and 2; n-well between rows 3, 4 and on top
     for kind, y, net in [("ptap1", y_tap0, "VSS"), ("ptap1", y_tap1, "VSS"),
                          ("ntap1", y_tap2, "VDDA"), ("ntap1", y_tap3, "VDDA")]:
-        v = tap_row(c, kind, x0, x_end, y, net, None)
+        v = tap_row(c, kind, x0, x_end, y, net)
         rows.append((v, {net: y + 0.5}))
 
     labels = ["INP", "INN", "VBN", "VBNC", "VBP", "VBPC"]
