@@ -237,7 +237,7 @@ def draw_ota():
 # ---------------------------------------------------------------- cds_caps
 UNIT = 9.07          # cap_cmim unit, w = l (cells/cds_caps.spice)
 PITCH = 13.0         # unit pitch: 10.27 um of Metal5 plate, 2.73 um gap for the plate taps
-ARM = 0.9            # X arm past the MIM edge (0.6 um plate ring and 0.3 um)
+ARM = (PITCH - UNIT) / 2   # X arm past the MIM edge: to the middle of the gap
 # common-centroid plan, row 0 at the bottom: C = Cin (COL), F = Cf (CFB), D = dummy (VSS)
 PLAN = ["DCCD",
         "CFCD",
@@ -273,18 +273,14 @@ def draw_caps():
                 # dummy top plate to its own bottom plate: TopVia1 on the tap, off the MIM
                 c.box(TM1, x - 2.4, y + 0.125, x + 2.0, y + 2.2)
                 c.box(TV1, x - 1.98, y + 1.19, x - 1.56, y + 1.61)
-    # top plates on X: every used unit gets the same four TopMetal1 arms across its bottom-plate
-    # ring, so each unit carries the same X-to-own-plate wiring (Cin/Cf stays 8:2)
+    # top plates on X: every used unit gets the same four TopMetal1 arms, over its bottom-plate
+    # ring to the middle of the gap, so each carries the same X wiring (Cin/Cf stays 8:2);
+    # arms of neighbouring used units meet and join the plates
     used = [(r, col) for r in range(n) for col in range(n) if PLAN[r][col] != "D"]
     for (r, col) in used:
         x, y = col * PITCH, r * PITCH
         c.box(TM1, x - ARM, y + 6.0, x + UNIT + ARM, y + 8.0)
         c.box(TM1, x + 3.5, y - ARM, x + 5.5, y + UNIT + ARM)
-    # joins between arms: columns 1 and 2 upward, the centre rows across (point-symmetric)
-    for r, col in [(0, 1), (1, 1), (2, 1), (0, 2), (1, 2), (2, 2)]:
-        c.box(TM1, col * PITCH + 3.5, r * PITCH + UNIT, col * PITCH + 5.5, (r + 1) * PITCH)
-    for r, col in [(1, 0), (1, 1), (2, 1), (2, 2)]:
-        c.box(TM1, col * PITCH + UNIT, r * PITCH + 6.0, (col + 1) * PITCH, r * PITCH + 8.0)
     # M4 tracks down to the M3 buses below the array
     for (col, net), xt in tracks.items():
         rows = [r for r in range(n) if NET[PLAN[r][col]] == net]

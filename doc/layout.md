@@ -17,11 +17,11 @@ the drawn core.
 | cell | area | size | devices (extracted) | wiring (extracted) |
 |---|---|---|---|---|
 | cds_ota | 2,119 um^2 | 48.7 x 43.5 um | 11 devices after parallel fingers merge; 6 dummies | 133 fF |
-| cds_caps | 2,907 um^2 | 52.0 x 55.9 um | 16 cap_cmim units (8 Cin, 2 Cf, 6 dummies) | 101 fF |
-| core | 5,026 um^2 | | | |
+| cds_caps | 3,018 um^2 | 53.0 x 56.9 um | 16 cap_cmim units (8 Cin, 2 Cf, 6 dummies) | 104 fF |
+| core | 5,137 um^2 | | | |
 
 Areas and wiring are the `area_um2` and `wiring_fF` figures of `signoff run signoff/core.toml`
-(run folder /tmp/layout/full3); the wiring is all extracted capacitance outside the devices,
+(run folder /tmp/layout/full4); the wiring is all extracted capacitance outside the devices,
 supply and substrate nets included.
 
 ## How cds_ota is drawn
@@ -55,19 +55,20 @@ A 4 x 4 array of cap_cmim units (w = l = 9.07 um) at a 13 um pitch; row 0 at the
 Cf's two units sit on the centre diagonal, and the eight Cin units have the same centroid. Every
 bottom plate (Metal5) has a tap into the gap on its left, where a Metal4 track of its net runs down
 to the M3 buses COL, CFB and VSS below the array. The top plates are all X: each used unit has the
-same four TopMetal1 arms (over its own bottom-plate ring), and arms join up the two middle columns
-and across the middle rows. A dummy's top plate is tied to its own bottom plate by TopVia1.
+same four TopMetal1 arms, over its own bottom-plate ring to the middle of the gap, and the arms of
+neighbouring used units meet there. A dummy's top plate is tied to its own bottom plate by TopVia1.
 
-The arms are equal on every used unit because the first drawing, with straps only between
-neighbours, gave each Cf unit four strap ends and the Cin units two on average: TopMetal1 over
-its own plate's ring adds X coupling per strap end, and the extracted Cin/Cf was 3.9884 at tt
-(-0.29 %). With equal arms it is 3.9936. The rest of the error is the lateral coupling of each X
-plate to its neighbours' bottom plates: both Cf units have only Cin neighbours, so COL-X and
-CFB-X coupling stand 3.4 : 1, not 4 : 1 (10.0 fF and 2.9 fF extracted).
+The arms are equal on every used unit because the X wiring over a unit's own bottom-plate ring
+adds to that unit's capacitance. Drawn with straps only between used neighbours, each Cf unit had
+four strap ends and the Cin units two on average, and the extracted Cin/Cf was 3.9884 at tt
+(-0.29 %). Equal arms 0.9 um long, joined by straps, gave 3.9936; arms to the middle of the gap,
+so that a strap is two arms, give 3.9963 (-0.09 %). The rest is routing: COL-X and CFB-X stand
+10.9 fF and 3.0 fF extracted, 3.7 : 1 against the units' 4 : 1. A 15 um pitch moved neither
+(tried on the 0.9 um arms), so it is not the coupling between neighbouring plates.
 
 ## Checks and figures
 
-`signoff run signoff/core.toml` (run folder /tmp/layout/full3, about 25 CPU-s):
+`signoff run signoff/core.toml` (run folder /tmp/layout/full4, about 25 CPU-s):
 
 | check | result |
 |---|---|
@@ -79,7 +80,7 @@ CFB-X coupling stand 3.4 : 1, not 4 : 1 (10.0 fF and 2.9 fF extracted).
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | ota_gain (dB) | >= 60 | 70.35 | 69.28 | 70.70 | 71.10 |
-| caps_ratio | 3.992 - 4.008 | 3.9936 | 3.9942 | 3.9942 | 3.9929 |
+| caps_ratio | 3.992 - 4.008 | 3.9963 | 3.9966 | 3.9966 | 3.9959 |
 
 caps_ratio is the drawn array's systematic ratio (nominal units, wiring included). The kit's MIM
 mismatch (1 % / sqrt(area in um^2) a unit, 0.11 % for this unit) adds a random part: 12 samples at
