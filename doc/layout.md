@@ -84,9 +84,41 @@ so that a strap is two arms, give 3.9963 (-0.09 %). The rest is routing: COL-X a
 
 caps_ratio is the drawn array's systematic ratio (nominal units, wiring included). The kit's MIM
 mismatch (1 % / sqrt(area in um^2) a unit, 0.11 % for this unit) adds a random part: 12 samples at
-tt (`signoff sim signoff/core.toml caps_ratio --samples 12`, /tmp/layout/cr_mc) gave 3.9904 to
-4.0000, sigma 0.0030 (0.075 %). The row judges the systematic part only; the gain rows of
+tt (`signoff sim signoff/core.toml caps_ratio --samples 12`, /tmp/layout/f_cr_mc) gave 3.9931 to
+4.0027, sigma 0.0030 (0.075 %). The row judges the systematic part only; the gain rows of
 colreadout.toml carry the whole.
+
+## Own rule checks
+
+`layout/rules.py` (run by `make rules`, part of `make test`) checks two of the kit's rules on the
+drawn GDS with its own code, and prints a count for each:
+
+- LU.b: every part of an N+ area (Activ outside pSD) outside NWell lies within 20 um of a
+  contacted substrate tie (Activ in pSD, outside NWell). The reach is the tie grown by 20 um,
+  exact along x and y, with bevelled corners.
+- Wide-metal spacing: 0.22 um on Metal1 beside a part wider than 0.3 um, 0.24 um on Metal2 to
+  Metal5 beside one wider than 0.39 um, each over a facing run above 1 um; 0.6 um on Metal1 to
+  Metal5 where width and run pass 10 um; 5 um on TopMetal2 beside a line wider than 5 um over a run
+  above 50 um. "Wider than" is measured by opening the merged metal (pin shapes included).
+
+A missing or unreadable GDS exits 2, a violation 1. `tests/layout/test_rules.py` holds the
+known answers: for each rule a case just inside and one just past, in both orders.
+
+## Locked rows on the extracted core
+
+`signoff sim signoff/colreadout.toml BENCH --corner C` with the two `[[cell]]` entries (cds_ota
+and cds_caps extracted, the other blocks schematic), against `--schematic` at tt, the schematic
+having no estimated wire loads any more:
+
+| bench, figure | limit | tt schematic | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| noise, input_uv (uV rms) | <= 500 | 377.7 | 376.9 | 430.2 | 322.0 | 353.6 |
+| settle, time_us (us) | <= 1.5 | 0.974 | 1.008 | 1.118 | 1.070 | 0.873 |
+| settle, gain_step | | 3.9956 | 3.9906 | 3.9901 | 3.9903 | 3.9910 |
+
+Run folders: /tmp/layout/f_ns_C and f_st_C for each corner C; /tmp/layout/ns_tt_sch and
+st_tt_sch for the schematic. The extracted core costs 34 ns of settling at tt and 0.13 % of step
+gain (the Cin/Cf error above and X's wiring).
 
 ## Own rule checks
 
