@@ -1,6 +1,6 @@
 # CDS core layout: cds_ota and cds_caps on SG13G2, each its own top cell and GDS.
-# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/core.py
-#      -rd out=build/layout   (the kit's PCells, library SG13_dev; sizes from cells/*.spice)
+# Run: make layout (klayout -zz -t -r layout/core.py -rd out=build/layout, with KLAYOUT_PATH at
+#      the kit's klayout folder for its PCells, library SG13_dev); sizes from cells/*.spice
 import os
 import pya
 
