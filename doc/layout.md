@@ -116,8 +116,14 @@ having no estimated wire loads any more:
 | settle, time_us (us) | <= 1.5 | 0.974 | 1.008 | 1.118 | 1.070 | 0.873 |
 | settle, gain_step | | 3.9956 | 3.9906 | 3.9901 | 3.9903 | 3.9910 |
 
+| column, gain | 3.94 - 4.06 (tt) | 3.9964 | 3.9919 | | | |
+| column, cal_cycles | <= 160 | 111.3 | 111.3 | | | |
+| column, idd_ua | <= 270 (tt) | 101.3 | 102.0 | | | |
+
 Run folders: /tmp/layout/f_ns_C and f_st_C for each corner C; /tmp/layout/ns_tt_sch and
-st_tt_sch for the schematic. The extracted core costs 34 ns of settling at tt and 0.13 % of step
+st_tt_sch for the schematic; /tmp/layout/col_tt_f and col_tt_sch for the column bench (code 33
+in both). The column bench took 405 CPU-s with the extracted core against 355 on the schematic
+(+14 %): the extraction has 49 MOS (every finger, 13 dummies) for the schematic's 11. The extracted core costs 34 ns of settling at tt and 0.13 % of step
 gain (the Cin/Cf error above and X's wiring).
 
 ## Own rule checks
