@@ -1,5 +1,9 @@
 # dobcolreadout: build, run and sign off the self-calibrating pixel column readout.
-#   make                 build everything that is built from source (the controller for d_cosim)
+#   make                 build everything that is built from source (the controller for d_cosim,
+#                        the drawn core's GDS)
+#   make layout          the drawn CDS core: build/layout/cds_ota.gds, cds_caps.gds (layout/core.py)
+#   make rules           own rule checks on it (LU.b, wide-metal spacing: layout/rules.py)
+#   make layout-png      doc/layout.png from the drawn core (layout/plot.py)
 #   make column          the main job: the whole column at tt, printing the frame's figures
 #   make sim BENCH=x CORNER=tt   one bench at one corner (signoff sim)
 #   make crossings       block benches at the crossings, then the column at WORST (outside CI)
@@ -12,13 +16,29 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl column sim test unit signoff citime pending clean crossings offset100
+.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100
 
-all: rtl
+all: rtl layout
 
 include rtl/rtl.mk
 
 rtl: build/col_ctrl.vvp
+
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/layout/cds_ota.gds build/layout/cds_caps.gds
+
+layout: $(GDS)
+
+$(GDS) &: layout/core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -t -r layout/core.py -rd out=build/layout
+
+# own rule checks (LU.b, wide-metal spacing) on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py $(GDS)
+
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py
 
 column: all
 	signoff sim signoff/colreadout.toml column --corner tt
@@ -39,7 +59,7 @@ citime:
 pending:
 	@echo "== signoff/pending (every unmet row and every part not built yet)"; cat signoff/pending
 
-test: all unit signoff citime pending
+test: all unit rules signoff citime pending
 
 clean:
 	rm -rf build
