@@ -22,7 +22,8 @@ latch_kick: latch_pre and sa_latch on the CDS loop in phase A: kickback onto OUT
 *   decision_ns    CLK rise (VDDD/2) to CMP crossing VDDD/2, worse of the two flips (1e3 if none)
 *   resid1_mv .. resid3_mv  OUT - VOUT0 1 ns before each clock
 *   ipre_ua        VDDA current of latch_pre (its own supply source), averaged over a reset phase
-* The StrongARM's VBP comes through the RC filter proposed for the column (see XRFL below).
+* The StrongARM takes the shared VBP as the column wires it (its tail sits behind its own VBP
+* buffer inside sa_latch).
 .include ../cells/col_bias.spice
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice
@@ -89,14 +90,7 @@ Vsh  out outs -0.6
 Rfb  outs x 1G
 * the comparator: preamplifier, then the StrongARM
 XPRE vddpre 0 out vout0 pp pn vbp latch_pre
-XLAT vdda vddd 0 pp pn clk vbpl cmp sa_latch
-* the StrongARM's VBP through an RC filter, as proposed for cells/column.spice: its 12 tail PU
-* gates (144 um2) go from triode to saturation at every evaluation and kicked the shared VBP line
-* by -57 mV (VBN +40 mV), which moved the OTA and OUT by 8 mV (tt) whatever the preamplifier did.
-* 500 kOhm of rhigh (368 squares) and 2 pF of cap_cmim to VDDA (tau 1 us; settled long before the
-* 10 us power-up wait) keep that charge local. Without these two lines (XLAT on vbp): 8.1 mV.
-XRFL vbp vbpl 0 rhigh w=0.5u l=184u b=0
-XCFL vbpl vdda cap_cmim w=36.5u l=36.5u
+XLAT vdda vddd 0 pp pn clk vbp cmp sa_latch
 XCwpp pp 0 cparasitic c=5f            $ latch_pre to sa_latch wires (estimate, ~25 um)
 XCwpn pn 0 cparasitic c=5f
 * clock: kit buffer on VDDD, fed through 1 kOhm with 1 ns edges; high 300-400, 1200-1300, 2100-2200 ns

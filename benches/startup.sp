@@ -1,7 +1,7 @@
 startup: col_bias from a forced zero-current state and from a 1 ms VDDA ramp
 * Two copies of col_bias, each loaded with its next stages as in cells/column.spice: a col_sink
-* on a 1.5 V column, the cds_ota, the comparator's latch_pre, and the StrongARM behind its VBP
-* filter, plus 40 fF of wire on each bias line. Copy A: VDDA at {vdd} from t = 0, every internal node forced to the zero-current state
+* on a 1.5 V column, the cds_ota, the comparator's latch_pre, and the StrongARM (its VBP buffer
+* and clock level shifter), plus 40 fF of wire on each bias line. Copy A: VDDA at {vdd} from t = 0, every internal node forced to the zero-current state
 * (.ic with uic). Copy B: VDDA ramps from 0 to {vdd} in 1 ms, every node starting at 0.
 * The measured branch current is each copy's own VDDA current (the bias alone; the sink draws
 * from its own column source). time_us = the worse of (a) 0 -> last crossing of 90% of the
@@ -24,23 +24,22 @@ XSA COLA VBN_A VBNC_A 0 col_sink
 VCOLA COLA 0 1.5
 * the column's other bias loads, as in cells/column.spice, on their own supply VDDL_A (so that
 * i(VDDA_A) stays the bias's own current): the OTA, the comparator's preamplifier, the StrongARM
-* behind its VBP filter (0.5 MOhm rhigh, 2 pF cap_cmim) with its clock low, and the bias wires
+* with its clock low, and the bias wires
 VDDL_A VDDL_A 0 {vdd}
 VRA REFA 0 1.5
 VQA Q9A 0 0.9
 XOA VDDL_A 0 REFA REFA OA VBN_A VBNC_A VBP_A VBPC_A cds_ota
 XCOA OA 0 cap_cmim w=25.8u l=25.8u
 XPA VDDL_A 0 Q9A Q9A LPA LNA VBP_A latch_pre
-XRFA VBP_A VBPL_A 0 rhigh w=0.5u l=184u b=0
-XCFA VBPL_A VDDL_A cap_cmim w=36.5u l=36.5u
-XLA VDDL_A VDDD 0 LPA LNA 0 VBPL_A CMPA sa_latch
+XLA VDDL_A VDDD 0 LPA LNA 0 VBP_A CMPA sa_latch
 XWNA VBN_A 0 cparasitic c=40f
 XWPA VBP_A 0 cparasitic c=40f
 XWNCA VBNC_A 0 cparasitic c=40f
 XWPCA VBPC_A 0 cparasitic c=40f
 .ic v(VBN_A)=0 v(VBP_A)={vdd} v(VBNC_A)=0 v(VBPC_A)={vdd}
 .ic v(XBA.NR)=0 v(XBA.R1)=0 v(XBA.R2)=0 v(XBA.R3)=0 v(XBA.MN)=0 v(XBA.MP)={vdd}
-.ic v(XBA.S1)={vdd} v(XBA.S2)={vdd} v(XSA.MID)=0
+* start-up sense node low (injector off): the start-up must first raise it
+.ic v(XBA.SN)=0 v(XSA.MID)=0 v(XSA.VBNF)=0 v(XLA.NL)=0 v(XLA.VBL)={vdd}
 
 * ---- (b) slow VDDA ramp, 0 to {vdd} in 1 ms ----
 VDDA_B VDDA_B 0 PWL(0 0 1m {vdd})
@@ -54,9 +53,7 @@ VQB Q9B 0 PWL(0 0 1m 0.9)
 XOB VDDL_B 0 REFB REFB OB VBN_B VBNC_B VBP_B VBPC_B cds_ota
 XCOB OB 0 cap_cmim w=25.8u l=25.8u
 XPB VDDL_B 0 Q9B Q9B LPB LNB VBP_B latch_pre
-XRFB VBP_B VBPL_B 0 rhigh w=0.5u l=184u b=0
-XCFB VBPL_B VDDL_B cap_cmim w=36.5u l=36.5u
-XLB VDDL_B VDDD 0 LPB LNB 0 VBPL_B CMPB sa_latch
+XLB VDDL_B VDDD 0 LPB LNB 0 VBP_B CMPB sa_latch
 XWNB VBN_B 0 cparasitic c=40f
 XWPB VBP_B 0 cparasitic c=40f
 XWNCB VBNC_B 0 cparasitic c=40f

@@ -4,9 +4,12 @@
 * gate, leaves a PU source ~0.3 V of |Vds|).
 * Core: M1 (NU diode) and M2 (4 x NU, source on R) under a PU mirror M3/M4; K = 4 gives
 * gm(M1) = 1/R, so I = 5 uA at tt with R ~ 34 kOhm of rppd. Branches: core 2 x 5 uA, VBNC
-* replica 5 uA, VBPC replica 5 uA: 20.2 uA from VDDA at tt (16.3 ss_cold, 23.5 ff_cold). Start-up: a chain of three pMOS diodes
-* from VBP to VBN (see below) that conducts only while VBP - VBN exceeds three pMOS thresholds,
-* which is true in the zero-current state (VBP = VDDA, VBN = 0) and false once the core runs.
+* replica 5 uA, VBPC replica 5 uA, start-up sense ~1 uA: 21.3 uA from VDDA at tt.
+* Start-up: a sense-and-inject loop. SN is pulled up by a weak long pMOS (~1 uA) and pulled down by
+* two NU copies at VBN (10 uA once the core runs). With no core current SN sits at VDDA and the
+* injector pulls VBP down hard; once the core carries ~10-30 % of its current SN falls to a few
+* tens of mV and the injector is off (no leakage into the core). Any core current regenerates to
+* the operating point (K = 4), so the injector only has to start it.
 .subckt col_bias VDDA VSS VBN VBNC VBP VBPC
 * ---- core ----
 * M1: NU diode, the VBN reference itself (carries the core current, 5 uA at tt)
@@ -35,10 +38,12 @@ XMC3 MN VBNC VSS VSS sg13_hv_nmos w=2u l=7u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMC4 VBPC VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC5 VBPC VBPC MP VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMC6 MP VBPC VDDA VDDA sg13_hv_pmos w=6u l=7u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* ---- start-up: three pMOS diodes, VBP -> S1 -> S2 -> VBN, each in its own well (b = s) ----
-* zero state: VBP - VBN = VDDA >= 3.0 V > 3 |Vtp|: current flows, pulls VBP down, VBN up.
-* running: VBP - VBN = VDDA - VSGp - VGSn ~ 1.4-1.9 V < 3 |Vtp|: the chain is off (leakage).
-XS1 S1 S1 VBP VBP sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS2 S2 S2 S1 S1 sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS3 VBN VBN S2 S2 sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ---- start-up: sense SN, inject into VBP ----
+* pull-up: 0.5u/40u, gate at VSS: 0.75-1.6 uA over corners (simulated); the only static cost
+XSU1 SN VSS VDDA VDDA sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sense: 2 NU units at VBN, 10 uA once running: 6x the pull-up at ff_cold, SN < 0.1 V
+XSU2 SN VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSU3 SN VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* injector: pulls VBP (and the PU loads' gates) down while SN is high; ~0.1 mA at Vgs 3 V
+XSU4 VBP SN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends col_bias

@@ -25,12 +25,8 @@ xsw   X OUT cfb VOUT0 s1 s1b s2 s2b s3 s3b VDDA VSS cds_sw
 xdac  X VTRIML VTRIMH d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b h hb VDDA VSS trim_dac
 * trim comparator: latch_pre takes the StrongARM's kickback on its own outputs, off OUT
 xpre  VDDA VSS OUT VOUT0 lat_p lat_n vbp latch_pre
-xlat  VDDA VDDD VSS lat_p lat_n latch_clk vbp_lat CMP sa_latch
-* the StrongARM's VBP through an RC filter (0.5 MOhm of rhigh, 2 pF of cap_cmim, 1 us): its
-* twelve tail gates kick the shared vbp line at every evaluation, which moved OUT by 8 mV
-* through the OTA's folded sources; 1 us is well inside the 10 us power-up wait
-xrfl  vbp vbp_lat VSS rhigh w=0.5u l=184u b=0
-xcfl  vbp_lat VDDA cap_cmim w=36.5u l=36.5u
+xlat  VDDA VDDD VSS lat_p lat_n latch_clk vbp CMP sa_latch
+* (the StrongARM's tail kick stays on its own VBP buffer inside sa_latch, off the shared vbp)
 
 * on-chip reference decoupling (10 pF each: keeps kickback and switching off the references)
 xcref  VREF   VSS cap_cmim w=81.6u l=81.6u
@@ -81,5 +77,4 @@ xcw_vbpc  vbpc  VSS cparasitic c=40f
 xcw_lclk  latch_clk VSS cparasitic c=5f
 xcw_latp  lat_p   VSS cparasitic c=5f
 xcw_latn  lat_n   VSS cparasitic c=5f
-xcw_vbpl  vbp_lat VSS cparasitic c=5f
 .ends column

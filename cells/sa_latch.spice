@@ -7,8 +7,9 @@
 * lvl_shift core: kit inverter, cross-coupled hv pair, same sizes as cells/lvl_shift.spice) that
 * makes CKR, the reset clock at VDDA level (high = reset). CKR drives the nMOS reset switches,
 * CKT (CKR delayed) the pMOS tail switch: the tail is off while idle, no static current.
-* Tail: 20 PU units (sg13_hv_pmos 6u/2u at VBP, 5 uA each) = 100 uA while evaluating only,
-* then a switch to TAIL; no current while idle.
+* Tail: 20 PU units (sg13_hv_pmos 6u/2u, 5 uA each) = 100 uA while evaluating only, then a
+* switch to TAIL; no current while idle. Their gates sit on VBL, the cell's own copy of VBP (a
+* two-mirror buffer, 10 uA), so the tail's kick stays off the shared VBP line.
 * Offset (kit mismatch: dVth 4.5 mV.um pMOS, 7 mV.um nMOS, and dL, dW 3 nm per device NOT
 * scaled by area). Simulated sensitivities at tt (one device shifted at a time, col_bias bench),
 * referred sigma of each pair: input pair dVth 0.46 mV, input pair dL 0.64 mV, pMOS latch
@@ -32,30 +33,42 @@ XCP3 CKR CKB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u
 * dummy inverter load on CKA so both sides of the core see the same load
 XCN4 CKD CKA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCP4 CKD CKA VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* ---- tail: 20 PU units at VBP (100 uA), then the switch (on while CKT is low) ----
+* ---- VBP buffer: VBP -> PU -> NU diode (NL) -> NU -> PU diode (VBL), 5 uA a branch ----
+* The tail gates (20 PU, ~1 pF) go from triode to saturation at every evaluation; on the shared
+* VBP they kicked it by -57 mV and OUT by 8 mV through the OTA's folded sources. Here the kick
+* lands on VBL, reaches NL only through XBF3's Cgd and VBP only through XBF1's: two mirrors of
+* isolation, and every node settles in tens of ns (an RC filter of 0.5 MOhm / 2 pF held the bias
+* 2.5 us from settled, through the core's loop, at ss_hot).
+XBF1 NL VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XBF2 NL NL VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBF3 VBL NL VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBF4 VBL VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* VBL hold: 1 pF of cap_cmim to VDDA (tail gates follow VDDA); tau ~35 ns with XBF4's gm
+XCBL VBL VDDA cap_cmim w=25.8u l=25.8u
+* ---- tail: 20 PU units at VBL (100 uA), then the switch (on while CKT is low) ----
 * 100 uA for the decision time (<= 20 ns at 1 mV with the 80u pair: 16 units gave 20.7 ns at
 * ss_hot, 20 units 18.5 ns; each added unit raises the latch pairs' referred share);
 * it flows only while CLK is high (one cycle in ten of the search, none in frames)
-XT1 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT2 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT3 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT4 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT5 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT6 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT7 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT8 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT9 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT10 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT11 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT12 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT13 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT14 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT15 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT16 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT17 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT18 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT19 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XT20 TS VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT1 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT2 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT3 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT4 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT5 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT6 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT7 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT8 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT9 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT10 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT11 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT12 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT13 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT14 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT15 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT16 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT17 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT18 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT19 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XT20 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * CKT: CKR delayed by two inverters, so the tail turns on only after the reset switches are
 * off (their Vth mismatch would otherwise steer tail current: an offset term); first stage
 * small (slow); second stage: strong pull-up (switch off fast), weak long pull-down, so the
