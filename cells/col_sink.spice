@@ -9,12 +9,12 @@
 * current: no IR drop, no 1/f) and CF (nMOS gate capacitor to VSS) put a pole at 250 kHz tt
 * (tau 0.64 us; 194 kHz / 0.82 us ss_cold, 229 kHz ss_hot, 297 kHz ff_cold). The pole is as low
 * as DR-5 allows: the sink current must be within 0.1% of final 12 us after VDDA reaches 90%,
-* i.e. bias start-up (~4.8 us ss_cold with this load) plus ~9 tau (0.1% of current is ~0.13 mV
-* on the gate): benches/startup.sp sink_us 11.1 us at ss_cold. The CDS (samples ~1.7 us apart)
+* i.e. bias start-up (0.6-0.8 us) plus ~9 tau (0.1% of current is ~0.13 mV on the gate):
+* benches/startup.sp sink_us 5.8 us tt, 6.3 ss_hot, 7.3 ss_cold, 4.8 ff_cold. The CDS (samples ~1.7 us apart)
 * cancels noise below ~100 kHz, so the bias noise left is the band ~100-250 kHz instead of the
 * column's own ~3 MHz. CF is a MOS capacitor, not MIM: in depletion (gate below Vth, while the
-* bias is still starting) it is ~1/3 of its inversion value, so it slows col_bias's start-up
-* chain less (a 2 pF MIM kept the bias from starting within 20 us at ss_cold).
+* bias is still starting) it is ~1/3 of its inversion value, so it loads col_bias's start-up
+* less (a 2 pF MIM kept the old diode-chain start-up from starting within 20 us at ss_cold).
 * Area: CF 5 x 10u x 5u = 250 um^2 of gate (~1.0 pF in inversion at VBN); RF 0.5u wide, 9
 * segments of 20u (180 um, ~0.6 MOhm tt, ~0.8 MOhm ss_cold wcs), a serpentine of ~15 x 21 um.
 .subckt col_sink COL VBN VBNC VSS

@@ -6,10 +6,10 @@
 * on VDDA cannot be turned off from that level, so the cell has its own level shifter (the
 * lvl_shift core: kit inverter, cross-coupled hv pair, same sizes as cells/lvl_shift.spice) that
 * makes CKR, the reset clock at VDDA level (high = reset). CKR drives the nMOS reset switches,
-* CKT (CKR delayed) the pMOS tail switch: the tail is off while idle, no static current.
+* CKT (CKR delayed) the pMOS tail switch: the tail is off while idle.
 * Tail: 20 PU units (sg13_hv_pmos 6u/2u, 5 uA each) = 100 uA while evaluating only, then a
-* switch to TAIL; no current while idle. Their gates sit on VBL, the cell's own copy of VBP (a
-* two-mirror buffer, 10 uA), so the tail's kick stays off the shared VBP line.
+* switch to TAIL; no tail current while idle. Their gates sit on VBL, the cell's own copy of VBP (a
+* two-mirror buffer, 10 uA at all times), so the tail's kick stays off the shared VBP line.
 * Offset (kit mismatch: dVth 4.5 mV.um pMOS, 7 mV.um nMOS, and dL, dW 3 nm per device NOT
 * scaled by area). Simulated sensitivities at tt (one device shifted at a time, col_bias bench),
 * referred sigma of each pair: input pair dVth 0.46 mV, input pair dL 0.64 mV, pMOS latch
@@ -39,9 +39,12 @@ XCP4 CKD CKA VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u
 * lands on VBL, reaches NL only through XBF3's Cgd and VBP only through XBF1's: two mirrors of
 * isolation, and every node settles in tens of ns (an RC filter of 0.5 MOhm / 2 pF held the bias
 * 2.5 us from settled, through the core's loop, at ss_hot).
+* PU copy of VBP: the only gate on the shared line (~30 fF)
 XBF1 NL VBP VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* NU diode, then NU mirror: unit sizes, 5 uA each
 XBF2 NL NL VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBF3 VBL NL VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PU diode: VBL = VBP, so each tail unit carries 5 uA
 XBF4 VBL VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * VBL hold: 1 pF of cap_cmim to VDDA (tail gates follow VDDA); tau ~35 ns with XBF4's gm
 XCBL VBL VDDA cap_cmim w=25.8u l=25.8u

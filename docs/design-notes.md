@@ -43,6 +43,22 @@ behind them (each figure with the bench and corner that made it). All figures ar
   series). Fix: the chain ends on VBN.
 - Start-up time and running leakage trade 1:1 through the same VBP - VBN window; chosen 4u/1u
   diodes: leak 3.6 nA tt, 85 nA ff_cold (into VBN; no path of its own to the supply).
+- bias_startup 16.7 us at ss_cold with the column's real loads (row 10 us): the three-diode chain
+  passes little current at 3.0 V, 0 C, and stops conducting as soon as VBP - VBN falls below three
+  thresholds, long before the core carries its current; the latch VBP filter's 2 pF had to be
+  charged through 0.5 MOhm on top. Fix: a sense-and-inject start-up (weak pull-up on SN, two NU
+  at VBN pull it down, an nMOS injector on VBP while SN is high): 0.58-0.76 us at every corner
+  from the forced zero state; in the 1 ms ramp the core runs before VDDA reaches 2.0 V.
+- VBN still moving through the search at ss_hot (0.9513, 0.9521, 0.9523 V at 14, 18, 22 us).
+  Cause: the latch VBP filter (0.5 MOhm, 2 pF) draws its charge from VBP, and the core's loop
+  turns that current into a VBN error: the whole bias followed a 2.5 us tail (VBN 3.9 mV low at
+  10 us; 25 uV with the filter's resistor at 1 kOhm). A shorter RC trades 1:1 against the kick
+  reaching VBP. Fix: no RC on the shared VBP; sa_latch has its own two-mirror VBP buffer (10 uA,
+  1 pF on its local VBL): the kick stays on VBL, and latch_kick reads 0.07-0.37 mV at OUT.
+- The diode chain still conducted once running at ff_cold, 3.6 V: VBN 11.5 mV high and VBP
+  10 mV low against the bias without it (.op), so every PU copy ran ~5 % high (latch_pre 13.10
+  against 12.38 uA, latch_kick at ff_cold). The injector's gate sits at 11-19 mV once running:
+  the bias with and without the injector agrees to 1 uV on VBN at every corner (.op).
 - Sink compliance 0.46 V at ss_hot, then 0.452 V: cascode widened twice (now 2 x 6u/2u):
   0.444 V.
 - Pixel dark frame lost 40 mV: TX's edge and RST's release lifted FD to VDDA + 0.22 V, where
