@@ -4,7 +4,8 @@
 * gate, leaves a PU source ~0.3 V of |Vds|).
 * Core: M1 (NU diode) and M2 (4 x NU, source on R) under a PU mirror M3/M4; K = 4 gives
 * gm(M1) = 1/R, so I = 5 uA at tt with R ~ 34 kOhm of rppd. Branches: core 2 x 5 uA, VBNC
-* replica 5 uA, VBPC replica 5 uA, start-up sense ~1 uA: 21.3 uA from VDDA at tt.
+* replica 5 uA, VBPC replica 5 uA, start-up sense ~1 uA: 21.3 uA from VDDA at tt (20.2 ss_hot,
+* 17.2 ss_cold, 23.7 ff_cold; startup bench idd_ua). Start-up 0.58-0.76 us over the corners.
 * Start-up: a sense-and-inject loop. SN is pulled up by a weak long pMOS (~1 uA) and pulled down by
 * two NU copies at VBN (10 uA once the core runs). With no core current SN sits at VDDA and the
 * injector pulls VBP down hard; once the core carries ~10-30 % of its current SN falls to a few

@@ -28,3 +28,27 @@
   at tt the ratio moves 0.99-1.7 with C_PD 1-5 fF. Open: needs a pinned-PD bucket model (charge
   C*V below Vpin, none above) before a ratio limit means anything; a B-source ddt() attempt
   ran away and was dropped.
+
+## Start-up and bias settling (sense-and-inject start-up, latch VBP buffer)
+
+Schematic figures, `signoff sim signoff/colreadout.toml BENCH --corner C` on this revision.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|
+| bias_startup time_us (worse of forced zero and 1 ms ramp), us | 0.67 | 0.76 | 0.76 | 0.58 | startup |
+| ramp: VDDA when the current last crosses 90 % of final, V | 2.09 | 1.81 | 1.98 | 2.40 | startup (tbx x vdd / 1 ms) |
+| sink current within 0.1 % of final (sink_us, from forced zero), us | 5.75 | 6.25 | 7.28 | 4.84 | startup |
+| col_bias VDDA current, uA | 21.30 | 20.21 | 17.23 | 23.74 | startup |
+| kick at OUT during an evaluation (kick_mv), mV; row 0.4 | 0.144 | 0.366 | 0.072 | 0.247 | latch_kick |
+| the same with the old 0.5 MOhm / 2 pF RC filter, mV | 0.223 | 0.349 | 0.105 | 0.369 | latch_kick |
+| latch decision at 1 mV (decision_ns), ns | 12.0 | 14.3 | 13.5 | 10.4 | latch_kick |
+
+- Margin at ss, 0 C: with VDDA at 2.7 V (10 % below the range) the start-up takes 0.79 us (the
+  startup deck of ss_cold with vdd = 2.7, run by hand).
+- Whole column at ss_cold (column bench): VBN 0.944889 V at 10 us and 0.944890 V at the end of
+  the search (22.15 us); the sink's filtered gate 0.944873 V at 10 us, 0.944890 V from 13 us on.
+  The search ends at code 32 (not saturated) in 111.3 cycles.
+- Noise at tt with the sink filter kept (0.6 MOhm, 1 pF of MOS gate): input_uv 379.1, of which
+  column_uv 329.0 (noise bench).
+- The old chain start-up (three pMOS diodes VBP -> VBN) took 16.7 us at ss_cold with these loads
+  and still conducted at ff_cold once running (VBN +11.5 mV by .op).
