@@ -48,6 +48,12 @@ Schematic figures, `signoff sim signoff/colreadout.toml BENCH --corner C` on thi
 - Whole column at ss_cold (column bench): VBN 0.944889 V at 10 us and 0.944890 V at the end of
   the search (22.15 us); the sink's filtered gate 0.944873 V at 10 us, 0.944890 V from 13 us on.
   The search ends at code 32 (not saturated) in 111.3 cycles.
+- Whole column at ss_hot (column bench): VBN 0.952251 V at 10 us and at the end of the search
+  (22.15 us), where it moved 1 mV before; the sink's filtered gate 0.952247 -> 0.952251 V; the
+  column (pixel at reset) 1.41737 V at 10 us, 1.41733 V at 22 us. Code 32 in 111.3 cycles.
+- latch_kick at ss_hot: the 0.366 mV is the first evaluation's kick through latch_pre's signal
+  path, not the bias: with latch_pre or the StrongARM on a bias of its own it reads 0.3658 and
+  0.3657 mV (decks run by hand).
 - Noise at tt with the sink filter kept (0.6 MOhm, 1 pF of MOS gate): input_uv 379.1, of which
   column_uv 329.0 (noise bench).
 - The old chain start-up (three pMOS diodes VBP -> VBN) took 16.7 us at ss_cold with these loads
