@@ -51,6 +51,11 @@ Schematic figures, `signoff sim signoff/colreadout.toml BENCH --corner C` on thi
 - Whole column at ss_hot (column bench): VBN 0.952251 V at 10 us and at the end of the search
   (22.15 us), where it moved 1 mV before; the sink's filtered gate 0.952247 -> 0.952251 V; the
   column (pixel at reset) 1.41737 V at 10 us, 1.41733 V at 22 us. Code 32 in 111.3 cycles.
+- Whole column at tt and ff_cold (column bench): gain 3.997 / 3.997, code 33 / 34, idd_ua 112.4 /
+  123.6 (101.3 / 117.3 before: the StrongARM's VBP buffer draws 10 uA, the start-up's sense ~1 uA,
+  and at ff_cold the bias no longer runs ~5 % high through the old chain).
+- latch bench at tt: the StrongARM's kick on the shared VBP (vbp_kick_mv) 0.007 mV; idle current
+  10.2 uA (the buffer); decision 16.7 ns.
 - latch_kick at ss_hot: the 0.366 mV is the first evaluation's kick through latch_pre's signal
   path, not the bias: with latch_pre or the StrongARM on a bias of its own it reads 0.3658 and
   0.3657 mV (decks run by hand).
