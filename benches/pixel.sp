@@ -18,7 +18,7 @@ pixel: FD-to-column response per unit of transferred charge, faint against full 
 *   - the dark run's charge over the same window is subtracted (TX's channel charge at turn-off,
 *     and the dark frame's own lag refill, ~300 e-), as is its column swing.
 * Check in each run: the charge from C_tot x dV(PD) + IPH x window agrees with it (qcheck_pct).
-* Sequence (us): SEL on from 0.2; shutter RST 1.0-3.0 with TX 2.5-2.7 (TX falls at 2.7:
+* Sequence (us): SEL on from 0.2; shutter RST 0-3.0 with TX 2.5-2.7 (TX falls at 2.7:
 * integration starts); RST pulse 20.0-21.0 (at its release the pMOS RST's gate lifts FD above
 * VDDA); reset level of COL sampled at 22.9; TX pulse 23.0-23.2 (two cycles, as the controller's); signal level sampled at 26.0.
 * Runs: dark (IPH = 0), faint (~25 mV of column swing) and full light (~280 mV);
@@ -62,7 +62,9 @@ CQ QI 0 1f
 * controls 0..vdd, 2 ns edges, 1 kOhm source impedance
 VTX TXS 0 PWL(0 0 2.5u 0 2.502u {vdd} 2.7u {vdd} 2.702u 0 23u 0 23.002u {vdd} 23.2u {vdd} 23.202u 0)
 RTX TXS TX 1k
-VRST RSTS 0 PWL(0 {vdd} 1u {vdd} 1.002u 0 3u 0 3.002u {vdd} 20u {vdd} 20.002u 0 21u 0 21.002u {vdd})
+* RST held on from t = 0: FD tied to VDDA in the operating point (a floating FD failed the op at
+* ss 0 C 3.6 V; ngspice's fallback then ran with 1 pS on every node: PD and FD drifted ~2 mV/us)
+VRST RSTS 0 PWL(0 0 3u 0 3.002u {vdd} 20u {vdd} 20.002u 0 21u 0 21.002u {vdd})
 RRST RSTS RSTB 1k
 VSEL SELS 0 PWL(0 0 0.2u 0 0.202u {vdd})
 RSEL SELS SEL 1k
