@@ -83,6 +83,33 @@ behind them (each figure with the bench and corner that made it). All figures ar
   runs). Fix: chgtol=1e-18 in that deck. PD floating in the operating point (0.03 V or 2.4 V by
   gmin) changed the dark reference. Fix: `.ic v(pd)=1.0`.
 
+## Crossings (doc/crossings.md)
+
+- Pixel bench at ss, 0 C, VDDA 3.6 V: ratio 2.73, its own charge check off by -89.8 % and
+  C_int -0.08 fF. Cause: the deck released RST at t = 0, so FD floated in the operating point;
+  the op failed (gmin and source stepping), ngspice's transient-op fallback dropped `.ic v(PD)`
+  (PD at 0.005 V) and the transient ran with a ~1 pS leak on the floating nodes (PD -1.9 mV/us,
+  FD -1.5 mV/us, the charge meter +8 fC/ms in the dark; gone with gmin 1e-15). Fix, in the
+  bench: RST held on from t = 0 (FD tied to VDDA in the op): 0.994, check 0.018 %. tt and
+  ff_cold read 0.99233 and 0.98767 before and after.
+- Pixel, settle and noise at ff, 70 C, VDDA 3.0 V (ratio 0.787, 3.75 us, 949 uV): the RST pMOS
+  (0.3u/0.4u) leaks 6.6 pA at Vgs = 0 there (0.16 pA at ss 70 C), and 17.6 pA from FD at
+  VDDA + 0.04 V, where the release leaves FD. Near VDDA it is a conductance of ~0.2-0.4 nS on
+  5 fF (tau ~10-25 us): a faint signal relaxes toward VDDA between the two samples (3.1 us), a
+  full one loses a fixed ~4 mV, so the faint frame reads 21 % low; after a transfer FD creeps up ~1.3 mV/us (OUT 4.4 mV/us, so settle
+  reads the drift); and its shot noise on FD is ~0.7 mV at 70 C (column_uv 925). A longer RST
+  leaks less (L 1u: 0.68 pA, 2u: 0.23 pA) but its channel charge lifts FD further at a 2 ns
+  release: ratio 0.805 (L 0.6u), 0.650 (L 1u), 0.872 (1u with FD 13.5 fF), 0.54-0.61 at every
+  corner with 2u. Proposed fix, not made (it needs the RSTB level shifter slowed, outside this change): RST 0.3u/2u and
+  a ~100 ns RSTB release edge: ratio 0.979-0.995 and settling 0.89-1.14 us at all eight
+  corners, noise 310-462 uV except ff_hot_lv 520 uV (scratch runs, doc/crossings.md). Open.
+- latch_kick at ss_bcs (2.31 mV) and ff_hot_lv (1.47 mV), row 0.4: latch_pre's cascodes leave
+  saturation. The StrongARM's kick lifts OUTP/OUTN to 1.90 V against D1/D2 at 1.85 V (ss_bcs,
+  first evaluation) and to 1.75/1.67 V against 1.66 V (ff_hot_lv, every evaluation), so D and S
+  follow (S +6 mV) and OUT moves. The bias runs 31 % high there (sink 13.1 uA: rppd bcs -10 %
+  and 70 C mobility in a constant-gm reference), which raises the loads' Vgs and so the idle
+  outputs (1.15 V, against 1.05 V at ss_cold_hv). Open: latch_pre's headroom, not changed here.
+
 ## CDS core (doc/blocks/cds.md)
 
 - A control variable named `gmin` set ngspice's gmin option (1000 S). Renamed.
