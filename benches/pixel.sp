@@ -62,8 +62,8 @@ CQ QI 0 1f
 * controls 0..vdd, 2 ns edges, 1 kOhm source impedance
 VTX TXS 0 PWL(0 0 2.5u 0 2.502u {vdd} 2.7u {vdd} 2.702u 0 23u 0 23.002u {vdd} 23.2u {vdd} 23.202u 0)
 RTX TXS TX 1k
-* RST held on from t = 0: FD tied to VDDA in the operating point (a floating FD failed the op at
-* ss 0 C 3.6 V; ngspice's fallback then ran with 1 pS on every node: PD and FD drifted ~2 mV/us)
+* RST on from t = 0: FD defined in the op (a floating FD failed it at ss 0 C 3.6 V and left a
+* ~1 pS leak on PD, FD, QI: doc/design-notes.md, Crossings)
 VRST RSTS 0 PWL(0 0 3u 0 3.002u {vdd} 20u {vdd} 20.002u 0 21u 0 21.002u {vdd})
 RRST RSTS RSTB 1k
 VSEL SELS 0 PWL(0 0 0.2u 0 0.202u {vdd})

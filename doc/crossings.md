@@ -77,8 +77,7 @@ relative to /tmp/xing/final/ (not committed).
 
 Whole column at ff_hot_lv: trim code 33, not saturated. column_swing is missed by 3 uV: the
 column bench's light level (440 pA) at this corner, a stimulus choice of that deck, not changed
-here. The dark frame
-swings 40.6 mV on the column (dark_swing_mv): the same RST leakage as below.
+here. The dark frame swings 40.6 mV on the column (dark_swing_mv): the same RST leakage as below.
 
 Other figures of these runs: the col_bias start-up injector is off once running (SN 9-23 mV at
 all eight corners, by .op on the pixel bench's loads); the sink carries 7.68 uA (ff_wcs),
