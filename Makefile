@@ -67,7 +67,7 @@ clean:
 # ---- long runs outside CI (results recorded in doc/)
 XCORNERS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
 XBENCHES := pixel startup ota loop settle noise lvl_shift latch_kick latch
-WORST ?= ss_cold_hv
+WORST ?= ff_hot_lv
 JOBS ?= 4
 
 crossings: all

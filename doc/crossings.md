@@ -16,7 +16,7 @@ All figures are schematic. What was run, on this revision:
     signoff sim crossings/crossings.toml column --corner ff_hot_lv --out /tmp/xing/final/column
 
 You can rerun them with `make crossings`, which writes build/crossings/ (with the column at
-`WORST`, ss_cold_hv by default; by these figures the worst crossing is ff_hot_lv, so the column ran there). The latch
+`WORST`, ff_hot_lv by default: by these figures the worst crossing). The latch
 bench ran without mismatch samples, so its offset rows print nothing here. Run folders below are
 relative to /tmp/xing/final/ (not committed).
 
