@@ -25,7 +25,9 @@
 // Frame (START taken in idle after CAL_DONE; DARK taken with it):
 //   shutter 2 (TX, RST), integrate INT_CYCLES, RST pulse 2, phase R 10, switch order 3 (plates
 //   take the held code and H goes to 1 one cycle after S1 opens), TX pulse 2, settle 15,
-//   VALID 2, break 1, idle. A dark frame keeps RSTB = 0 throughout and never pulses TX.
+//   VALID 2, break 1, idle. A dark frame keeps RSTB = 0 throughout, pulses TX only in the
+//   shutter (pixel held at reset) and skips the integration: shutter 2 then RST pulse 2, 20
+//   cycles shorter, since a pixel held at reset integrates nothing.
 
 `timescale 1ns/1ps
 
@@ -160,8 +162,12 @@ module col_ctrl #(
                     dark_n  = dark_s;
                 end
             end
-            ST_SHUTTER:
-                if (cnt == N_SHUTTER - 1) begin st_n = ST_INTEG; cnt_n = '0; end
+            ST_SHUTTER:                       // a dark frame has no integration
+                if (cnt == N_SHUTTER - 1) begin
+                    if (dark) st_n = ST_RSTP;
+                    else      st_n = ST_INTEG;
+                    cnt_n = '0;
+                end
             ST_INTEG:
                 if (cnt == INT_CYCLES - 1) begin st_n = ST_RSTP; cnt_n = '0; end
             ST_RSTP:
