@@ -1,28 +1,56 @@
 column: the whole column from power-up, controller through d_cosim: calibration, dark and light frame
-* Supplies up at 1.0 us (90 %), RST_N released 10 us later (datasheet timing, DR-5). Calibration
-* runs, then a frame without light (dark frame) and a frame with a photocurrent sized for a
-* 250-300 mV column swing (light frame). Figures:
+* Supplies up at 1.0 us (90 %), RST_N released 10 us later (datasheet timing, DR-5). CLK starts
+* 1 us before RST_N's release: while RST_N is low the controller is held in reset without it,
+* and a running clock in the wait only toggles the clock's input buffer on VDDD (a stimulus
+* choice that saves ~100 simulated clock cycles of the power-up wait). Calibration
+* runs, then two frames back to back (START held from before CAL_DONE into the second frame): a
+* frame without light (dark frame) and a frame with a photocurrent for a 250-300 mV column swing
+* (light frame). Light level per corner (a stimulus choice): one photocurrent gives 250.5 to
+* 306.1 mV of swing over the corners (the pixel's conversion gain and the column's pull-down
+* move with process and supply), so IPH is 440 pA at 3.3 V (tt), 480 pA at 3.0 V (ss_hot,
+* ss_cold), 395 pA at 3.6 V (ff_cold), on from 27.9 us (between the dark frame's transfer and
+* the light frame's shutter).
+* Every sample is taken from the frame's own events, never by an edge count from t = 0 (RL-1):
+* CAL_DONE's rise; the dark frame's reset sample at S1's first opening after it, its signal
+* sample at the first VALID after it; the light frame's at S1's first opening and VALID after
+* the dark frame's VALID. The times are printed (t_*_us).
+* Figures:
 *   cal_cycles  clock cycles from RST_N's release to CAL_DONE
 *   gain        (OUT light - OUT dark) / (column swing light - column swing dark), at VALID
-*   idd_ua      mean VDDA current from RST_N's release to the end of the light frame
+*   idd_ua      mean VDDA current from RST_N's release to the light frame's VALID
 *   swing_mv    column swing of the light frame (reset level at S1's opening - level at VALID)
 *   col_min_v   lowest column level of the light frame; sink_margin_v = col_min_v - 0.45 V,
 *               the column sink's compliance budget (measured 0.37-0.44 V by benches/pixel.sp)
+*   col_drift_mv  the column's drift from the first to the last SAR decision (LATCH rising),
+*               input-referred (the column is the CDS input); vbn_drift_mv the same for VBN
 *   code, sat   the held trim code and CAL_SAT (1: the search ended at code 0 or 63)
 .include ../cells/column.spice
 .include rig/column_rig.spi
-.param t_rel=11.025u t_start1=23.2u t_start2=29.2u iph=440p t_light=29u t_stop=35u
+.param t_clk=10u t_rel=11.025u t_start1=21.5u t_startw=8.5u t_start2=40u t_light=27.9u t_stop=33.7u
+.param iph={ternary_fcn(vdd < 3.15, 480p, ternary_fcn(vdd > 3.45, 395p, 440p))}
+* XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes). No KLU here: its
+* operating point at t = 0 needs gmin stepping and leaves the floating nodes elsewhere (tt: code
+* 34 against 33, no-light swing 15.76 against 13.18 mV; doc/design-notes.md, CI cost)
+.option xtrtol=7
 
 .control
 set num_threads=1
-tran 10n 35u
-* logic levels are read at 0.5 V, below half of the lowest VDDD (1.08 V)
+
+save v(rstn_p) v(cal_done_a) v(valid_a) v(cal_sat_a) v(xcol.s1) v(xcol.latch_clk) v(col) v(out) v(vout0)
++ v(xcol.vbn) i(vdda) v(code0_a) v(code1_a) v(code2_a) v(code3_a) v(code4_a) v(code5_a)
+tran 10n 33.7u
+* logic levels are read at 0.5 V, below half of the lowest VDDD (1.08 V); S1 at 1.0 V (VDDA side)
 meas tran t_rel   when v(rstn_p)=0.5 rise=1
 meas tran t_done  when v(cal_done_a)=0.5 rise=1
-meas tran t_s1d   when v(xcol.s1)=1.0 fall=2
-meas tran t_vd    when v(valid_a)=0.5 rise=1
-meas tran t_s1l   when v(xcol.s1)=1.0 fall=3
-meas tran t_vl    when v(valid_a)=0.5 rise=2
+* dark frame: S1's first opening and the first VALID after CAL_DONE
+meas tran t_s1d   when v(xcol.s1)=1.0 fall=1 td=$&t_done
+meas tran t_vd    when v(valid_a)=0.5 rise=1 td=$&t_done
+* light frame: the same after the dark frame's VALID
+meas tran t_s1l   when v(xcol.s1)=1.0 fall=1 td=$&t_vd
+meas tran t_vl    when v(valid_a)=0.5 rise=1 td=$&t_vd
+* first and last SAR decision of the calibration (LATCH rising after RST_N's release)
+meas tran t_dec1  when v(xcol.latch_clk)=0.5 rise=1 td=$&t_rel
+meas tran t_dec6  when v(xcol.latch_clk)=0.5 rise=6 td=$&t_rel
 meas tran colr_d  find v(col) at=t_s1d
 meas tran cols_d  find v(col) at=t_vd
 meas tran out_d   find v(out) at=t_vd
@@ -30,6 +58,10 @@ meas tran colr_l  find v(col) at=t_s1l
 meas tran cols_l  find v(col) at=t_vl
 meas tran out_l   find v(out) at=t_vl
 meas tran vout0_l find v(vout0) at=t_vl
+meas tran col_dec1 find v(col) at=t_dec1
+meas tran col_dec6 find v(col) at=t_dec6
+meas tran vbn_dec1 find v(xcol.vbn) at=t_dec1
+meas tran vbn_dec6 find v(xcol.vbn) at=t_dec6
 meas tran col_min_v min v(col) from=t_s1l to=t_vl
 meas tran idd avg i(vdda) from=t_rel to=t_vl
 let cal_cycles = (t_done - t_rel)/100n
@@ -41,11 +73,23 @@ let dark_swing_mv = sw_d*1e3
 let out_dark_mv = (out_d - vout0_l)*1e3
 let sink_margin_v = col_min_v - 0.45
 let idd_ua = -idd*1e6
+let col_drift_mv = (col_dec6 - col_dec1)*1e3
+let vbn_drift_mv = (vbn_dec6 - vbn_dec1)*1e3
+let t_done_us = t_done*1e6
+let t_s1d_us = t_s1d*1e6
+let t_vd_us = t_vd*1e6
+let t_s1l_us = t_s1l*1e6
+let t_vl_us = t_vl*1e6
 * held code and CAL_SAT at the end, read from the observation bridges at 0.5 V
 let last = length(time) - 1
 let code = (v(code0_a)[last] gt 0.5) + 2*(v(code1_a)[last] gt 0.5) + 4*(v(code2_a)[last] gt 0.5)
 let code = code + 8*(v(code3_a)[last] gt 0.5) + 16*(v(code4_a)[last] gt 0.5) + 32*(v(code5_a)[last] gt 0.5)
 let sat = v(cal_sat_a)[last] gt 0.5
+print t_done_us
+print t_s1d_us
+print t_vd_us
+print t_s1l_us
+print t_vl_us
 print cal_cycles
 print gain
 print idd_ua
@@ -54,6 +98,8 @@ print dark_swing_mv
 print out_dark_mv
 print col_min_v
 print sink_margin_v
+print col_drift_mv
+print vbn_drift_mv
 print code
 print sat
 rusage time

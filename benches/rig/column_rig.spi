@@ -2,22 +2,27 @@
 * calsign benches drive it. Included by those decks, which set the .params below.
 * Hand-written.
 *
-* Supplies ramp from 0.1 us to 1.1 us (90 % at 1.0 us) through 1 Ohm. CLK (10 MHz, 1 ns edges),
-* RST_N, START and DARK are 0..VDDD bench sources through 50 Ohm into the kit's sg13g2_buf_1
-* input buffers; XSPICE adc_bridges (0.1 ns delay, threshold VDDD/2) take the buffered levels
-* into the controller (rtl/col_ctrl.sv, compiled by make into build/col_ctrl.vvp), and
-* dac_bridges (0.2 ns edges) bring its outputs out at VDDD levels into the column's kit
-* buffers. CMP comes back from the latch's VDDD inverter through an adc_bridge.
+* Supplies: pwr0 = 0 ramps them from 0.1 us to 1.1 us (90 % at 1.0 us) through 1 Ohm, a power-up;
+* pwr0 = 1 holds them at their value from t = 0, for a deck that starts from a stated state (.ic,
+* uic). CLK (10 MHz, 1 ns edges, first rising edge at t_clk + 50 ns), RST_N, START and DARK are
+* 0..VDDD bench sources through 50 Ohm into the kit's sg13g2_buf_1 input buffers; XSPICE
+* adc_bridges (0.1 ns delay, threshold VDDD/2) take the buffered levels into the controller
+* (rtl/col_ctrl.sv, compiled by make into build/col_ctrl.vvp), and dac_bridges (0.2 ns edges)
+* bring its outputs out at VDDD levels into the column's kit buffers. CMP comes back from the
+* latch's VDDD inverter through an adc_bridge. START is high from t_start1 for t_startw, then
+* from t_start2 for 300 ns; DARK is dark1 until 1 us before t_start2, then dark2.
 * References: VREF 1.5 V, VOUT0 0.9 V, VTRIML 1.5 V, VTRIMH 1.7 V from the bench through
 * 1 kOhm each (10 pF on chip, inside column). The column line is 2 pF; OUT drives the next
-* stage, a 1 pF cap_cmim. The photodiode is a bench element: CPD with a photocurrent IPH.
-.param t_rel=11.025u t_start1=24u t_start2=30u dark1=0 dark2=0 iph=0 t_light=29u t_stop=36u
+* stage, a 1 pF cap_cmim. The photodiode is a bench element: CPD with a photocurrent IPH, PD
+* starting at pd0.
+.param t_rel=11.025u t_start1=24u t_startw=300n t_start2=30u dark1=0 dark2=0 iph=0 t_light=29u
+.param t_stop=36u pwr0=0 t_clk=0 pd0=0
 .param cpd=2f
 
 * supplies
-VDDA  vdda_s 0 PWL(0 0 0.1u 0 1.1u {vdd})
+VDDA  vdda_s 0 PWL(0 {vdd*pwr0} 0.1u {vdd*pwr0} 1.1u {vdd})
 RDDA  vdda_s vdda 1
-VDDD  vddd_s 0 PWL(0 0 0.1u 0 1.1u {vddd})
+VDDD  vddd_s 0 PWL(0 {vddd*pwr0} 0.1u {vddd*pwr0} 1.1u {vddd})
 RDDD  vddd_s vddd 1
 
 * references, through their source impedance
@@ -31,11 +36,11 @@ VTH   vtrimh_s 0 1.7
 RTH   vtrimh_s vtrimh 1k
 
 * clock and control inputs: 1 ns edges, 50 Ohm, kit input buffers on VDDD
-VCLK  clk_s 0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)
+VCLK  clk_s 0 PULSE(0 {vddd} {t_clk+50n} 1n 1n 49n 100n)
 RCLK  clk_s clk_p 50
 VRSTN rstn_s 0 PWL(0 0 {t_rel} 0 {t_rel+1n} {vddd})
 RRSTN rstn_s rstn_p 50
-VSTRT start_s 0 PWL(0 0 {t_start1} 0 {t_start1+1n} {vddd} {t_start1+300n} {vddd} {t_start1+301n} 0
+VSTRT start_s 0 PWL(0 0 {t_start1} 0 {t_start1+1n} {vddd} {t_start1+t_startw} {vddd} {t_start1+t_startw+1n} 0
 + {t_start2} 0 {t_start2+1n} {vddd} {t_start2+300n} {vddd} {t_start2+301n} 0)
 RSTRT start_s start_p 50
 VDARK dark_s 0 PWL(0 {vddd*dark1} {t_start2-1u} {vddd*dark1} {t_start2-1u+1n} {vddd*dark2})
@@ -65,6 +70,8 @@ xcol vdda vddd 0 vref vout0 vtriml vtrimh pd col x out cmp_a
 
 * photodiode (bench): capacitance and a photocurrent that is on from t_light
 CPD  pd 0 {cpd}
+* PD's starting level, stated (TX is off until the first shutter, so PD floats at t = 0)
+.ic v(pd)={pd0}
 IPH  pd 0 PWL(0 0 {t_light} 0 {t_light+1n} {iph})
 * column line and next stage
 CCOL col 0 2p
