@@ -1,48 +1,96 @@
 offset: input-referred offset of dark CDS cycles before and after trim, whole column, one mismatch sample
-* Supplies up at 1.0 us (90 %), RST_N released 10 us later, as the datasheet asks: the column
-* sink's gate filter settles to 0.1 % within 11.2 us at ss_cold (startup bench, sink_us), and a
-* sink current still moving during the search puts its drift into the code (DR-5).
-* Calibration runs; two dark frames follow CAL_DONE (START with DARK: pixel held at reset, no TX,
-* the same phase timing as a frame, the held code on the plates and the half cell stepped).
+* Starts from a stated, settled state, not from power-up (the column bench judges the power-up
+* path at every corner): supplies and references at their values from t = 0, the bias lines and
+* their two RC filters (the sink's gate filter and the StrongARM's VBP filter) preset by .ic to
+* col_bias's operating point over the corners (VBN 0.90-0.95 V, VBNC 1.24-1.35 V, VDDA - VBP
+* 0.97-1.02 V, VDDA - VBPC 1.39-1.47 V; .op of col_bias alone; xcfl.1 is the MIM's inner plate
+* inside the kit's cap_cmim), started with uic (the whole column has no DC operating point in
+* ngspice: gmin and source stepping fail). The kit's OSDI devices take their charge from zero at
+* uic, which drags the preset lines (VBP_LAT to -0.47 V of its value at 0.5 us, tt), so CLK is held
+* low for the first 20 us while the bias and the filters settle (no switching: ~0.3 CPU-s a us,
+* against ~0.7 a clock cycle); the slowest, the StrongARM's VBP filter, settles with ~2.1 us at tt
+* (0.035 mV left at 20 us). RST_N is released 0.225 us after CLK starts. START and DARK are held high from t = 0, so two dark frames (pixel held at reset, no
+* transfer, no integration, the held code on the plates and the half cell stepped) follow
+* CAL_DONE back to back. Every sample is taken from the controller's own events (RL-1), and the
+* times are printed.
 * Figures (input-referred: output residual OUT - VOUT0 divided by the gain 4):
 *   untrimmed_mv  dark CDS residual at mid code before the search, read at the first latch clock
+*   cal_resid_mv  the calibration's final residual with the held code, read as CAL_DONE rises
 *   trimmed_mv    dark CDS residual of the first dark frame after CAL_DONE, read at VALID
 *   trimmed2_mv   the same for the second dark frame; drift_mv = trimmed2_mv - trimmed_mv (DR-2, DR-7)
+*   frame_cal_mv  trimmed_mv - cal_resid_mv: the half cell's step (nominal -0.5 LSB, -0.5 mV)
+*                 plus whatever differs between a frame and the search (design_review case 1)
+*   col_drift_mv  the column's drift from the first to the last SAR decision (the start settled?)
 *   code, sat     the held code and CAL_SAT (1: the search ended at code 0 or 63)
 .include ../cells/column.spice
 .include rig/column_rig.spi
-.param t_rel=11.025u t_start1=22.6u t_start2=28.8u dark1=1 dark2=1 iph=0 t_light=1 t_stop=34.8u
+.param pwr0=1 t_clk=20u t_rel=20.225u t_start1=0.1u t_startw=50u t_start2=60u dark1=1 dark2=1
+.param iph=0 t_light=1 t_stop=38.9u pd0=2.5
+* XSPICE devices force trtol to 1; xtrtol keeps 7 for them; KLU in this transient deck only
+* (KLU breaks .noise, so it stays out of [spice] options): tool notes
+.option xtrtol=7 klu
+* reltol 1e-3 here (1e-4 in [spice] options): on tt samples 1 and 2 the trimmed offset moved by
+* 0.002-0.011 mV, the repeat by 0.015-0.030 mV, the code not at all, at half the CPU time
+* (doc/design-notes.md, CI cost)
+.option reltol=1e-3
+* stated start: supplies, references, bias lines and their filters
+.ic v(vdda)={vdd} v(vddd)={vddd} v(vref)=1.5 v(vout0)=0.9 v(vtriml)=1.5 v(vtrimh)=1.7
+.ic v(xcol.vbn)=0.93 v(xcol.xsink.vbnf)=0.93 v(xcol.vbnc)=1.30
+.ic v(xcol.vbp)={vdd-1.0} v(xcol.vbp_lat)={vdd-1.0} v(xcol.xcfl.1)={vdd-1.0} v(xcol.vbpc)={vdd-1.43}
 
 .control
 set num_threads=1
-tran 10n 34.8u
+save v(xcol.latch_clk) v(cal_done_a) v(valid_a) v(cal_sat_a) v(out) v(vout0) v(col)
++ v(code0_a) v(code1_a) v(code2_a) v(code3_a) v(code4_a) v(code5_a)
+tran 10n 38.9u uic
 * logic levels are read at 0.5 V, below half of the lowest VDDD (1.08 V)
-meas tran t_lat1  when v(xcol.latch_clk)=0.5 rise=1
+meas tran t_lat1  when v(xcol.latch_clk)=0.5 rise=1 td=20.2u
 meas tran t_done  when v(cal_done_a)=0.5 rise=1
-meas tran t_v1    when v(valid_a)=0.5 rise=1
-meas tran t_v2    when v(valid_a)=0.5 rise=2
+meas tran t_lat6  when v(xcol.latch_clk)=0.5 rise=6 td=20.2u
+meas tran t_v1    when v(valid_a)=0.5 rise=1 td=$&t_done
+meas tran t_v2    when v(valid_a)=0.5 rise=1 td=$&t_v1
 meas tran res_u_o find v(out) at=t_lat1
 meas tran res_u_r find v(vout0) at=t_lat1
 let res_u = res_u_o - res_u_r
+meas tran res_c_o find v(out) at=t_done
+meas tran res_c_r find v(vout0) at=t_done
+let res_c = res_c_o - res_c_r
 meas tran res_t1_o find v(out) at=t_v1
 meas tran res_t1_r find v(vout0) at=t_v1
 let res_t1 = res_t1_o - res_t1_r
 meas tran res_t2_o find v(out) at=t_v2
 meas tran res_t2_r find v(vout0) at=t_v2
 let res_t2 = res_t2_o - res_t2_r
+meas tran col_l1 find v(col) at=t_lat1
+meas tran col_l6 find v(col) at=t_lat6
 let untrimmed_mv = res_u/4*1e3
+let col_drift_mv = (col_l6 - col_l1)*1e3
+let cal_resid_mv = res_c/4*1e3
 let trimmed_mv = res_t1/4*1e3
 let trimmed2_mv = res_t2/4*1e3
 let drift_mv = trimmed2_mv - trimmed_mv
+let frame_cal_mv = trimmed_mv - cal_resid_mv
+let t_lat1_us = t_lat1*1e6
+let t_done_us = t_done*1e6
+let t_v1_us = t_v1*1e6
+let t_v2_us = t_v2*1e6
 let last = length(time) - 1
 let code = (v(code0_a)[last] gt 0.5) + 2*(v(code1_a)[last] gt 0.5) + 4*(v(code2_a)[last] gt 0.5)
 let code = code + 8*(v(code3_a)[last] gt 0.5) + 16*(v(code4_a)[last] gt 0.5) + 32*(v(code5_a)[last] gt 0.5)
 let sat = v(cal_sat_a)[last] gt 0.5
+print t_lat1_us
+print t_done_us
+print t_v1_us
+print t_v2_us
 print untrimmed_mv
+print cal_resid_mv
 print trimmed_mv
 print trimmed2_mv
 print drift_mv
+print frame_cal_mv
+print col_drift_mv
 print code
 print sat
+rusage time
 .endc
 .end
