@@ -49,6 +49,10 @@ xrf2 vbp vbpl 0 rhigh w=0.5u l=184u b=0
 xcf2 vbpl vddab cap_cmim w=36.5u l=36.5u
 xld2 cmpo2 cmp2 vddd 0 sg13g2_buf_1
 
+* KLU, and a 1 ns largest step (the 0.1 ns print step alone held every step to 0.1 ns): at tt,
+* nominal and samples 1-2, offsets equal within one search step (7.8 uV), decision 0.23-0.27 ns
+* shorter, at 0.4 of the CPU time (doc/design-notes.md, CI cost)
+.option klu
 .control
 set num_threads=1
 save v(cmp) v(cmp2) v(clk) v(vddd) v(inp) v(vbp) i(va)
@@ -66,7 +70,7 @@ let lo2 = -16m
 let hi2 = 16m
 let mid2 = 0
 let bad = 0
-tran 0.1n 3.3u
+tran 0.1n 3.3u 0 1n
 * ---- binary search, cycles 0..11 ----
 let k = 0
 repeat 12
