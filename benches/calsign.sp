@@ -1,7 +1,7 @@
 calsign: calibration from a forced positive or negative pre-trim residual (DR-1 sign chain)
-* Starts from the same stated, settled state as benches/offset.sp (supplies and references at
-* their values, the bias lines and their filters preset by .ic, uic, CLK held low for 20 us while
-* they settle, RST_N released 0.225 us after CLK starts); the column bench judges power-up.
+* Starts from the same stated state as benches/offset.sp (every node at 0 V, uic, the supplies
+* ramping 0.1-1.1 us, CLK held low for 40 us while the bias settles, RST_N released 0.225 us
+* after CLK starts); the column bench judges the power-up path.
 * A bench-side charge step onto X during the phase-A settle of the calibration, before the search:
 * 20 fF of cap_cmim from a source that steps by -resid x 50, i.e. an input-referred residual of
 * about +resid volts added to the column's own (Cin / 20 fF ~ 50). The search must end with the
@@ -13,7 +13,7 @@ calsign: calibration from a forced positive or negative pre-trim residual (DR-1 
 *   code        the held code (above 32 for a positive residual, below for a negative one)
 .include ../cells/column.spice
 .include rig/column_rig.spi
-.param pwr0=1 t_clk=20u t_rel=20.225u t_start1=40u t_start2=41u iph=0 t_light=1 t_stop=31.5u pd0=2.5
+.param pwr0=0 t_clk=40u t_rel=40.225u t_start1=80u t_start2=81u iph=0 t_light=1 t_stop=51.5u pd0=0
 .param resid=0.012
 * XSPICE devices force trtol to 1; xtrtol keeps 7 for them; KLU in this transient deck only
 * (KLU breaks .noise, so it stays out of [spice] options): tool notes
@@ -21,10 +21,6 @@ calsign: calibration from a forced positive or negative pre-trim residual (DR-1 
 * reltol 1e-3 here (1e-4 in [spice] options): at tt from -12 and +12 mV the end residual moved by
 * +0.042 mV both ways, the code not at all, at 0.43 of the CPU time (doc/design-notes.md, CI cost)
 .option reltol=1e-3
-* stated start: supplies, references, bias lines and their filters (as benches/offset.sp)
-.ic v(vdda)={vdd} v(vddd)={vddd} v(vref)=1.5 v(vout0)=0.9 v(vtriml)=1.5 v(vtrimh)=1.7
-.ic v(xcol.vbn)=0.93 v(xcol.xsink.vbnf)=0.93 v(xcol.vbnc)=1.30
-.ic v(xcol.vbp)={vdd-1.0} v(xcol.vbp_lat)={vdd-1.0} v(xcol.xcfl.1)={vdd-1.0} v(xcol.vbpc)={vdd-1.43}
 
 * residual step: S1 opens 32 cycles after release (2 sync + 20 wait + 10 phase R); step 5 later
 xcr  x rstep cap_cmim w=3.65u l=3.65u
@@ -34,8 +30,8 @@ VRS  rstep 0 PWL(0 0 {t_rel+3.7u} 0 {t_rel+3.71u} {-resid*50})
 set num_threads=1
 save v(xcol.latch_clk) v(cal_done_a) v(out) v(vout0)
 + v(code0_a) v(code1_a) v(code2_a) v(code3_a) v(code4_a) v(code5_a)
-tran 10n 31.5u uic
-meas tran t_lat1 when v(xcol.latch_clk)=0.5 rise=1 td=20.2u
+tran 10n 51.5u uic
+meas tran t_lat1 when v(xcol.latch_clk)=0.5 rise=1 td=40.2u
 meas tran t_done when v(cal_done_a)=0.5 rise=1
 meas tran res_u_o find v(out) at=t_lat1
 meas tran res_u_r find v(vout0) at=t_lat1

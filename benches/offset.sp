@@ -1,18 +1,13 @@
 offset: input-referred offset of dark CDS cycles before and after trim, whole column, one mismatch sample
-* Starts from a stated, settled state, not from power-up (the column bench judges the power-up
-* path at every corner): supplies and references at their values from t = 0, the bias lines and
-* their two RC filters (the sink's gate filter and the StrongARM's VBP filter) preset by .ic to
-* col_bias's operating point over the corners (VBN 0.90-0.95 V, VBNC 1.24-1.35 V, VDDA - VBP
-* 0.97-1.02 V, VDDA - VBPC 1.39-1.47 V; .op of col_bias alone; xcfl.1 is the MIM's inner plate
-* inside the kit's cap_cmim), started with uic (the whole column has no DC operating point in
-* ngspice: gmin and source stepping fail). The kit's OSDI devices take their charge from zero at
-* uic, which drags the preset lines (VBP_LAT to -0.47 V of its value at 0.5 us, tt), so CLK is held
-* low for the first 20 us while the bias and the filters settle (no switching: ~0.3 CPU-s a us,
-* against ~0.7 a clock cycle); the slowest, the StrongARM's VBP filter, settles with ~2.1 us at tt
-* (0.035 mV left at 20 us). RST_N is released 0.225 us after CLK starts. START and DARK are held high from t = 0, so two dark frames (pixel held at reset, no
-* transfer, no integration, the held code on the plates and the half cell stepped) follow
-* CAL_DONE back to back. Every sample is taken from the controller's own events (RL-1), and the
-* times are printed.
+* Starts from a stated state, not from a timed power-up (the column bench judges the power-up
+* path at every corner): every node at 0 V (uic; the whole column has no DC operating point in
+* ngspice, gmin and source stepping fail), the supplies ramping 0.1-1.1 us as in the column bench,
+* and CLK held low for 40 us while the bias and its filters settle without switching (~0.3 CPU-s a
+* us against ~0.35 a clock cycle). 40 us: col_bias as it stands starts in 16.7 us at ss_cold, and
+* the StrongARM's VBP filter then settles with ~2 us. RST_N is released 0.225 us after CLK
+* starts. START and DARK are held high, so two dark frames (pixel held at reset, no transfer, no
+* integration, the held code on the plates and the half cell stepped) follow CAL_DONE back to
+* back. Every sample is taken from the controller's own events (RL-1); the times are printed.
 * Figures (input-referred: output residual OUT - VOUT0 divided by the gain 4):
 *   untrimmed_mv  dark CDS residual at mid code before the search, read at the first latch clock
 *   cal_resid_mv  the calibration's final residual with the held code, read as CAL_DONE rises
@@ -24,8 +19,8 @@ offset: input-referred offset of dark CDS cycles before and after trim, whole co
 *   code, sat     the held code and CAL_SAT (1: the search ended at code 0 or 63)
 .include ../cells/column.spice
 .include rig/column_rig.spi
-.param pwr0=1 t_clk=20u t_rel=20.225u t_start1=0.1u t_startw=50u t_start2=60u dark1=1 dark2=1
-.param iph=0 t_light=1 t_stop=38.9u pd0=2.5
+.param pwr0=0 t_clk=40u t_rel=40.225u t_start1=0.1u t_startw=70u t_start2=80u dark1=1 dark2=1
+.param iph=0 t_light=1 t_stop=58.9u pd0=0
 * XSPICE devices force trtol to 1; xtrtol keeps 7 for them; KLU in this transient deck only
 * (KLU breaks .noise, so it stays out of [spice] options): tool notes
 .option xtrtol=7 klu
@@ -33,20 +28,16 @@ offset: input-referred offset of dark CDS cycles before and after trim, whole co
 * 0.002-0.011 mV, the repeat by 0.015-0.030 mV, the code not at all, at half the CPU time
 * (doc/design-notes.md, CI cost)
 .option reltol=1e-3
-* stated start: supplies, references, bias lines and their filters
-.ic v(vdda)={vdd} v(vddd)={vddd} v(vref)=1.5 v(vout0)=0.9 v(vtriml)=1.5 v(vtrimh)=1.7
-.ic v(xcol.vbn)=0.93 v(xcol.xsink.vbnf)=0.93 v(xcol.vbnc)=1.30
-.ic v(xcol.vbp)={vdd-1.0} v(xcol.vbp_lat)={vdd-1.0} v(xcol.xcfl.1)={vdd-1.0} v(xcol.vbpc)={vdd-1.43}
 
 .control
 set num_threads=1
 save v(xcol.latch_clk) v(cal_done_a) v(valid_a) v(cal_sat_a) v(out) v(vout0) v(col)
 + v(code0_a) v(code1_a) v(code2_a) v(code3_a) v(code4_a) v(code5_a)
-tran 10n 38.9u uic
+tran 10n 58.9u uic
 * logic levels are read at 0.5 V, below half of the lowest VDDD (1.08 V)
-meas tran t_lat1  when v(xcol.latch_clk)=0.5 rise=1 td=20.2u
+meas tran t_lat1  when v(xcol.latch_clk)=0.5 rise=1 td=40.2u
 meas tran t_done  when v(cal_done_a)=0.5 rise=1
-meas tran t_lat6  when v(xcol.latch_clk)=0.5 rise=6 td=20.2u
+meas tran t_lat6  when v(xcol.latch_clk)=0.5 rise=6 td=40.2u
 meas tran t_v1    when v(valid_a)=0.5 rise=1 td=$&t_done
 meas tran t_v2    when v(valid_a)=0.5 rise=1 td=$&t_v1
 meas tran res_u_o find v(out) at=t_lat1
