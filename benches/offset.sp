@@ -2,12 +2,13 @@ offset: input-referred offset of dark CDS cycles before and after trim, whole co
 * Starts from a stated state, not from a timed power-up (the column bench judges the power-up
 * path at every corner): every node at 0 V (uic; the whole column has no DC operating point in
 * ngspice, gmin and source stepping fail), the supplies ramping 0.1-1.1 us as in the column bench,
-* and CLK held low for 40 us while the bias and its filters settle without switching (~0.3 CPU-s a
-* us against ~0.35 a clock cycle). 40 us: col_bias as it stands starts in 16.7 us at ss_cold, and
-* the StrongARM's VBP filter then settles with ~2 us. RST_N is released 0.225 us after CLK
-* starts. START and DARK are held high, so two dark frames (pixel held at reset, no transfer, no
-* integration, the held code on the plates and the half cell stepped) follow CAL_DONE back to
-* back. Every sample is taken from the controller's own events (RL-1); the times are printed.
+* and CLK held low for 40 us while the bias and its filters settle without switching (~0.3 CPU-s
+* a simulated us, about a tenth of the cost with the clock running). 40 us: col_bias as it stands
+* starts in 16.7 us at ss_cold, and the StrongARM's VBP filter then settles with ~2 us. RST_N is
+* released 0.225 us after CLK starts. START and DARK are held high, so two dark frames (pixel
+* held at reset, no transfer, no integration, the held code on the plates and the half cell
+* stepped) follow CAL_DONE back to back. Every sample is taken from the controller's own events
+* (RL-1); the times are printed.
 * Figures (input-referred: output residual OUT - VOUT0 divided by the gain 4):
 *   untrimmed_mv  dark CDS residual at mid code before the search, read at the first latch clock
 *   cal_resid_mv  the calibration's final residual with the held code, read as CAL_DONE rises
