@@ -15,9 +15,9 @@ calsign: calibration from a forced positive or negative pre-trim residual (DR-1 
 .include rig/column_rig.spi
 .param pwr0=0 t_clk=40u t_rel=40.225u t_start1=80u t_start2=81u iph=0 t_light=1 t_stop=51.5u pd0=0
 .param resid=0.012
-* XSPICE devices force trtol to 1; xtrtol keeps 7 for them; KLU in this transient deck only
-* (KLU breaks .noise, so it stays out of [spice] options): tool notes
-.option xtrtol=7 klu
+* XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes). No KLU: with reltol
+* 1e-3 it stopped ss_cold sample 6 mid-search (timestep too small), SPARSE did not
+.option xtrtol=7
 * reltol 1e-3 here (1e-4 in [spice] options): at tt from -12 and +12 mV the end residual moved by
 * +0.042 mV both ways, the code not at all, at 0.43 of the CPU time (doc/design-notes.md, CI cost)
 .option reltol=1e-3

@@ -22,9 +22,9 @@ offset: input-referred offset of dark CDS cycles before and after trim, whole co
 .include rig/column_rig.spi
 .param pwr0=0 t_clk=40u t_rel=40.225u t_start1=0.1u t_startw=70u t_start2=80u dark1=1 dark2=1
 .param iph=0 t_light=1 t_stop=58.9u pd0=0
-* XSPICE devices force trtol to 1; xtrtol keeps 7 for them; KLU in this transient deck only
-* (KLU breaks .noise, so it stays out of [spice] options): tool notes
-.option xtrtol=7 klu
+* XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes). No KLU: with reltol
+* 1e-3 it stopped ss_cold sample 6 mid-search (timestep too small), SPARSE did not
+.option xtrtol=7
 * reltol 1e-3 here (1e-4 in [spice] options): on tt samples 1 and 2 the trimmed offset moved by
 * 0.002-0.011 mV, the repeat by 0.015-0.030 mV, the code not at all, at half the CPU time
 * (doc/design-notes.md, CI cost)
