@@ -15,12 +15,10 @@ calsign: calibration from a forced positive or negative pre-trim residual (DR-1 
 .include rig/column_rig.spi
 .param pwr0=0 t_clk=40u t_rel=40.225u t_start1=80u t_start2=81u iph=0 t_light=1 t_stop=51.5u pd0=0
 .param resid=0.012
-* XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes). No KLU: with reltol
-* 1e-3 it stopped ss_cold sample 6 mid-search (timestep too small), SPARSE did not
+* XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes)
 .option xtrtol=7
-* reltol 1e-3 here (1e-4 in [spice] options): at tt from -12 and +12 mV the end residual moved by
-* +0.042 mV both ways, the code not at all, at 0.43 of the CPU time (doc/design-notes.md, CI cost)
-.option reltol=1e-3
+* reltol stays 1e-4 ([spice] options): 1e-3 halved the time and moved the figures by at most
+* 0.045 mV, but stopped 4 runs in ~100 mid-search (timestep too small); doc/design-notes.md
 
 * residual step: S1 opens 32 cycles after release (2 sync + 20 wait + 10 phase R); step 5 later
 xcr  x rstep cap_cmim w=3.65u l=3.65u

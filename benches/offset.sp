@@ -22,13 +22,10 @@ offset: input-referred offset of dark CDS cycles before and after trim, whole co
 .include rig/column_rig.spi
 .param pwr0=0 t_clk=40u t_rel=40.225u t_start1=0.1u t_startw=70u t_start2=80u dark1=1 dark2=1
 .param iph=0 t_light=1 t_stop=58.9u pd0=0
-* XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes). No KLU: with reltol
-* 1e-3 it stopped ss_cold sample 6 mid-search (timestep too small), SPARSE did not
+* XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes)
 .option xtrtol=7
-* reltol 1e-3 here (1e-4 in [spice] options): on tt samples 1 and 2 the trimmed offset moved by
-* 0.002-0.011 mV, the repeat by 0.015-0.030 mV, the code not at all, at half the CPU time
-* (doc/design-notes.md, CI cost)
-.option reltol=1e-3
+* reltol stays 1e-4 ([spice] options): 1e-3 halved the time and moved the figures by at most
+* 0.045 mV, but stopped 4 runs in ~100 mid-search (timestep too small); doc/design-notes.md
 
 .control
 set num_threads=1
