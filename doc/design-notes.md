@@ -35,6 +35,31 @@ behind them (each figure with the bench and corner that made it). All figures ar
   with the time scale (one print a figure); a figure named like a digital node (`cal_sat`)
   printed that node's event vector (renamed `sat`).
 
+- Column bench gain 2.89 at ss_hot and -7.03 at ss_cold (RL-1): the dark frame's reset sample
+  was S1's second falling edge from t = 0, and at ss_hot the level shifters pass 1.0 V during the
+  supply ramp, so the second edge was the calibration's. Fix: every sample from the frame's own
+  events (S1's first opening and the first VALID after CAL_DONE, then after the dark frame's
+  VALID), their times printed. Gain 3.9968 tt, 3.9963 ss_hot, 3.9950 ss_cold, 3.9975 ff_cold
+  (column bench, runs /tmp/ci/F_col_CORNER of this work).
+- Dark frames read 0.35 mV (tt) and 1.4 mV (ss_hot) off the calibration's own residual less half
+  an LSB (doc/design_review.rst, case 1). Cause: the offset bench calibrated on a column still
+  settling after power-up. Same sample (tt, sample 1), RST_N 10 us after the supplies: at the
+  release VBN still rises 0.17 mV/us, the StrongARM's VBP filter sits 5 mV above VBP and settles
+  with ~2 us (not its nominal 1 us), and the column falls 0.4-0.6 mV/us; the search takes that
+  drift into the code, the dark frame (1.8 us from S1 to VALID) does not. With a settled column
+  the frame reads the calibration's residual less 0.42-0.57 mV at every corner (half an LSB is
+  0.5 mV; offset bench, frame_cal_mv, 45 runs at reltol 1e-3, /tmp/ci/F_off_CORNER). The bias
+  itself is RL-2's fix (col_bias rework).
+- A bench start from preset bias lines (.ic, uic) did not hold: the kit's OSDI devices take their
+  charge from zero at uic and drag the presets (VBP_LAT 0.47 V low at 0.5 us at tt; cap_cmim's
+  inner plate is its own node), 8 us without clock left the column moving 0.8 mV/us and the
+  untrimmed offset read -0.40 mV against 1.33 mV settled, and at ff_cold sample 12 the first time
+  point failed (singular matrix in a level shifter), with SPARSE too. rshunt = 1e12 got past it
+  but moved that sample's frame against its calibration to -1.18 mV (floating nodes leak). Fix:
+  every node from 0 V with the supply ramp, and the clock held low for 40 us (cheap: no
+  switching). The whole column has no DC operating point in ngspice (gmin, source stepping and
+  the transient operating point fail, also with every switch driven by a DC source).
+
 ## Pixel, column sink, bias (doc/blocks/pixel-bias.md, pixel-noise.md, column-path.md)
 
 - col_bias core current 3.9 uA against 5 uA: the square law overestimates an NU in moderate
@@ -113,3 +138,74 @@ behind them (each figure with the bench and corner that made it). All figures ar
   gave 0.9-1.07 mV of offset: diode loads (gain 4.1), 0.70 mV.
 - `ln` as a subcircuit parameter is ngspice's log function; Icarus 13 has no `inside` and wants
   a cast on an enum `?:`.
+
+## CI cost (RL-3): measured rates and the levers
+
+CPU seconds are user time of one ngspice thread on this machine (`/usr/bin/time`, with
+`signoff sim` around the benches), so they read ~20 % below the CI machine's (the landed tt column
+bench: 379.5 s here, 466 s in the CI run).
+
+The tt column bench as landed (35 us, 350 clock cycles), one lever added at a time:
+
+| options | CPU s | CPU s a cycle | code | gain | light swing, mV | no-light swing, mV |
+|---|---|---|---|---|---|---|
+| as landed (gear, reltol 1e-4) | 379.5 | 1.08 | 33 | 3.99682 | 275.37 | 13.211 |
+| + xtrtol 7 | 253.6 | 0.72 | 33 | 3.99683 | 275.54 | 13.184 |
+| + KLU | 228.2 | 0.65 | 34 | 3.99681 | 278.92 | 15.746 |
+| + `save` of the measured nodes | 226.7 | 0.65 | 34 | 3.99681 | 278.92 | 15.746 |
+
+KLU's own solutions agree with SPARSE's (below), but in the column bench its operating point at
+t = 0 (supplies at 0, references on) needs gmin stepping and leaves the floating nodes elsewhere:
+the code and the no-light level move. The column bench keeps SPARSE.
+
+The offset bench (187 clock cycles after 20 us without clock; the version that preset the bias
+lines), tt, samples 1 and 2, figures in mV; the last row is the bench as committed but at reltol
+1e-3, whose 48 runs give the results below:
+
+| options | CPU s a run | untrimmed | calibration residual | trimmed | repeat | frame - calibration |
+|---|---|---|---|---|---|---|
+| none (XSPICE trtol 1, SPARSE, reltol 1e-4) | 213.2 / 218.1 | 1.3247 / 1.3491 | 0.3849 / 0.4021 | -0.1300 / -0.1090 | -0.0267 / 0.0000 | -0.515 / -0.511 |
+| xtrtol 7, SPARSE, reltol 1e-4 | 137.5 / 138.6 | 1.3251 / 1.3501 | 0.3862 / 0.4035 | -0.1298 / -0.1093 | -0.0264 / -0.0257 | -0.516 / -0.513 |
+| + KLU | 131.2 / 148.4 | 1.3254 / 1.3500 | 0.3870 / 0.4034 | -0.1297 / -0.1096 | -0.0264 / -0.0256 | -0.517 / -0.513 |
+| + reltol 1e-3 | 64.2 / 68.0 | 1.3510 / 1.3830 | 0.4140 / 0.4483 | -0.1185 / -0.1073 | -0.0118 / +0.0040 | -0.533 / -0.556 |
+| xtrtol 7, SPARSE, reltol 1e-3, 40 us start (the runs of the results) | - | 1.3522 / 1.3848 | 0.4182 / 0.4491 | -0.1192 / -0.1064 | -0.0112 / 0.0035 | -0.537 / -0.555 |
+
+xtrtol 7 moves no figure by more than 0.0013 mV and saves a third (kept in the three benches);
+KLU moves none by more than 0.0008 mV and saves ~5 % (dropped: see the column bench above, and
+below). reltol 1e-3 halves the time and moves the trimmed offset by 0.002-0.011 mV, the
+untrimmed one and the calibration's residual by 0.026-0.045 mV and the repeat by 0.015-0.030 mV,
+the code not at all; but it is not robust: the StrongARM's regeneration stopped 4 runs of ~100
+mid-search with "timestep too small" (ss_cold sample 6 with KLU; tt sample 8, ff_cold samples 7
+and 8 with SPARSE; ~10 us after RST_N's release), where reltol 1e-4 and 3e-4 ran (ss_cold sample
+6: 142 s and 104 s). So the
+benches keep reltol 1e-4 (a failed run fails CI), and the offset bench stays above its target;
+reltol 3e-4 over all 48 runs is the next thing to try. calsign at tt (from -12 and +12 mV, KLU):
+reltol 1e-3 moved the end residual by +0.042 mV both ways (0.971 / 0.782 to 1.013 / 0.824 mV), the
+codes (20, 45) not at all.
+
+The latch bench's `tran 0.1n 3.3u` held every step to 0.1 ns (ngspice's largest step defaults to
+the print step): a 1 ns largest step took 77 s to 32 s a run (tt nominal, samples 1 and 2); the
+offsets stayed within one search step (7.8 uV; 0.5742 / 0.5742 and 0.3320 / 0.3398 mV), the
+decision times read 0.23-0.27 ns shorter (16.80 / 16.56, 16.52 / 16.29, 17.05 / 16.78 ns); KLU on
+top: 29 s, the same figures.
+
+What else was tried for the whole-column benches: the clock held low while nothing needs it (the
+column bench's power-up wait until 1 us before RST_N's release; the offset and calsign benches'
+settling time) costs ~0.3 CPU-s a simulated us against 2.5-7 with the clock running; the dark frame
+without its integration (20 cycles); frames back to back (START held).
+
+CPU seconds a bench, sum over its runs (before: the CI run of the landed revision, from the
+README; after: this work's runs, named):
+
+| bench | runs | before: CI run (README) | before: this machine | after: this machine |
+|---|---|---|---|---|
+| offset | 48 | 26,608 | ~15,500 (322.6 a run: tt sample 1, landed deck and controller) | ~6,900 as committed (reltol 1e-4: ~144 a run); with reltol 1e-3 3,314 (tt 806, ss_hot 839, ss_cold 882, ff_cold 787) |
+| column | 4 | 1,999 | ~1,520 (379.5 a run at tt) | 787 (tt 178, ss_hot 165, ss_cold 242, ff_cold 202) |
+| calsign | 8 | 2,829 | ~1,740 (217.5 a run: tt, -12 mV) | ~810 as committed (reltol 1e-4: ~101 a run); with reltol 1e-3 436 (tt 102, ss_hot 105, ss_cold 114, ff_cold 115) |
+| latch | 16 (12 samples at tt, nominal at 4 corners) | 1,588 | ~1,230 (77 a run) | ~440 (27.7 a run: 360.7 for the 13 runs at tt) |
+
+Runs: /tmp/ci/F_off_CORNER, F_col_CORNER, F_cs_CORNER, F_lat_CORNER (`signoff sim`, one thread a
+run). The CI machine ran the landed column bench 1.23 times slower than this one (466 against
+379.5 s), so there the column bench is ~970 s against its 800, the offset bench ~8,500 against
+its 4,400 and the calsign bench ~1,000 against its 500: the whole-column rate at reltol 1e-4,
+~0.7 CPU-s a clocked cycle, is still above the table's 0.5. The latch bench meets its target.
