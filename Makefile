@@ -6,7 +6,8 @@
 #   make layout-png      doc/layout.png from the drawn core (layout/plot.py)
 #   make column          the main job: the whole column at tt, printing the frame's figures
 #   make sim BENCH=x CORNER=tt   one bench at one corner (signoff sim)
-#   make crossings       block benches at the crossings, then the column at WORST (outside CI)
+#   make crossings       block benches at the crossings, then the column at WORST, also with a
+#                        1 ms supply ramp (outside CI)
 #   make offset100       100 mismatch samples of the offset bench at ff_cold (outside CI)
 #   make test            what CI runs: own tests, then signoff run on every configuration, then the pending list
 SHELL := /bin/bash
@@ -73,7 +74,8 @@ JOBS ?= 4
 crossings: all
 	signoff sim crossings/crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 -j $(JOBS) --out build/crossings/blocks
 	signoff sim crossings/crossings.toml column --corner $(WORST) --out build/crossings/column
-	cat build/crossings/blocks/spec/table.md build/crossings/column/spec/table.md
+	signoff sim crossings/crossings.toml column --corner $(WORST) --at t_ramp=1m --out build/crossings/column_ramp
+	cat build/crossings/blocks/spec/table.md build/crossings/column/spec/table.md build/crossings/column_ramp/spec/table.md
 
 offset100: all
 	signoff sim signoff/colreadout.toml offset --corner ff_cold --samples 100 -j $(JOBS) --out build/offset100

@@ -1,6 +1,6 @@
 column: the whole column from power-up, controller through d_cosim: calibration, dark and light frame
-* Supplies up at 1.0 us (90 %), RST_N released 10 us later (datasheet timing, DR-5). CLK starts
-* 1 us before RST_N's release: while RST_N is low the controller is held in reset without it,
+* Supplies stop rising at t_up (1.1 us), RST_N released 10.025 us later (datasheet timing, DR-5,
+* RV-2). CLK starts 1 us before RST_N's release: while RST_N is low the controller is held in reset without it,
 * and a running clock in the wait only toggles the clock's input buffer on VDDD (a stimulus
 * choice that saves ~100 simulated clock cycles of the power-up wait). Calibration
 * runs, then two frames back to back (START held from before CAL_DONE into the second frame): a
@@ -8,7 +8,7 @@ column: the whole column from power-up, controller through d_cosim: calibration,
 * (light frame). Light level per corner (a stimulus choice): one photocurrent gives 250.5 to
 * 306.1 mV of swing over the corners (the pixel's conversion gain and the column's pull-down
 * move with process and supply), so IPH is 440 pA at 3.3 V (tt), 480 pA at 3.0 V (ss_hot,
-* ss_cold), 395 pA at 3.6 V (ff_cold), on from 27.9 us (between the dark frame's transfer and
+* ss_cold), 395 pA at 3.6 V (ff_cold), on from 28.0 us (between the dark frame's transfer and
 * the light frame's shutter).
 * Every sample is taken from the frame's own events, never by an edge count from t = 0 (RL-1):
 * CAL_DONE's rise; the dark frame's reset sample at S1's first opening after it, its signal
@@ -26,7 +26,12 @@ column: the whole column from power-up, controller through d_cosim: calibration,
 *   code, sat   the held trim code and CAL_SAT (1: the search ended at code 0 or 63)
 .include ../cells/column.spice
 .include rig/column_rig.spi
-.param t_clk=10u t_rel=11.025u t_start1=21.5u t_startw=8.5u t_start2=40u t_light=27.9u t_stop=33.7u
+.param t_ramp=1u
+* event times from the end of the supply ramp (t_ramp + 0.1 us; make crossings sets t_ramp=1m)
+.param t_up={t_ramp+0.1u}
+.param t_clk={t_up+9u} t_rel={t_up+10.025u} t_start1={t_up+20.4u} t_startw=8.5u t_start2={t_up+38.9u}
+.param t_light={t_up+26.9u} t_stop={t_up+32.7u}
+.csparam t_end={t_stop}
 .param iph={ternary_fcn(vdd < 3.15, 480p, ternary_fcn(vdd > 3.45, 395p, 440p))}
 * XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes). No KLU here: its
 * operating point at t = 0 needs gmin stepping and leaves the floating nodes elsewhere (tt: code
@@ -38,7 +43,7 @@ set num_threads=1
 
 save v(rstn_p) v(cal_done_a) v(valid_a) v(cal_sat_a) v(xcol.s1) v(xcol.latch_clk) v(col) v(out) v(vout0)
 + v(xcol.vbn) i(vdda) v(code0_a) v(code1_a) v(code2_a) v(code3_a) v(code4_a) v(code5_a)
-tran 10n 33.7u
+tran 10n $&t_end
 * logic levels are read at 0.5 V, below half of the lowest VDDD (1.08 V); S1 at 1.0 V (VDDA side)
 meas tran t_rel   when v(rstn_p)=0.5 rise=1
 meas tran t_done  when v(cal_done_a)=0.5 rise=1

@@ -1,7 +1,7 @@
 sa_latch bench: input offset of one mismatch sample, alone and behind latch_pre; decision time at 1 mV
 * Two comparators of one mismatch sample side by side: (1) the sa_latch alone, as below; (2) the
-* comparator as the column wires it, latch_pre in front of a second sa_latch whose VBP comes
-* through the column's RC filter (0.5 MOhm rhigh, 2 pF cap_cmim). Both are searched at once.
+* comparator as the column wires it, latch_pre in front of a second sa_latch whose VBP is
+* the column's VBP (the latch buffers it inside). Both are searched at once.
 * comp_offset_mv: the comparator's (2) input offset, found by the same search on its own input.
 * One sa_latch as in the column: VBP from the column's col_bias (the bias contract's VBP), its
 * other VBP loads in the column estimated as 0.5 pF (the OTA's two 36u/2u PU arrays, 0.23 pF
@@ -38,15 +38,13 @@ rclk clks clka 1k
 xcb clk clka vddd 0 sg13g2_buf_1
 xl vdda vddd 0 inp inn clk vbp cmp sa_latch
 xld cmpo cmp vddd 0 sg13g2_buf_1
-* (2) the comparator as in the column: latch_pre, then sa_latch on the filtered VBP
+* (2) the comparator as in the column: latch_pre, then sa_latch on VBP
 vinn2 inn2s 0 0.9
 rinn2 inn2s inn2 1k
 vinp2 inp2s 0 0.9
 rinp2 inp2s inp2 1k
 xpre2 vddab 0 inp2 inn2 lp2 ln2 vbp latch_pre
-xl2 vddab vddd 0 lp2 ln2 clk vbpl cmp2 sa_latch
-xrf2 vbp vbpl 0 rhigh w=0.5u l=184u b=0
-xcf2 vbpl vddab cap_cmim w=36.5u l=36.5u
+xl2 vddab vddd 0 lp2 ln2 clk vbp cmp2 sa_latch
 xld2 cmpo2 cmp2 vddd 0 sg13g2_buf_1
 
 * KLU, and a 1 ns largest step (the 0.1 ns print step alone held every step to 0.1 ns): at tt,

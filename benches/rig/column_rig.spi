@@ -2,7 +2,7 @@
 * calsign benches drive it. Included by those decks, which set the .params below.
 * Hand-written.
 *
-* Supplies: pwr0 = 0 ramps them from 0.1 us to 1.1 us (90 % at 1.0 us) through 1 Ohm, a power-up;
+* Supplies: pwr0 = 0 ramps them from 0.1 us over t_ramp (1 us: 90 % at 1.0 us) through 1 Ohm, a power-up;
 * pwr0 = 1 holds them at their value from t = 0, for a deck that starts from a stated state (.ic,
 * uic). CLK (10 MHz, 1 ns edges, first rising edge at t_clk + 50 ns), RST_N, START and DARK are
 * 0..VDDD bench sources through 50 Ohm into the kit's sg13g2_buf_1 input buffers; XSPICE
@@ -17,12 +17,12 @@
 * starting at pd0.
 .param t_rel=11.025u t_start1=24u t_startw=300n t_start2=30u dark1=0 dark2=0 iph=0 t_light=29u
 .param t_stop=36u pwr0=0 t_clk=0 pd0=0
-.param cpd=2f
+.param cpd=2f t_ramp=1u
 
 * supplies
-VDDA  vdda_s 0 PWL(0 {vdd*pwr0} 0.1u {vdd*pwr0} 1.1u {vdd})
+VDDA  vdda_s 0 PWL(0 {vdd*pwr0} 0.1u {vdd*pwr0} {0.1u+t_ramp} {vdd})
 RDDA  vdda_s vdda 1
-VDDD  vddd_s 0 PWL(0 {vddd*pwr0} 0.1u {vddd*pwr0} 1.1u {vddd})
+VDDD  vddd_s 0 PWL(0 {vddd*pwr0} 0.1u {vddd*pwr0} {0.1u+t_ramp} {vddd})
 RDDD  vddd_s vddd 1
 
 * references, through their source impedance
