@@ -1,6 +1,6 @@
 calsign: calibration from a forced positive or negative pre-trim residual (DR-1 sign chain)
 * Starts from the same stated state as benches/offset.sp (every node at 0 V, uic, the supplies
-* ramping 0.1-1.1 us, CLK held low for 12 us while the bias settles, RST_N released 0.225 us
+* ramping over 5 us, CLK held low until 14 us while the bias settles, RST_N released 0.225 us
 * after CLK starts); the column bench judges the power-up path.
 * A bench-side charge step onto X during the phase-A settle of the calibration, before the search:
 * 20 fF of cap_cmim from a source that steps by -resid x 50, i.e. an input-referred residual of
@@ -13,7 +13,7 @@ calsign: calibration from a forced positive or negative pre-trim residual (DR-1 
 *   code        the held code (above 32 for a positive residual, below for a negative one)
 .include ../cells/column.spice
 .include rig/column_rig.spi
-.param pwr0=0 t_clk=12u t_rel=12.225u t_start1=80u t_start2=81u iph=0 t_light=1 t_stop=23.5u pd0=0
+.param pwr0=0 t_ramp=5u t_clk=14u t_rel=14.225u t_start1=80u t_start2=81u iph=0 t_light=1 t_stop=25.5u pd0=0
 .param resid=0.012
 * XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes)
 .option xtrtol=7
@@ -28,8 +28,8 @@ VRS  rstep 0 PWL(0 0 {t_rel+3.7u} 0 {t_rel+3.71u} {-resid*50})
 set num_threads=1
 save v(xcol.latch_clk) v(cal_done_a) v(out) v(vout0)
 + v(code0_a) v(code1_a) v(code2_a) v(code3_a) v(code4_a) v(code5_a)
-tran 10n 23.5u uic
-meas tran t_lat1 when v(xcol.latch_clk)=0.5 rise=1 td=12.2u
+tran 10n 25.5u uic
+meas tran t_lat1 when v(xcol.latch_clk)=0.5 rise=1 td=14.2u
 meas tran t_done when v(cal_done_a)=0.5 rise=1
 meas tran res_u_o find v(out) at=t_lat1
 meas tran res_u_r find v(vout0) at=t_lat1

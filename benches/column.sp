@@ -51,8 +51,10 @@ meas tran t_done  when v(cal_done_a)=0.5 rise=1
 meas tran t_s1d   when v(xcol.s1)=1.0 fall=1 td=$&t_done
 meas tran t_vd    when v(valid_a)=0.5 rise=1 td=$&t_done
 * light frame: the same after the dark frame's VALID
-meas tran t_s1l   when v(xcol.s1)=1.0 fall=1 td=$&t_vd
-meas tran t_vl    when v(valid_a)=0.5 rise=1 td=$&t_vd
+* from 50 ns after the dark frame's VALID (at t_vd itself VALID sits on the threshold)
+let td_vd = t_vd + 50n
+meas tran t_s1l   when v(xcol.s1)=1.0 fall=1 td=$&td_vd
+meas tran t_vl    when v(valid_a)=0.5 rise=1 td=$&td_vd
 * first and last SAR decision of the calibration (LATCH rising after RST_N's release)
 meas tran t_dec1  when v(xcol.latch_clk)=0.5 rise=1 td=$&t_rel
 meas tran t_dec6  when v(xcol.latch_clk)=0.5 rise=6 td=$&t_rel

@@ -1,10 +1,11 @@
 offset: input-referred offset of dark CDS cycles before and after trim, whole column, one mismatch sample
 * Starts from a stated state, not from a timed power-up (the column bench judges the power-up
 * path at every corner): every node at 0 V (uic; the whole column has no DC operating point in
-* ngspice, gmin and source stepping fail), the supplies ramping 0.1-1.1 us as in the column bench,
-* and CLK held low for 12 us while the bias settles without switching (~0.3 CPU-s a simulated
-* us, about a tenth of the cost with the clock running). 12 us: col_bias starts in under 0.8 us
-* and the sink current is within 0.1 % after 7.3 us at every corner (startup bench). RST_N is
+* ngspice, gmin and source stepping fail), the supplies ramping over 5 us (a 1 us ramp stopped
+* ff_cold sample 4 at 0.29 us, timestep too small), and CLK held low until 14 us while the bias
+* settles without switching (~0.3 CPU-s a simulated us, about a tenth of the cost with the clock
+* running): col_bias starts in under 0.8 us and the sink current is within 0.1 % after 7.3 us
+* at every corner (startup bench). RST_N is
 * released 0.225 us after CLK starts. START and DARK are held high, so two dark frames (pixel
 * held at reset, no transfer, no integration, the held code on the plates and the half cell
 * stepped) follow CAL_DONE back to back. Every sample is taken from the controller's own events
@@ -20,8 +21,8 @@ offset: input-referred offset of dark CDS cycles before and after trim, whole co
 *   code, sat     the held code and CAL_SAT (1: the search ended at code 0 or 63)
 .include ../cells/column.spice
 .include rig/column_rig.spi
-.param pwr0=0 t_clk=12u t_rel=12.225u t_start1=0.1u t_startw=70u t_start2=80u dark1=1 dark2=1
-.param iph=0 t_light=1 t_stop=30.9u pd0=0
+.param pwr0=0 t_ramp=5u t_clk=14u t_rel=14.225u t_start1=0.1u t_startw=70u t_start2=80u dark1=1 dark2=1
+.param iph=0 t_light=1 t_stop=32.9u pd0=0
 * XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes)
 .option xtrtol=7
 * reltol stays 1e-4 ([spice] options): 1e-3 halved the time and moved the figures by at most
@@ -31,13 +32,15 @@ offset: input-referred offset of dark CDS cycles before and after trim, whole co
 set num_threads=1
 save v(xcol.latch_clk) v(cal_done_a) v(valid_a) v(cal_sat_a) v(out) v(vout0) v(col)
 + v(code0_a) v(code1_a) v(code2_a) v(code3_a) v(code4_a) v(code5_a)
-tran 10n 30.9u uic
+tran 10n 32.9u uic
 * logic levels are read at 0.5 V, below half of the lowest VDDD (1.08 V)
-meas tran t_lat1  when v(xcol.latch_clk)=0.5 rise=1 td=12.2u
+meas tran t_lat1  when v(xcol.latch_clk)=0.5 rise=1 td=14.2u
 meas tran t_done  when v(cal_done_a)=0.5 rise=1
-meas tran t_lat6  when v(xcol.latch_clk)=0.5 rise=6 td=12.2u
+meas tran t_lat6  when v(xcol.latch_clk)=0.5 rise=6 td=14.2u
 meas tran t_v1    when v(valid_a)=0.5 rise=1 td=$&t_done
-meas tran t_v2    when v(valid_a)=0.5 rise=1 td=$&t_v1
+* the next VALID from 50 ns after the first (at t_v1 itself VALID sits on the threshold)
+let td_v2 = t_v1 + 50n
+meas tran t_v2    when v(valid_a)=0.5 rise=1 td=$&td_v2
 meas tran res_u_o find v(out) at=t_lat1
 meas tran res_u_r find v(vout0) at=t_lat1
 let res_u = res_u_o - res_u_r

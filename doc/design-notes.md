@@ -181,6 +181,20 @@ behind them (each figure with the bench and corner that made it). All figures ar
   gave 0.9-1.07 mV of offset: diode loads (gain 4.1), 0.70 mV.
 - `ln` as a subcircuit parameter is ngspice's log function; Icarus 13 has no `inside` and wants
   a cast on an enum `?:`.
+- comparator_offset_sigma read 1.05 mV at tt with two samples at +1.996 mV. Cause, mostly the
+  latch bench (benches/latch.sp), not the cell: (A) comparator (2) gets 100 ns of reset and 50 ns
+  from an input step to the next clock, against 900 ns and 800 ns in the column, and the
+  StrongARM's reset edge leaves latch_pre's outputs at -0.25 V when the next clock comes, so each
+  decision depends on the ones before; (B) comparator (1), the StrongARM alone, kicks the shared
+  VBP by 70 mV on the edge where (2) decides; (C) the first decision comes 100 ns after the
+  operating point. A copy of the deck with the column's timing and without comparator (1) reads
+  0.72 mV for the landed latch_pre (12 samples, tt). Attempts on latch_pre, run on a branch and
+  not in this revision: pair 168u/2.1u with loads 1.1u/22u (gain 5.6): the outputs sat at 1.21 V
+  and the kick lifted them past the cascodes (latch_kick 1.47 mV at tt, fails); pair 168u/2.1u
+  with loads 2.2u/22u (gain 4.1, 0.65 pF on OUT): 0.56 mV at the column's timing, latch_kick
+  0.21 / 0.17 / 0.12 / 0.28 mV, settling 1.03 / 1.16 us (tt / ss_hot), column and offset benches
+  met at tt. Next: the latch bench at the column's timing with comparator (1) on its own bias,
+  then the resized cell at every corner (signoff/pending).
 
 ## CI cost (RL-3): measured rates and the levers
 
