@@ -53,3 +53,17 @@ def test_end_before_start_fails(tmp_path):
 def test_no_runs_fail(tmp_path):
     assert ci_time.main([str(tmp_path / "absent")]) == 1
     assert ci_time.main([str(tmp_path)]) == 1
+
+
+def test_fault_reruns_count_under_the_fault(tmp_path, capsys):
+    fault = tmp_path / "colreadout" / "faults" / "startup_slip"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("signoff's own log\n")
+    folder(tmp_path, "colreadout/faults/startup_slip/run/spec/startup/tt", 100, 130)
+    folder(tmp_path, "colreadout/faults/startup_slip/run/spec/startup/ss_hot", 100, 110)
+    folder(tmp_path, "colreadout/spec/startup/tt", 100, 105)
+    assert ci_time.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "| colreadout | faults | startup_slip | 2 | 40 |" in out
+    assert "| colreadout | spec | startup | 1 | 5 |" in out
+    assert "| all | | | 3 | 45 |" in out

@@ -2,7 +2,8 @@
 """CI time table: simulation seconds per bench of a signoff run, from its run folders.
 
 Every ngspice run of `signoff run` has its own folder holding run.sp (written when the run
-starts) and run.log (last written when it ends); the run's time is the difference. Runs are
+starts) and run.log (last written when it ends); the run's time is the difference. DRC, LVS and
+extraction are not ngspice runs and are not counted here (the whole CPU time is /usr/bin/time's). Runs are
 single-threaded, so on a machine with no more parallel runs than cores this is its CPU time.
 Prints one line per configuration and bench (runs, seconds) and the sum. A run folder without
 both files, or with an end before its start, fails the table (exit status 1).
@@ -14,9 +15,13 @@ from collections import defaultdict
 
 
 def runs(root):
-    """(config, section, bench, folder) of every run folder under root (build/signoff)."""
+    """(config, section, bench, folder) of every run folder under root (build/signoff).
+
+    A run folder holds an ngspice deck, run.sp. A planted fault's folder holds only signoff's own
+    run.log and, below it, the fault's run folders, which count under the fault's name.
+    """
     for dirpath, dirnames, filenames in os.walk(root):
-        if "run.sp" in filenames or "run.log" in filenames:
+        if "run.sp" in filenames:
             rel = os.path.relpath(dirpath, root).split(os.sep)
             # CONFIG/SECTION/BENCH/RUN[/...]
             if len(rel) >= 4:
