@@ -28,14 +28,14 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - INP = OUT (through latch_pre), INN = VOUT0; CMP = 1 means OUT > VOUT0; raising the code
        lowers OUT; a trial bit is kept on CMP = 1 (rtl/col_ctrl.sv)
      - ``calsign``, row calibration_sign: a forced -12 and +12 mV residual at every corner
-     - @DR1
+     - met: from -12 / +12 mV the search ends at +0.01 / +0.77 mV (tt), +0.40 / +0.30 (ss_hot), +0.44 / +0.35 (ss_cold), +0.67 / +0.34 (ff_cold), codes 20-21 / 45-46
    * - DR-2
      - held nMOS soft reset creeps during the search
      - S
      - FD rises 20-37 mV between S1 opening and the last decision
      - pixel reset is a pMOS to VDDA (hard reset)
      - ``offset``, row offset_repeat: a later dark frame against the first, 12 samples a corner
-     - @DR2
+     - met: repeat within 0.0003 mV, 48 samples
    * - DR-3
      - column headroom at ss_cold overstated
      - S
@@ -43,7 +43,7 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - hard reset; SEL below the follower; light frame sized for 250-300 mV; rows column_swing
        and sink_margin at every corner
      - ``column``: swing_mv, col_min_v, sink_margin_v; ``pixel``
-     - @DR3
+     - met: swing 272-279 mV, sink margin 0.79-1.51 V, pixel faint/full 0.988-0.995 at the four corners
    * - DR-4
      - offset after trim cannot meet +-2 mV
      - S
@@ -51,7 +51,7 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - half cell rounds the truncating search (SR-1); latch_pre (gain 4.1) in front of a
        current-limited StrongARM; rows latch_offset_sigma, comparator_offset_sigma
      - ``offset`` (offset_trimmed, 12 samples a corner); ``latch`` (12 samples at tt)
-     - @DR4
+     - met: trimmed -0.61..+0.98 mV over 48 samples (mean -0.13..+0.00, sigma 0.31-0.52 mV); comparator 0.80 mV sigma; StrongARM alone 1.81 mV (own row, pending)
    * - DR-5
      - calibration before the bias is up; a start-up bench passing from .op
      - S
@@ -61,7 +61,7 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
        start-up
      - ``startup`` from a forced zero-current state (uic) and a 1 ms ramp, with the column's
        real bias loads; fault startup_chain_open
-     - @DR5
+     - met: start-up 0.58-0.76 us; the fault startup_injector_on_vbn is caught (1000 us at every corner)
    * - DR-6
      - no locked corner reaches the level-shifter crossing
      - S
@@ -69,14 +69,14 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - wide pull-downs against weak cross-coupled loads; row lvl_shift_crossing at VDDA 3.6 V,
        VDDD 1.08 V at every corner
      - ``lvl_shift``; ``make crossings`` (doc/crossings.md)
-     - @DR6
+     - met: 0.99-1.64 ns (limit 10 ns); crossings met (doc/crossings.md)
    * - DR-7
      - trim plates switched on S1's opening edge
      - S
      - level-shifter skew decides whether the trim charge is stored
      - plates take the code one cycle after S1 opens, in calibration and frames alike
      - ``offset``, offset_repeat (as DR-2)
-     - @DR7
+     - met (as DR-2)
    * - DR-8
      - noise budget omits the OTA's noise sampled on X
      - S
@@ -85,21 +85,21 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
        column line, references; every term printed
      - ``noise`` at every corner, on the schematic (colreadout) and with the extracted core
        (core)
-     - @DR8
+     - met: 322-430 uV with the extracted core (limit 500); stretch 300 uV missed
    * - DR-9
      - CI time unbudgeted
      - S
      - 48 offset runs and 4 column runs at 3-5 s a cycle
      - per-bench table measured in every CI run (tools/ci_time.py); see RL-3
      - CI run: ``make citime``
-     - @DR9
+     - ceiling met, aim missed: 2.96 CPU-h (README, CI time)
    * - DR-10
      - SAR settle of 5 cycles leaves 2 % of a step
      - M
      - 0.22 mV at every corner
      - 7 settle cycles a bit (10 a bit), calibration 111 cycles
      - ``column``: cal_cycles
-     - @DR10
+     - met: 111.3 cycles
    * - SR-1
      - the half cell does not centre the trim
      - S
@@ -107,7 +107,7 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - half cell at VTRIML in phase R and through the search; to VTRIMH one cycle after S1 opens
        in frames only
      - ``calsign`` (search ends 0..+1 LSB, truncating); ``offset`` dark frames (rounded)
-     - @SR1
+     - fixed: frame - calibration residual -0.40..-0.49 mV (half an LSB) in every sample; trimmed range above
    * - SR-2
      - reset release lifts FD above VDDA
      - S
@@ -115,7 +115,7 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - feedthrough budgeted as positive; SEL below the follower; TX and RST at minimum size;
        row pixel_faint_light (faint over full light response, 0.97-1.03)
      - ``pixel`` at every corner
-     - @SR2
+     - fixed: 0.988-0.995 at the four corners; ff 70 C 3.0 V crossing 0.787 (pending, crossing_ff_hot_lv)
    * - SR-3
      - noise and settling not tied to the extracted core
      - S
@@ -124,28 +124,28 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
        with both extracted, at every corner, with the locked limits; colreadout.toml takes the
        two cells from their layout (parasitics c)
      - ``signoff run signoff/core.toml``: noise, settle
-     - @SR3
+     - fixed: noise 322-430 uV, settling 0.88-1.12 us, both on the extracted core at every corner
    * - RL-1
      - frame samples picked by counting S1 edges from t = 0
      - S
      - ss_hot: the second edge is the calibration's; gain reads 2.89
      - samples from the frame's own events; sample times printed
      - ``column`` at every corner: gain, sample times
-     - @RL1
+     - fixed: gain 3.991-3.992 at every corner; dark sample 25.85 us, light 31.65 us (tt)
    * - RL-2
      - the bias settles slowly
      - S
      - ss_cold start-up 16.7 us; ss_hot column falls 2.3 mV during calibration
-     - @RL2FIX
+     - start-up that senses the core's current and injects only while it is off; the StrongARM's VBP filter replaced by a buffer inside the latch; sink gate filter kept (noise)
      - ``startup`` at every corner; ``column``: drift row; ``offset``, ``calsign``
-     - @RL2
+     - fixed: start-up 0.58-0.76 us; column drift over the search 0.000-0.001 mV (row 0.1); offset and calsign met at every corner
    * - RL-3
      - CI costs 9.2 CPU-hours
      - S
      - a 2-core CI machine takes 4.6 h against 120 minutes
-     - @RL3FIX
+     - offset and calsign from a stated state (uic, 5 us supply ramp, clock-free bias settle to 14 us); samples from events; dark frames back to back without integration; xtrtol 7; `save`; latch bench 1 ns largest step
      - CI run: ``make citime`` (README, CI time)
-     - @RL3
+     - ceiling met: 2.96 CPU-h; the per-bench targets of the offset, column and calsign benches missed (pending, ci_time)
    * - RL-4
      - a no-light frame is not dark at the column
      - M
@@ -167,14 +167,14 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - 48 runs x 195 cycles x 1.59 CPU-s is 3.9 CPU-h
      - ceiling 3 CPU-h, aim 2; mismatch benches from a settled state; per-bench table
      - as RL-3
-     - @RL3
+     - ceiling met: 2.96 CPU-h; the per-bench targets of the offset, column and calsign benches missed (pending, ci_time)
    * - RV-2
      - RST_N timed from VDDA at 90 % on a rising supply
      - S
      - 1 ms ramp: the column follows at 2.4 mV/us through the search
      - RST_N at least 10 us after both supplies stop rising (doc/power-up.md)
      - ``make crossings``: column with a 1 ms ramp
-     - @RV2
+     - fixed in the datasheet timing and the column bench (RST_N 10.025 us after the ramp ends); the 1 ms ramp run is a make target (make crossings), not run in this revision
    * - RV-3
      - the model-moving fault would be caught by nothing
      - S
@@ -196,7 +196,7 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - known-answer, both-order and garbled-input tests for every measurement the project
        writes (tests/)
      - ``make unit`` (tests/test_inl_fit.py, test_offset_stats.py, test_ci_time.py, layout rules)
-     - @RV5
+     - done for this issue's scripts (inl_fit, offset_stats, ci_time, rules)
    * - RV-6
      - the plan still moved the half cell in the search
      - M
@@ -208,13 +208,13 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - column_swing cannot hold with one photocurrent
      - M
      - 250.5 to 306.1 mV over the corners
-     - @RV7FIX
+     - light level per supply, stated in benches/column.sp (440 pA at 3.3 V, 480 pA at 3.0 V, 395 pA at 3.6 V)
      - ``column``: swing_mv
-     - @RV7
+     - fixed: 272-279 mV
    * - RV-8
      - shortening the latch VBP filter could bring the kick back unseen
      - M
      - without the filter OUT moved 8 mV
      - row latch_kick (at most 0.4 mV at OUT) at every corner, before the filter changed
      - ``latch_kick`` at every corner
-     - @RV8
+     - met: 0.07-0.36 mV before and after the VBP change; crossings 1.47 and 2.31 mV (pending, crossing_latch_kick)

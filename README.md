@@ -28,7 +28,46 @@ the controller (rtl/col_ctrl.sv) runs beside the transistors through ngspice's d
 
 ## Results
 
-@RESULTS@
+Figures from the CI run of this revision (`make test`: `signoff run` on signoff/colreadout.toml
+and signoff/core.toml; each run's deck and log are in build/signoff/CONFIG/spec/BENCH/CORNER, or
+CORNER_sample_N). "core extracted": the bench simulates cds_ota and cds_caps from their drawn,
+C-extracted layout (layout/core.py) and every other cell from its schematic; "schematic": the
+bench holds no core cell. Worst corner first in the status; "met" or "missed" against the locked
+limit. `signoff/core.toml` ends SIGNOFF PASS; `signoff/colreadout.toml` ends SIGNOFF OPEN, every
+open item being in `signoff/pending`.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | netlist | status |
+|---|---|---|---|---|---|---|---|
+| noise at the column input (estimate: .noise + kT/C), uV rms | <= 500 (stretch 300) | 379 | 430 | 322 | 374 | core extracted | met (stretch missed) |
+| offset after trim, mV, 12 samples a corner: range | +-2 (stretch +-1) | -0.13..+0.98 | -0.61..+0.47 | -0.58..+0.52 | -0.50..+0.65 | core extracted | met (stretch met) |
+| offset after trim: mean / sigma, mV | - | +0.00 / 0.31 | -0.00 / 0.50 | -0.13 / 0.52 | -0.11 / 0.51 | core extracted | reported |
+| offset before trim, mV (reported) | - | 1.34..1.47 | 0.84..0.96 | 0.89..1.01 | 1.96..2.12 | core extracted | reported |
+| CDS settling to 0.1 % of 1.2 V, us | <= 1.5 | 1.00 | 1.12 | 1.07 | 0.88 | core extracted | met |
+| OTA open-loop gain (worst over OUT 0.9-2.1 V), dB | >= 60 | 70.3 | 69.3 | 70.7 | 70.7 | core extracted | met |
+| CDS-loop phase margin, amplify / reset phase, deg | >= 60 | 89.0 / 82.4 | 89.0 / 80.3 | 89.0 / 81.9 | 89.0 / 82.7 | core extracted | met |
+| INL over a 300 mV swing, % FS | <= 0.25 | 0.0039 | 0.0050 | 0.0046 | 0.0046 | core extracted | met |
+| calibration, cycles from reset release | <= 160 | 111.3 | 111.3 | 111.3 | 111.3 | core extracted | met |
+| VDDA current, whole column, uA | <= 270 (tt) | 113.2 | - | - | - | core extracted | met |
+| CDS gain, light against dark frame, V/V | 3.94-4.06 tt, 3.88-4.12 | 3.992 | 3.991 | 3.991 | 3.992 | core extracted | met |
+| bias start-up from zero current (and a slow ramp), us | <= 10 | 0.67 | 0.76 | 0.76 | 0.58 | schematic | met |
+| model, logic, flow rows | - | not built | | | | - | pending |
+
+The project's own rows (same runs): level shifter at VDDA 3.6 V / VDDD 1.08 V flips in 1.25 /
+1.64 / 1.46 / 0.99 ns (limit 10); latch decision 16.4 / 18.7 / 17.8 / 14.8 ns (limit 20); the
+StrongARM's kick at OUT 0.14 / 0.36 / 0.07 / 0.24 mV (limit 0.4); pixel faint-to-full light
+response 0.992 / 0.991 / 0.995 / 0.988 (0.97-1.03); light-frame column swing 278 / 272 / 275 /
+279 mV (250-300, with a light level per supply stated in benches/column.sp); the column's drift
+over the search 0.001 / 0.001 / 0.001 / 0.000 mV (limit 0.1); sink margin 1.16 / 0.79 / 0.89 /
+1.51 V; calibration from a forced -12 / +12 mV residual ends at +0.01 / +0.77 mV tt, +0.40 /
++0.30 ss_hot, +0.44 / +0.35 ss_cold, +0.67 / +0.34 ff_cold (limit +-2); offset repeat between
+two dark frames within 0.0003 mV (limit 0.2); comparator (latch_pre + StrongARM) offset sigma
+0.80 mV over 12 samples at tt (limit 1; see `signoff/pending`, latch_bench); StrongARM alone 1.81
+mV (limit 1: missed). The drawn core alone (signoff/core.toml, extracted): OTA gain 70.3 / 69.3 /
+70.7 / 70.7 dB, Cin/Cf 3.9963 / 3.9966 / 3.9966 / 3.9959 (4 +- 0.2 %); DRC clean, LVS matched;
+area 5,137 um2 (doc/layout.md).
+
+Beyond the locked corners: doc/crossings.md (`make crossings`: ss 0 C 3.6 V, ff 70 C 3.0 V, ss
+with bcs passives, ff with wcs passives). Three misses there stand in `signoff/pending`.
 
 ## Set-up
 
@@ -78,7 +117,34 @@ skips the integration. Power-up: doc/power-up.md.
 
 ## CI time
 
-@CI@
+CI (`.ci/run`) runs `make test`: the own tests and rule checks (seconds), then `signoff run` on
+signoff/colreadout.toml and signoff/core.toml, whose runs go in parallel on the machine's cores,
+then `make citime` (tools/ci_time.py: seconds per bench, from each ngspice run's folder), then
+the pending list. `/usr/bin/time` around `make test` gives the whole CPU time.
+
+The CI run of this revision, on 8 cores: 1,430 s (23.8 min) wall, 10,627 (+42 of system) CPU-s of user time (2.96
+CPU-hours; ceiling 3, aim 2). On a 2-core machine that is about 89 minutes against CI's 120.
+The tt column bench (237 clocked cycles after a 10 us clock-free power-up wait) took 196 s:
+0.83 CPU-s a simulated clock cycle (1.33 as first landed).
+
+| bench | runs | seconds, all runs | target (issue) |
+|---|---|---|---|
+| offset (12 samples x 4 corners, 189 clocked cycles each) | 48 | 7,590 | <= 4,400 (missed) |
+| calsign (2 residuals x 4 corners) | 8 | 920 | <= 500 (missed) |
+| column (4 corners, from power-up) | 4 | 847 | <= 800 (missed) |
+| latch (12 samples at tt, nominal at 4 corners) | 16 | 472 | <= 800 |
+| planted start-up fault (startup at 4 corners) | 4 | 240 | |
+| startup | 4 | 231 | |
+| latch_kick | 4 | 189 | |
+| noise, settle, pixel, inl, loop, lvl_shift, ota | 4 each | 164 in all | |
+| core.toml: ota, caps_ratio (its DRC, LVS and extraction: ~10 s more) | 4 each | 8 | |
+| startup, faults, small benches, extracted core together | | 832 | <= 1,500 |
+| all ngspice runs | 124 | 10,662 (2.96 CPU-h) | <= 10,800 |
+
+Seconds per run are its wall time with one ngspice thread a run and no more runs than cores.
+The offset bench is over its target: reltol 1e-3 halves it but stopped 4 runs in ~100
+mid-search, and a failed run fails CI (doc/design-notes.md, CI cost). Long sweeps are make
+targets outside CI: `make crossings` (doc/crossings.md), `make offset100` (doc/offset100.md).
 
 ## Layout of the repository
 

@@ -266,3 +266,9 @@ run). The CI machine ran the landed column bench 1.23 times slower than this one
 379.5 s), so there the column bench is ~970 s against its 800, the offset bench ~8,500 against
 its 4,400 and the calsign bench ~1,000 against its 500: the whole-column rate at reltol 1e-4,
 ~0.7 CPU-s a clocked cycle, is still above the table's 0.5. The latch bench meets its target.
+
+Where it ended (the CI run of the revision that closes RL-3, README): offset and calsign from a
+stated state (uic, a 5 us supply ramp, clock-free until 14 us) and the fast bias; all ngspice
+runs 10,662 s, the whole `make test` 10,627 CPU-s of user time (2.96 CPU-hours): offset 7,590
+(158 s a run), calsign 920, column 847, latch 472. Under the 3 CPU-hour ceiling, over the 2-hour
+aim and the offset bench's 4,400 target; reltol 3e-4 over all 48 offset runs is the next step.
