@@ -146,3 +146,26 @@ latch_pre's headroom is not changed here.
 corners; it gates nothing.
 
 Everything else holds at the four crossings.
+
+## The column with a 1 ms supply ramp (RV-2)
+
+The column bench at ff_hot_lv with VDDA and VDDD ramping over 1 ms, RST_N released 10.025 us
+after both stop rising, as the datasheet asks (doc/power-up.md):
+
+    signoff sim crossings/crossings.toml column --corner ff_hot_lv --at t_ramp=1m --out build/crossings/column_ramp
+
+| row (figure) | value | limit | status |
+|---|---|---|---|
+| calibration_cycles | 111.27 cycles | <= 160 | met |
+| supply_current | 143.8 uA | <= 270 | met |
+| gain_corners | 3.9932 | 3.88 .. 4.12 | met |
+| column_drift | 0.001 mV | +-0.1 | met |
+| column_swing | 326.4 mV | 250 .. 300 | missed |
+| sink_margin | 0.763 V | >= 0 | met |
+
+Trim code 33, not saturated; the search ran on a settled column (drift 0.001 mV), so a 1 ms ramp
+costs nothing once RST_N waits for its end. column_swing is missed because the bench picks its
+light level by VDDA (480 pA at 3.0 V, meant for ss devices) and ff devices at 3.0 V swing more:
+a stimulus choice of the bench at a corner it was not set for, not a circuit fault; the dark
+frame's 41.3 mV column swing is the RST leakage above. Run folder
+build/crossings/column_ramp/spec/column/ff_hot_lv_t_ramp_1m (not committed).
