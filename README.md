@@ -32,8 +32,7 @@ Figures from the CI run of this revision (`make test`: `signoff run` on signoff/
 and signoff/core.toml; each run's deck and log are in build/signoff/CONFIG/spec/BENCH/CORNER, or
 CORNER_sample_N). "core extracted": the bench simulates cds_ota and cds_caps from their drawn,
 C-extracted layout (layout/core.py) and every other cell from its schematic; "schematic": the
-bench holds no core cell. Worst corner first in the status; "met" or "missed" against the locked
-limit. `signoff/core.toml` ends SIGNOFF PASS; `signoff/colreadout.toml` ends SIGNOFF OPEN, every
+bench holds no core cell. "met" or "missed" against the locked limit at every corner. `signoff/core.toml` ends SIGNOFF PASS; `signoff/colreadout.toml` ends SIGNOFF OPEN, every
 open item being in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | netlist | status |
