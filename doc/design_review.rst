@@ -150,7 +150,7 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - a no-light frame is not dark at the column
      - M
      - FD at VDDA + 0.116 V after the frame's reset pulse (ss_hot)
-     - the dark level is stated per corner; the model carries it (next issue)
+     - the dark level is stated per corner; the model carries it (not built yet)
      - ``column``: no-light level
      - open (model)
    * - RL-5
@@ -180,14 +180,14 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - S
      - a patch to a drawn cell's SPICE changes nothing that runs
      - the slip goes in a cell that stays schematic, caught by a row not from the model's runs
-     - next issue (model)
+     - the model bench (not built yet)
      - open (model not built)
    * - RV-4
      - model agreement decided by the noise seed
      - S
      - 39 % of draws fail at ss_hot
      - agreement ramp with the model's noise at zero; noise checked apart
-     - next issue (model)
+     - the model bench (not built yet)
      - open (model not built)
    * - RV-5
      - no tests of the new measurement code
@@ -196,7 +196,7 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - known-answer, both-order and garbled-input tests for every measurement the project
        writes (tests/)
      - ``make unit`` (tests/test_inl_fit.py, test_offset_stats.py, test_ci_time.py, layout rules)
-     - done for this issue's scripts (inl_fit, offset_stats, ci_time, rules)
+     - done for the measurement scripts (inl_fit, offset_stats, ci_time, rules)
    * - RV-6
      - the plan still moved the half cell in the search
      - M

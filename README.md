@@ -126,7 +126,7 @@ CPU-hours; ceiling 3, aim 2). On a 2-core machine that is about 89 minutes again
 The tt column bench (237 clocked cycles after a 10 us clock-free power-up wait) took 196 s:
 0.83 CPU-s a simulated clock cycle (1.33 as first landed).
 
-| bench | runs | seconds, all runs | target (issue) |
+| bench | runs | seconds, all runs | target (CI budget) |
 |---|---|---|---|
 | offset (12 samples x 4 corners, 189 clocked cycles each) | 48 | 7,590 | <= 4,400 (missed) |
 | calsign (2 residuals x 4 corners) | 8 | 920 | <= 500 (missed) |

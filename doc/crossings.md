@@ -1,6 +1,6 @@
 # Crossings: the block benches beyond the locked corners
 
-Outside CI (issue item 6). The four crossings are `crossings/crossings.toml`:
+Outside CI: the corners the specification's ranges allow beyond the locked four. The four crossings are `crossings/crossings.toml`:
 
 | corner | MOS | temp | VDDA | VDDD | passives |
 |---|---|---|---|---|---|
