@@ -60,6 +60,18 @@ behind them (each figure with the bench and corner that made it). All figures ar
   switching). The whole column has no DC operating point in ngspice (gmin, source stepping and
   the transient operating point fail, also with every switch driven by a DC source).
 
+- Offset bench, ff_cold sample 4: "timestep too small" at 0.29 us, inside the 1 us supply ramp
+  of the stated start (uic from 0 V). Fix: a 5 us ramp, clock from 14 us. Still 2 of 100 samples
+  at ff_cold (make offset100: samples 14 and 95) stop at 2.1-2.2 us in the 5 us ramp: open
+  (signoff/pending, offset_start).
+- Offset bench, ss_hot sample 5: the second dark frame's VALID read -inf. Cause: the search for
+  the next VALID started at the first VALID's own threshold crossing. Fix: it starts 50 ns later
+  (the column bench's light-frame samples likewise).
+- CI time table: a planted fault's folder (signoff's run.log, no deck) was read as a run and
+  failed the table. Fix: a run folder is one that holds run.sp (tools/ci_time.py, with a test).
+- A row met while it still stood in signoff/pending fails signoff ("nothing fails under the
+  pending row"): the pending list follows each CI run's figures.
+
 ## Pixel, column sink, bias (doc/blocks/pixel-bias.md, pixel-noise.md, column-path.md)
 
 - col_bias core current 3.9 uA against 5 uA: the square law overestimates an NU in moderate
