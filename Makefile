@@ -17,7 +17,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100
+.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn linearity
 
 all: rtl layout
 
@@ -97,3 +97,23 @@ build/model/noise.vvp: model/col_model.sv model/noise_tb.sv
 build/model/frame.vvp: rtl/col_ctrl.sv model/col_model.sv model/col_channel.sv model/frame_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s frame_tb -o $@ $^
+
+# ---- sweeps of the channel model (outside CI; records in doc/: ptc.md, fpn.md, linearity.md)
+# modelrun: the model bench at MCORNER (its parameters from block runs on transistors)
+MCORNER ?= tt
+MARGS = build/modelrun/spec/model/$(MCORNER)/model.args
+modelrun: all
+	signoff sim signoff/colreadout.toml model --corner $(MCORNER) --out build/modelrun
+
+ptc: modelrun
+	$(PYTHON) sweeps/ptc.py --args $(MARGS) --corner $(MCORNER) --run "make ptc: model bench at $(MCORNER) (build/modelrun)"
+
+linearity: modelrun
+	$(PYTHON) sweeps/linearity.py --args $(MARGS) --corner $(MCORNER) --run "make linearity: model bench at $(MCORNER) (build/modelrun)"
+
+# fpn: at the corner of the offset runs it reads (make offset100: 100 samples at ff_cold)
+OFFSET_RUNS ?= build/offset100/spec/offset/ff_cold_sample_*/run.log
+CMP_SIGMA_MV ?= 0.80
+fpn: MCORNER = ff_cold
+fpn: modelrun
+	$(PYTHON) sweeps/fpn.py --args $(MARGS) --corner $(MCORNER) --offset-runs '$(OFFSET_RUNS)' --cmp-sigma-mv $(CMP_SIGMA_MV) --cmp-source "the latch bench's comparator_offset_sigma at tt (CI run, README)" --run "make fpn: model bench at $(MCORNER) (build/modelrun)"
