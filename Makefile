@@ -80,3 +80,20 @@ crossings: all
 offset100: all
 	signoff sim signoff/colreadout.toml offset --corner ff_cold --samples 100 -j $(JOBS) --out build/offset100
 	$(PYTHON) benches/offset_stats.py build/offset100 --corner ff_cold --limit 2
+
+# ---- the real-number model (Icarus, as rtl/rtl.mk): harnesses in build/model/ (doc/model.md)
+.PHONY: model
+all: model
+model: build/model/ramp.vvp build/model/noise.vvp build/model/frame.vvp
+
+build/model/ramp.vvp: model/col_model.sv model/ramp_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s ramp_tb -o $@ $^
+
+build/model/noise.vvp: model/col_model.sv model/noise_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s noise_tb -o $@ $^
+
+build/model/frame.vvp: rtl/col_ctrl.sv model/col_model.sv model/col_channel.sv model/frame_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s frame_tb -o $@ $^
