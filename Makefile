@@ -97,3 +97,8 @@ build/model/noise.vvp: model/col_model.sv model/noise_tb.sv
 build/model/frame.vvp: rtl/col_ctrl.sv model/col_model.sv model/col_channel.sv model/frame_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s frame_tb -o $@ $^
+
+# ---- the controller's own benches in Icarus (tests/logic/): logic.failures, logic.reset_unknown
+.PHONY: logic
+logic:
+	$(PYTHON) tests/logic/run.py all

@@ -1,0 +1,279 @@
+// logic_tb: self-checking bench of col_ctrl around the channel model.
+//
+// One channel (model/col_channel.sv) at 10 MHz, the model's parameters from
+// tests/cases/model/tt.args (tests/logic/run.py passes them). The residual of each case is set
+// through the model's VOS: residual r = res_v + VOS, input-referred.
+// Expected figures, from col_ctrl's header (cycles of 100 ns):
+//   code      largest c in 0..63 with r - step_v (c - 32) > cmp_os_v / gain (truncating SAR)
+//   CAL_DONE  111 cycles after the first clock edge that follows RST_N's release:
+//             sync 2 + wait 20 + phase R 10 + switch 3 + settle 15 + SAR 60 + hold 2 - 1
+//   VALID     56 cycles after the first edge after START (sync 2 + shutter 2 + integrate 20 +
+//             reset 2 + phase R 10 + switch 3 + transfer 2 + settle 15); dark: 36 (no
+//             integration); high 2 cycles; back-to-back frames 58 cycles apart
+//   OUT       at VALID: vout0 + gain (cg IPH t_int + r - step (code - 32) - half + n), with
+//             t_int = 37 cycles (shutter's end to the transfer's end) and n the model's draw;
+//             a dark frame without the photocharge term
+// Prints one line per check ("logic check NAME: PASS|FAIL ...") and logic.failures.
+// Listed misses (checks that fail at this revision): none.
+
+`timescale 1ns/1ps
+
+module logic_tb;
+    localparam real TCK      = 100.0;         // ns
+    localparam real T_CAL    = 111 * TCK + 50.0;   // RST_N released on a falling clock edge
+    localparam real T_LIGHT  = 56 * TCK + 50.0;    // START raised on a falling clock edge
+    localparam real T_DARK   = 36 * TCK + 50.0;
+    localparam real T_B2B    = 58 * TCK;
+    localparam real T_INT    = 37 * TCK * 1e-9;    // s
+    localparam real IPH_L    = 0.45e-9;            // A: ~270 mV of column swing
+    localparam real TOL_OUT  = 1e-3;               // V at OUT
+
+    logic       clk = 1'b0, rst_n = 1'b0, start = 1'b0, dark = 1'b0;
+    logic       cal_done, cal_sat, valid;
+    logic [5:0] code;
+    real        iph = 0.0, vos = 0.0, vcol, vout;
+
+    col_channel u_ch (
+        .CLK(clk), .RST_N(rst_n), .START(start), .DARK(dark), .IPH(iph), .COL_EXT(1'b0),
+        .VCOL_EXT(0.0), .VOS(vos), .CAL_DONE(cal_done), .CAL_SAT(cal_sat), .VALID(valid),
+        .CODE(code), .VCOL(vcol), .VOUT(vout)
+    );
+
+    always #50 clk = ~clk;                    // 10 MHz
+
+    // ---- check bookkeeping ----
+    integer failures = 0, checks = 0;
+
+    task automatic check(input string name, input bit ok, input string detail);
+        checks++;
+        if (!ok) failures++;
+        $display("logic check %s: %s (%s)", name, ok ? "PASS" : "FAIL", detail);
+    endtask
+
+    // ---- events ----
+    real    t_rel, t_cal, t_start, t_vrise, t_vfall, vout_v, n_v_v;
+    integer n_valid = 0, n_tx = 0;
+    always @(posedge cal_done) t_cal = $realtime;
+    always @(posedge valid) begin
+        t_vrise = $realtime;
+        n_valid++;
+        #1 vout_v = vout;
+        n_v_v = u_ch.u_model.n_v;
+    end
+    always @(negedge valid) t_vfall = $realtime;
+    always @(posedge u_ch.tx) n_tx++;
+
+    // ---- model's expectations ----
+    function automatic int exp_code(real r);
+        real x;
+        int  c;
+        x = (r - u_ch.u_model.cmp_os_v / u_ch.u_model.gain) / u_ch.u_model.step_v;
+        c = $rtoi($ceil(32.0 + x)) - 1;
+        if (c < 0)  c = 0;
+        if (c > 63) c = 63;
+        return c;
+    endfunction
+
+    function automatic real exp_out(real r, int c, real q, real n);
+        return u_ch.u_model.vout0_v + u_ch.u_model.gain * (u_ch.u_model.cg_vpc * q + r
+               - u_ch.u_model.step_v * (c - 32) - u_ch.u_model.half_v + n);
+    endfunction
+
+    // ---- stimulus steps ----
+    task automatic reset_to(real r);          // RST_N low 5 cycles, released on a falling edge
+        rst_n = 1'b0;
+        start = 1'b0;
+        dark  = 1'b0;
+        iph   = 0.0;
+        vos   = r - u_ch.u_model.res_v;
+        repeat (5) @(negedge clk);
+        rst_n = 1'b1;
+        t_rel = $realtime;
+    endtask
+
+    task automatic wait_cal(input int max_cycles, output bit ok);
+        ok = 1'b0;
+        for (int i = 0; i < max_cycles && !ok; i++) begin
+            @(negedge clk);
+            ok = (cal_done === 1'b1);
+        end
+    endtask
+
+    task automatic wait_valid(input integer n_before, input int max_cycles, output bit ok);
+        ok = 1'b0;
+        for (int i = 0; i < max_cycles && !ok; i++) begin
+            @(negedge clk);
+            ok = (n_valid > n_before);
+        end
+    endtask
+
+    function automatic string fmt_t(real t, real t_exp);
+        return $sformatf("%.1f ns, expected %.1f", t, t_exp);
+    endfunction
+
+    // ---- calibration from residual r ----
+    task automatic cal_case(input string name, input real r, input int want_sat, output int got);
+        bit ok;
+        int ce;
+        reset_to(r);
+        wait_cal(200, ok);
+        check({name, "_done"}, ok && ($realtime - t_rel) < 200 * TCK, ok ? "CAL_DONE rose" : "no CAL_DONE in 200 cycles");
+        got = code;
+        if (!ok) return;
+        ce = exp_code(r);
+        check({name, "_time"}, t_cal - t_rel > T_CAL - 1.0 && t_cal - t_rel < T_CAL + 1.0,
+              fmt_t(t_cal - t_rel, T_CAL));
+        check({name, "_code"}, int'(code) >= ce - 1 && int'(code) <= ce + 1,
+              $sformatf("code %0d, expected %0d +-1 from r %.2f mV", code, ce, r * 1e3));
+        check({name, "_sat"}, cal_sat === 1'(want_sat),
+              $sformatf("CAL_SAT %b, expected %0d", cal_sat, want_sat));
+    endtask
+
+    // ---- one frame: START held n_hold cycles ----
+    task automatic frame_case(input string name, input bit is_dark, input real r);
+        bit  ok;
+        int  nb;
+        real q, ve, te;
+        iph = is_dark ? 0.0 : IPH_L;
+        nb  = n_valid;
+        @(negedge clk);
+        dark    = is_dark;
+        start   = 1'b1;
+        t_start = $realtime;
+        repeat (4) @(negedge clk);
+        start = 1'b0;
+        dark  = 1'b0;
+        wait_valid(nb, 100, ok);
+        check({name, "_valid"}, ok, ok ? "VALID rose" : "no VALID in 100 cycles");
+        if (!ok) return;
+        @(negedge valid);
+        te = is_dark ? T_DARK : T_LIGHT;
+        check({name, "_valid_time"}, t_vrise - t_start > te - 1.0 && t_vrise - t_start < te + 1.0,
+              fmt_t(t_vrise - t_start, te));
+        check({name, "_valid_width"}, t_vfall - t_vrise > 2 * TCK - 1.0 && t_vfall - t_vrise < 2 * TCK + 1.0,
+              fmt_t(t_vfall - t_vrise, 2 * TCK));
+        q  = is_dark ? 0.0 : IPH_L * T_INT;
+        ve = exp_out(r, code, q, n_v_v);
+        check({name, "_out"}, vout_v > ve - TOL_OUT && vout_v < ve + TOL_OUT,
+              $sformatf("OUT %.5f V at VALID, expected %.5f +-%.1f mV", vout_v, ve, TOL_OUT * 1e3));
+    endtask
+
+    // ---- the cases ----
+    initial begin
+        int  c_pos, c, nb, ntx;
+        bit  ok, clean;
+        real r_pos, tb[$];
+
+        r_pos = 5.5e-3;
+        #1;                                   // the model has read its plusargs
+        $display("logic: model gain %.4f, res_v %.2f mV, step_v %.3f mV, noise_v %.0f uV",
+                 u_ch.u_model.gain, u_ch.u_model.res_v * 1e3, u_ch.u_model.step_v * 1e3,
+                 u_ch.u_model.noise_v * 1e6);
+
+        // calibration from a positive, negative, zero residual; both ends and next to them
+        cal_case("cal_pos",   r_pos,    0, c_pos);
+        cal_case("cal_neg",   -7.5e-3,  0, c);
+        cal_case("cal_zero",  0.0,      0, c);
+        cal_case("cal_end0",  -40e-3,   1, c);
+        check("cal_end0_exact", c == 0, $sformatf("code %0d, expected 0", c));
+        cal_case("cal_end63", 40e-3,    1, c);
+        check("cal_end63_exact", c == 63, $sformatf("code %0d, expected 63", c));
+        cal_case("cal_near0", -30.5e-3, 0, c);
+        cal_case("cal_near63", 30.5e-3, 0, c);
+
+        // RST_N asserted mid-search: a clean restart, the same final code
+        reset_to(r_pos);
+        repeat (75) @(negedge clk);           // SAR from cycle ~51: bit 3 under trial
+        #23 rst_n = 1'b0;                     // asynchronous, off the clock edges
+        #1;
+        check("rst_mid_cal_outputs", cal_done === 1'b0 && u_ch.s1 === 1'b1 && u_ch.s2 === 1'b1
+              && u_ch.s3 === 1'b0 && u_ch.d === 6'd32 && code === 6'd32 && u_ch.latch === 1'b0,
+              $sformatf("CAL_DONE %b S1 %b S2 %b S3 %b D %0d CODE %0d LATCH %b in reset",
+                        cal_done, u_ch.s1, u_ch.s2, u_ch.s3, u_ch.d, code, u_ch.latch));
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        t_rel = $realtime;
+        clean = 1'b1;
+        for (int i = 0; i < 100; i++) begin   // the search restarts from the wait (S3 at ~34)
+            @(negedge clk);
+            if (cal_done !== 1'b0 || (i < 30 && u_ch.s3 !== 1'b0)) clean = 1'b0;
+        end
+        check("rst_mid_cal_restart", clean, "CAL_DONE low and S3 open until the new search");
+        wait_cal(100, ok);
+        check("rst_mid_cal_time", ok && t_cal - t_rel > T_CAL - 1.0 && t_cal - t_rel < T_CAL + 1.0,
+              fmt_t(t_cal - t_rel, T_CAL));
+        check("rst_mid_cal_code", code == c_pos,
+              $sformatf("code %0d, expected %0d as from a clean reset", code, c_pos));
+        #23 rst_n = 1'b0;                     // reset after CAL_DONE clears it at once
+        #1 check("rst_clears_cal_done", cal_done === 1'b0, $sformatf("CAL_DONE %b", cal_done));
+
+        // START (and DARK) before CAL_DONE: ignored, not remembered
+        reset_to(r_pos);
+        nb  = n_valid;
+        ntx = n_tx;
+        repeat (30) @(negedge clk);
+        start = 1'b1;
+        dark  = 1'b1;
+        repeat (10) @(negedge clk);
+        start = 1'b0;
+        repeat (40) @(negedge clk);
+        start = 1'b1;
+        repeat (5) @(negedge clk);
+        start = 1'b0;
+        dark  = 1'b0;
+        wait_cal(100, ok);
+        check("start_early_cal", ok && t_cal - t_rel > T_CAL - 1.0 && t_cal - t_rel < T_CAL + 1.0
+              && code == c_pos, $sformatf("%s, code %0d (expected %0d)",
+              fmt_t(t_cal - t_rel, T_CAL), code, c_pos));
+        check("start_early_no_tx", n_tx == ntx, $sformatf("%0d TX pulses before CAL_DONE", n_tx - ntx));
+        repeat (100) @(negedge clk);
+        check("start_early_no_frame", n_valid == nb,
+              $sformatf("%0d VALID pulses up to 10 us after CAL_DONE", n_valid - nb));
+
+        // frames and dark frames after a clean calibration
+        frame_case("frame_light", 1'b0, r_pos);
+        frame_case("frame_dark",  1'b1, r_pos);
+        frame_case("frame_light2", 1'b0, r_pos);
+
+        // back-to-back frames: START held through three VALIDs
+        iph = IPH_L;
+        nb  = n_valid;
+        @(negedge clk);
+        start = 1'b1;
+        ok    = 1'b1;
+        for (int k = 0; k < 3 && ok; k++) begin
+            wait_valid(nb + k, 100, ok);
+            tb.push_back(t_vrise);
+            if (ok) begin
+                c = code;
+                check($sformatf("b2b_out_%0d", k + 1),
+                      vout_v > exp_out(r_pos, c, IPH_L * T_INT, n_v_v) - TOL_OUT
+                      && vout_v < exp_out(r_pos, c, IPH_L * T_INT, n_v_v) + TOL_OUT,
+                      $sformatf("OUT %.5f V, expected %.5f", vout_v,
+                                exp_out(r_pos, c, IPH_L * T_INT, n_v_v)));
+            end
+        end
+        start = 1'b0;
+        check("b2b_frames", ok, ok ? "three VALIDs" : "fewer than three VALIDs");
+        if (ok)
+            check("b2b_period", tb[1] - tb[0] > T_B2B - 1.0 && tb[1] - tb[0] < T_B2B + 1.0
+                  && tb[2] - tb[1] > T_B2B - 1.0 && tb[2] - tb[1] < T_B2B + 1.0,
+                  $sformatf("%.1f, %.1f ns, expected %.1f", tb[1] - tb[0], tb[2] - tb[1], T_B2B));
+        repeat (80) @(negedge clk);
+        check("b2b_stop", n_valid == nb + 3, $sformatf("%0d frames for START held over three", n_valid - nb));
+
+        $display("logic.checks = %0d", checks);
+        $display("logic.failures = %0d", failures);
+        $finish;
+    end
+
+    // ---- watchdog ----
+    initial begin
+        #2ms;
+        failures++;
+        $display("logic check watchdog: FAIL (bench still running at 2 ms)");
+        $display("logic.checks = %0d", checks + 1);
+        $display("logic.failures = %0d", failures);
+        $finish;
+    end
+endmodule
