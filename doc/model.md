@@ -1,0 +1,133 @@
+# The real-number model of the channel
+
+`model/col_model.sv` is one column channel in SystemVerilog reals (Icarus, `-g2012`,
+`timescale 1ns/1ps`): the pixel, the column, the CDS amplifier with its auto-zero, the trim
+plates with the half cell, and the comparator. col_ctrl drives it pin for pin as it drives the
+transistors, so the controller runs against it unchanged. You use it where a transistor run is too
+long: the logic bench, photon-transfer and fixed-pattern records, and the agreement ramp of the
+model bench.
+
+## Equations
+
+Pixel (charge in coulombs, q the electron charge):
+
+    dQpd/dt = IPH                          at all times, Qpd <= fw_e q
+    RSTB = 0:            Qfd = 0;  with TX = 1 also Qpd = 0      (hard reset, shutter)
+    RSTB = 1, TX = 1:    Qfd += Qpd (Poisson in electrons when +shot=1);  Qpd = 0
+
+Column:
+
+    VCOL = vcol_rst_v - cg_vpc Qfd         SEL = 1 (held at SEL = 0); VCOL = VCOL_EXT when COL_EXT = 1
+
+CDS amplifier, by switch state:
+
+    S1 closed (phase R)   OUT -> vx_v;  vcol_r follows VCOL
+    S1 opens              vcol_r = VCOL;  n = noise_v N(0, 1), one draw a CDS cycle
+    S3 closed (phase A)   OUT -> vout0_v + gain (vcol_r - VCOL + res_v + VOS
+                                                  - step_v (code - 32) - half_v H + n)
+    S1 and S3 open        OUT holds
+
+with code = D read as a binary number (the plates follow D at once). OUT moves toward its target
+in fixed steps dt_s (1 ns): each step moves it by e (1 - exp(-dt_s / tau_s)), e the distance to
+the target, clipped to slew_vps dt_s. The exponential part is exact for any step; the slew limit
+is exact to one step.
+
+Comparator: on LATCH's rising edge, CMP = (OUT > vout0_v + cmp_os_v), shown t_cmp_s later and held
+until the next rising edge (the SR latch holds through the reset phase). CMP starts at 0.
+
+Sign chain (DR-1): raising the code lowers OUT, so the SAR keeps a trial bit when CMP = 1. With
+a residual r = res_v + VOS the search ends at the largest code c with
+r - step_v (c - 32) > cmp_os_v / gain (truncation); a frame's half cell then takes half a step
+off, which rounds.
+
+## Parameters
+
+Each is a plusarg in SI units, read once at time 0; the model prints every value it uses as
+`model: NAME = VALUE`. The default is the tt value. In CI the model bench (benches/model.py)
+takes each from block simulations of the transistors at the same corner and passes it as a
+plusarg; `tests/cases/model/tt.args` holds the tt values that the logic bench uses, each with its
+source (the CI run's table in the README, or the design value of the cell).
+
+| plusarg | unit | meaning | default | tt.args and its source |
+|---|---|---|---|---|
+| gain | V/V | CDS gain | 3.9915 | 3.992: CDS gain row, tt |
+| res_v | V | untrimmed dark residual at code 32, H = 0, input-referred | 1.3e-3 | 1.4e-3: offset before trim, tt (1.34..1.47 mV) |
+| step_v | V | trim step a code, input-referred; raising the code lowers OUT | 1.0e-3 | 1.0e-3: cells/trim_dac.spice (Cu/Cf 0.2 V / 4) |
+| half_v | V | half cell step (H = 1 lowers OUT), input-referred | 0.5e-3 | 0.5e-3: cells/trim_dac.spice |
+| noise_v | V rms | input-referred temporal noise, one draw a CDS cycle; 0: none | 3.5e-4 | 3.79e-4: noise row, tt (an estimate from .noise) |
+| tau_s | s | OUT settling time constant | 0.15e-6 | 0.145e-6: settling to 0.1 % in 1.00 us, tt, / ln 1000 |
+| slew_vps | V/s | OUT slew limit | 5e6 | 5e6: design estimate |
+| vx_v | V | OUT in phase R (OUT tied to the OTA input, VREF) | 1.5 | VREF pin |
+| vout0_v | V | VOUT0 | 0.9 | VOUT0 pin |
+| cg_vpc | V/C | column volts per coulomb on FD (~26 uV/e-) | 1.6e14 | design estimate |
+| vcol_rst_v | V | column level with FD at reset | 1.7 | benches/inl.sp's dark level |
+| fw_e | e- | full well (clip) | 1e9 | default |
+| shot | 0/1 | Poisson transfer (normal above a mean of 30 e-) | 0 | 0 |
+| cmp_os_v | V | comparator offset at OUT | 0 | 0 |
+| t_cmp_s | s | decision delay after LATCH rises | 20e-9 | 16.4e-9: latch decision, tt |
+| dt_s | s | internal step | 1e-9 | default |
+| seed | - | seed of every draw (column ID adds 7919 ID) | 1 | 1 |
+
+The transistors are silent in transient, so an agreement ramp runs the model with `+noise_v=0`
+and every other parameter unchanged (RV-4); the noise is checked apart (noise harness below).
+
+## Harnesses
+
+Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), then run with vvp:
+
+- `model/ramp_tb.sv` (build/model/ramp.vvp): one CDS cycle in benches/inl.sp's order (S1 opens
+  at 1.0 us, S2 and the half cell at 1.1 us, S3 closes at 1.2 us), then the column forced along a
+  PWL: `+pwl=FILE` (lines `t v`, seconds and volts; default inl.sp's 1.7 V to 1.4 V over
+  2..22 us), `+t_s1_s +t_s2_s +t_h_s +t_s3_s +code +t_end_s +dt_out_s`. With `+out=FILE` it
+  writes lines `t vcol vout`; without, it prints `model t=... vcol=... vout=...`. An unreadable
+  or garbled PWL file stops it with a non-zero exit.
+
+      vvp -n build/model/ramp.vvp +noise_v=0 +gain=3.992 +out=ramp.txt
+
+- `model/noise_tb.sv` (build/model/noise.vvp): `+cycles` (1000) dark CDS cycles on a flat column,
+  OUT sampled at the end of each phase A; prints `model.noise_out_uv` (rms about the mean, at
+  OUT) and `model.noise_expect_uv` (gain x noise_v). With 1000 cycles the rms itself is known to
+  about 2.2 % (1/sqrt(2N)); with the defaults it reads 1382 uV against 1397 expected (-1.1 %,
+  seed 1) in 6 s.
+- `model/col_channel.sv` wires col_ctrl to the model; `model/frame_tb.sv` (build/model/frame.vvp)
+  runs it from reset: calibration, then `+frames` frames at `+iph_a` (every `+dark_every`-th
+  dark), printing the held code and OUT at each VALID. A calibration and two frames take 0.1 s.
+
+## The logic bench and the reset test
+
+`make logic` (or `python3 tests/logic/run.py all`) builds and runs both in Icarus:
+
+- `tests/logic/logic_tb.sv`: col_ctrl around the model with `tests/cases/model/tt.args`.
+  Calibration from +5.5, -7.5 and 0 mV and next to both ends (-30.5, +30.5 mV: codes 1 and 62,
+  CAL_SAT = 0), ending at code 0 and 63 (-40, +40 mV: CAL_SAT = 1), each against the expected code
+  +-1 and CAL_DONE 111 cycles after the release; RST_N asserted mid-search (outputs at their reset
+  values, CAL_DONE low, the search restarts and ends on the same code); RST_N after CAL_DONE
+  clears it; START and DARK before CAL_DONE (no TX, no VALID, not remembered); a light, a dark and
+  a light frame (VALID 56 / 36 cycles after START's first edge, 2 cycles wide, OUT within 1 mV of
+  the model's expected level); three frames back to back (58 cycles apart, then none).
+  One line a check, then `logic.failures`. A check that fails stays in and is listed in the
+  bench's header.
+- `tests/logic/reset_tb.sv`: RST_N low from t = 0 with START, DARK and CMP unknown, then known;
+  from two cycles after the release, every output bit on every clock edge for 400 cycles
+  (calibration, a light and a dark frame, frames back to back); prints `logic.reset_unknown`.
+
+signoff runs both as the command bench `logic` (signoff/colreadout.toml): its rows read
+logic.failures and logic.reset_unknown, figures of one bench, so one command prints both, as
+`failures = N` and `reset_unknown = N`. The runner exits non-zero when Icarus fails to compile or
+run, or when a count line is missing, repeated or garbled (tests/test_logic_run.py). The planted
+fault `sar_keeps_bit_on_low_cmp` (tests/faults/) keeps each trial bit on CMP = 0; the bench counts
+14 failures under it.
+
+## Failures met (cause and fix)
+
+- The bench's rows read nothing at first: lines `logic.failures = N` are not figures to signoff,
+  which names a command bench's figures BENCH.NAME from lines `NAME = N`. Fix: the runner prints
+  `failures = N` and `reset_unknown = N` once it has read the benches' own lines; both rows name
+  the bench `logic`, so the reset test runs in the same command, with no bench of its own.
+- First run of the logic bench, 2 of 56 checks failed on the bench's own slips: a code compared
+  with `expected - 1` as an unsigned 6-bit value (code 0 against -1 read as false), and the restart
+  check expecting S3 open for 50 cycles after the release (S3 closes at ~34). Fixed in the bench;
+  col_ctrl unchanged.
+- A first cut of the model stepped through automatic tasks and functions: 3.6 us of CPU a 1 ns
+  step in vvp. With the step written in one always block and its constants computed once: about
+  1 us a step (a calibration and two frames in 0.1 s; 1000 noise cycles in 6 s).
