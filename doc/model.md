@@ -130,4 +130,4 @@ fault `sar_keeps_bit_on_low_cmp` (tests/faults/) keeps each trial bit on CMP = 0
   col_ctrl unchanged.
 - A first cut of the model stepped through automatic tasks and functions: 3.6 us of CPU a 1 ns
   step in vvp. With the step written in one always block and its constants computed once: about
-  1 us a step (a calibration and two frames in 0.1 s; 1000 noise cycles in 6 s).
+  2.1 us a step (a calibration and two frames in 0.1 s; 1000 noise cycles in 6 s).
