@@ -7,12 +7,16 @@
 //   code      largest c in 0..63 with r - step_v (c - 32) > cmp_os_v / gain (truncating SAR)
 //   CAL_DONE  111 cycles after the first clock edge that follows RST_N's release:
 //             sync 2 + wait 20 + phase R 10 + switch 3 + settle 15 + SAR 60 + hold 2 - 1
+//   LATCH     6 pulses 1 us apart, the first 57 cycles after that edge (SAR from cycle 49,
+//             LATCH in cycle 8 of a bit, CMP read 2 edges later: >= 180 ns static)
 //   VALID     56 cycles after the first edge after START (sync 2 + shutter 2 + integrate 20 +
 //             reset 2 + phase R 10 + switch 3 + transfer 2 + settle 15); dark: 36 (no
 //             integration); high 2 cycles; back-to-back frames 58 cycles apart
 //   OUT       at VALID: vout0 + gain (cg IPH t_int + r - step (code - 32) - half + n), with
 //             t_int = 37 cycles (shutter's end to the transfer's end) and n the model's draw;
-//             a dark frame without the photocharge term
+//             a dark frame without the photocharge term, also under light
+//   frame     S1 opens; 1 cycle later S2 opens and the plates and H step; 1 later S3 closes;
+//             TX pulses 2 (light) or 1 (dark: shutter only), RSTB released 2 or 0 times
 // Prints one line per check ("logic check NAME: PASS|FAIL ...") and logic.failures.
 // Listed misses (checks that fail at this revision): none.
 
@@ -24,6 +28,7 @@ module logic_tb;
     localparam real T_LIGHT  = 56 * TCK + 50.0;    // START raised on a falling clock edge
     localparam real T_DARK   = 36 * TCK + 50.0;
     localparam real T_B2B    = 58 * TCK;
+    localparam real T_LATCH0 = 57 * TCK + 50.0;    // first LATCH (cycle 8 of the first bit)
     localparam real T_INT    = 37 * TCK * 1e-9;    // s
     localparam real IPH_L    = 0.45e-9;            // A: ~270 mV of column swing
     localparam real TOL_OUT  = 1e-3;               // V at OUT
@@ -63,6 +68,18 @@ module logic_tb;
     always @(negedge valid) t_vfall = $realtime;
     always @(posedge u_ch.tx) n_tx++;
 
+    // switch order and pixel pulses of a frame
+    real    t_s1f, t_s2f, t_s3r, t_hr, t_d;
+    integer n_rstb = 0;
+    always @(negedge u_ch.s1) t_s1f = $realtime;
+    always @(negedge u_ch.s2) t_s2f = $realtime;
+    always @(posedge u_ch.s3) t_s3r = $realtime;
+    always @(posedge u_ch.h)  t_hr  = $realtime;
+    always @(u_ch.d) if (t_d < t_s1f) t_d = $realtime;   // first change after S1 opens
+    always @(posedge u_ch.rstb) n_rstb++;
+    real    t_latch[$];                       // LATCH rises since the last reset
+    always @(posedge u_ch.latch) t_latch.push_back($realtime);
+
     // ---- model's expectations ----
     function automatic int exp_code(real r);
         real x;
@@ -89,6 +106,7 @@ module logic_tb;
         repeat (5) @(negedge clk);
         rst_n = 1'b1;
         t_rel = $realtime;
+        t_latch.delete();
     endtask
 
     task automatic wait_cal(input int max_cycles, output bit ok);
@@ -125,17 +143,25 @@ module logic_tb;
               fmt_t(t_cal - t_rel, T_CAL));
         check({name, "_code"}, int'(code) >= ce - 1 && int'(code) <= ce + 1,
               $sformatf("code %0d, expected %0d +-1 from r %.2f mV", code, ce, r * 1e3));
+        ok = t_latch.size() == 6;
+        for (int k = 0; k < t_latch.size(); k++)
+            ok &= t_latch[k] - t_rel > T_LATCH0 + k * 10 * TCK - 1.0
+                  && t_latch[k] - t_rel < T_LATCH0 + k * 10 * TCK + 1.0;
+        check({name, "_latch"}, ok, $sformatf("%0d LATCH pulses, the first %.1f ns after the release; expected 6 from %.1f, 1 us apart",
+              t_latch.size(), t_latch.size() > 0 ? t_latch[0] - t_rel : -1.0, T_LATCH0));
         check({name, "_sat"}, cal_sat === 1'(want_sat),
               $sformatf("CAL_SAT %b, expected %0d", cal_sat, want_sat));
     endtask
 
     // ---- one frame: START held n_hold cycles ----
-    task automatic frame_case(input string name, input bit is_dark, input real r);
+    task automatic frame_case(input string name, input bit is_dark, input bit lit, input real r);
         bit  ok;
-        int  nb;
+        int  nb, ntx, nrst;
         real q, ve, te;
-        iph = is_dark ? 0.0 : IPH_L;
-        nb  = n_valid;
+        iph  = lit ? IPH_L : 0.0;
+        nb   = n_valid;
+        ntx  = n_tx;
+        nrst = n_rstb;
         @(negedge clk);
         dark    = is_dark;
         start   = 1'b1;
@@ -152,6 +178,15 @@ module logic_tb;
               fmt_t(t_vrise - t_start, te));
         check({name, "_valid_width"}, t_vfall - t_vrise > 2 * TCK - 1.0 && t_vfall - t_vrise < 2 * TCK + 1.0,
               fmt_t(t_vfall - t_vrise, 2 * TCK));
+        check({name, "_switch_order"}, t_s2f - t_s1f > TCK - 1.0 && t_s2f - t_s1f < TCK + 1.0
+              && t_hr - t_s1f > TCK - 1.0 && t_hr - t_s1f < TCK + 1.0
+              && t_d - t_s1f > TCK - 1.0 && t_d - t_s1f < TCK + 1.0
+              && t_s3r - t_s1f > 2 * TCK - 1.0 && t_s3r - t_s1f < 2 * TCK + 1.0,
+              $sformatf("after S1 opens: S2 opens %.0f, H and D %.0f / %.0f, S3 closes %.0f ns; expected 100, 100, 200",
+                        t_s2f - t_s1f, t_hr - t_s1f, t_d - t_s1f, t_s3r - t_s1f));
+        check({name, "_pixel_pulses"}, n_tx - ntx == (is_dark ? 1 : 2) && n_rstb - nrst == (is_dark ? 0 : 2),
+              $sformatf("TX %0d, RSTB releases %0d; expected %0d, %0d", n_tx - ntx, n_rstb - nrst,
+                        is_dark ? 1 : 2, is_dark ? 0 : 2));
         q  = is_dark ? 0.0 : IPH_L * T_INT;
         ve = exp_out(r, code, q, n_v_v);
         check({name, "_out"}, vout_v > ve - TOL_OUT && vout_v < ve + TOL_OUT,
@@ -231,9 +266,10 @@ module logic_tb;
               $sformatf("%0d VALID pulses up to 10 us after CAL_DONE", n_valid - nb));
 
         // frames and dark frames after a clean calibration
-        frame_case("frame_light", 1'b0, r_pos);
-        frame_case("frame_dark",  1'b1, r_pos);
-        frame_case("frame_light2", 1'b0, r_pos);
+        frame_case("frame_light", 1'b0, 1'b1, r_pos);
+        frame_case("frame_dark",  1'b1, 1'b0, r_pos);
+        frame_case("frame_light2", 1'b0, 1'b1, r_pos);
+        frame_case("frame_dark_lit", 1'b1, 1'b1, r_pos);   // pixel at reset: no photocharge
 
         // back-to-back frames: START held through three VALIDs
         iph = IPH_L;

@@ -100,11 +100,13 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
 - `tests/logic/logic_tb.sv`: col_ctrl around the model with `tests/cases/model/tt.args`.
   Calibration from +5.5, -7.5 and 0 mV and next to both ends (-30.5, +30.5 mV: codes 1 and 62,
   CAL_SAT = 0), ending at code 0 and 63 (-40, +40 mV: CAL_SAT = 1), each against the expected code
-  +-1 and CAL_DONE 111 cycles after the release; RST_N asserted mid-search (outputs at their reset
+  +-1, CAL_DONE 111 cycles after the release and six LATCH pulses on their cycles; RST_N asserted mid-search (outputs at their reset
   values, CAL_DONE low, the search restarts and ends on the same code); RST_N after CAL_DONE
-  clears it; START and DARK before CAL_DONE (no TX, no VALID, not remembered); a light, a dark and
-  a light frame (VALID 56 / 36 cycles after START's first edge, 2 cycles wide, OUT within 1 mV of
-  the model's expected level); three frames back to back (58 cycles apart, then none).
+  clears it; START and DARK before CAL_DONE (no TX, no VALID, not remembered); a light, a dark, a
+  light and a dark frame under light (VALID 56 / 36 cycles after START's first edge, 2 cycles
+  wide; the switch order, S2, the plates and H one cycle after S1 opens and S3 one more; TX and
+  RSTB pulses; OUT within 1 mV of the model's expected level); three frames back to back (58
+  cycles apart, then none). 75 checks.
   One line a check, then `logic.failures`. A check that fails stays in and is listed in the
   bench's header.
 - `tests/logic/reset_tb.sv`: RST_N low from t = 0 with START, DARK and CMP unknown, then known;
@@ -117,6 +119,14 @@ logic.failures and logic.reset_unknown, figures of one bench, so one command pri
 run, or when a count line is missing, repeated or garbled (tests/test_logic_run.py). The planted
 fault `sar_keeps_bit_on_low_cmp` (tests/faults/) keeps each trial bit on CMP = 0; the bench counts
 14 failures under it.
+
+Other slips of col_ctrl tried on copies (not kept as faults), failures counted by the bench: the
+half cell stepping in the search 1; CAL_SAT at 63 only 1; TX in a dark frame's transfer 2; RSTB
+released in a dark frame 2; the plates stepping as S1 opens (DR-7) 4; S3 closing a cycle early 4;
+LATCH in the decide cycle 7; VALID 3 cycles 4; settle 14 cycles 13; integration one cycle short
+8; the next trial bit not set 4. Not seen, and equivalent at the outputs: START taken in idle
+without the CAL_DONE flag (idle is reached only after calibration), and the DARK flag left out of
+the reset (set whenever a frame is taken).
 
 ## Failures met (cause and fix)
 
