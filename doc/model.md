@@ -123,7 +123,7 @@ fault `sar_keeps_bit_on_low_cmp` (tests/faults/) keeps each trial bit on CMP = 0
 Other slips of col_ctrl tried on copies (not kept as faults), failures counted by the bench: the
 half cell stepping in the search 1; CAL_SAT at 63 only 1; TX in a dark frame's transfer 2; RSTB
 released in a dark frame 2; the plates stepping as S1 opens (DR-7) 4; S3 closing a cycle early 4;
-LATCH in the decide cycle 7; VALID 3 cycles 4; settle 14 cycles 13; integration one cycle short
+LATCH in the decide cycle 7; VALID 3 cycles 5; settle 14 cycles 21; integration one cycle short
 8; the next trial bit not set 4. Not seen, and equivalent at the outputs: START taken in idle
 without the CAL_DONE flag (idle is reached only after calibration), and the DARK flag left out of
 the reset (set whenever a frame is taken).
