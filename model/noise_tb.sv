@@ -12,7 +12,7 @@ module noise_tb;
     logic       cmp;
     real        vcol, vout;
     integer     cycles = 1000;
-    real        sum = 0.0, sum2 = 0.0, mean, rms;
+    real        sum = 0.0, sum2 = 0.0, v0, var_v, mean, rms;
 
     col_model u_ch (
         .S1(s1), .S2(s2), .S3(s3), .H(h), .TX(1'b0), .RSTB(1'b0), .SEL(1'b1), .LATCH(1'b0),
@@ -29,13 +29,15 @@ module noise_tb;
             #100  begin s2 = 1'b0; h = 1'b1; end
             #100  s3 = 1'b1;
             #1500;                            // phase A 1.5 us
-            sum  = sum + vout;
-            sum2 = sum2 + vout * vout;
+            if (i == 0) v0 = vout;            // sums about the first sample: no cancellation
+            sum  = sum + (vout - v0);
+            sum2 = sum2 + (vout - v0) * (vout - v0);
             s3 = 1'b0;
             #100;                             // break before make
         end
-        mean = sum / cycles;
-        rms  = $sqrt((sum2 - sum * sum / cycles) / (cycles - 1));
+        mean  = v0 + sum / cycles;
+        var_v = (sum2 - sum * sum / cycles) / (cycles - 1);
+        rms   = $sqrt(var_v > 0.0 ? var_v : 0.0);
         $display("model.noise_mean_v = %.6f", mean);
         $display("model.noise_out_uv = %.2f", rms * 1e6);
         $display("model.noise_expect_uv = %.2f", u_ch.gain * u_ch.noise_v * 1e6);
