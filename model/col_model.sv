@@ -5,7 +5,8 @@
 //
 //   pixel      dQpd/dt = IPH (clip at fw_e q); TX with RSTB = 0 empties PD; TX with RSTB = 1
 //              moves Qpd to FD (Poisson when +shot=1); RSTB = 0 holds Qfd = 0
-//   column     VCOL = vcol_rst_v - cg_vpc Qfd      (SEL = 1; held at SEL = 0; VCOL_EXT if COL_EXT)
+//   column     VCOL = vcol_rst_v - cg_vpc Qfd - fd_drop_v x    (x = 1 from a transfer to the
+//              next reset; SEL = 1; held at SEL = 0; VCOL_EXT if COL_EXT)
 //   phase R    S1 closed: OUT -> vx_v, vcol_r follows VCOL; S1 opens: vcol_r held, n drawn
 //   phase A    S3 closed: OUT -> vout0_v + gain (vcol_r - VCOL + res_v + VOS
 //                                               - step_v (code - 32) - half_v H + n)
@@ -46,6 +47,7 @@ module col_model #(
     real    cg_vpc     = 1.6e14;              // column volts per coulomb on FD
     real    vcol_rst_v = 1.7;                 // column at FD reset
     real    fw_e       = 1.0e9;               // full well, electrons
+    real    fd_drop_v  = 0.0;                 // no-light column drop of a light frame (RL-4)
     real    cmp_os_v   = 0.0;                 // comparator offset at OUT
     real    t_cmp_s    = 20e-9;               // decision delay
     real    dt_s       = 1e-9;                // internal step
@@ -54,6 +56,7 @@ module col_model #(
 
     // ---- state ----
     real    q_pd, q_fd;                       // photodiode and FD charge, C
+    bit     xfer;                             // a transfer since the last reset
     real    vcol_r;                           // column sampled as S1 opens
     real    n_v;                              // this cycle's noise draw
     real    dt_ns;
@@ -81,6 +84,7 @@ module col_model #(
         arg("half_v", half_v);   arg("noise_v", noise_v);     arg("tau_s", tau_s);
         arg("slew_vps", slew_vps); arg("vx_v", vx_v);         arg("vout0_v", vout0_v);
         arg("cg_vpc", cg_vpc);   arg("vcol_rst_v", vcol_rst_v); arg("fw_e", fw_e);
+        arg("fd_drop_v", fd_drop_v);
         arg("cmp_os_v", cmp_os_v); arg("t_cmp_s", t_cmp_s);   arg("dt_s", dt_s);
         iarg("shot", shot);      iarg("seed", seed);
         rng    = seed + 7919 * ID;
@@ -89,6 +93,7 @@ module col_model #(
         lim    = slew_vps * dt_s;
         q_pd   = 0.0;
         q_fd   = 0.0;
+        xfer   = 1'b0;
         n_v    = 0.0;
         VCOL   = vcol_rst_v;
         vcol_r = vcol_rst_v;
@@ -129,15 +134,17 @@ module col_model #(
         if (q_pd > fw_e * QE) q_pd = fw_e * QE;
         if (RSTB !== 1'b1) begin              // hard reset
             q_fd = 0.0;
+            xfer = 1'b0;
             if (TX === 1'b1) q_pd = 0.0;
         end else if (TX === 1'b1) begin       // transfer
             dq   = shot ? electrons(q_pd / QE) * QE : q_pd;
             q_fd = q_fd + dq;
             q_pd = 0.0;
+            xfer = 1'b1;
         end
         // column
         if (COL_EXT === 1'b1)  VCOL = VCOL_EXT;
-        else if (SEL === 1'b1) VCOL = vcol_rst_v - cg_vpc * q_fd;
+        else if (SEL === 1'b1) VCOL = vcol_rst_v - cg_vpc * q_fd - fd_drop_v * xfer;
         // CDS target
         if (S1 === 1'b1) begin                // phase R: auto-zero
             vcol_r = VCOL;

@@ -17,7 +17,12 @@ Pixel (charge in coulombs, q the electron charge):
 
 Column:
 
-    VCOL = vcol_rst_v - cg_vpc Qfd         SEL = 1 (held at SEL = 0); VCOL = VCOL_EXT when COL_EXT = 1
+    VCOL = vcol_rst_v - cg_vpc Qfd - fd_drop_v x     SEL = 1 (held at SEL = 0); VCOL_EXT when COL_EXT = 1
+
+x is 1 from a transfer (TX = 1 with RSTB = 1) to the next reset: a light frame with no light
+still moves the column by fd_drop_v (FD relaxing after its reset pulse and TX's feedthrough,
+RL-4: 13 mV at tt, 34 mV at ss_hot in the column bench of the first landing); a dark frame,
+its pixel held at reset, does not.
 
 CDS amplifier, by switch state:
 
@@ -62,6 +67,7 @@ source (the CI run's table in the README, or the design value of the cell).
 | cg_vpc | V/C | column volts per coulomb on FD (~26 uV/e-) | 1.6e14 | design estimate |
 | vcol_rst_v | V | column level with FD at reset | 1.7 | benches/inl.sp's dark level |
 | fw_e | e- | full well (clip) | 1e9 | default |
+| fd_drop_v | V | no-light column drop of a light frame | 0 | default (not in tt.args) |
 | shot | 0/1 | Poisson transfer (normal above a mean of 30 e-) | 0 | 0 |
 | cmp_os_v | V | comparator offset at OUT | 0 | 0 |
 | t_cmp_s | s | decision delay after LATCH rises | 20e-9 | 16.4e-9: latch decision, tt |
@@ -70,6 +76,14 @@ source (the CI run's table in the README, or the design value of the cell).
 
 The transistors are silent in transient, so an agreement ramp runs the model with `+noise_v=0`
 and every other parameter unchanged (RV-4); the noise is checked apart (noise harness below).
+
+## What the model leaves out
+
+OUT is not clipped to the OTA's swing (keep frames inside 0.9-2.1 V: a 1 nA photocurrent with the
+default integration gives 3.26 V); switch charge injection and the comparator's own offset stand
+only as the fixed res_v and cmp_os_v; the trim charge stored as S1 opens (DR-7) and the
+StrongARM's kick at OUT are not modelled; the noise is one white draw a CDS cycle; the pixel has
+no lag and no leakage beyond fd_drop_v.
 
 ## Harnesses
 
