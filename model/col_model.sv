@@ -5,8 +5,9 @@
 //
 //   pixel      dQpd/dt = IPH (clip at fw_e q); TX with RSTB = 0 empties PD; TX with RSTB = 1
 //              moves Qpd to FD (Poisson when +shot=1); RSTB = 0 holds Qfd = 0
-//   column     VCOL = vcol_rst_v - cg_vpc Qfd - fd_drop_v x    (x = 1 from a transfer to the
-//              next reset; SEL = 1; held at SEL = 0; VCOL_EXT if COL_EXT)
+//   column     VCOL -> vcol_rst_v - cg_vpc Qfd - fd_drop_v x   (x = 1 from a transfer to the
+//              next reset; SEL = 1; held at SEL = 0), with col_tau_s and col_slew_vps (0: at
+//              once); VCOL = VCOL_EXT at once if COL_EXT
 //   phase R    S1 closed: OUT -> vx_v, vcol_r follows VCOL; S1 opens: vcol_r held, n drawn
 //   phase A    S3 closed: OUT -> vout0_v + gain (vcol_r - VCOL + res_v + VOS
 //                                               - step_v (code - 32) - half_v H + n)
@@ -48,6 +49,8 @@ module col_model #(
     real    vcol_rst_v = 1.7;                 // column at FD reset
     real    fw_e       = 1.0e9;               // full well, electrons
     real    fd_drop_v  = 0.0;                 // no-light column drop of a light frame (RL-4)
+    real    col_tau_s  = 0.0;                 // column line time constant; 0: none
+    real    col_slew_vps = 0.0;               // column slew (sink current / line C); 0: none
     real    cmp_os_v   = 0.0;                 // comparator offset at OUT
     real    t_cmp_s    = 20e-9;               // decision delay
     real    dt_s       = 1e-9;                // internal step
@@ -61,6 +64,7 @@ module col_model #(
     real    n_v;                              // this cycle's noise draw
     real    dt_ns;
     real    alpha, lim;                       // settling per step, slew per step
+    real    alpha_c, lim_c;                   // the same for the column
     integer rng;
 
     task automatic arg(input string name, inout real v);
@@ -84,13 +88,15 @@ module col_model #(
         arg("half_v", half_v);   arg("noise_v", noise_v);     arg("tau_s", tau_s);
         arg("slew_vps", slew_vps); arg("vx_v", vx_v);         arg("vout0_v", vout0_v);
         arg("cg_vpc", cg_vpc);   arg("vcol_rst_v", vcol_rst_v); arg("fw_e", fw_e);
-        arg("fd_drop_v", fd_drop_v);
+        arg("fd_drop_v", fd_drop_v); arg("col_tau_s", col_tau_s); arg("col_slew_vps", col_slew_vps);
         arg("cmp_os_v", cmp_os_v); arg("t_cmp_s", t_cmp_s);   arg("dt_s", dt_s);
         iarg("shot", shot);      iarg("seed", seed);
         rng    = seed + 7919 * ID;
         dt_ns  = dt_s * 1e9;
         alpha  = 1.0 - $exp(-dt_s / tau_s);
         lim    = slew_vps * dt_s;
+        alpha_c = (col_tau_s > 0.0) ? 1.0 - $exp(-dt_s / col_tau_s) : 1.0;
+        lim_c   = (col_slew_vps > 0.0) ? col_slew_vps * dt_s : 1.0e9;
         q_pd   = 0.0;
         q_fd   = 0.0;
         xfer   = 1'b0;
@@ -126,7 +132,7 @@ module col_model #(
     endfunction
 
     // ---- one step: pixel, column, OUT ----
-    real dq, code, tgt, d;
+    real dq, code, tgt, d, dc;
     always begin
         #(dt_ns);
         // pixel
@@ -144,7 +150,12 @@ module col_model #(
         end
         // column
         if (COL_EXT === 1'b1)  VCOL = VCOL_EXT;
-        else if (SEL === 1'b1) VCOL = vcol_rst_v - cg_vpc * q_fd - fd_drop_v * xfer;
+        else if (SEL === 1'b1) begin
+            dc = (vcol_rst_v - cg_vpc * q_fd - fd_drop_v * xfer - VCOL) * alpha_c;
+            if (dc > lim_c)  dc = lim_c;
+            if (dc < -lim_c) dc = -lim_c;
+            VCOL = VCOL + dc;
+        end
         // CDS target
         if (S1 === 1'b1) begin                // phase R: auto-zero
             vcol_r = VCOL;

@@ -2,7 +2,9 @@
 //
 // Clock 10 MHz; RST_N released at 1 us; START pulses after CAL_DONE, one frame at a time.
 // Prints "model cal: code=C sat=S t_us=T" and for each frame at VALID's rise
-// "model frame=K dark=D vout=V vcol=C t_us=T".
+// "model frame=K dark=D vout=V vcol=C t_us=T settle_us=S", S the time from the transfer's start
+// until OUT stays within 1.2 mV (0.1 % of 1.2 V) of its level at VALID (benches/settle.sp's
+// measure; 0 for a dark frame).
 // Plusargs: +frames (default 2), +dark_every (every Nth frame dark; 0: none, default 2),
 // +iph_a (photocurrent, A, default 0.45 nA: ~270 mV of column swing), +vos_v, every model parameter as in col_model.
 
@@ -23,6 +25,24 @@ module frame_tb;
 
     always #50 clk = ~clk;                    // 10 MHz
 
+    // ---- OUT from the transfer's start to VALID, 1 ns apart ----
+    real    t_tx, v_trace[$];
+    always @(posedge u_ch.tx) if (u_ch.rstb === 1'b1) begin
+        t_tx = $realtime;
+        v_trace.delete();
+        while (valid !== 1'b1) begin
+            v_trace.push_back(vout);
+            #1;
+        end
+    end
+
+    function automatic real settle_us(real v_end);
+        int i;
+        for (i = v_trace.size() - 1; i >= 0; i--)
+            if (v_trace[i] > v_end + 1.2e-3 || v_trace[i] < v_end - 1.2e-3) break;
+        return (i + 1) * 1e-3;
+    endfunction
+
     initial begin
         void'($value$plusargs("frames=%d", frames));
         void'($value$plusargs("dark_every=%d", dark_every));
@@ -37,8 +57,8 @@ module frame_tb;
             start = 1'b1;
             @(posedge valid);
             start = 1'b0;
-            $display("model frame=%0d dark=%0d vout=%.6f vcol=%.6f t_us=%.3f",
-                     k, dark, vout, vcol, $realtime / 1000.0);
+            $display("model frame=%0d dark=%0d vout=%.6f vcol=%.6f t_us=%.3f settle_us=%.3f",
+                     k, dark, vout, vcol, $realtime / 1000.0, dark ? 0.0 : settle_us(vout));
             @(negedge valid);
         end
         $finish;

@@ -17,7 +17,10 @@ Pixel (charge in coulombs, q the electron charge):
 
 Column:
 
-    VCOL = vcol_rst_v - cg_vpc Qfd - fd_drop_v x     SEL = 1 (held at SEL = 0); VCOL_EXT when COL_EXT = 1
+    VCOL -> vcol_rst_v - cg_vpc Qfd - fd_drop_v x    SEL = 1 (held at SEL = 0); VCOL_EXT when COL_EXT = 1
+
+The pixel-driven column moves toward its level with col_tau_s and the slew col_slew_vps as OUT
+does below (both 0 by default: at once); a forced column (COL_EXT) follows VCOL_EXT at once.
 
 x is 1 from a transfer (TX = 1 with RSTB = 1) to the next reset: a light frame with no light
 still moves the column by fd_drop_v (FD relaxing after its reset pulse and TX's feedthrough,
@@ -68,6 +71,8 @@ source (the CI run's table in the README, or the design value of the cell).
 | vcol_rst_v | V | column level with FD at reset | 1.7 | benches/inl.sp's dark level |
 | fw_e | e- | full well (clip) | 1e9 | default |
 | fd_drop_v | V | no-light column drop of a light frame | 0 | default (not in tt.args) |
+| col_tau_s | s | column line time constant (pixel SF on 2 pF); 0: none | 0 | default |
+| col_slew_vps | V/s | column slew (sink current / line capacitance); 0: none | 0 | default |
 | shot | 0/1 | Poisson transfer (normal above a mean of 30 e-) | 0 | 0 |
 | cmp_os_v | V | comparator offset at OUT | 0 | 0 |
 | t_cmp_s | s | decision delay after LATCH rises | 20e-9 | 16.4e-9: latch decision, tt |
@@ -76,6 +81,15 @@ source (the CI run's table in the README, or the design value of the cell).
 
 The transistors are silent in transient, so an agreement ramp runs the model with `+noise_v=0`
 and every other parameter unchanged (RV-4); the noise is checked apart (noise harness below).
+
+Which time constant the ramp needs: on a forced column ramp OUT lags its target by tau_s times
+its slope (60 mV/us for inl.sp's ramp). The settle row's 1.00 us to 0.1 % (tt) holds the column's
+own settling through the pixel's follower as well, and taken alone as tau_s (1.00 us / ln 1000 =
+0.145 us) it puts OUT 8.7 mV behind; the CDS loop alone lags ~50 ns (doc/benches.md, inl), 3 mV.
+The two differ by 5.7 mV on the ramp, 0.47 % of 1.2 V (model runs: ramp.vvp with tau_s 0.145
+and 0.05 us, gain 3.992, noise off), nearly the whole 0.5 % of model_agreement. So take tau_s
+from the CDS loop alone (the ramp's lag or the loop bench) and put the rest of the settle row
+into col_tau_s and col_slew_vps; frame.vvp prints the model's settle_us to compare with it.
 
 ## What the model leaves out
 
@@ -105,7 +119,9 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
   seed 1) in 6 s.
 - `model/col_channel.sv` wires col_ctrl to the model; `model/frame_tb.sv` (build/model/frame.vvp)
   runs it from reset: calibration, then `+frames` frames at `+iph_a` (every `+dark_every`-th
-  dark), printing the held code and OUT at each VALID. A calibration and two frames take 0.1 s.
+  dark), printing the held code, OUT at each VALID and settle_us, the time from the transfer's
+  start until OUT stays within 1.2 mV of that level (settle.sp's measure; 0.947 us with the
+  defaults). A calibration and two frames take 0.1 s.
 
 ## The logic bench and the reset test
 
