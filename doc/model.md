@@ -63,16 +63,16 @@ source (the CI run's table in the README, or the design value of the cell).
 | step_v | V | trim step a code, input-referred; raising the code lowers OUT | 1.0e-3 | 1.0e-3: cells/trim_dac.spice (Cu/Cf 0.2 V / 4) |
 | half_v | V | half cell step (H = 1 lowers OUT), input-referred | 0.5e-3 | 0.5e-3: cells/trim_dac.spice |
 | noise_v | V rms | input-referred temporal noise, one draw a CDS cycle; 0: none | 3.5e-4 | 3.79e-4: noise row, tt (an estimate from .noise) |
-| tau_s | s | OUT settling time constant | 0.15e-6 | 0.145e-6: settling to 0.1 % in 1.00 us, tt, / ln 1000 |
-| slew_vps | V/s | OUT slew limit | 5e6 | 5e6: design estimate |
+| tau_s | s | OUT settling time constant (the CDS loop) | 0.15e-6 | 0.06e-6: OUT's lag on the inl ramp, tt (below) |
+| slew_vps | V/s | OUT slew limit | 5e6 | 5e6: OUT's first 100 ns in phase A on the same run |
 | vx_v | V | OUT in phase R (OUT tied to the OTA input, VREF) | 1.5 | VREF pin |
 | vout0_v | V | VOUT0 | 0.9 | VOUT0 pin |
 | cg_vpc | V/C | column volts per coulomb on FD (~26 uV/e-) | 1.6e14 | design estimate |
 | vcol_rst_v | V | column level with FD at reset | 1.7 | benches/inl.sp's dark level |
 | fw_e | e- | full well (clip) | 1e9 | default |
 | fd_drop_v | V | no-light column drop of a light frame | 0 | default (not in tt.args) |
-| col_tau_s | s | column line time constant (pixel SF on 2 pF); 0: none | 0 | default |
-| col_slew_vps | V/s | column slew (sink current / line capacitance); 0: none | 0 | default |
+| col_tau_s | s | column line time constant (pixel SF on 2 pF); 0: none | 0 | 0.135e-6: with tau_s, the settling row at tt (below) |
+| col_slew_vps | V/s | column slew (sink current / line capacitance); 0: none | 0 | 5e6: 10 uA into 2 pF |
 | shot | 0/1 | Poisson transfer (normal above a mean of 30 e-) | 0 | 0 |
 | cmp_os_v | V | comparator offset at OUT | 0 | 0 |
 | t_cmp_s | s | decision delay after LATCH rises | 20e-9 | 16.4e-9: latch decision, tt |
@@ -83,13 +83,20 @@ The transistors are silent in transient, so an agreement ramp runs the model wit
 and every other parameter unchanged (RV-4); the noise is checked apart (noise harness below).
 
 Which time constant the ramp needs: on a forced column ramp OUT lags its target by tau_s times
-its slope (60 mV/us for inl.sp's ramp). The settle row's 1.00 us to 0.1 % (tt) holds the column's
-own settling through the pixel's follower as well, and taken alone as tau_s (1.00 us / ln 1000 =
-0.145 us) it puts OUT 8.7 mV behind; the CDS loop alone lags ~50 ns (doc/benches.md, inl), 3 mV.
-The two differ by 5.7 mV on the ramp, 0.47 % of 1.2 V (model runs: ramp.vvp with tau_s 0.145
-and 0.05 us, gain 3.992, noise off), nearly the whole 0.5 % of model_agreement. So take tau_s
-from the CDS loop alone (the ramp's lag or the loop bench) and put the rest of the settle row
-into col_tau_s and col_slew_vps; frame.vvp prints the model's settle_us to compare with it.
+its slope, which a fit of OUT against the column takes as an offset. The settle row's 1.00 us to
+0.1 % (tt) holds the column's own settling through the pixel's follower as well; taken alone as
+tau_s (1.00 us / ln 1000 = 0.145 us) it puts OUT 8.7 mV behind on inl.sp's 60 mV/us ramp. The
+transistors lag 59.6 ns (3.6 mV): run `signoff sim signoff/colreadout.toml inl --corner tt`
+(core extracted; its inl_data.txt): the dark level before the ramp 0.89915 V at 2.0 us, the line
+through OUT over 5..21 us 59.87 mV/us and 0.89558 V at 2.0 us. The model run on that run's own
+column (ramp.vvp, +pwl from inl_data.txt, gain 3.9911, noise off, res_v 0.287 mV from the same
+dark level) differs from OUT over 2.3..22 us by at most 0.32 mV (0.026 % of 1.2 V) with
+tau_s = 60 ns, and by 5.4 mV (0.45 %) with 0.145 us, nearly the whole 0.5 % of
+model_agreement. So take tau_s from the CDS loop alone (the ramp's lag), res_v from the dark
+level of the same rig (here 0.29 mV, against 1.3-1.5 mV for the whole column's untrimmed offset),
+and put the rest of the settle row into col_tau_s and col_slew_vps: with tau_s 60 ns and 5 V/us
+for both slews, col_tau_s = 0.135 us gives frame.vvp's settle_us 1.004 us against the row's
+1.00 us. tests/cases/model/tt.args holds those values.
 
 ## What the model leaves out
 
