@@ -36,12 +36,12 @@ module col_model #(
     localparam real QE = 1.602176634e-19;     // electron charge, C
 
     // ---- parameters (tt defaults) ----
-    real    gain       = 3.9915;              // CDS gain, V/V
-    real    res_v      = 1.3e-3;              // dark residual at code 32, H = 0
+    real    gain       = 3.992;               // CDS gain, V/V
+    real    res_v      = 1.4e-3;              // dark residual at code 32, H = 0
     real    step_v     = 1.0e-3;              // trim step per code
     real    half_v     = 0.5e-3;              // half cell step
-    real    noise_v    = 3.5e-4;              // input-referred rms per CDS cycle
-    real    tau_s      = 0.15e-6;             // OUT settling time constant
+    real    noise_v    = 3.79e-4;             // input-referred rms per CDS cycle
+    real    tau_s      = 0.06e-6;             // OUT settling time constant (CDS loop)
     real    slew_vps   = 5.0e6;               // OUT slew limit
     real    vx_v       = 1.5;                 // OUT in phase R
     real    vout0_v    = 0.9;                 // VOUT0
@@ -49,10 +49,10 @@ module col_model #(
     real    vcol_rst_v = 1.7;                 // column at FD reset
     real    fw_e       = 1.0e9;               // full well, electrons
     real    fd_drop_v  = 0.0;                 // no-light column drop of a light frame (RL-4)
-    real    col_tau_s  = 0.0;                 // column line time constant; 0: none
-    real    col_slew_vps = 0.0;               // column slew (sink current / line C); 0: none
+    real    col_tau_s  = 0.135e-6;            // column line time constant; 0: none
+    real    col_slew_vps = 5.0e6;             // column slew (sink current / line C); 0: none
     real    cmp_os_v   = 0.0;                 // comparator offset at OUT
-    real    t_cmp_s    = 20e-9;               // decision delay
+    real    t_cmp_s    = 16.4e-9;             // decision delay
     real    dt_s       = 1e-9;                // internal step
     integer shot       = 0;                   // 1: Poisson transfer
     integer seed       = 1;                   // random draws

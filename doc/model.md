@@ -20,7 +20,7 @@ Column:
     VCOL -> vcol_rst_v - cg_vpc Qfd - fd_drop_v x    SEL = 1 (held at SEL = 0); VCOL_EXT when COL_EXT = 1
 
 The pixel-driven column moves toward its level with col_tau_s and the slew col_slew_vps as OUT
-does below (both 0 by default: at once); a forced column (COL_EXT) follows VCOL_EXT at once.
+does below (0 switches either off); a forced column (COL_EXT) follows VCOL_EXT at once.
 
 x is 1 from a transfer (TX = 1 with RSTB = 1) to the next reset: a light frame with no light
 still moves the column by fd_drop_v (FD relaxing after its reset pulse and TX's feedthrough,
@@ -58,12 +58,12 @@ source (the CI run's table in the README, or the design value of the cell).
 
 | plusarg | unit | meaning | default | tt.args and its source |
 |---|---|---|---|---|
-| gain | V/V | CDS gain | 3.9915 | 3.992: CDS gain row, tt |
-| res_v | V | untrimmed dark residual at code 32, H = 0, input-referred | 1.3e-3 | 1.4e-3: offset before trim, tt (1.34..1.47 mV) |
+| gain | V/V | CDS gain | 3.992 | 3.992: CDS gain row, tt |
+| res_v | V | untrimmed dark residual at code 32, H = 0, input-referred | 1.4e-3 | 1.4e-3: offset before trim, tt (1.34..1.47 mV) |
 | step_v | V | trim step a code, input-referred; raising the code lowers OUT | 1.0e-3 | 1.0e-3: cells/trim_dac.spice (Cu/Cf 0.2 V / 4) |
 | half_v | V | half cell step (H = 1 lowers OUT), input-referred | 0.5e-3 | 0.5e-3: cells/trim_dac.spice |
-| noise_v | V rms | input-referred temporal noise, one draw a CDS cycle; 0: none | 3.5e-4 | 3.79e-4: noise row, tt (an estimate from .noise) |
-| tau_s | s | OUT settling time constant (the CDS loop) | 0.15e-6 | 0.06e-6: OUT's lag on the inl ramp, tt (below) |
+| noise_v | V rms | input-referred temporal noise, one draw a CDS cycle; 0: none | 3.79e-4 | 3.79e-4: noise row, tt (an estimate from .noise) |
+| tau_s | s | OUT settling time constant (the CDS loop) | 0.06e-6 | 0.06e-6: OUT's lag on the inl ramp, tt (below) |
 | slew_vps | V/s | OUT slew limit | 5e6 | 5e6: OUT's first 100 ns in phase A on the same run |
 | vx_v | V | OUT in phase R (OUT tied to the OTA input, VREF) | 1.5 | VREF pin |
 | vout0_v | V | VOUT0 | 0.9 | VOUT0 pin |
@@ -71,11 +71,11 @@ source (the CI run's table in the README, or the design value of the cell).
 | vcol_rst_v | V | column level with FD at reset | 1.7 | benches/inl.sp's dark level |
 | fw_e | e- | full well (clip) | 1e9 | default |
 | fd_drop_v | V | no-light column drop of a light frame | 0 | default (not in tt.args) |
-| col_tau_s | s | column line time constant (pixel SF on 2 pF); 0: none | 0 | 0.135e-6: with tau_s, the settling row at tt (below) |
-| col_slew_vps | V/s | column slew (sink current / line capacitance); 0: none | 0 | 5e6: 10 uA into 2 pF |
+| col_tau_s | s | column line time constant (pixel SF on 2 pF); 0: none | 0.135e-6 | 0.135e-6: with tau_s, the settling row at tt (below) |
+| col_slew_vps | V/s | column slew (sink current / line capacitance); 0: none | 5e6 | 5e6: 10 uA into 2 pF |
 | shot | 0/1 | Poisson transfer (normal above a mean of 30 e-) | 0 | 0 |
 | cmp_os_v | V | comparator offset at OUT | 0 | 0 |
-| t_cmp_s | s | decision delay after LATCH rises | 20e-9 | 16.4e-9: latch decision, tt |
+| t_cmp_s | s | decision delay after LATCH rises | 16.4e-9 | 16.4e-9: latch decision, tt |
 | dt_s | s | internal step | 1e-9 | default |
 | seed | - | seed of every draw (column ID adds 7919 ID) | 1 | 1 |
 
@@ -122,12 +122,11 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
 - `model/noise_tb.sv` (build/model/noise.vvp): `+cycles` (1000) dark CDS cycles on a flat column,
   OUT sampled at the end of each phase A; prints `model.noise_out_uv` (rms about the mean, at
   OUT) and `model.noise_expect_uv` (gain x noise_v). With 1000 cycles the rms itself is known to
-  about 2.2 % (1/sqrt(2N)); with the defaults it reads 1382 uV against 1397 expected (-1.1 %,
-  seed 1) in 6 s.
+  about 2.2 % (1/sqrt(2N)); with the defaults it reads 1497 uV against 1513 expected (-1.1 %, seed 1) in 6 s.
 - `model/col_channel.sv` wires col_ctrl to the model; `model/frame_tb.sv` (build/model/frame.vvp)
   runs it from reset: calibration, then `+frames` frames at `+iph_a` (every `+dark_every`-th
   dark), printing the held code, OUT at each VALID and settle_us, the time from the transfer's
-  start until OUT stays within 1.2 mV of that level (settle.sp's measure; 0.947 us with the
+  start until OUT stays within 1.2 mV of that level (settle.sp's measure; 1.004 us with the
   defaults). A calibration and two frames take 0.1 s.
 
 ## The logic bench and the reset test
