@@ -122,7 +122,8 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
 - `model/noise_tb.sv` (build/model/noise.vvp): `+cycles` (1000) dark CDS cycles on a flat column,
   OUT sampled at the end of each phase A; prints `model.noise_out_uv` (rms about the mean, at
   OUT) and `model.noise_expect_uv` (gain x noise_v). With 1000 cycles the rms itself is known to
-  about 2.2 % (1/sqrt(2N)); with the defaults it reads 1497 uV against 1513 expected (-1.1 %, seed 1) in 6 s.
+  about 2.2 % (1/sqrt(2N)); with the defaults it reads 1497 uV against 1513 expected (-1.1 %,
+  seed 1) in 6 s.
 - `model/col_channel.sv` wires col_ctrl to the model; `model/frame_tb.sv` (build/model/frame.vvp)
   runs it from reset: calibration, then `+frames` frames at `+iph_a` (every `+dark_every`-th
   dark), printing the held code, OUT at each VALID and settle_us, the time from the transfer's
@@ -136,8 +137,9 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
 - `tests/logic/logic_tb.sv`: col_ctrl around the model with `tests/cases/model/tt.args`.
   Calibration from +5.5, -7.5 and 0 mV and next to both ends (-30.5, +30.5 mV: codes 1 and 62,
   CAL_SAT = 0), ending at code 0 and 63 (-40, +40 mV: CAL_SAT = 1), each against the expected code
-  +-1, CAL_DONE 111 cycles after the release and six LATCH pulses on their cycles; RST_N asserted mid-search (outputs at their reset
-  values, CAL_DONE low, the search restarts and ends on the same code); RST_N after CAL_DONE
+  +-1, CAL_DONE 111 cycles after the release and six LATCH pulses on their cycles; RST_N
+  asserted mid-search (outputs at their reset values, CAL_DONE low, the search restarts and ends
+  on the same code); RST_N after CAL_DONE
   clears it; START and DARK before CAL_DONE (no TX, no VALID, not remembered); a light, a dark, a
   light and a dark frame under light (VALID 56 / 36 cycles after START's first edge, 2 cycles
   wide; the switch order, S2, the plates and H one cycle after S1 opens and S3 one more; TX and
@@ -177,3 +179,7 @@ the reset (set whenever a frame is taken).
 - A first cut of the model stepped through automatic tasks and functions: 3.6 us of CPU a 1 ns
   step in vvp. With the step written in one always block and its constants computed once: about
   2.1 us a step (a calibration and two frames in 0.1 s; 1000 noise cycles in 6 s).
+- tau_s first taken from the settling row (1.00 us to 0.1 % = 6.9 tau: 0.145 us) left the model
+  5.4 mV (0.45 % FS) off the transistors' tt ramp: that row holds the column's settling through
+  the pixel's follower, which a forced ramp does not have, and the CDS loop alone lags 60 ns.
+  Fix: tau_s from the ramp's lag, and a column pole (col_tau_s, col_slew_vps) for the rest.
