@@ -4,7 +4,9 @@
 // tests/cases/model/tt.args (tests/logic/run.py passes them). The residual of each case is set
 // through the model's VOS: residual r = res_v + VOS, input-referred.
 // Expected figures, from col_ctrl's header (cycles of 100 ns):
-//   code      largest c in 0..63 with r - step_v (c - 32) > cmp_os_v / gain (truncating SAR)
+//   code      largest c in 0..63 with r - step_v (c - 32) > cmp_os_v / gain (truncating SAR):
+//             within +-1 of it for r alone, and exactly for r + n, n the model's noise draw of
+//             that search (read from the model); CAL_SAT for 0 or 63 of the latter
 //   CAL_DONE  111 cycles after the first clock edge that follows RST_N's release:
 //             sync 2 + wait 20 + phase R 10 + switch 3 + settle 15 + SAR 60 + hold 2 - 1
 //   LATCH     6 pulses 1 us apart, the first 57 cycles after that edge (SAR from cycle 49,
@@ -130,15 +132,16 @@ module logic_tb;
     endfunction
 
     // ---- calibration from residual r ----
-    task automatic cal_case(input string name, input real r, input int want_sat, output int got);
+    task automatic cal_case(input string name, input real r, output int got);
         bit ok;
-        int ce;
+        int ce, cn;
         reset_to(r);
         wait_cal(200, ok);
         check({name, "_done"}, ok && ($realtime - t_rel) < 200 * TCK, ok ? "CAL_DONE rose" : "no CAL_DONE in 200 cycles");
         got = code;
         if (!ok) return;
         ce = exp_code(r);
+        cn = exp_code(r + u_ch.u_model.n_v);
         check({name, "_time"}, t_cal - t_rel > T_CAL - 1.0 && t_cal - t_rel < T_CAL + 1.0,
               fmt_t(t_cal - t_rel, T_CAL));
         check({name, "_code"}, int'(code) >= ce - 1 && int'(code) <= ce + 1,
@@ -149,8 +152,11 @@ module logic_tb;
                   && t_latch[k] - t_rel < T_LATCH0 + k * 10 * TCK + 1.0;
         check({name, "_latch"}, ok, $sformatf("%0d LATCH pulses, the first %.1f ns after the release; expected 6 from %.1f, 1 us apart",
               t_latch.size(), t_latch.size() > 0 ? t_latch[0] - t_rel : -1.0, T_LATCH0));
-        check({name, "_sat"}, cal_sat === 1'(want_sat),
-              $sformatf("CAL_SAT %b, expected %0d", cal_sat, want_sat));
+        check({name, "_code_draw"}, int'(code) == cn,
+              $sformatf("code %0d, expected %0d from r + n = %.3f mV", code, cn,
+                        (r + u_ch.u_model.n_v) * 1e3));
+        check({name, "_sat"}, cal_sat === (cn == 0 || cn == 63),
+              $sformatf("CAL_SAT %b, expected %0d", cal_sat, cn == 0 || cn == 63));
     endtask
 
     // ---- one frame: START held n_hold cycles ----
@@ -206,15 +212,15 @@ module logic_tb;
                  u_ch.u_model.noise_v * 1e6);
 
         // calibration from a positive, negative, zero residual; both ends and next to them
-        cal_case("cal_pos",   r_pos,    0, c_pos);
-        cal_case("cal_neg",   -7.5e-3,  0, c);
-        cal_case("cal_zero",  0.0,      0, c);
-        cal_case("cal_end0",  -40e-3,   1, c);
+        cal_case("cal_pos",   r_pos,    c_pos);
+        cal_case("cal_neg",   -7.5e-3,  c);
+        cal_case("cal_zero",  0.0,      c);
+        cal_case("cal_end0",  -40e-3,   c);
         check("cal_end0_exact", c == 0, $sformatf("code %0d, expected 0", c));
-        cal_case("cal_end63", 40e-3,    1, c);
+        cal_case("cal_end63", 40e-3,    c);
         check("cal_end63_exact", c == 63, $sformatf("code %0d, expected 63", c));
-        cal_case("cal_near0", -30.5e-3, 0, c);
-        cal_case("cal_near63", 30.5e-3, 0, c);
+        cal_case("cal_near0", -30.5e-3, c);
+        cal_case("cal_near63", 30.5e-3, c);
 
         // RST_N asserted mid-search: a clean restart, the same final code
         reset_to(r_pos);
@@ -237,8 +243,11 @@ module logic_tb;
         wait_cal(100, ok);
         check("rst_mid_cal_time", ok && t_cal - t_rel > T_CAL - 1.0 && t_cal - t_rel < T_CAL + 1.0,
               fmt_t(t_cal - t_rel, T_CAL));
-        check("rst_mid_cal_code", code == c_pos,
-              $sformatf("code %0d, expected %0d as from a clean reset", code, c_pos));
+        // the same rule as the clean search (cal_pos_code_draw); with its own noise draw the
+        // code may differ from that search's by a code or, 1.5 % of seeds, two
+        check("rst_mid_cal_code", int'(code) == exp_code(r_pos + u_ch.u_model.n_v),
+              $sformatf("code %0d, expected %0d from this search's r + n (the clean search: %0d)",
+                        code, exp_code(r_pos + u_ch.u_model.n_v), c_pos));
         #23 rst_n = 1'b0;                     // reset after CAL_DONE clears it at once
         #1 check("rst_clears_cal_done", cal_done === 1'b0, $sformatf("CAL_DONE %b", cal_done));
 
@@ -258,8 +267,8 @@ module logic_tb;
         dark  = 1'b0;
         wait_cal(100, ok);
         check("start_early_cal", ok && t_cal - t_rel > T_CAL - 1.0 && t_cal - t_rel < T_CAL + 1.0
-              && code == c_pos, $sformatf("%s, code %0d (expected %0d)",
-              fmt_t(t_cal - t_rel, T_CAL), code, c_pos));
+              && int'(code) == exp_code(r_pos + u_ch.u_model.n_v), $sformatf("%s, code %0d (expected %0d)",
+              fmt_t(t_cal - t_rel, T_CAL), code, exp_code(r_pos + u_ch.u_model.n_v)));
         check("start_early_no_tx", n_tx == ntx, $sformatf("%0d TX pulses before CAL_DONE", n_tx - ntx));
         repeat (100) @(negedge clk);
         check("start_early_no_frame", n_valid == nb,

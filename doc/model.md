@@ -137,14 +137,16 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
 - `tests/logic/logic_tb.sv`: col_ctrl around the model with `tests/cases/model/tt.args`.
   Calibration from +5.5, -7.5 and 0 mV and next to both ends (-30.5, +30.5 mV: codes 1 and 62,
   CAL_SAT = 0), ending at code 0 and 63 (-40, +40 mV: CAL_SAT = 1), each against the expected code
-  +-1, CAL_DONE 111 cycles after the release and six LATCH pulses on their cycles; RST_N
+  +-1 for the residual alone and exactly for the residual plus that search's noise draw (read
+  from the model), CAL_SAT from the latter, CAL_DONE 111 cycles after the release and six LATCH pulses on their cycles; RST_N
   asserted mid-search (outputs at their reset values, CAL_DONE low, the search restarts and ends
-  on the same code); RST_N after CAL_DONE
+  on the code that the same rule gives for its own draw); RST_N after CAL_DONE
   clears it; START and DARK before CAL_DONE (no TX, no VALID, not remembered); a light, a dark, a
   light and a dark frame under light (VALID 56 / 36 cycles after START's first edge, 2 cycles
   wide; the switch order, S2, the plates and H one cycle after S1 opens and S3 one more; TX and
   RSTB pulses; OUT within 1 mV of the model's expected level); three frames back to back (58
-  cycles apart, then none). 75 checks.
+  cycles apart, then none). 82 checks; all pass with tt.args (seed 1) and with each of seeds
+  1-100 (the noise on: every expectation that the noise can move uses the model's draw).
   One line a check, then `logic.failures`. A check that fails stays in and is listed in the
   bench's header.
 - `tests/logic/reset_tb.sv`: RST_N low from t = 0 with START, DARK and CMP unknown, then known;
@@ -156,13 +158,13 @@ logic.failures and logic.reset_unknown, figures of one bench, so one command pri
 `failures = N` and `reset_unknown = N`. The runner exits non-zero when Icarus fails to compile or
 run, or when a count line is missing, repeated or garbled (tests/test_logic_run.py). The planted
 fault `sar_keeps_bit_on_low_cmp` (tests/faults/) keeps each trial bit on CMP = 0; the bench counts
-14 failures under it.
+23 failures under it.
 
 Other slips of col_ctrl tried on copies (not kept as faults), failures counted by the bench: the
-half cell stepping in the search 1; CAL_SAT at 63 only 1; TX in a dark frame's transfer 2; RSTB
+half cell stepping in the search 3; CAL_SAT at 63 only 1; TX in a dark frame's transfer 2; RSTB
 released in a dark frame 2; the plates stepping as S1 opens (DR-7) 4; S3 closing a cycle early 4;
 LATCH in the decide cycle 7; VALID 3 cycles 5; settle 14 cycles 21; integration one cycle short
-8; the next trial bit not set 4. Not seen, and equivalent at the outputs: START taken in idle
+8; the next trial bit not set 11. Not seen, and equivalent at the outputs: START taken in idle
 without the CAL_DONE flag (idle is reached only after calibration), and the DARK flag left out of
 the reset (set whenever a frame is taken).
 
@@ -183,3 +185,9 @@ the reset (set whenever a frame is taken).
   5.4 mV (0.45 % FS) off the transistors' tt ramp: that row holds the column's settling through
   the pixel's follower, which a forced ramp does not have, and the CDS loop alone lags 60 ns.
   Fix: tau_s from the ramp's lag, and a column pole (col_tau_s, col_slew_vps) for the rest.
+- Run over seeds 2-40, the bench failed 1-3 checks in most: a restarted search compared with the
+  clean one's code, and CAL_SAT next to the ends, while the noise (379 uV, 0.38 of a code) moves
+  the code of a residual 0.5 mV from a step in ~19 % of draws. Seed 1 passed by its draw. Fix:
+  each check that the noise can move compares with the code for the residual plus that search's
+  own draw, read from the model; the +-1 check on the residual alone stays (off by two needs
+  4 sigma). Seeds 1-100 pass.
