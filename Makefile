@@ -117,3 +117,8 @@ CMP_SIGMA_MV ?= 0.80
 fpn: MCORNER = ff_cold
 fpn: modelrun
 	$(PYTHON) sweeps/fpn.py --args $(MARGS) --corner $(MCORNER) --offset-runs '$(OFFSET_RUNS)' --cmp-sigma-mv $(CMP_SIGMA_MV) --cmp-source "the latch bench's comparator_offset_sigma at tt (CI run, README)" --run "make fpn: model bench at $(MCORNER) (build/modelrun)"
+
+# ---- the controller's own benches in Icarus (tests/logic/): logic.failures, logic.reset_unknown
+.PHONY: logic
+logic:
+	$(PYTHON) tests/logic/run.py all

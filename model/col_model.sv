@@ -5,7 +5,9 @@
 //
 //   pixel      dQpd/dt = IPH (clip at fw_e q); TX with RSTB = 0 empties PD; TX with RSTB = 1
 //              moves Qpd to FD (Poisson when +shot=1); RSTB = 0 holds Qfd = 0
-//   column     VCOL = vcol_rst_v - cg_vpc Qfd      (SEL = 1; held at SEL = 0; VCOL_EXT if COL_EXT)
+//   column     VCOL -> vcol_rst_v - cg_vpc Qfd - fd_drop_v x   (x = 1 from a transfer to the
+//              next reset; SEL = 1; held at SEL = 0), with col_tau_s and col_slew_vps (0: at
+//              once); VCOL = VCOL_EXT at once if COL_EXT
 //   phase R    S1 closed: OUT -> vx_v, vcol_r follows VCOL; S1 opens: vcol_r held, n drawn
 //   phase A    S3 closed: OUT -> vout0_v + gain (vcol_r - VCOL + res_v + VOS
 //                                               - step_v (code - 32) - half_v H + n)
@@ -34,30 +36,35 @@ module col_model #(
     localparam real QE = 1.602176634e-19;     // electron charge, C
 
     // ---- parameters (tt defaults) ----
-    real    gain       = 3.9915;              // CDS gain, V/V
-    real    res_v      = 1.3e-3;              // dark residual at code 32, H = 0
+    real    gain       = 3.992;               // CDS gain, V/V
+    real    res_v      = 1.4e-3;              // dark residual at code 32, H = 0
     real    step_v     = 1.0e-3;              // trim step per code
     real    half_v     = 0.5e-3;              // half cell step
-    real    noise_v    = 3.5e-4;              // input-referred rms per CDS cycle
-    real    tau_s      = 0.15e-6;             // OUT settling time constant
+    real    noise_v    = 3.79e-4;             // input-referred rms per CDS cycle
+    real    tau_s      = 0.06e-6;             // OUT settling time constant (CDS loop)
     real    slew_vps   = 5.0e6;               // OUT slew limit
     real    vx_v       = 1.5;                 // OUT in phase R
     real    vout0_v    = 0.9;                 // VOUT0
     real    cg_vpc     = 1.6e14;              // column volts per coulomb on FD
     real    vcol_rst_v = 1.7;                 // column at FD reset
     real    fw_e       = 1.0e9;               // full well, electrons
+    real    fd_drop_v  = 0.0;                 // no-light column drop of a light frame (RL-4)
+    real    col_tau_s  = 0.135e-6;            // column line time constant; 0: none
+    real    col_slew_vps = 5.0e6;             // column slew (sink current / line C); 0: none
     real    cmp_os_v   = 0.0;                 // comparator offset at OUT
-    real    t_cmp_s    = 20e-9;               // decision delay
+    real    t_cmp_s    = 16.4e-9;             // decision delay
     real    dt_s       = 1e-9;                // internal step
     integer shot       = 0;                   // 1: Poisson transfer
     integer seed       = 1;                   // random draws
 
     // ---- state ----
     real    q_pd, q_fd;                       // photodiode and FD charge, C
+    bit     xfer;                             // a transfer since the last reset
     real    vcol_r;                           // column sampled as S1 opens
     real    n_v;                              // this cycle's noise draw
     real    dt_ns;
     real    alpha, lim;                       // settling per step, slew per step
+    real    alpha_c, lim_c;                   // the same for the column
     integer rng;
 
     task automatic arg(input string name, inout real v);
@@ -81,14 +88,18 @@ module col_model #(
         arg("half_v", half_v);   arg("noise_v", noise_v);     arg("tau_s", tau_s);
         arg("slew_vps", slew_vps); arg("vx_v", vx_v);         arg("vout0_v", vout0_v);
         arg("cg_vpc", cg_vpc);   arg("vcol_rst_v", vcol_rst_v); arg("fw_e", fw_e);
+        arg("fd_drop_v", fd_drop_v); arg("col_tau_s", col_tau_s); arg("col_slew_vps", col_slew_vps);
         arg("cmp_os_v", cmp_os_v); arg("t_cmp_s", t_cmp_s);   arg("dt_s", dt_s);
         iarg("shot", shot);      iarg("seed", seed);
         rng    = seed + 7919 * ID;
         dt_ns  = dt_s * 1e9;
         alpha  = 1.0 - $exp(-dt_s / tau_s);
         lim    = slew_vps * dt_s;
+        alpha_c = (col_tau_s > 0.0) ? 1.0 - $exp(-dt_s / col_tau_s) : 1.0;
+        lim_c   = (col_slew_vps > 0.0) ? col_slew_vps * dt_s : 1.0e9;
         q_pd   = 0.0;
         q_fd   = 0.0;
+        xfer   = 1'b0;
         n_v    = 0.0;
         VCOL   = vcol_rst_v;
         vcol_r = vcol_rst_v;
@@ -121,7 +132,7 @@ module col_model #(
     endfunction
 
     // ---- one step: pixel, column, OUT ----
-    real dq, code, tgt, d;
+    real dq, code, tgt, d, dc;
     always begin
         #(dt_ns);
         // pixel
@@ -129,15 +140,22 @@ module col_model #(
         if (q_pd > fw_e * QE) q_pd = fw_e * QE;
         if (RSTB !== 1'b1) begin              // hard reset
             q_fd = 0.0;
+            xfer = 1'b0;
             if (TX === 1'b1) q_pd = 0.0;
         end else if (TX === 1'b1) begin       // transfer
             dq   = shot ? electrons(q_pd / QE) * QE : q_pd;
             q_fd = q_fd + dq;
             q_pd = 0.0;
+            xfer = 1'b1;
         end
         // column
         if (COL_EXT === 1'b1)  VCOL = VCOL_EXT;
-        else if (SEL === 1'b1) VCOL = vcol_rst_v - cg_vpc * q_fd;
+        else if (SEL === 1'b1) begin
+            dc = (vcol_rst_v - cg_vpc * q_fd - fd_drop_v * xfer - VCOL) * alpha_c;
+            if (dc > lim_c)  dc = lim_c;
+            if (dc < -lim_c) dc = -lim_c;
+            VCOL = VCOL + dc;
+        end
         // CDS target
         if (S1 === 1'b1) begin                // phase R: auto-zero
             vcol_r = VCOL;
