@@ -80,3 +80,10 @@ crossings: all
 offset100: all
 	signoff sim signoff/colreadout.toml offset --corner ff_cold --samples 100 -j $(JOBS) --out build/offset100
 	$(PYTHON) benches/offset_stats.py build/offset100 --corner ff_cold --limit 2
+
+# col_ctrl through the stock OpenROAD flow (build/flow), with its CPU time (outside signoff)
+.PHONY: flow
+flow:
+	@mkdir -p build
+	/usr/bin/time -v -o build/flow-time.log bash flow/run.sh
+	@grep -E 'User time|System time|Elapsed' build/flow-time.log

@@ -1,0 +1,52 @@
+#!/usr/bin/env bash
+# col_ctrl through the stock OpenROAD flow, then its timing and DRC figures
+#
+#   bash flow/run.sh            from the project root
+# Work folder: $SIGNOFF_DIR when set (a signoff command bench), else build/flow.
+# Prints flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (flow/report.py).
+set -euo pipefail
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+WORK=$(mkdir -p "${SIGNOFF_DIR:-$ROOT/build/flow}" && cd "${SIGNOFF_DIR:-$ROOT/build/flow}" && pwd)
+: "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts/flow}"
+PYTHON=${PYTHON:-python3}
+
+export COLREADOUT_ROOT=$ROOT
+export TMPDIR=${TMPDIR:-/tmp}           # Yosys's abc writes there
+
+# the flow from scratch: synthesis to the filled, routed design and its SPEF (2 threads)
+rm -rf "$WORK"/{logs,objects,reports,results}
+make -C "$FLOW_HOME" \
+  DESIGN_CONFIG="$ROOT/flow/config.mk" \
+  WORK_HOME="$WORK" \
+  NUM_CORES=2 \
+  finish > "$WORK/flow.log" 2>&1 || {
+    tail -n 40 "$WORK/flow.log" >&2
+    echo "flow: OpenROAD flow failed (log: $WORK/flow.log)" >&2
+    exit 1
+  }
+
+RES=$WORK/results/ihp-sg13g2/col_ctrl/base
+REP=$WORK/reports/ihp-sg13g2/col_ctrl/base
+LIB=$FLOW_HOME/platforms/ihp-sg13g2/lib
+
+# sign-off timing of the routed design: one corner a session, 5 % derate
+for corner in slow fast; do
+  case $corner in
+    slow) lib=$LIB/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+    fast) lib=$LIB/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+  esac
+  rm -f "$WORK/sta_$corner.rpt"
+  ODB=$RES/6_final.odb SDC=$ROOT/flow/col_ctrl.sdc SPEF=$RES/6_final.spef LIB_FILE=$lib \
+    RPT=$WORK/sta_$corner.rpt \
+    openroad -no_init -no_splash -exit -threads 2 "$ROOT/flow/sta.tcl" \
+    > "$WORK/sta_$corner.log" 2>&1 || {
+      tail -n 20 "$WORK/sta_$corner.log" >&2
+      echo "flow: OpenSTA at $corner failed" >&2
+      exit 1
+    }
+done
+
+exec "$PYTHON" "$ROOT/flow/report.py" \
+  --slow "$WORK/sta_slow.rpt" --fast "$WORK/sta_fast.rpt" \
+  --drc "$REP/5_route_drc.rpt" --route-log "$WORK/logs/ihp-sg13g2/col_ctrl/base/5_2_route.log"

@@ -1,0 +1,64 @@
+# Sign-off timing of the routed col_ctrl at one corner (OpenROAD's OpenSTA)
+# Env: ODB, SPEF (6_final.*), SDC (flow/col_ctrl.sdc, as committed), LIB_FILE (one corner's
+# Liberty), RPT (report to write).
+# One corner a session, so two corners' delays never mix in one timer.
+
+foreach v {ODB SDC SPEF LIB_FILE RPT} {
+  if {![info exists ::env($v)]} { error "sta.tcl: $v not set" }
+}
+foreach v {ODB SDC SPEF LIB_FILE} {
+  if {![file exists $::env($v)]} { error "sta.tcl: $::env($v) missing" }
+}
+
+read_liberty $::env(LIB_FILE)
+read_db $::env(ODB)
+read_sdc $::env(SDC)
+set_propagated_clock [all_clocks]
+# routed RC (OpenRCX, the platform's one set of rules)
+read_spef $::env(SPEF)
+# on-chip variation: 5 % early and late
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# instances that do logic (fill left out)
+set block [ord::get_db_block]
+set n_cells 0
+set n_fill 0
+foreach inst [$block getInsts] {
+  if {[[$inst getMaster] isFiller]} { incr n_fill } else { incr n_cells }
+}
+set die [$block getDieArea]
+set um [$block getDbUnitsPerMicron]
+
+set rpt $::env(RPT)
+proc section {name} {
+  sta::redirect_file_end
+  set f [open $::rpt a]; puts $f "== $name"; close $f
+  sta::redirect_file_append_begin $::rpt
+}
+
+set f [open $rpt w]
+puts $f "== col_ctrl routed timing"
+puts $f "liberty [file tail $::env(LIB_FILE)]"
+puts $f "spef [file tail $::env(SPEF)]"
+puts $f "cells $n_cells"
+puts $f "fill_cells $n_fill"
+puts $f "die_um [expr {[$die dx] / double($um)}] [expr {[$die dy] / double($um)}]"
+puts $f "== units"
+close $f
+sta::redirect_file_append_begin $rpt
+report_units
+section slack
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+section area
+report_design_area
+section power
+report_power -digits 4
+section limits
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+section paths
+report_checks -path_delay max -format full_clock_expanded -digits 3
+report_checks -path_delay min -format full_clock_expanded -digits 3
+section end
+sta::redirect_file_end
