@@ -89,6 +89,12 @@ def parse_timing(text, corner):
     liberty = head_value(s, "liberty", what)
     if not liberty or f"_{corner}_" not in liberty[0]:
         raise ReportError(f"{what}: Liberty {liberty} is not the {corner} corner's")
+    spef = head_value(s, "spef", what)
+    if len(spef) != 3 or spef[1] != "rc_factor":
+        raise ReportError(f"{what}: spef line garbled")
+    rc = number(spef[2], f"{what}: RC factor")
+    if (corner == "slow" and rc < 1) or (corner == "fast" and rc > 1):
+        raise ReportError(f"{what}: RC factor {rc} is not the {corner} corner's")
     if not any(re.fullmatch(r"time 1ns", ln.strip()) for ln in s["units"]):
         raise ReportError(f"{what}: time unit is not 1ns")
 
@@ -134,6 +140,7 @@ def parse_timing(text, corner):
         "util_pct": area[1],
         "power_w": power,
         "limits": limits,
+        "rc": rc,
         "cells": int(number(cells[0], f"{what}: cells")),
         "fill": int(number(fill[0], f"{what}: fill cells")),
         "die_um": (number(die[0], f"{what}: die"), number(die[1], f"{what}: die")),
@@ -189,7 +196,8 @@ def figures(timing, drc_text, log_text):
         f"flow: routed DRC {drc_log}, antenna nets {antenna}, "
         f"slew/cap/fanout violators {slow['limits']} slow, {fast['limits']} fast",
         f"flow: setup slack {slow['setup']:.4f} ns slow, {fast['setup']:.4f} ns fast; "
-        f"hold slack {slow['hold']:.4f} ns slow, {fast['hold']:.4f} ns fast (5 % derate)",
+        f"hold slack {slow['hold']:.4f} ns slow, {fast['hold']:.4f} ns fast "
+        f"(5 % derate; RC x{slow['rc']:g} slow, x{fast['rc']:g} fast)",
         f"flow: area {slow['area_um2']:g} um2 of cells ({slow['util_pct']:g} % of the core), "
         f"die {slow['die_um'][0]:g} x {slow['die_um'][1]:g} um",
         f"flow: cells {slow['cells']} (without {slow['fill']} fill)",

@@ -30,15 +30,17 @@ RES=$WORK/results/ihp-sg13g2/col_ctrl/base
 REP=$WORK/reports/ihp-sg13g2/col_ctrl/base
 LIB=$FLOW_HOME/platforms/ihp-sg13g2/lib
 
-# sign-off timing of the routed design: one corner a session, 5 % derate
+# sign-off timing of the routed design: one corner a session, 5 % derate; RC 11 % from
+# nominal (slow: max RC, fast: min RC), on the flow's own extraction rules
 for corner in slow fast; do
   case $corner in
-    slow) lib=$LIB/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-    fast) lib=$LIB/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    slow) lib=$LIB/sg13g2_stdcell_slow_1p08V_125C.lib rc=1.11 ;;
+    fast) lib=$LIB/sg13g2_stdcell_fast_1p32V_m40C.lib rc=0.89 ;;
   esac
   rm -f "$WORK/sta_$corner.rpt"
-  ODB=$RES/6_final.odb SDC=$ROOT/flow/col_ctrl.sdc SPEF=$RES/6_final.spef LIB_FILE=$lib \
-    RPT=$WORK/sta_$corner.rpt \
+  ODB=$RES/6_final.odb SDC=$ROOT/flow/col_ctrl.sdc LIB_FILE=$lib \
+    RCX_RULES=$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules RC_FACTOR=$rc \
+    SPEF=$WORK/col_ctrl_$corner.spef RPT=$WORK/sta_$corner.rpt \
     openroad -no_init -no_splash -exit -threads 2 "$ROOT/flow/sta.tcl" \
     > "$WORK/sta_$corner.log" 2>&1 || {
       tail -n 20 "$WORK/sta_$corner.log" >&2

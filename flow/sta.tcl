@@ -1,12 +1,13 @@
 # Sign-off timing of the routed col_ctrl at one corner (OpenROAD's OpenSTA)
-# Env: ODB, SPEF (6_final.*), SDC (flow/col_ctrl.sdc, as committed), LIB_FILE (one corner's
-# Liberty), RPT (report to write).
+# Env: ODB (6_final.odb), SDC (flow/col_ctrl.sdc, as committed), LIB_FILE (one corner's
+# Liberty), RCX_RULES (the platform's OpenRCX rules), RC_FACTOR (R and C scale of the corner),
+# SPEF (written here), RPT (report to write).
 # One corner a session, so two corners' delays never mix in one timer.
 
-foreach v {ODB SDC SPEF LIB_FILE RPT} {
+foreach v {ODB SDC LIB_FILE RCX_RULES RC_FACTOR SPEF RPT} {
   if {![info exists ::env($v)]} { error "sta.tcl: $v not set" }
 }
-foreach v {ODB SDC SPEF LIB_FILE} {
+foreach v {ODB SDC LIB_FILE RCX_RULES} {
   if {![file exists $::env($v)]} { error "sta.tcl: $::env($v) missing" }
 }
 
@@ -14,7 +15,13 @@ read_liberty $::env(LIB_FILE)
 read_db $::env(ODB)
 read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
-# routed RC (OpenRCX, the platform's one set of rules)
+# routed RC: the flow's own extraction (OpenRCX, the platform's one set of rules, as
+# 6_final.spef), then scaled to the corner: the rules have no RC corners of their own
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+set f $::env(RC_FACTOR)
+adjust_rc -res_factor $f -cc_factor $f -gndc_factor $f
+write_spef $::env(SPEF)
 read_spef $::env(SPEF)
 # on-chip variation: 5 % early and late
 set_timing_derate -early 0.95
@@ -40,7 +47,7 @@ proc section {name} {
 set f [open $rpt w]
 puts $f "== col_ctrl routed timing"
 puts $f "liberty [file tail $::env(LIB_FILE)]"
-puts $f "spef [file tail $::env(SPEF)]"
+puts $f "spef [file tail $::env(SPEF)] rc_factor $::env(RC_FACTOR)"
 puts $f "cells $n_cells"
 puts $f "fill_cells $n_fill"
 puts $f "die_um [expr {[$die dx] / double($um)}] [expr {[$die dy] / double($um)}]"

@@ -136,6 +136,8 @@ GARBLED = {
     "time in ps": ("sta_slow.rpt", lambda t: t.replace("time 1ns", "time 1ps")),
     "slow report at fast Liberty": (
         "sta_slow.rpt", lambda t: t.replace("slow_1p08V_125C", "fast_1p32V_m40C")),
+    "slow report at min RC": ("sta_slow.rpt", lambda t: t.replace("rc_factor 1.11", "rc_factor 0.89")),
+    "no RC factor": ("sta_fast.rpt", lambda t: t.replace(" rc_factor 0.89", "")),
     "other layout": ("sta_fast.rpt", lambda t: t.replace("cells 300", "cells 301")),
     "no total power": ("sta_slow.rpt", lambda t: t.replace("Total  ", "Sum  ")),
     "DRC report without entries": ("route_drc.rpt", lambda t: "binary junk \x00\x01\n"),
