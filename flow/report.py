@@ -7,6 +7,7 @@ which signoff reads under the bench's name as flow.violations, flow.setup_slack_
 flow.hold_slack_ns:
 
     violations = N       routed DRC + antenna nets + Liberty slew/cap/fanout violators
+                         + check_setup's findings (unconstrained, unclocked, loops)
     setup_slack_ns = X   the worse of slow and fast
     hold_slack_ns = Y    the worse of slow and fast
 
@@ -21,7 +22,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
-SECTIONS = ("units", "slack", "area", "power", "limits", "paths", "end")
+SECTIONS = ("units", "setup", "slack", "area", "power", "limits", "paths", "end")
 # the bench is "flow": signoff names these flow.violations, flow.setup_slack_ns, flow.hold_slack_ns
 FIGURES = ("violations", "setup_slack_ns", "hold_slack_ns")
 
@@ -128,6 +129,16 @@ def parse_timing(text, corner):
     # Liberty limits: one row per violating pin or net, each ending in (VIOLATED)
     limits = sum(1 for ln in s["limits"] if ln.rstrip().endswith("(VIOLATED)"))
 
+    # check_setup: silent when clean; each warning counts its items ("There are 4 ...")
+    findings = 0
+    body = [ln for ln in s["setup"] if ln.strip()]
+    for line in body:
+        if line.startswith("Warning:"):
+            m = re.search(r"\b(\d+)\b", line)
+            findings += int(m.group(1)) if m else 1
+    if body and findings == 0:
+        raise ReportError(f"{what}: check_setup printed text but no warning")
+
     cells = head_value(s, "cells", what)
     fill = head_value(s, "fill_cells", what)
     die = head_value(s, "die_um", what)
@@ -140,6 +151,7 @@ def parse_timing(text, corner):
         "util_pct": area[1],
         "power_w": power,
         "limits": limits,
+        "setup_findings": findings,
         "rc": rc,
         "cells": int(number(cells[0], f"{what}: cells")),
         "fill": int(number(fill[0], f"{what}: fill cells")),
@@ -184,17 +196,19 @@ def figures(timing, drc_text, log_text):
     if drc_rpt != drc_log:
         raise ReportError(f"DRC report lists {drc_rpt} violations, route log says {drc_log}")
     limits = sum(timing[c]["limits"] for c in CORNERS)
+    findings = sum(timing[c]["setup_findings"] for c in CORNERS)
     slow, fast = timing["slow"], timing["fast"]
     if (slow["cells"], slow["area_um2"]) != (fast["cells"], fast["area_um2"]):
         raise ReportError("slow and fast reports are of different layouts")
     judged = {
-        "violations": drc_log + antenna + limits,
+        "violations": drc_log + antenna + limits + findings,
         "setup_slack_ns": worse(slow["setup"], fast["setup"]),
         "hold_slack_ns": worse(slow["hold"], fast["hold"]),
     }
     echo = [
         f"flow: routed DRC {drc_log}, antenna nets {antenna}, "
-        f"slew/cap/fanout violators {slow['limits']} slow, {fast['limits']} fast",
+        f"slew/cap/fanout violators {slow['limits']} slow, {fast['limits']} fast, "
+        f"check_setup findings {slow['setup_findings']} slow, {fast['setup_findings']} fast",
         f"flow: setup slack {slow['setup']:.4f} ns slow, {fast['setup']:.4f} ns fast; "
         f"hold slack {slow['hold']:.4f} ns slow, {fast['hold']:.4f} ns fast "
         f"(5 % derate; RC x{slow['rc']:g} slow, x{fast['rc']:g} fast)",

@@ -55,6 +55,8 @@ puts $f "== units"
 close $f
 sta::redirect_file_append_begin $rpt
 report_units
+section setup
+check_setup -verbose
 section slack
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4

@@ -111,6 +111,14 @@ def test_limit_violators_of_both_corners_count(tmp_path, capsys):
     assert judged(capsys.readouterr().out)["violations"] == 7
 
 
+def test_check_setup_findings_count(tmp_path, capsys):
+    found = ("Warning: There are 2 output ports missing set_output_delay.\n  D[0]\n  D[1]\n"
+             "Warning: There are unclocked register/latch pins.\n  st[0]/CLK\n")
+    d = case(tmp_path, {"sta_fast.rpt": lambda t: t.replace("== setup\n", "== setup\n" + found)})
+    assert run(d) == 0
+    assert judged(capsys.readouterr().out)["violations"] == 9     # 6 + 2 + 1
+
+
 # ---- missing, empty and garbled reports fail, never read as zero
 
 @pytest.mark.parametrize("name", ["sta_slow.rpt", "sta_fast.rpt", "route_drc.rpt", "route.log"])
@@ -145,6 +153,8 @@ GARBLED = {
         "route.log", lambda t: t.replace("violations = 2.", "violations = 0.")),
     "routing not complete": (
         "route.log", lambda t: t.replace("Complete detail routing", "Detail routing stopped")),
+    "check_setup text without a warning": (
+        "sta_slow.rpt", lambda t: t.replace("== setup\n", "== setup\nsomething else\n")),
     "no antenna check": ("route.log", lambda t: t.replace("ANT-0002", "ANT-9999")),
 }
 

@@ -8,7 +8,7 @@ rows judge:
 
 | figure (signoff name) | row | limit | what it is |
 | --- | --- | --- | --- |
-| `flow.violations` | flow_routed | 0 at most | routed DRC left by the detailed router + antenna nets + Liberty slew, capacitance and fanout violators (slow and fast summed) |
+| `flow.violations` | flow_routed | 0 at most | routed DRC left by the detailed router + antenna nets + Liberty slew, capacitance and fanout violators + `check_setup` findings (unconstrained ports, unclocked registers, loops), slow and fast summed |
 | `flow.setup_slack_ns` | flow_setup | 0 at least | worst setup slack, the worse of slow and fast |
 | `flow.hold_slack_ns` | flow_hold | 0 at least | worst hold slack, the worse of slow and fast |
 
@@ -89,7 +89,8 @@ disagree on the count. An empty DRC report counts as zero only when the router's
 ## Results
 
 All from the final settings above, on this machine (ORFS 26Q2, OpenROAD 26Q2). The flow is
-deterministic: the runs below gave the same figures to the last digit.
+deterministic: R1, R2 and R3 wrote the same routed and filled layout (the flow log's odb hashes
+`05590f6c...` after routing, `5da3c7c5...` after fill), and R2 and R3 the same figures.
 
 | figure | slow (1.08 V, 125 C, RC x1.11) | fast (1.32 V, -40 C, RC x0.89) | run |
 | --- | --- | --- | --- |
@@ -100,30 +101,31 @@ deterministic: the runs below gave the same figures to the last digit.
 
 | figure | value | run |
 | --- | --- | --- |
-| `flow.violations` | 0 (routed DRC 0, antenna nets 0, limits 0) | R2, R3 |
+| `flow.violations` | 0 (routed DRC 0, antenna nets 0, limits 0, check_setup 0) | R2, R3 |
 | `flow.setup_slack_ns` | 78.5151 (slow) | R2, R3 |
 | `flow.hold_slack_ns` | 0.1879 (fast) | R2, R3 |
 | cell area | 7029 um2 (50 % of the core) | R2, R3 |
 | die | 155.78 x 155.78 um | R2, R3 |
 | cells | 437 (62 flip-flops; 29 hold buffers, 26 port buffers, 21 clock buffers among them), and 2018 fill cells | R2, R3 |
-| CPU time, whole script | 117.8 CPU-s (106.1 user + 11.7 system), 97 s wall | R3 (`make flow`, `/usr/bin/time -v`) |
-| CPU time, as the signoff bench | 117.3 CPU-s (105.8 + 11.6), 96 s wall | R2 |
+| CPU time, whole script | 119.4 CPU-s (107.2 user + 12.2 system), 98 s wall | R3 (`make flow`, `/usr/bin/time -v`) |
+| CPU time, as the signoff bench | 119.5 CPU-s (107.1 + 12.3), 98 s wall | R2 |
 
 Runs:
 
-- R2: `signoff sim signoff/colreadout.toml flow --out /tmp/flow2` (command bench, no corners),
-  under `/usr/bin/time -v`; reports in `/tmp/flow2/spec/flow/tt/`.
+- R2: `signoff sim signoff/colreadout.toml flow --out /tmp/flow3` (command bench, no corners),
+  under `/usr/bin/time -v`; reports in `/tmp/flow3/spec/flow/tt/`. An earlier run of the same
+  settings without the `check_setup` reading, `/tmp/flow2`, gave the same figures.
 - R3: `make flow`, work folder `build/flow`, timer in `build/flow-time.log`.
 
-Detailed routing takes most of the time (about 60 s of the 97 s wall); CPU-s are well within the
+Detailed routing takes most of the time (about 50 s of the 98 s wall); CPU-s are well within the
 600 CPU-s aimed at for CI.
 
 Not checked by the script:
 
 - The platform's KLayout deck (`make drc` in the flow, `sg13g2_minimal.lydrc`) on
-  `6_final.gds` of R2 gave 15 markers, every one a density or fill-coverage rule of the whole
-  layout (AFil.g/g1, AFil.g2/g3, GFil.g, M1-M5.j/k, M1Fil-M5Fil.h/k, TM1.c/d, TM2.c/d); no width,
-  spacing or enclosure marker. Density is judged on the chip after its fill, not on a 156 um
+  `6_final.gds` of `/tmp/flow2` (the same layout) gave 15 markers, every one a density or
+  fill-coverage rule of the whole layout (AFil.g/g1, AFil.g2/g3, GFil.g, M1-M5.j/k,
+  M1Fil-M5Fil.h/k, TM1.c/d, TM2.c/d); no width, spacing or enclosure marker. Density is judged on the chip after its fill, not on a 156 um
   block; the platform's fill (`fill.json`) covers metals only, not Activ and GatPoly.
 - LVS: the flow's `make lvs` fails as installed (tool notes).
 - Power is an estimate without the controller's real switching activity.
@@ -142,5 +144,5 @@ Not checked by the script:
    corners: violations 0, setup 78.5258 ns (slow), hold 0.1908 ns (fast); all three rows met. The
    script then printed `flow.violations = 0`, which signoff does not read as a figure (a dotted
    name); it prints `violations = 0` now, judged as `flow.violations`.
-3. R2, R3: each corner on its own RC (x1.11, x0.89); results above. Hold at fast moved from
-   0.1908 to 0.1879 ns.
+3. `/tmp/flow2`, then R2 and R3: each corner on its own RC (x1.11, x0.89), and `check_setup`
+   read into the count; results above. Hold at fast moved from 0.1908 to 0.1879 ns.
