@@ -3,7 +3,7 @@
 #
 #   bash flow/run.sh            from the project root
 # Work folder: $SIGNOFF_DIR when set (a signoff command bench), else build/flow.
-# Prints flow.violations, flow.setup_slack_ns, flow.hold_slack_ns (flow/report.py).
+# Prints violations, setup_slack_ns, hold_slack_ns (flow/report.py), judged as flow.NAME.
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

@@ -19,8 +19,8 @@ set_propagated_clock [all_clocks]
 # 6_final.spef), then scaled to the corner: the rules have no RC corners of their own
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(RCX_RULES)
-set f $::env(RC_FACTOR)
-adjust_rc -res_factor $f -cc_factor $f -gndc_factor $f
+set rc $::env(RC_FACTOR)
+adjust_rc -res_factor $rc -cc_factor $rc -gndc_factor $rc
 write_spef $::env(SPEF)
 read_spef $::env(SPEF)
 # on-chip variation: 5 % early and late
