@@ -122,3 +122,10 @@ fpn: modelrun
 .PHONY: logic
 logic:
 	$(PYTHON) tests/logic/run.py all
+
+# col_ctrl through the stock OpenROAD flow (build/flow), with its CPU time (outside signoff)
+.PHONY: flow
+flow:
+	@mkdir -p build
+	/usr/bin/time -v -o build/flow-time.log bash flow/run.sh
+	@grep -E 'User time|System time|Elapsed' build/flow-time.log
