@@ -67,3 +67,30 @@ def test_fault_reruns_count_under_the_fault(tmp_path, capsys):
     assert "| colreadout | faults | startup_slip | 2 | 40 |" in out
     assert "| colreadout | spec | startup | 1 | 5 |" in out
     assert "| all | | | 3 | 45 |" in out
+
+
+def command_folder(root, rel, start, end, log=True):
+    d = root / rel
+    d.mkdir(parents=True)
+    (d / "command.log.cmd").write_text("python3 benches/model.py\n")
+    os.utime(d / "command.log.cmd", (start, start))
+    if log:
+        (d / "command.log").write_text("gain = 3.99\n")
+        os.utime(d / "command.log", (end, end))
+    return d
+
+
+def test_command_benches_count(tmp_path, capsys):
+    command_folder(tmp_path, "colreadout/spec/model/tt", 1000, 1035)
+    command_folder(tmp_path, "colreadout/spec/flow/tt", 1000, 1120)
+    folder(tmp_path, "colreadout/spec/ota/tt", 2000, 2002)
+    assert ci_time.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "| colreadout | spec | model | 1 | 35 |" in out
+    assert "| colreadout | spec | flow | 1 | 120 |" in out
+    assert "| all | | | 3 | 157 |" in out
+
+
+def test_command_bench_without_log_fails(tmp_path):
+    command_folder(tmp_path, "colreadout/spec/model/tt", 1000, 1035, log=False)
+    assert ci_time.main([str(tmp_path)]) == 1

@@ -2,7 +2,8 @@
 """CI time table: simulation seconds per bench of a signoff run, from its run folders.
 
 Every ngspice run of `signoff run` has its own folder holding run.sp (written when the run
-starts) and run.log (last written when it ends); the run's time is the difference. DRC, LVS and
+starts) and run.log (last written when it ends); the run's time is the difference. A command
+bench's run (model, logic, flow) holds command.log.cmd and command.log the same way. DRC, LVS and
 extraction are not ngspice runs and are not counted here (the whole CPU time is /usr/bin/time's). Runs are
 single-threaded, so on a machine with no more parallel runs than cores this is its CPU time.
 Prints one line per configuration and bench (runs, seconds) and the sum. A run folder without
@@ -17,11 +18,12 @@ from collections import defaultdict
 def runs(root):
     """(config, section, bench, folder) of every run folder under root (build/signoff).
 
-    A run folder holds an ngspice deck, run.sp. A planted fault's folder holds only signoff's own
+    A run folder holds an ngspice deck, run.sp, or a command bench's command line,
+    command.log.cmd. A planted fault's folder holds only signoff's own
     run.log and, below it, the fault's run folders, which count under the fault's name.
     """
     for dirpath, dirnames, filenames in os.walk(root):
-        if "run.sp" in filenames:
+        if "run.sp" in filenames or "command.log.cmd" in filenames:
             rel = os.path.relpath(dirpath, root).split(os.sep)
             # CONFIG/SECTION/BENCH/RUN[/...]
             if len(rel) >= 4:
@@ -33,9 +35,12 @@ def runs(root):
 
 def seconds(folder):
     """Run time of one folder, or None where it cannot be read."""
+    first, last = "run.sp", "run.log"
+    if not os.path.isfile(os.path.join(folder, "run.sp")):
+        first, last = "command.log.cmd", "command.log"
     try:
-        start = os.path.getmtime(os.path.join(folder, "run.sp"))
-        end = os.path.getmtime(os.path.join(folder, "run.log"))
+        start = os.path.getmtime(os.path.join(folder, first))
+        end = os.path.getmtime(os.path.join(folder, last))
     except OSError:
         return None
     return end - start if end >= start else None

@@ -1,0 +1,158 @@
+# dobcolreadout: self-calibrating pixel column readout (IHP SG13G2), datasheet
+
+## Description
+
+One pixel column for a wearable wound-imaging sensor. A 4T pixel with a pMOS hard reset drives a
+2 pF column line; a switched-capacitor correlated double sampling (CDS) amplifier with OTA
+auto-zero gives `OUT = VOUT0 + 4 (Vcol,reset - Vcol,signal)` into a 1 pF next stage. At start-up
+the same OTA, its auto-zero switch open, preamplifies the dark residual for a comparator
+(latch_pre and a StrongARM latch), and the controller's 6-bit successive-approximation search sets
+a charge-domain trim DAC on the summing node that nulls the residual, switch charge injection
+included; a half cell in the frames rounds the truncating search to within half an LSB. Analog
+on sg13_hv MOS at VDDA 3.0-3.6 V, logic on the kit's sg13g2 standard cells at VDDD 1.08-1.32 V,
+0 to 70 C. You get the cells as SPICE subcircuits (cells/), the drawn and extracted CDS core
+(layout/), the controller in synthesisable SystemVerilog (rtl/col_ctrl.sv) with its routed
+flow (flow/), and a real-number model of the channel (model/col_model.sv).
+
+## Block diagram
+
+```
+ VDDA 3.0-3.6 V domain (sg13_hv)                                            | VDDD 1.08-1.32 V
+ PD (bench: C + Iph)                                                        |
+   |  +-------+ COL (2 pF line)  Cin 1 pF    X     +---------+ OUT          |
+   +--| pixel |--+--------------||-----+-----+---|-|         |--+-------> OUT (1 pF next stage)
+      |  4T   |  |                     |     |    | cds_ota |  |          |
+      +-------+  |           trim_dac -+     +-S1-|+ VREF   |--+          |
+   RSTB TX SEL   |   (6 b + half cell,  |          +---------+  |          |
+       ^    col_sink  VTRIML/H)      +--||--CFB--S3----------+            |
+       |       ^            Cf 0.25 pF       +--S2-- VOUT0               |
+       |    col_bias --> VBN VBNC VBP VBPC   latch_pre + sa_latch(OUT, VOUT0) --> CMP
+       |                                                                   |  |
+       +---- lvl_shift x13 <----- kit sg13g2_buf_1 <---- col_ctrl (SV) <--------+
+```
+
+| block | file | what it does |
+|---|---|---|
+| pixel | cells/pixel.spice | 4T pixel: TX, pMOS hard reset, source follower, row select |
+| col_sink | cells/col_sink.spice | cascoded column current sink |
+| col_bias | cells/col_bias.spice | constant-gm bias with a sense-and-inject start-up |
+| cds_ota | cells/cds_ota.spice, layout/core.py | folded-cascode OTA (drawn, extracted) |
+| cds_caps | cells/cds_caps.spice, layout/core.py | Cin 1 pF / Cf 0.25 pF, common centroid with dummies (drawn, extracted) |
+| cds_sw | cells/cds_sw.spice | S1 (auto-zero), S2 (CFB to VOUT0), S3 (CFB to OUT) |
+| trim_dac | cells/trim_dac.spice | 6-bit binary MIM units on X, plates at VTRIML/VTRIMH, half cell |
+| latch_pre, sa_latch | cells/latch_pre.spice, cells/sa_latch.spice | trim comparator: preamplifier, StrongARM, SR latch |
+| lvl_shift | cells/lvl_shift.spice | 1.2 V logic to VDDA switch levels (13 of them) |
+| col_ctrl | rtl/col_ctrl.sv | sequencer and SAR |
+
+## Pins
+
+| pin | dir | level | function |
+|---|---|---|---|
+| VDDA | supply | 3.0-3.6 V | analog: pixel, column, CDS, latch core, level shifters |
+| VDDD | supply | 1.08-1.32 V | logic, kit buffers, latch output inverter |
+| VSS | supply | 0 | ground |
+| VREF | in | 1.5 V | OTA input common mode; from outside through 1 kOhm, 10 pF on chip |
+| VOUT0 | in | 0.9 V | output dark level and comparator reference; 1 kOhm, 10 pF on chip |
+| VTRIML, VTRIMH | in | 1.5 V, 1.7 V | trim DAC plate levels; 1 kOhm, 10 pF on chip each |
+| CLK | in | VDDD | 10 MHz controller clock |
+| RST_N | in | VDDD | active-low reset; release >= 10 us after VDDA and VDDD stop rising |
+| START | in | VDDD | frame request, taken after CAL_DONE |
+| DARK | in | VDDD | with START: a dark frame (pixel held at reset, no transfer) |
+| OUT | out | 0.9-2.1 V | CDS output into a 1 pF next stage; valid while VALID = 1 |
+| CAL_DONE, CAL_SAT | out | VDDD | calibration finished; code saturated at 0 or 63 |
+| VALID | out | VDDD | OUT valid (2 cycles) |
+| CODE[5:0] | out | VDDD | the held trim code (observation) |
+
+## Trim and calibration timing
+
+One cycle is 100 ns at 10 MHz. Counts from the clock edge that sees RST_N's release.
+
+| step | cycles | what happens |
+|---|---|---|
+| synchroniser | 2 | RST_N's release passes two flops |
+| wait | 20 | bias and OTA settle (pixel held at hard reset, SEL on) |
+| phase R | 10 | S1 and S2 closed: the OTA auto-zeroes on X, CFB at VOUT0 |
+| switch order | 3 | S1 opens; S2 opens and the plates take the code; S3 closes |
+| phase A settle | 15 | at mid code 32, half cell at VTRIML |
+| SAR, 6 bits | 6 x 10 | trial bit 1, settle 7, latch clock 1, decide 1 (keep the bit when CMP = 1: OUT above VOUT0) |
+| hold | 2 | CAL_DONE rises (CAL_SAT with it when the code is 0 or 63) |
+| total | 111 | CAL_DONE 111.3 cycles after the release (`column` bench, every corner) |
+
+| trim | value |
+|---|---|
+| step | 1 mV a code input-referred (4 mV at OUT) by design, +-30 %; 0.99 mV measured (model bench, every corner) |
+| range | codes 0-63, mid code 32: -32..+31 mV input-referred around the untrimmed residual |
+| half cell | 0.5 LSB, stepped to VTRIMH in frames only: the search truncates (0..+1 LSB), the frame rounds (+-0.5 LSB) |
+| sign | raising the code lowers OUT |
+
+A frame (START taken in idle after CAL_DONE, DARK with it): shutter 2, integrate 20 (module
+parameter INT_CYCLES), reset pulse 2, phase R 10, switch order 3 (the half cell steps one cycle
+after S1 opens), transfer 2, settle 15, VALID 2, break 1: 57 cycles. A dark frame keeps the
+pixel at reset, pulses TX only in the shutter and skips the integration: 37 cycles. Read OUT
+while VALID is high.
+
+## Power-up sequence
+
+| step | you do | the column does |
+|---|---|---|
+| 1 | ramp VDDA and VDDD in either order, RST_N held low | col_bias starts by itself; level-shifter outputs are undefined until VDDD passes ~0.5 V |
+| 2 | wait until both supplies have stopped rising | bias started 0.58-0.76 us after current can flow (`startup` bench, every corner) |
+| 3 | release RST_N at least 10 us after step 2 ends | the controller synchronises RST_N and waits 20 cycles |
+| 4 | keep CLK running | phase R, the search; CAL_DONE 111 cycles after the release |
+| 5 | raise START (DARK with it for a dark frame) | frames; START before CAL_DONE is ignored |
+
+Count the 10 us from the end of the supply ramp, not from a level on a rising supply: details
+and the reasons in doc/power-up.md. RST_N low at any time restarts the calibration.
+
+## Main figures
+
+Typical is tt, 27 C, VDDA 3.3 V, VDDD 1.2 V; the range is over the four locked corners (tt;
+ss 70 C and ss 0 C at 3.0 V / 1.08 V with wcs passives; ff 0 C at 3.6 V / 1.32 V with bcs
+passives). The full table below gives every figure at every corner with its source.
+
+FIGURES_SUMMARY
+
+## Every figure at every corner
+
+<!-- figures: generated by tools/datasheet.py -->
+<!-- end of figures -->
+
+## The model
+
+model/col_model.sv is a real-number model of one channel (doc/model.md): pixel conversion, CDS
+gain, untrimmed residual, trim step and half cell, input-referred noise (seeded) and settling
+(time constant and slew). The `model` bench takes its parameters from block simulations at each
+corner in the CI run (benches/model.py) and compares it with the transistors on a slow ramp.
+
+MODEL_SUMMARY
+
+Records made with the model (outside CI; each page names its run):
+
+| record | make target | page |
+|---|---|---|
+| photon transfer: conversion gain, read noise | `make ptc` | doc/ptc.md |
+| column fixed pattern after calibration | `make fpn` | doc/fpn.md |
+| full linearity sweep, transfer curve | `make linearity` | doc/linearity.md |
+
+## The controller's flow
+
+FLOW_SUMMARY
+
+## Plots
+
+| plot | what | made by |
+|---|---|---|
+| doc/transfer.png | CDS transfer curve (model, tt) | `make linearity` |
+| doc/settle.png | OUT after a 300 mV column step (transistors, core extracted, tt) | `make plots` (model bench's stage run) |
+| doc/noise.png | input-referred noise terms at each corner | `make plots` (CI run's noise bench logs) |
+| doc/fpn.png | trimmed offset: model columns against the offset bench's samples (ff_cold) | `make fpn` |
+| doc/ptc.png | photon transfer (model, tt) | `make ptc` |
+| doc/layout.png | the drawn CDS core | `make layout-png` |
+
+![transfer](transfer.png) ![settle](settle.png)
+
+![noise](noise.png) ![fpn](fpn.png)
+
+![ptc](ptc.png)
+
+![layout](layout.png)
