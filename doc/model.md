@@ -52,8 +52,9 @@ off, which rounds.
 
 Each is a plusarg in SI units, read once at time 0; the model prints every value it uses as
 `model: NAME = VALUE`. The default is the tt value. In CI the model bench (benches/model.py)
-takes each from block simulations of the transistors at the same corner and passes it as a
-plusarg; `tests/cases/model/tt.args` holds the tt values that the logic bench uses, each with its
+takes gain, res_v, step_v, half_v, noise_v, tau_s, slew_vps, vx_v, vout0_v, cg_vpc and
+vcol_rst_v from block simulations of the transistors at the same corner (benches/model/stage.sp,
+benches/noise.sp, benches/pixel.sp) and passes them as plusargs; the others keep their defaults; `tests/cases/model/tt.args` holds the tt values that the logic bench uses, each with its
 source (the CI run's table in the README, or the design value of the cell).
 
 | plusarg | unit | meaning | default | tt.args and its source |
