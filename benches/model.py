@@ -5,7 +5,7 @@ A command bench (signoff/colreadout.toml, bench "model"). At the corner that sig
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR) it:
   1. simulates the blocks on transistors: benches/model/stage.sp (gain, dark residual, trim step,
      half cell, slew, settling), benches/noise.sp (input-referred noise), benches/pixel.sp
-     (conversion gain, column reset level, transfer), each as its own ngspice run;
+     (conversion gain, column reset level, transfer, no-light drop), each as its own ngspice run;
   2. writes the model's parameters as plusargs (model.args in $SIGNOFF_DIR);
   3. runs benches/model/ramp.sp on transistors and the channel model (model/col_model.sv, Icarus)
      on the same stimulus with its noise at zero, and prints model.ramp_error_pct, the largest
@@ -232,7 +232,7 @@ def plusargs(p):
     """The model's plusargs from a parameter set (SI units)."""
     return [f"+{k}={p[k]:.6e}" for k in ("gain", "res_v", "step_v", "half_v", "noise_v",
                                          "tau_s", "slew_vps", "vx_v", "vout0_v", "cg_vpc",
-                                         "vcol_rst_v")]
+                                         "vcol_rst_v", "transfer", "fd_drop_v")]
 
 
 def compile_model(root, rundir, top, name):
@@ -291,10 +291,11 @@ def main():
         nz = read_figures(ngspice(os.path.join(rundir, "m_noise.sp"), rundir), ["input_uv"])
         p["noise_v"] = nz["input_uv"] * 1e-6
         px = read_figures(ngspice(os.path.join(rundir, "m_pixel.sp"), rundir),
-                          ["gain_full", "col_dark_v", "transfer_full"])
+                          ["gain_full", "col_dark_v", "transfer_full", "dark_mv"])
         p["cg_vpc"] = px["gain_full"] * 1e-6 / Q_E
         p["vcol_rst_v"] = px["col_dark_v"]
         p["transfer"] = px["transfer_full"]
+        p["fd_drop_v"] = px["dark_mv"] * 1e-3
         # 2. parameters
         args = os.path.join(rundir, "model.args")
         with open(args, "w") as f:
@@ -332,6 +333,7 @@ def main():
         print(f"cg_uv_per_e = {p['cg_vpc'] * Q_E * 1e6:.3f}")
         print(f"vcol_rst_v = {p['vcol_rst_v']:.4f}")
         print(f"transfer = {p['transfer']:.4f}")
+        print(f"fd_drop_mv = {p['fd_drop_v'] * 1e3:.3f}")
         print(f"model: largest ramp difference at {t_err * 1e6:.2f} us")
         print(f"ramp_error_pct = {err:.4f}")
         print(f"noise_out_uv = {n_out:.1f}")

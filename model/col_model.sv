@@ -4,7 +4,8 @@
 // controller col_ctrl drives it unchanged, on the same cycle timing as the transistors.
 //
 //   pixel      dQpd/dt = IPH (clip at fw_e q); TX with RSTB = 0 empties PD; TX with RSTB = 1
-//              moves Qpd to FD (Poisson when +shot=1); RSTB = 0 holds Qfd = 0
+//              moves transfer x Qpd to FD (Poisson when +shot=1), the rest stays on PD (lag);
+//              RSTB = 0 holds Qfd = 0
 //   column     VCOL -> vcol_rst_v - cg_vpc Qfd - fd_drop_v x   (x = 1 from a transfer to the
 //              next reset; SEL = 1; held at SEL = 0), with col_tau_s and col_slew_vps (0: at
 //              once); VCOL = VCOL_EXT at once if COL_EXT
@@ -49,6 +50,7 @@ module col_model #(
     real    vcol_rst_v = 1.7;                 // column at FD reset
     real    fw_e       = 1.0e9;               // full well, electrons
     real    fd_drop_v  = 0.0;                 // no-light column drop of a light frame (RL-4)
+    real    transfer   = 1.0;                 // share of the photodiode's charge a transfer moves
     real    col_tau_s  = 0.135e-6;            // column line time constant; 0: none
     real    col_slew_vps = 5.0e6;             // column slew (sink current / line C); 0: none
     real    cmp_os_v   = 0.0;                 // comparator offset at OUT
@@ -60,6 +62,8 @@ module col_model #(
     // ---- state ----
     real    q_pd, q_fd;                       // photodiode and FD charge, C
     bit     xfer;                             // a transfer since the last reset
+    bit     tx_on;                            // TX high on the previous step
+    real    q_lag;                            // charge a transfer left behind, C
     real    vcol_r;                           // column sampled as S1 opens
     real    n_v;                              // this cycle's noise draw
     real    dt_ns;
@@ -88,7 +92,7 @@ module col_model #(
         arg("half_v", half_v);   arg("noise_v", noise_v);     arg("tau_s", tau_s);
         arg("slew_vps", slew_vps); arg("vx_v", vx_v);         arg("vout0_v", vout0_v);
         arg("cg_vpc", cg_vpc);   arg("vcol_rst_v", vcol_rst_v); arg("fw_e", fw_e);
-        arg("fd_drop_v", fd_drop_v); arg("col_tau_s", col_tau_s); arg("col_slew_vps", col_slew_vps);
+        arg("fd_drop_v", fd_drop_v);   arg("transfer", transfer); arg("col_tau_s", col_tau_s); arg("col_slew_vps", col_slew_vps);
         arg("cmp_os_v", cmp_os_v); arg("t_cmp_s", t_cmp_s);   arg("dt_s", dt_s);
         iarg("shot", shot);      iarg("seed", seed);
         rng    = seed + 7919 * ID;
@@ -100,6 +104,8 @@ module col_model #(
         q_pd   = 0.0;
         q_fd   = 0.0;
         xfer   = 1'b0;
+        tx_on  = 1'b0;
+        q_lag  = 0.0;
         n_v    = 0.0;
         VCOL   = vcol_rst_v;
         vcol_r = vcol_rst_v;
@@ -141,13 +147,25 @@ module col_model #(
         if (RSTB !== 1'b1) begin              // hard reset
             q_fd = 0.0;
             xfer = 1'b0;
-            if (TX === 1'b1) q_pd = 0.0;
+            if (TX === 1'b1) begin
+                q_pd  = 0.0;
+                q_lag = 0.0;
+            end
         end else if (TX === 1'b1) begin       // transfer
+            if (!tx_on) begin                 // a share stays behind (lag)
+                q_lag = (1.0 - transfer) * q_pd;
+                q_pd  = transfer * q_pd;
+            end
             dq   = shot ? electrons(q_pd / QE) * QE : q_pd;
             q_fd = q_fd + dq;
             q_pd = 0.0;
             xfer = 1'b1;
         end
+        if (TX !== 1'b1 && tx_on) begin       // lag back on the photodiode
+            q_pd  = q_pd + q_lag;
+            q_lag = 0.0;
+        end
+        tx_on = (TX === 1'b1);
         // column
         if (COL_EXT === 1'b1)  VCOL = VCOL_EXT;
         else if (SEL === 1'b1) begin

@@ -1,6 +1,6 @@
 // frame_tb: the channel from reset: calibration, then frames at one photocurrent.
 //
-// Clock 10 MHz; RST_N released at 1 us; START pulses after CAL_DONE, one frame at a time.
+// Clock 10 MHz (+tclk_ns: another period); RST_N released at 1 us; START pulses after CAL_DONE, one frame at a time.
 // Prints "model cal: code=C sat=S t_us=T" and for each frame at VALID's rise
 // "model frame=K dark=D vout=V vcol=C t_us=T settle_us=S", S the time from the transfer's start
 // until OUT stays within 1.2 mV (0.1 % of 1.2 V) of its level at VALID (benches/settle.sp's
@@ -23,7 +23,9 @@ module frame_tb;
         .CODE(code), .VCOL(vcol), .VOUT(vout)
     );
 
-    always #50 clk = ~clk;                    // 10 MHz
+    real        tclk_ns = 100.0;              // clock period (10 MHz), +tclk_ns
+    initial void'($value$plusargs("tclk_ns=%f", tclk_ns));
+    always #(tclk_ns / 2.0) clk = ~clk;
 
     // ---- OUT from the transfer's start to VALID, 1 ns apart ----
     real    t_tx, v_trace[$];

@@ -37,7 +37,8 @@ def read_args(path):
     return p
 
 
-FRAME_RE = re.compile(r"^model frame=(\d+) dark=([01]) vout=(\S+) vcol=(\S+) t_us=(\S+)\s*$")
+FRAME_RE = re.compile(r"^model frame=(\d+) dark=([01]) vout=(\S+) vcol=(\S+) t_us=(\S+)"
+                      r"(?: settle_us=\S+)?\s*$")
 CAL_RE = re.compile(r"^model cal: code=(\d+) sat=([01]) t_us=(\S+)\s*$")
 
 

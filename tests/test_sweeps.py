@@ -40,7 +40,7 @@ def test_args_missing_file_and_key_and_garble_fail(tmp_path):
 
 LOG = """model: gain = 3.99
 model cal: code=33 sat=0 t_us=12.225
-model frame=1 dark=0 vout=2.035690 vcol=1.516227 t_us=17.950
+model frame=1 dark=0 vout=2.035690 vcol=1.516227 t_us=17.950 settle_us=1.004
 model frame=2 dark=1 vout=0.899100 vcol=1.800400 t_us=21.850
 """
 

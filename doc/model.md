@@ -13,7 +13,8 @@ Pixel (charge in coulombs, q the electron charge):
 
     dQpd/dt = IPH                          at all times, Qpd <= fw_e q
     RSTB = 0:            Qfd = 0;  with TX = 1 also Qpd = 0      (hard reset, shutter)
-    RSTB = 1, TX = 1:    Qfd += Qpd (Poisson in electrons when +shot=1);  Qpd = 0
+    RSTB = 1, TX rises:  Qfd += transfer Qpd (Poisson in electrons when +shot=1);
+                         the rest stays on PD (lag) until the next shutter
 
 Column:
 
@@ -52,8 +53,8 @@ off, which rounds.
 
 Each is a plusarg in SI units, read once at time 0; the model prints every value it uses as
 `model: NAME = VALUE`. The default is the tt value. In CI the model bench (benches/model.py)
-takes gain, res_v, step_v, half_v, noise_v, tau_s, slew_vps, vx_v, vout0_v, cg_vpc and
-vcol_rst_v from block simulations of the transistors at the same corner (benches/model/stage.sp,
+takes gain, res_v, step_v, half_v, noise_v, tau_s, slew_vps, vx_v, vout0_v, cg_vpc,
+vcol_rst_v, transfer and fd_drop_v from block simulations of the transistors at the same corner (benches/model/stage.sp,
 benches/noise.sp, benches/pixel.sp) and passes them as plusargs; the others keep their defaults; `tests/cases/model/tt.args` holds the tt values that the logic bench uses, each with its
 source (the CI run's table in the README, or the design value of the cell).
 
@@ -72,6 +73,7 @@ source (the CI run's table in the README, or the design value of the cell).
 | vcol_rst_v | V | column level with FD at reset | 1.7 | benches/inl.sp's dark level |
 | fw_e | e- | full well (clip) | 1e9 | default |
 | fd_drop_v | V | no-light column drop of a light frame | 0 | default (not in tt.args) |
+| transfer | - | share of the photodiode's charge that a transfer moves; the rest stays on PD (lag) until the shutter | 1 | default (not in tt.args) |
 | col_tau_s | s | column line time constant (pixel SF on 2 pF); 0: none | 0.135e-6 | 0.135e-6: with tau_s, the settling row at tt (below) |
 | col_slew_vps | V/s | column slew (sink current / line capacitance); 0: none | 5e6 | 5e6: 10 uA into 2 pF |
 | shot | 0/1 | Poisson transfer (normal above a mean of 30 e-) | 0 | 0 |
