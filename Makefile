@@ -9,6 +9,11 @@
 #   make crossings       block benches at the crossings, then the column at WORST, also with a
 #                        1 ms supply ramp (outside CI)
 #   make offset100       100 mismatch samples of the offset bench at ff_cold (outside CI)
+#   make model           the channel model's harnesses (Icarus); make logic: the controller's
+#                        own bench and reset test around it
+#   make flow            col_ctrl through the stock OpenROAD flow (flow/run.sh)
+#   make ptc, fpn, linearity   sweeps of the model (outside CI; records in doc/)
+#   make plots, datasheet      doc/ plots and doc/datasheet.md's table from recorded runs
 #   make test            what CI runs: own tests, then signoff run on every configuration, then the pending list
 SHELL := /bin/bash
 BENCH ?= column
@@ -17,7 +22,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn linearity
+.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn linearity plots datasheet
 
 all: rtl layout
 
@@ -129,3 +134,13 @@ flow:
 	@mkdir -p build
 	/usr/bin/time -v -o build/flow-time.log bash flow/run.sh
 	@grep -E 'User time|System time|Elapsed' build/flow-time.log
+
+# ---- datasheet (doc/datasheet.md): plots from recorded runs and the table from a CI run's values
+plots: MCORNER = tt
+plots: modelrun
+	$(PYTHON) tools/plots.py settle --data build/modelrun/spec/model/tt/stage_data.txt
+	$(PYTHON) tools/plots.py noise --runs build/signoff/colreadout/spec/noise --title "Input-referred noise terms (estimate; CI run)"
+
+DS_RUN ?= CI run of this revision (make test)
+datasheet:
+	$(PYTHON) tools/datasheet.py --run "$(DS_RUN)"

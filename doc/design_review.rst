@@ -179,24 +179,34 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - the model-moving fault would be caught by nothing
      - S
      - a patch to a drawn cell's SPICE changes nothing that runs
-     - the slip goes in a cell that stays schematic, caught by a row not from the model's runs
-     - the model bench (not built yet)
-     - open (model not built)
+     - the slip goes in col_bias, which stays schematic: its VBNC replica's triode device typed
+       0.7u for 7u (tests/faults/bias_cascode_starved.patch) starves the OTA's cascodes; caught
+       by ota_gain, whose reference is the locked 60 dB, not the model's own runs; the model's
+       gain moves with it (3.991 to 3.947 at tt, model bench on a patched copy)
+     - fault ``bias_cascode_starved`` (fails = spec:ota_gain) in the CI run: RV3_RUN
+     - closed
    * - RV-4
      - model agreement decided by the noise seed
      - S
      - 39 % of draws fail at ss_hot
-     - agreement ramp with the model's noise at zero; noise checked apart
-     - the model bench (not built yet)
-     - open (model not built)
+     - the agreement ramp runs the model with noise_v = 0 and every other parameter as the block
+       runs gave it (benches/model.py); the model's noise is checked apart, its output rms over
+       1,000 seeded dark CDS cycles against the gain times the noise bench's input-referred
+       estimate (own row model_noise, 0.9-1.1)
+     - ``model`` at every corner: model_agreement, model_noise: RV4_RUN
+     - closed
    * - RV-5
      - no tests of the new measurement code
      - S
-     - a flow script reading the last report prints the fast corner's slack
+     - a flow script reading the last report prints the fast corner's +45 ns slack
      - known-answer, both-order and garbled-input tests for every measurement the project
-       writes (tests/)
-     - ``make unit`` (tests/test_inl_fit.py, test_offset_stats.py, test_ci_time.py, layout rules)
-     - done for the measurement scripts (inl_fit, offset_stats, ci_time, rules)
+       writes: tests/test_model_bench.py (the model bench's readings, fits and largest
+       difference in both orders), tests/test_flow_report.py (both corners' slack picked in both
+       orders, missing, empty and garbled reports), tests/test_logic_run.py (the logic counts),
+       tests/test_sweeps.py, tests/test_datasheet.py, tests/test_ci_time.py, test_inl_fit.py,
+       test_offset_stats.py
+     - ``make unit`` in the CI run: RV5_RUN
+     - closed
    * - RV-6
      - the plan still moved the half cell in the search
      - M
