@@ -149,15 +149,23 @@ targets outside CI: `make crossings` (doc/crossings.md), `make offset100` (doc/o
 
 - `cells/` one leaf block a file (SPICE subcircuits), and `column.spice`, which wires them
 - `rtl/` the controller and its d_cosim wrapper; `rtl/rtl.mk` builds it
+- `model/` the real-number model of the channel (`col_model.sv`) and its harnesses (doc/model.md)
+- `flow/` the controller through the stock OpenROAD flow (`run.sh`, doc/flow.md)
 - `layout/` the drawn CDS core (`core.py`), its own rule checks (`rules.py`) and plot script
 - `benches/` ngspice decks, one a bench; `benches/rig/` the shared fixtures (`cds_fixture.spi`
-  for the CDS benches, `column_rig.spi` for the whole-column benches); `offset_stats.py`
+  for the CDS benches, `column_rig.spi` for the whole-column benches); `benches/model.py` and
+  `benches/model/` the model bench (block runs for the model's parameters, the agreement ramp);
+  `offset_stats.py`, `inl_fit.py`
+- `sweeps/` the model's sweeps outside CI (`make ptc`, `make fpn`, `make linearity`)
 - `signoff/` the sign-off configurations (`colreadout.toml`, `core.toml`), the locked limits (a
   copy, never edited) and `pending`
 - `crossings/` the crossing corners beyond the locked four (`make crossings`)
-- `doc/` design notes (`design-notes.md`: each failure, its cause and fix), the review table
-  (`design_review.rst`), the block records (`blocks/`), bench methods (`benches.md`), the
+- `doc/` the datasheet (`datasheet.md` and its plots), design notes (`design-notes.md`: each
+  failure, its cause and fix), the review table (`design_review.rst`), the block records
+  (`blocks/`), bench methods (`benches.md`), the model (`model.md`), the flow (`flow.md`), the
   drawn core (`layout.md`, `layout.png`), crossings (`crossings.md`), power-up (`power-up.md`),
-  the 100-sample offset run (`offset100.md`)
-- `tools/ci_time.py` the CI time table; `tests/` the project's own tests (measurement scripts,
-  rule checks) and planted faults (`tests/faults/`)
+  the 100-sample offset run (`offset100.md`), the model's records (`ptc.md`, `fpn.md`,
+  `linearity.md`)
+- `tools/` the CI time table (`ci_time.py`), the datasheet's table and plots (`datasheet.py`,
+  `plots.py`); `tests/` the project's own tests (measurement scripts, rule checks), the logic
+  benches (`tests/logic/`), own inputs (`tests/cases/`) and planted faults (`tests/faults/`)
