@@ -60,3 +60,41 @@ def test_source_follows_the_deck(tmp_path):
     assert datasheet.source({"figure": "model.ramp_error_pct"}, None, "colreadout").startswith("model against")
     assert datasheet.source({"figure": "model.noise_ratio"}, None, "colreadout") == "model"
     assert datasheet.source(row, {"deck": str(plain)}, "core") == "extracted layout (core alone)"
+
+
+def test_put_between_markers_and_missing_markers():
+    text = "a\n<!-- x -->\nold\n<!-- /x -->\nb\n"
+    assert datasheet.put(text, ("<!-- x -->", "<!-- /x -->"), "new") == \
+        "a\n<!-- x -->\nnew\n<!-- /x -->\nb\n"
+    with pytest.raises(datasheet.SheetError):
+        datasheet.put("no markers", ("<!-- x -->", "<!-- /x -->"), "new")
+
+
+def model_logs(tmp_path, drop=None, garble=None):
+    for c in datasheet.CORNERS:
+        d = tmp_path / "signoff" / "colreadout" / "spec" / "model" / c
+        d.mkdir(parents=True)
+        lines = []
+        for i, (name, _) in enumerate(datasheet.MODEL_FIGURES):
+            if name == drop and c == "ss_cold":
+                continue
+            v = "x.y" if (name == garble and c == "ff_cold") else f"{i + 1}.5"
+            lines.append(f"{name} = {v}")
+        (d / "command.log").write_text("model parameters\n" + "\n".join(lines) + "\n")
+
+
+def test_model_table_known_answer(tmp_path):
+    model_logs(tmp_path)
+    t = datasheet.model_table(str(tmp_path), "run")
+    assert "| gain | V/V | 1.500 | 1.500 | 1.500 | 1.500 |" in t
+
+
+def test_model_table_missing_or_garbled_fails(tmp_path):
+    model_logs(tmp_path / "a", drop="tau_ns")
+    with pytest.raises(datasheet.SheetError):
+        datasheet.model_table(str(tmp_path / "a"), "run")
+    model_logs(tmp_path / "b", garble="gain")
+    with pytest.raises(datasheet.SheetError):
+        datasheet.model_table(str(tmp_path / "b"), "run")
+    with pytest.raises(datasheet.SheetError):
+        datasheet.model_table(str(tmp_path / "none"), "run")
