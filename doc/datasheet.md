@@ -138,7 +138,18 @@ Records made with the model (outside CI; each page names its run):
 
 ## The controller's flow
 
-FLOW_SUMMARY
+col_ctrl goes through the kit's stock OpenROAD flow (sg13g2_stdcell) at 10 MHz by one script,
+flow/run.sh, and is timed routed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+with a 5 % derate (doc/flow.md, runs R2 and R3 there; the CI run's `flow` bench repeats it: its
+rows are in the table above).
+
+| figure | value |
+|---|---|
+| routed DRC, antenna, slew/cap/fanout and constraint violations | 0 |
+| worst setup slack (slow / fast) | 78.5 / 79.3 ns |
+| worst hold slack (slow / fast) | 0.55 / 0.19 ns |
+| cells | 437 (62 flip-flops), 7,029 um2 of cells, die 155.8 x 155.8 um |
+| power at 10 MHz (vectorless estimate, slow / fast) | 45.5 / 69.5 uW |
 
 ## Plots
 
