@@ -43,19 +43,23 @@ def fit_line(xs, ys):
 
 def ptc(levels):
     """levels: [(iph, [vout of light frames], [vout of dark frames])], the first at iph = 0.
+    A level's signal is its light frames' mean less its dark frames' mean, less the same
+    difference at iph = 0 (a light frame moves the column without light too: fd_drop_v).
     Returns the rows (iph, signal mean V, variance V^2) of the light levels, k (V/e- at OUT),
     the read variance (V^2, the dark frames of all levels pooled about their own means) and
     the fit's intercept."""
     if not levels or levels[0][0] != 0:
         raise channel.SweepError("the first level must be dark (iph = 0)")
     rows, dvars = [], []
+    zero = None                      # a light frame's level without light (the no-light drop)
     for iph, light, dark in levels:
         md, vd = mean_var(dark)
         dvars.append(vd)
-        if iph == 0:
-            continue
         m, v = mean_var(light)
-        rows.append((iph, m - md, v))
+        if iph == 0:
+            zero = m - md
+            continue
+        rows.append((iph, m - md - zero, v))
     dark_var = sum(dvars) / len(dvars)
     k, b = fit_line([r[1] for r in rows], [r[2] for r in rows])
     if k <= 0:

@@ -126,3 +126,10 @@ def test_offset_runs_garbled_fails(tmp_path):
         (d / "run.log").write_text("untrimmed_mv = 1.0\ntrimmed_mv = 0.x\n")
     with pytest.raises(channel.SweepError):
         fpn.read_offset_runs(str(tmp_path / "s*" / "run.log"))
+
+
+def test_ptc_takes_the_no_light_drop_out():
+    lv = [(i, [x + 0.05 for x in light], dark) for i, light, dark in synthetic_levels()]
+    rows, k, _, _ = ptc.ptc(lv)
+    assert rows[-1][1] == pytest.approx(100e-6 * 10000, rel=0.01)
+    assert k == pytest.approx(100e-6, rel=0.05)
