@@ -208,6 +208,30 @@ behind them (each figure with the bench and corner that made it). All figures ar
   met at tt. Next: the latch bench at the column's timing with comparator (1) on its own bias,
   then the resized cell at every corner (signoff/pending).
 
+## Model, its bench and sweeps (doc/model.md, benches/model.py, sweeps/)
+
+- The model bench's figures were not read at first: it printed `model.ramp_error_pct = X`, and
+  signoff names a command bench's figures BENCH.NAME from lines `NAME = X`, so the row stood
+  "not measured". Fix: the bench prints `ramp_error_pct = X` (judged as model.ramp_error_pct).
+- The agreement ramp needs the CDS loop's own lag, not the settle row: on a forced 40 mV/us OUT
+  ramp the transistors lag by one time constant of the loop (58 ns at tt, the first moment of a
+  10 mV column step in benches/model/stage.sp), while the settle row also holds the column's
+  settling through the pixel's follower. The bench takes tau_s from that first moment (any
+  pole set lags a ramp by its step response's first moment), and the largest difference is
+  0.006 % FS at tt (model bench, tt). doc/model.md has the run that showed 0.45 % FS with the
+  settle row's time constant.
+- The first photon-transfer sweep read a negative signal at its faintest level (-1.8 mV at OUT):
+  each level's dark level came from another run, whose calibration had ended one code away (the
+  search decides on noisy residuals). Fix: each level's light and dark frames alternate after
+  one calibration, and a light frame without light is taken off too (it moves the column by
+  fd_drop_v, 13 mV at tt). Conversion gain 26.4 uV/e- from the sweep against 27.3 from the
+  pixel bench (doc/ptc.md).
+- The first fixed-pattern record compared a noisy model with silent transistors: with the read
+  noise on in the calibration's decisions the model's columns spread over -1.38..+1.74 mV
+  against the offset bench's -0.51..+0.65 mV. Both are right: a part's calibration decides on
+  noisy residuals. Fix: two passes over the same columns, read noise off (0.486 mV, as the
+  transistors' 0.486 mV) and on (0.528 mV) (doc/fpn.md).
+
 ## CI cost (RL-3): measured rates and the levers
 
 CPU seconds are user time of one ngspice thread on this machine (`/usr/bin/time`, with
