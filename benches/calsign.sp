@@ -1,7 +1,7 @@
 calsign: calibration from a forced positive or negative pre-trim residual (DR-1 sign chain)
-* Starts from the same stated state as benches/offset.sp (every node at 0 V, uic, the supplies
-* ramping over 5 us, CLK held low until 14 us while the bias settles, RST_N released 0.225 us
-* after CLK starts); the column bench judges the power-up path.
+* Starts from the same stated state as benches/offset.sp (every node at 0 V, uic, VDDD ramping
+* from 0.1 to 1.1 us and then VDDA over 4 us, CLK held low until 14 us while the bias settles,
+* RST_N released 0.225 us after CLK starts); the column bench judges the power-up path.
 * A bench-side charge step onto X during the phase-A settle of the calibration, before the search:
 * 20 fF of cap_cmim from a source that steps by -resid x 50, i.e. an input-referred residual of
 * about +resid volts added to the column's own (Cin / 20 fF ~ 50). The search must end with the
@@ -13,7 +13,7 @@ calsign: calibration from a forced positive or negative pre-trim residual (DR-1 
 *   code        the held code (above 32 for a positive residual, below for a negative one)
 .include ../cells/column.spice
 .include rig/column_rig.spi
-.param pwr0=0 t_ramp=5u t_clk=14u t_rel=14.225u t_start1=80u t_start2=81u iph=0 t_light=1 t_stop=25.5u pd0=0
+.param pwr0=0 pwr_seq=1 t_ramp=4u t_clk=14u t_rel=14.225u t_start1=80u t_start2=81u iph=0 t_light=1 t_stop=25.5u pd0=0
 .param resid=0.012
 * XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes)
 .option xtrtol=7

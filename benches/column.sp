@@ -1,8 +1,8 @@
 column: the whole column from power-up, controller through d_cosim: calibration, dark and light frame
 * Supplies stop rising at t_up (1.1 us), RST_N released 10.025 us later (datasheet timing, DR-5,
-* RV-2). CLK starts 1 us before RST_N's release: while RST_N is low the controller is held in reset without it,
-* and a running clock in the wait only toggles the clock's input buffer on VDDD (a stimulus
-* choice that saves ~100 simulated clock cycles of the power-up wait). Calibration
+* RV-2). CLK starts 1 us before RST_N's release: while RST_N is low the controller is held in
+* reset without it, and a running clock in the wait would only cost simulated cycles (a stimulus
+* choice that saves ~100 of them). Calibration
 * runs, then two frames back to back (START held from before CAL_DONE into the second frame): a
 * frame without light (dark frame) and a frame with a photocurrent for a 250-300 mV column swing
 * (light frame). Light level per corner (a stimulus choice): one photocurrent gives 250.5 to

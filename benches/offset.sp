@@ -1,12 +1,12 @@
 offset: input-referred offset of dark CDS cycles before and after trim, whole column, one mismatch sample
 * Starts from a stated state, not from a timed power-up (the column bench judges the power-up
 * path at every corner): every node at 0 V (uic; the whole column has no DC operating point in
-* ngspice, gmin and source stepping fail), the supplies ramping over 5 us (a 1 us ramp stopped
-* ff_cold sample 4 at 0.29 us, timestep too small), and CLK held low until 14 us while the bias
-* settles without switching (~0.3 CPU-s a simulated us, about a tenth of the cost with the clock
-* running): col_bias starts in under 0.8 us and the sink current is within 0.1 % after 7.3 us
-* at every corner (startup bench). RST_N is
-* released 0.225 us after CLK starts. START and DARK are held high, so two dark frames (pixel
+* ngspice, gmin and source stepping fail), VDDD ramping from 0.1 to 1.1 us and then VDDA over
+* 4 us to 5.1 us (with both ramping together, ~1 run in 50 stopped at 2.1-2.2 us at ff_cold,
+* timestep too small, while the level shifters flipped with VDDD near 0.5 V), and CLK held low
+* until 14 us while the bias settles without switching: col_bias starts in under 0.8 us and the
+* sink current is within 0.1 % after 7.3 us at every corner (startup bench). RST_N is released
+* 0.225 us after CLK starts. START and DARK are held high, so two dark frames (pixel
 * held at reset, no transfer, no integration, the held code on the plates and the half cell
 * stepped) follow CAL_DONE back to back. Every sample is taken from the controller's own events
 * (RL-1); the times are printed.
@@ -21,7 +21,7 @@ offset: input-referred offset of dark CDS cycles before and after trim, whole co
 *   code, sat     the held code and CAL_SAT (1: the search ended at code 0 or 63)
 .include ../cells/column.spice
 .include rig/column_rig.spi
-.param pwr0=0 t_ramp=5u t_clk=14u t_rel=14.225u t_start1=0.1u t_startw=70u t_start2=80u dark1=1 dark2=1
+.param pwr0=0 pwr_seq=1 t_ramp=4u t_clk=14u t_rel=14.225u t_start1=0.1u t_startw=70u t_start2=80u dark1=1 dark2=1
 .param iph=0 t_light=1 t_stop=32.9u pd0=0
 * XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes)
 .option xtrtol=7
