@@ -2,7 +2,7 @@ offset: input-referred offset of dark CDS cycles before and after trim, whole co
 * Starts from a stated state, not from a timed power-up (the column bench judges the power-up
 * path at every corner): every node at 0 V (uic; the whole column has no DC operating point in
 * ngspice, gmin and source stepping fail), VDDD ramping from 0.1 to 1.1 us and then VDDA over
-* 4 us to 5.1 us (with both ramping together, ~1 run in 50 stopped at 2.1-2.2 us at ff_cold,
+* 4 us to 5.1 us (with both ramping together, ~1 run in 50 stopped at 2.0-2.2 us at ff_cold,
 * timestep too small, while the level shifters flipped with VDDD near 0.5 V), and CLK held low
 * until 14 us while the bias settles without switching: col_bias starts in under 0.8 us and the
 * sink current is within 0.1 % after 7.3 us at every corner (startup bench). RST_N is released

@@ -283,4 +283,119 @@ Where it ended (the CI run of the revision that closes RL-3, README): offset and
 stated state (uic, a 5 us supply ramp, clock-free until 14 us) and the fast bias; all ngspice
 runs 10,662 s, the whole `make test` 10,627 CPU-s of user time (2.96 CPU-hours): offset 7,590
 (158 s a run), calsign 920, column 847, latch 472. Under the 3 CPU-hour ceiling, over the 2-hour
-aim and the offset bench's 4,400 target; reltol 3e-4 over all 48 offset runs is the next step.
+aim and the offset bench's 4,400 target. The next revision found where the time went (below).
+
+### Where the whole-column benches' time went: CLK's kit buffer
+
+The offset bench as committed, ff_cold sample 1, one run stopped at the stretch ends (`stop when
+time eq ...`, CPU-s read from the process; old: CLK through its kit buffer; new: CLK straight
+into its bridge):
+
+| stretch | cycles | old CPU-s (a cycle) | new CPU-s (a cycle) |
+|---|---|---|---|
+| supply ramp, 0-5.1 us | - | 7.3 | 7.8 |
+| clock-free settle, 5.1-14 us | - | 3.2 (0.36 a us) | 3.2 |
+| CLK starts, RST_N released, 14-14.225 us | 2 | 1.2 | 0.3 |
+| synchroniser and WAIT (no output changes) | 22 | 14.0 (0.63) | 3.1 (0.14) |
+| phase R, switch order, settle | 28 | 19.1 (0.69) | 5.7 (0.21) |
+| SAR (6 decisions) and hold | 62 | 59.6 (0.96) | 31.2 (0.50) |
+| first dark frame | 36 | 25.9 (0.72) | 9.1 (0.25) |
+| second dark frame | 39 | 28.2 (0.72) | 9.9 (0.25) |
+| whole run, 32.9 us | 189 | 158.5 | 70.3 |
+
+A cycle in which no controller output changes cost 0.63 CPU-s: ~65 timepoints a cycle, ~30 on
+each CLK edge, against ~10 a cycle with CLK held (the kit buffer's output edge sets the step for
+the whole column, which then regrows from ~20 ps). With RST_N held low from 14 to 32.9 us, the clock held low cost 6.8 CPU-s
+(0.36 a simulated us, the 10 ns print step capping the step) and the clock running 112.5
+(5.95 a us). The controller's own share is small: 20 cycles at ff_cold (RST_N low) took 11.6
+CPU-s with CLK into the controller, 10.8 with the same analog CLK into its buffer but not into
+the controller, 2.3 with CLK straight into the bridge and no buffer (23 timepoints a cycle, the
+PULSE's four corners). So two thirds of every whole-column run went into one bench-side buffer
+whose only load is an adc_bridge. The column rig now takes CLK, a 0..VDDD PULSE, straight into
+the controller's bridge; the SAR's latch decisions are now the largest share (0.50 CPU-s a
+cycle, 44 % of the run).
+
+- Removing CLK's kit buffer moved ff_cold sample 3's untrimmed offset by -0.089 mV (2.1190 to
+  2.0301 mV) and its code from 33 to 34, samples 1 and 2 by -0.02 mV. Cause: not the buffer's
+  load or edges (powered from an ideal VDDD, or left in with CLK going round it, it read
+  2.1189 and 2.1195 mV; a stand-in RC with fast edges and no kit devices left 2.0300), and not
+  the time step (reltol 1e-5: 2.0293; a 2 ns largest step: 2.0318; the old rig at reltol 3e-5:
+  2.1174): the kit draws its mismatch per device instance in netlist order, so taking out the
+  buffer's four devices re-drew every device after it, a different sample. Fix: the buffer
+  stays in the rig, input at 0, static (sample 3: 2.1191 mV, code 33). Any device added to or
+  removed from a whole-column deck ahead of the column re-draws its samples.
+- A digital clock (an XSPICE d_osc on the 100 ns grid, gated on by a d_and at t_clk) in place of
+  the PULSE: 53 CPU-s a run, but ff_cold sample 1 stopped at 21.05 us (timestep too small on the
+  latch's output) after "XSPICE time is behind vtime" and "time reversal in Icarus Shim VPI".
+  Cause: d_osc's events do not fall on analog timepoints, so d_cosim, which cannot back up, ran
+  the controller ahead of an analog step that was then cut. Fix: CLK stays an analog PULSE into
+  its adc_bridge, whose events come from accepted timepoints.
+- The stated start stopped ~1 run in 50 at ff_cold (offset_start: samples 14 and 95 of make
+  offset100 at 2.18 and 2.08 us; with CLK into its bridge, the same draws, 14 and 95 ran and
+  samples 8 and 35 of 100 stopped at 2.06 and 2.08 us: which runs stop is numerical chance):
+  "timestep too small, cause unrecorded", in the three looked at (14, 95, 8) with one level
+  shifter's internal node falling as it flipped (xlh, xltx and xls1, xlsel), VDDA 1.41-1.50 V
+  and VDDD 0.52-0.55 V on the 5 us ramp of both supplies. Cause, as read from those runs: with
+  VDDD near 0.5 V the shifters' inputs are not yet logic levels while their VDDA cores come up;
+  a core latches either way and flips once VDDD brings its pull-down into conduction, a flip
+  that ngspice does not always follow. Fix: the offset and calsign benches ramp VDDD first
+  (0.1-1.1 us) and then VDDA (1.1-5.1 us), so every shifter comes up with its input defined:
+  0 of 100 seeds stopped at ff_cold (both supplies together, same seeds: 2), 0 of 50 at tt,
+  ss_hot and ss_cold each (first 6 us of the run; rig option `pwr_seq = 1`). The column bench keeps both supplies ramping together: it judges the power-up
+  path.
+
+Levers on the new rig, offset bench at ff_cold, samples 1 / 2 / 3, figures in mV (the first row
+is the committed bench; CPU-s a run read with up to 3 runs at once on a shared machine, so
++-10 %):
+
+| options | CPU-s a run | untrimmed | calibration residual | trimmed | frame - calibration | code |
+|---|---|---|---|---|---|---|
+| committed (CLK through its buffer, supplies together over 5 us) | 157.7 / 161.0 / 157.2 | 2.0469 / 2.0102 / 2.1190 | 0.0337 / 0.0071 / 1.1357 | -0.4276 / -0.4587 / 0.6464 | -0.4613 / -0.4658 / -0.4892 | 34 / 34 / 33 |
+| CLK's buffer removed (other draws) | 66.6 / 66.5 / 65.4 | 2.0271 / 1.9951 / 2.0301 | 0.0379 / -0.0192 / 0.0328 | -0.4336 / -0.4828 / -0.4276 | -0.4715 / -0.4636 / -0.4604 | 34 / 34 / 34 |
+| CLK into its bridge, buffer static | 73.2 / 73.1 / 72.1 | 2.0471 / 2.0081 / 2.1191 | 0.0354 / 0.0044 / 1.1356 | -0.4283 / -0.4588 / 0.6450 | -0.4637 / -0.4632 / -0.4906 | 34 / 34 / 33 |
+| + VDDD before VDDA (chosen) | 68.5 / 69.3 / 66.7 | 2.0471 / 2.0080 / 2.1190 | 0.0353 / 0.0043 / 1.1357 | -0.4281 / -0.4588 / 0.6450 | -0.4634 / -0.4632 / -0.4906 | 34 / 34 / 33 |
+| chosen + KLU | 63.4 / 65.1 / 64.0 | 2.0465 / 2.0080 / 2.1195 | 0.0338 / 0.0042 / 1.1370 | -0.4287 / -0.4587 / 0.6453 | -0.4625 / -0.4628 / -0.4917 | 34 / 34 / 33 |
+| chosen + reltol 3e-4 | 58.7 / 57.4 / 58.3 | 2.0493 / 2.0093 / 2.1207 | 0.0375 / 0.0055 / 1.1373 | -0.4240 / -0.4572 / 0.6483 | -0.4615 / -0.4627 / -0.4890 | 34 / 34 / 33 |
+
+The chosen set moves no figure of the three samples by more than 0.003 mV and no code. KLU
+(<= 0.0015 mV) and reltol 3e-4 (<= 0.004 mV) would save another ~7 % and ~15 %; neither is
+taken, since the chosen set meets the targets with the solver settings that ran every CI run
+(reltol 1e-3 stopped 4 runs in ~100 mid-search, and KLU with it one of them), and neither has
+been run over many samples. The deck's `.option` comes after signoff's header in run.sp and wins
+(ngspice's `option` listing shows the later reltol).
+
+The chosen set on all 12 samples at ff_cold (`signoff sim ... offset --corner ff_cold --samples
+12 -j 3`; the committed bench's samples 4-12 from its own deck with the seed set), and on the
+calsign and column benches at one corner each:
+
+| bench, corner, runs | committed: CPU-s a run | chosen: CPU-s a run | largest change of a figure | codes |
+|---|---|---|---|---|
+| offset, ff_cold, samples 1-12 | 162.8 (1,953 in all) | 68.9 (827 in all) | untrimmed 0.0022, calibration residual 0.0028, trimmed 0.0014, second frame 0.0015, repeat 0.0002, frame - calibration 0.0026 mV | all 12 the same (33 or 34) |
+| calsign, ff_cold, -12 / +12 mV | 105.5 / 105.0 | 48.7 / 47.9 | pre 0.0013, resid 0.0032 mV (0.6728 to 0.6760, 0.3375 to 0.3401) | 21 / 46, the same |
+| column, tt (from power-up) | 190.5 | 81.2 | gain 3.9917 to 3.9918, light swing 278.117 to 278.092 mV, no-light swing 15.706 to 15.651 mV, no-light OUT 60.70 to 60.49 mV, cal_cycles 111.264 to 111.268 | 34, the same |
+
+trimmed at ff_cold, chosen set: -0.503 to +0.645 mV over the 12 samples (row +-2 mV, stretch
++-1 mV); samples 14 and 95, which stopped in make offset100, now run: +0.532 and +0.483 mV
+(code 33 both, 65 CPU-s each). The column bench's no-light level moves by 0.05 mV
+input-referred; it has no row at that resolution, but the datasheet's dark level should be read
+from a run of this rig.
+
+The start, first 6 us of the offset bench with the seed set (the supply ramps and the settle,
+~5.6 CPU-s a run), rig as now:
+
+| start | ff_cold | tt | ss_hot | ss_cold |
+|---|---|---|---|---|
+| both supplies over 5 us (committed) | 2 of 100 stopped (seeds 8, 35) | - | - | - |
+| VDDD 0.1-1.1 us, then VDDA 1.1-5.1 us (chosen) | 0 of 100 | 0 of 50 | 0 of 50 | 0 of 50 |
+
+The chosen set: CLK straight into its bridge with its kit buffer held static (rig), VDDD before
+VDDA (`pwr_seq = 1`, offset and calsign), reltol 1e-4, SPARSE, xtrtol 7, as committed
+otherwise. Per bench on this machine, which ran the committed offset bench at the CI run's rate
+(162.8 against 158 CPU-s a run): offset ~3,400 CPU-s for its 48 runs (68.9 a run at ff_cold;
+69-79 at the other corners, 2 samples each, before the start changed), calsign ~390 for 8
+runs, column ~360 for 4 (both scaled from the one corner run), against 7,590, 920 and 847 in
+the last CI run and targets of 4,400, 500 and 800. Not run here: the whole CI, calsign and
+column at the other three corners, the offset bench's 12 samples at tt, ss_hot and ss_cold.
+Runs: /tmp/cost/F_off_ffc12, F_cs_ffc, F_col_tt, F_ffc_s14, F_ffc_s95 (chosen); base_ffc,
+old_ffc_s4..12, O_cs_ffc, O_col_tt (committed); sweep/ (starts); prof_ffc1, prof_new1
+(profiles).
