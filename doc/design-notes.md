@@ -390,12 +390,16 @@ The start, first 6 us of the offset bench with the seed set (the supply ramps an
 
 The chosen set: CLK straight into its bridge with its kit buffer held static (rig), VDDD before
 VDDA (`pwr_seq = 1`, offset and calsign), reltol 1e-4, SPARSE, xtrtol 7, as committed
-otherwise. Per bench on this machine, which ran the committed offset bench at the CI run's rate
-(162.8 against 158 CPU-s a run): offset ~3,400 CPU-s for its 48 runs (68.9 a run at ff_cold;
-69-79 at the other corners, 2 samples each, before the start changed), calsign ~390 for 8
-runs, column ~360 for 4 (both scaled from the one corner run), against 7,590, 920 and 847 in
-the last CI run and targets of 4,400, 500 and 800. Not run here: the whole CI, calsign and
-column at the other three corners, the offset bench's 12 samples at tt, ss_hot and ss_cold.
-Runs: /tmp/cost/F_off_ffc12, F_cs_ffc, F_col_tt, F_ffc_s14, F_ffc_s95 (chosen); base_ffc,
+otherwise. At ss_cold too, with the chosen set: offset, 12 samples, 68.8 CPU-s a run, trimmed
+-0.579 to +0.526 mV, codes 32-33, none stopped; calsign 49.5 / 48.6 CPU-s, ending at +0.443 /
++0.350 mV (codes 20 / 45); column 110.2 CPU-s (gain 3.9911, swing 275.4 mV, code 32).
+Per bench on this machine, which ran the committed offset bench at the CI run's rate (162.8
+against 158 CPU-s a run): offset ~3,300 CPU-s for its 48 runs (68.9 a run at ff_cold, 68.8 at
+ss_cold; 69-72 at tt and ss_hot, 2 samples each, before the start changed), calsign ~390 for 8
+runs, column ~380 for 4 (81 at tt, 110 at ss_cold), against 7,590, 920 and 847 in the last CI
+run and targets of 4,400, 500 and 800. Not run here: the whole CI; the offset bench's 12
+samples at tt and ss_hot; calsign at tt and ss_hot; column at ss_hot and ff_cold.
+Runs: /tmp/cost/F_off_ffc12, F_off_ssc12, F_cs_ffc, F_cs_ssc, F_col_tt, F_col_ssc, F_ffc_s14,
+F_ffc_s95 (chosen); base_ffc,
 old_ffc_s4..12, O_cs_ffc, O_col_tt (committed); sweep/ (starts); prof_ffc1, prof_new1
 (profiles).
