@@ -2,17 +2,18 @@
 * calsign benches drive it. Included by those decks, which set the .params below.
 * Hand-written.
 *
-* Supplies: pwr0 = 0 ramps them from 0.1 us over t_ramp (1 us: 90 % at 1.0 us) through 1 Ohm, a power-up;
-* pwr_seq = 1 ramps VDDD first (0.1 to 1.1 us), then VDDA from 1.1 us over t_ramp, so the level
-* shifters' inputs are defined before their VDDA side comes up;
-* pwr0 = 1 holds them at their value from t = 0, for a deck that starts from a stated state (.ic,
-* uic). RST_N, START and DARK are 0..VDDD bench sources through 50 Ohm into the kit's sg13g2_buf_1
+* Supplies: pwr0 = 0 ramps them from 0.1 us over t_ramp (1 us: 90 % at 1.0 us) through 1 Ohm, a
+* power-up; pwr0 = 1 holds them at their value from t = 0, for a deck that starts from a stated
+* state (.ic, uic); pwr_seq = 1 ramps VDDD first (0.1 to 1.1 us), then VDDA from 1.1 us over
+* t_ramp, so the level shifters' inputs are logic levels before their VDDA side comes up.
+* RST_N, START and DARK are 0..VDDD bench sources through 50 Ohm into the kit's sg13g2_buf_1
 * input buffers; CLK (10 MHz, 1 ns edges, first rising edge at t_clk + 50 ns) is a 0..VDDD source
 * straight into its bridge; XSPICE adc_bridges (0.1 ns delay, threshold VDDD/2) take the levels
 * into the controller (rtl/col_ctrl.sv, compiled by make into build/col_ctrl.vvp), and
-* dac_bridges (0.2 ns edges) bring its outputs out at VDDD levels into the column's kit buffers. CMP comes back from the
-* latch's VDDD inverter through an adc_bridge. START is high from t_start1 for t_startw, then
-* from t_start2 for 300 ns; DARK is dark1 until 1 us before t_start2, then dark2.
+* dac_bridges (0.2 ns edges) bring its outputs out at VDDD levels into the column's kit buffers.
+* CMP comes back from the latch's VDDD inverter through an adc_bridge. START is high from
+* t_start1 for t_startw, then from t_start2 for 300 ns; DARK is dark1 until 1 us before t_start2,
+* then dark2.
 * References: VREF 1.5 V, VOUT0 0.9 V, VTRIML 1.5 V, VTRIMH 1.7 V from the bench through
 * 1 kOhm each (10 pF on chip, inside column). The column line is 2 pF; OUT drives the next
 * stage, a 1 pF cap_cmim. The photodiode is a bench element: CPD with a photocurrent IPH, PD
