@@ -110,8 +110,11 @@ MARGS = build/modelrun/spec/model/$(MCORNER)/model.args
 modelrun: all
 	signoff sim signoff/colreadout.toml model --corner $(MCORNER) --out build/modelrun
 
+ptc: MCORNER = tt
 ptc: modelrun
 	$(PYTHON) sweeps/ptc.py --args $(MARGS) --corner $(MCORNER) --run "make ptc: model bench at $(MCORNER) (build/modelrun)"
+	signoff sim signoff/colreadout.toml column --corner tt --at tclk=125n,200n --at iph=150p,300p -j $(JOBS) --out build/pixelcheck
+	$(PYTHON) sweeps/pixel_check.py --args build/modelrun/spec/model/tt/model.args --runs build/pixelcheck/spec/column
 
 linearity: modelrun
 	$(PYTHON) sweeps/linearity.py --args $(MARGS) --corner $(MCORNER) --run "make linearity: model bench at $(MCORNER) (build/modelrun)"

@@ -29,9 +29,13 @@ column: the whole column from power-up, controller through d_cosim: calibration,
 .param t_ramp=1u
 * event times from the end of the supply ramp (t_ramp + 0.1 us; make crossings sets t_ramp=1m)
 .param t_up={t_ramp+0.1u}
-.param t_clk={t_up+9u} t_rel={t_up+10.025u} t_start1={t_up+20.4u} t_startw=8.5u t_start2={t_up+38.9u}
-.param t_light={t_up+26.9u} t_stop={t_up+32.7u}
+* after RST_N's release the events follow the clock: times scale with tclk/100 ns (tclk: the
+* rig's clock period, 100 ns; make ptc runs 125 and 200 ns)
+.param ks={tclk/100n}
+.param t_clk={t_up+9u} t_rel={t_up+10.025u} t_start1={t_rel+10.375u*ks} t_startw={8.5u*ks}
+.param t_start2={t_rel+28.875u*ks} t_light={t_rel+16.875u*ks} t_stop={t_rel+22.675u*ks}
 .csparam t_end={t_stop}
+.csparam tclk_s={tclk}
 .param iph={ternary_fcn(vdd < 3.15, 480p, ternary_fcn(vdd > 3.45, 395p, 440p))}
 * XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes). No KLU here: its
 * operating point at t = 0 needs gmin stepping and leaves the floating nodes elsewhere (tt: code
@@ -71,7 +75,7 @@ meas tran vbn_dec1 find v(xcol.vbn) at=t_dec1
 meas tran vbn_dec6 find v(xcol.vbn) at=t_dec6
 meas tran col_min_v min v(col) from=t_s1l to=t_vl
 meas tran idd avg i(vdda) from=t_rel to=t_vl
-let cal_cycles = (t_done - t_rel)/100n
+let cal_cycles = (t_done - t_rel)/tclk_s
 let sw_d = colr_d - cols_d
 let sw_l = colr_l - cols_l
 let gain = (out_l - out_d)/(sw_l - sw_d)

@@ -83,6 +83,21 @@ def main():
             f.write(f"| {mhz:.0f} MHz | {value(iph) * 1e12:.0f} pA | {t['swing_mv']:.2f} | "
                     f"{m:.2f} | {m - t['swing_mv']:+.2f} mV ({(m / t['swing_mv'] - 1) * 100:+.1f} %) | "
                     f"{t['gain']:.4f}, {t['cal_cycles']:.1f} |\n")
+        inside = [(abs(m - t["swing_mv"]), t["swing_mv"]) for _, _, t, m in rows
+                  if t["swing_mv"] <= 300]
+        beyond = [(abs(m - t["swing_mv"]), t["swing_mv"]) for _, _, t, m in rows
+                  if t["swing_mv"] > 300]
+        f.write("\n")
+        if inside:
+            d, _ = max(inside)
+            f.write(f"Within the 300 mV full scale the model's swing is within {d:.2f} mV of the "
+                    "transistors'. ")
+        if beyond:
+            d, sw = max(beyond)
+            f.write(f"Beyond it ({sw:.0f} mV of swing) it differs by {d:.2f} mV, and OUT "
+                    "leaves its 0.9-2.1 V range there. ")
+        f.write("The model's pixel is linear in charge, with the conversion gain and transfer "
+                "share that the pixel bench gives at ~280 mV of swing.\n")
     for tclk, iph, t, m in rows:
         print(f"pixel check: {tclk} {iph}: transistors {t['swing_mv']:.2f} mV, model {m:.2f} mV")
     return 0

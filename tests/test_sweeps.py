@@ -133,3 +133,31 @@ def test_ptc_takes_the_no_light_drop_out():
     rows, k, _, _ = ptc.ptc(lv)
     assert rows[-1][1] == pytest.approx(100e-6 * 10000, rel=0.01)
     assert k == pytest.approx(100e-6, rel=0.05)
+
+
+import pixel_check  # noqa: E402
+
+
+def test_pixel_check_reads_the_column_run(tmp_path):
+    d = tmp_path / "tt_iph_150p_tclk_125n"
+    d.mkdir()
+    (d / "run.log").write_text("swing_mv = 1.1897e+02\ngain = 3.9922\ncal_cycles = 111.21\n")
+    t = pixel_check.transistor_swing(str(tmp_path), "150p", "125n")
+    assert t == {"swing_mv": 118.97, "gain": 3.9922, "cal_cycles": 111.21}
+    assert pixel_check.value("150p") == pytest.approx(1.5e-10)
+    assert pixel_check.value("125n") == pytest.approx(1.25e-7)
+
+
+def test_pixel_check_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(channel.SweepError):
+        pixel_check.transistor_swing(str(tmp_path), "150p", "125n")
+    d = tmp_path / "tt_iph_150p_tclk_125n"
+    d.mkdir()
+    (d / "run.log").write_text("swing_mv = 1.1x\ngain = 3.9922\ncal_cycles = 111.21\n")
+    with pytest.raises(channel.SweepError):
+        pixel_check.transistor_swing(str(tmp_path), "150p", "125n")
+    (d / "run.log").write_text("gain = 3.9922\ncal_cycles = 111.21\n")
+    with pytest.raises(channel.SweepError):
+        pixel_check.transistor_swing(str(tmp_path), "150p", "125n")
+    with pytest.raises(channel.SweepError):
+        pixel_check.value("150")

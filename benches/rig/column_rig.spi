@@ -20,7 +20,7 @@
 * starting at pd0.
 .param t_rel=11.025u t_start1=24u t_startw=300n t_start2=30u dark1=0 dark2=0 iph=0 t_light=29u
 .param t_stop=36u pwr0=0 t_clk=0 pd0=0
-.param cpd=2f t_ramp=1u pwr_seq=0
+.param cpd=2f t_ramp=1u pwr_seq=0 tclk=100n
 
 * supplies
 VDDA  vdda_s 0 PWL(0 {vdd*pwr0} {0.1u+pwr_seq*1u} {vdd*pwr0} {0.1u+pwr_seq*1u+t_ramp} {vdd})
@@ -53,12 +53,14 @@ xbrstn rstn_b  rstn_p  vddd 0 sg13g2_buf_1
 xbstrt start_b start_p vddd 0 sg13g2_buf_1
 xbdark dark_b  dark_p  vddd 0 sg13g2_buf_1
 
-* CLK straight into the controller's bridge: through the kit buffer its analog edges took ~60
-* timepoints a cycle, ~0.6 CPU-s a cycle, two thirds of the whole-column benches' time
-VCLK  clk_s 0 PULSE(0 {vddd} {t_clk+50n} 1n 1n 49n 100n)
+* CLK straight into the controller's bridge, through 50 Ohm: through the kit buffer its analog
+* edges took ~60 timepoints a cycle, ~0.6 CPU-s a cycle, two thirds of the whole-column benches'
+* time. Period tclk (100 ns, 10 MHz)
+VCLK  clk_s 0 PULSE(0 {vddd} {t_clk+50n} 1n 1n {tclk/2-1n} {tclk})
+RCLK  clk_s clk_p 50
 
 * controller (d_cosim, Icarus): din = {CMP, DARK, START, RST_N, CLK}
-abin [cmp_a dark_b start_b rstn_b clk_s] [cmp_d dark_d start_d rstn_d clk_d] bridge_in
+abin [cmp_a dark_b start_b rstn_b clk_p] [cmp_d dark_d start_d rstn_d clk_d] bridge_in
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n)
 actrl [cmp_d dark_d start_d rstn_d clk_d]
 + [code5 code4 code3 code2 code1 code0 valid cal_sat cal_done latch sel rstb tx h
