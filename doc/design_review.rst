@@ -143,16 +143,20 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - CI costs 9.2 CPU-hours
      - S
      - a 2-core CI machine takes 4.6 h against 120 minutes
-     - offset and calsign from a stated state (uic, 5 us supply ramp, clock-free bias settle to 14 us); samples from events; dark frames back to back without integration; xtrtol 7; `save`; latch bench 1 ns largest step
+     - offset and calsign from a stated state (uic, VDDD then VDDA ramping, clock-free bias settle to 14 us); samples from events; dark frames back to back without integration; xtrtol 7; `save`; latch bench 1 ns largest step; CLK into the controller's bridge, its bench-side kit buffer static (it set the whole column's time step on every clock edge)
      - CI run: ``make citime`` (README, CI time)
-     - ceiling met: 2.96 CPU-h; the per-bench targets of the offset, column and calsign benches missed (pending, ci_time)
+     - closed: 1.83 CPU-h in the CI run of fbf9eaa (offset 3,798, calsign 473, column 438 CPU-s: every per-bench target met)
    * - RL-4
      - a no-light frame is not dark at the column
      - M
      - FD at VDDA + 0.116 V after the frame's reset pulse (ss_hot)
-     - the dark level is stated per corner; the model carries it (not built yet)
-     - ``column``: no-light level
-     - open (model)
+     - the dark level is stated per corner; the model carries a light frame's no-light drop
+       (fd_drop_v) from the pixel bench at each corner
+     - ``model``: fd_drop_mv 7.2-9.0 mV over the four corners (CI run of fbf9eaa); ``column``:
+       no-light level
+     - partly: the model carries the pixel bench's drop; the column bench's own light frame
+       without light moves 15.7 mV at tt (its bench photodiode is an ideal 2 fF, the pixel
+       bench's a cap_cmim), which the model does not take
    * - RL-5
      - loop, settle and noise benches used a 0.4 pF stand-in for latch_pre
      - M
@@ -167,7 +171,7 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
      - 48 runs x 195 cycles x 1.59 CPU-s is 3.9 CPU-h
      - ceiling 3 CPU-h, aim 2; mismatch benches from a settled state; per-bench table
      - as RL-3
-     - ceiling met: 2.96 CPU-h; the per-bench targets of the offset, column and calsign benches missed (pending, ci_time)
+     - closed: 1.83 CPU-h with the model, logic, flow and four faults (CI run of fbf9eaa; README, CI time)
    * - RV-2
      - RST_N timed from VDDA at 90 % on a rising supply
      - S
@@ -183,7 +187,7 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
        0.7u for 7u (tests/faults/bias_cascode_starved.patch) starves the OTA's cascodes; caught
        by ota_gain, whose reference is the locked 60 dB, not the model's own runs; the model's
        gain moves with it (3.991 to 3.947 at tt, model bench on a patched copy)
-     - fault ``bias_cascode_starved`` (fails = spec:ota_gain) in the CI run: RV3_RUN
+     - fault ``bias_cascode_starved`` (fails = spec:ota_gain) in the CI run: caught: ota_gain 51.3-51.4 dB at the four corners against 60 (CI run of fbf9eaa: faults 3 of 3 caught)
      - closed
    * - RV-4
      - model agreement decided by the noise seed
@@ -193,7 +197,7 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
        runs gave it (benches/model.py); the model's noise is checked apart, its output rms over
        1,000 seeded dark CDS cycles against the gain times the noise bench's input-referred
        estimate (own row model_noise, 0.9-1.1)
-     - ``model`` at every corner: model_agreement, model_noise: RV4_RUN
+     - ``model`` at every corner: model_agreement, model_noise: model_agreement 0.0053-0.0211 % FS, model_noise 0.989 at every corner (CI run of fbf9eaa)
      - closed
    * - RV-5
      - no tests of the new measurement code
@@ -205,7 +209,7 @@ build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]). Corners are tt / ss_hot / ss
        orders, missing, empty and garbled reports), tests/test_logic_run.py (the logic counts),
        tests/test_sweeps.py, tests/test_datasheet.py, tests/test_ci_time.py, test_inl_fit.py,
        test_offset_stats.py
-     - ``make unit`` in the CI run: RV5_RUN
+     - ``make unit`` in the CI run: 184 tests passed (CI run of fbf9eaa)
      - closed
    * - RV-6
      - the plan still moved the half cell in the search

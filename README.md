@@ -30,7 +30,9 @@ the controller (rtl/col_ctrl.sv) runs beside the transistors through ngspice's d
 
 Figures from the CI run of this revision (`make test`: `signoff run` on signoff/colreadout.toml
 and signoff/core.toml; each run's deck and log are in build/signoff/CONFIG/spec/BENCH/CORNER, or
-CORNER_sample_N). "core extracted": the bench simulates cds_ota and cds_caps from their drawn,
+CORNER_sample_N); the CI run of revision fbf9eaa, whose later changes are documentation.
+The datasheet (doc/datasheet.md) gives every figure at every corner with its source, the pins
+and the timing. "core extracted": the bench simulates cds_ota and cds_caps from their drawn,
 C-extracted layout (layout/core.py) and every other cell from its schematic; "schematic": the
 bench holds no core cell. "met" or "missed" against the locked limit at every corner. `signoff/core.toml` ends SIGNOFF PASS; `signoff/colreadout.toml` ends SIGNOFF OPEN, every
 open item being in `signoff/pending`.
@@ -49,7 +51,9 @@ open item being in `signoff/pending`.
 | VDDA current, whole column, uA | <= 270 (tt) | 113.2 | - | - | - | core extracted | met |
 | CDS gain, light against dark frame, V/V | 3.94-4.06 tt, 3.88-4.12 | 3.992 | 3.991 | 3.991 | 3.992 | core extracted | met |
 | bias start-up from zero current (and a slow ramp), us | <= 10 | 0.67 | 0.76 | 0.76 | 0.58 | schematic | met |
-| model, logic, flow rows | - | not built | | | | - | pending |
+| model against transistors, slow ramp, % FS | <= 0.5 | 0.0062 | 0.0053 | 0.0063 | 0.0211 | model vs core extracted | met |
+| logic bench failures / outputs unknown after reset (Icarus) | 0 / 0 | 0 / 0 | - | - | - | logic | met |
+| routed flow: violations; worst setup / hold slack, ns (slow and fast, 5 % derate) | 0; >= 0 | 0; 78.5 / 0.19 | - | - | - | OpenROAD | met |
 
 The project's own rows (same runs): level shifter at VDDA 3.6 V / VDDD 1.08 V flips in 1.25 /
 1.64 / 1.46 / 0.99 ns (limit 10); latch decision 16.4 / 18.7 / 17.8 / 14.8 ns (limit 20); the
@@ -57,8 +61,8 @@ StrongARM's kick at OUT 0.14 / 0.36 / 0.07 / 0.24 mV (limit 0.4); pixel faint-to
 response 0.992 / 0.991 / 0.995 / 0.988 (0.97-1.03); light-frame column swing 278 / 272 / 275 /
 279 mV (250-300, with a light level per supply stated in benches/column.sp); the column's drift
 over the search 0.001 / 0.001 / 0.001 / 0.000 mV (limit 0.1); sink margin 1.16 / 0.79 / 0.89 /
-1.51 V; calibration from a forced -12 / +12 mV residual ends at +0.01 / +0.77 mV tt, +0.40 /
-+0.30 ss_hot, +0.44 / +0.35 ss_cold, +0.67 / +0.34 ff_cold (limit +-2); offset repeat between
+1.51 V; calibration from a forced -12 / +12 mV residual ends at +0.01 / +0.76 mV tt, +0.40 /
++0.31 ss_hot, +0.44 / +0.35 ss_cold, +0.68 / +0.34 ff_cold (limit +-2); offset repeat between
 two dark frames within 0.0003 mV (limit 0.2); comparator (latch_pre + StrongARM) offset sigma
 0.80 mV over 12 samples at tt (limit 1; see `signoff/pending`, latch_bench); StrongARM alone 1.81
 mV (limit 1: missed). The drawn core alone (signoff/core.toml, extracted): OTA gain 70.3 / 69.3 /
@@ -118,32 +122,43 @@ skips the integration. Power-up: doc/power-up.md.
 
 CI (`.ci/run`) runs `make test`: the own tests and rule checks (seconds), then `signoff run` on
 signoff/colreadout.toml and signoff/core.toml, whose runs go in parallel on the machine's cores,
-then `make citime` (tools/ci_time.py: seconds per bench, from each ngspice run's folder), then
+then `make citime` (tools/ci_time.py: seconds per bench, from each run's folder), then
 the pending list. `/usr/bin/time` around `make test` gives the whole CPU time.
 
-The CI run of this revision, on 8 cores: 1,430 s (23.8 min) wall, 10,627 (+42 of system) CPU-s of user time (2.96
-CPU-hours; ceiling 3, aim 2). On a 2-core machine that is about 89 minutes against CI's 120.
-The tt column bench (237 clocked cycles after a 10 us clock-free power-up wait) took 196 s:
-0.83 CPU-s a simulated clock cycle (1.33 as first landed).
+The CI run of revision fbf9eaa (a clean clone, `bash .ci/run` with an empty HOME), on 8 cores:
+972 s (16.2 min) wall, 6,532 (+50 of system) CPU-s of user time (1.83 CPU-hours; ceiling 3,
+aim 2). On a 2-core machine that is about 55 minutes against CI's 120. The tt column bench
+(237 clocked cycles after a 10 us clock-free power-up wait) took 81 s here (0.34 CPU-s a
+simulated clock cycle; 0.83 in the CI run before CLK went straight into its bridge, 1.33 as
+first landed).
 
 | bench | runs | seconds, all runs | target (CI budget) |
 |---|---|---|---|
-| offset (12 samples x 4 corners, 189 clocked cycles each) | 48 | 7,590 | <= 4,400 (missed) |
-| calsign (2 residuals x 4 corners) | 8 | 920 | <= 500 (missed) |
-| column (4 corners, from power-up) | 4 | 847 | <= 800 (missed) |
-| latch (12 samples at tt, nominal at 4 corners) | 16 | 472 | <= 800 |
-| planted start-up fault (startup at 4 corners) | 4 | 240 | |
-| startup | 4 | 231 | |
-| latch_kick | 4 | 189 | |
-| noise, settle, pixel, inl, loop, lvl_shift, ota | 4 each | 164 in all | |
-| core.toml: ota, caps_ratio (its DRC, LVS and extraction: ~10 s more) | 4 each | 8 | |
-| startup, faults, small benches, extracted core together | | 832 | <= 1,500 |
-| all ngspice runs | 124 | 10,662 (2.96 CPU-h) | <= 10,800 |
+| offset (12 samples x 4 corners, 189 clocked cycles each) | 48 | 3,798 | <= 4,400 |
+| latch (12 samples at tt, nominal at 4 corners) | 16 | 573 | <= 800 |
+| calsign (2 residuals x 4 corners) | 8 | 473 | <= 500 |
+| column (4 corners, from power-up) | 4 | 438 | <= 800 |
+| startup | 4 | 274 | |
+| planted start-up fault (startup at 4 corners) | 4 | 259 | |
+| latch_kick | 4 | 219 | |
+| noise, settle, pixel, inl, loop, lvl_shift, ota | 4 each | 184 in all | |
+| core.toml: ota, caps_ratio (its DRC, LVS and extraction: ~10 s more) | 4 each | 9 | |
+| startup, faults, small benches, extracted core together | | 945 | <= 1,500 |
+| model (block runs, the agreement ramp, the model in Icarus; 4 corners) | 4 | 185 | |
+| flow (col_ctrl through OpenROAD, timing at slow and fast; 2 threads) | 1 | 123 (wall) | |
+| logic (logic bench and reset test in Icarus) | 1 | 1 | |
+| planted cascode and SAR faults (ota at 4 corners; logic) | 5 | 9 | |
+| model, flow, logic and their faults together | | 318 | <= 2,800 |
+| all runs | 135 | 6,544 (1.82 CPU-h) | <= 10,800 |
 
-Seconds per run are its wall time with one ngspice thread a run and no more runs than cores.
-The offset bench is over its target: reltol 1e-3 halves it but stopped 4 runs in ~100
-mid-search, and a failed run fails CI (doc/design-notes.md, CI cost). Long sweeps are make
-targets outside CI: `make crossings` (doc/crossings.md), `make offset100` (doc/offset100.md).
+Seconds per run are its wall time with one ngspice thread a run and no more runs than cores (the
+flow runs on two threads: its CPU time is ~120 CPU-s for 98 s of wall, doc/flow.md). What cut
+the whole-column benches by more than half was CLK's bench-side kit buffer: its edges set the
+time step of the whole column on every clock edge; CLK now goes into the controller's bridge
+through 50 Ohm, the buffer stays in the netlist, static, so that every mismatch sample keeps its
+draw (doc/design-notes.md, CI cost). Long sweeps are make targets outside CI: `make crossings`
+(doc/crossings.md), `make offset100` (doc/offset100.md), `make ptc`, `make fpn`,
+`make linearity` (doc/ptc.md, fpn.md, linearity.md).
 
 ## Layout of the repository
 
