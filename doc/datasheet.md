@@ -174,6 +174,12 @@ Figures from the CI run of revision fbf9eaa (make test). Columns are the locked 
 | caps_ratio | caps_ratio.ratio | >= 3.992, <= 4.008 | ratio | 3.996 | 3.997 | 3.997 | 3.996 | extracted layout (core alone) |
 <!-- end of figures -->
 
+The logic and flow rows stand in the tt column: the logic runs in Icarus, where no analog corner
+bears on it, and each flow figure is the worse of the flow's own slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5 % derate. "transistors, core extracted": cds_ota and
+cds_caps from their drawn, C-extracted layout, every other cell from its schematic with
+estimated wire loads; "extracted layout (core alone)": signoff/core.toml on the drawn cells.
+
 ## The model
 
 model/col_model.sv is a real-number model of one channel (doc/model.md): pixel conversion, CDS
