@@ -229,7 +229,7 @@ behind them (each figure with the bench and corner that made it). All figures ar
 - The first fixed-pattern record compared a noisy model with silent transistors: with the read
   noise on in the calibration's decisions the model's columns spread over -1.38..+1.74 mV
   against the offset bench's -0.51..+0.65 mV. Both are right: a part's calibration decides on
-  noisy residuals. Fix: two passes over the same columns, read noise off (0.486 mV, as the
+  noisy residuals. Fix: two passes over the same columns, read noise off (0.487 mV, against the
   transistors' 0.486 mV) and on (0.528 mV) (doc/fpn.md).
 
 ## CI cost (RL-3): measured rates and the levers
