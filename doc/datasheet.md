@@ -76,7 +76,7 @@ One cycle is 100 ns at 10 MHz. Counts from the clock edge that sees RST_N's rele
 | phase A settle | 15 | at mid code 32, half cell at VTRIML |
 | SAR, 6 bits | 6 x 10 | trial bit 1, settle 7, latch clock 1, decide 1 (keep the bit when CMP = 1: OUT above VOUT0) |
 | hold | 2 | CAL_DONE rises (CAL_SAT with it when the code is 0 or 63) |
-| total | 111 | CAL_DONE 111.3 cycles after the release (`column` bench, every corner) |
+| total | 111 | CAL_DONE 111.3 cycles after the release (`column` bench, every corner, CI run of fbf9eaa) |
 
 | trim | value |
 |---|---|
@@ -96,7 +96,7 @@ while VALID is high.
 | step | you do | the column does |
 |---|---|---|
 | 1 | ramp VDDA and VDDD in either order, RST_N held low | col_bias starts by itself; level-shifter outputs are undefined until VDDD passes ~0.5 V |
-| 2 | wait until both supplies have stopped rising | bias started 0.58-0.76 us after current can flow (`startup` bench, every corner) |
+| 2 | wait until both supplies have stopped rising | bias started 0.58-0.76 us after current can flow (`startup` bench, every corner, CI run of fbf9eaa) |
 | 3 | release RST_N at least 10 us after step 2 ends | the controller synchronises RST_N and waits 20 cycles |
 | 4 | keep CLK running | phase R, the search; CAL_DONE 111 cycles after the release |
 | 5 | raise START (DARK with it for a dark frame) | frames; START before CAL_DONE is ignored |
