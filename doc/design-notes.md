@@ -232,6 +232,19 @@ behind them (each figure with the bench and corner that made it). All figures ar
   noisy residuals. Fix: two passes over the same columns, read noise off (0.487 mV, against the
   transistors' 0.486 mV) and on (0.528 mV) (doc/fpn.md).
 
+## Controller: its flow and its own benches (doc/flow.md, doc/model.md)
+
+- The clock-tree root drove 16 leaf buffers against the Liberty fanout limit of 8 at both
+  corners, with routed DRC at 0: with CTS_BUF_DISTANCE = 100 the tree put no buffer in its trunk.
+  Fix: CTS_BUF_DISTANCE = 50 (21 clock buffers, fanout 8 at most; doc/flow.md, attempt 1).
+- The flow's and the logic bench's figures printed as `flow.violations = N` and
+  `logic.failures = N` were not read (signoff prefixes the bench's name). Fix: `violations = N`,
+  `failures = N`, `reset_unknown = N`; both logic rows read one command bench, `logic`.
+- The logic bench passed with seed 1 and failed 1-3 checks with most of seeds 2-40: checks next to
+  a code boundary compared with the noiseless code, while the model's read noise (0.38 of a
+  code) moves it. Fix: those checks take the code for the residual plus that search's own noise
+  draw, read from the model; seeds 1-100 pass (doc/model.md).
+
 ## CI cost (RL-3): measured rates and the levers
 
 CPU seconds are user time of one ngspice thread on this machine (`/usr/bin/time`, with
