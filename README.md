@@ -125,31 +125,31 @@ signoff/colreadout.toml and signoff/core.toml, whose runs go in parallel on the 
 then `make citime` (tools/ci_time.py: seconds per bench, from each run's folder), then
 the pending list. `/usr/bin/time` around `make test` gives the whole CPU time.
 
-The CI run of revision fbf9eaa (a clean clone, `bash .ci/run` with an empty HOME), on 8 cores:
-972 s (16.2 min) wall, 6,532 (+50 of system) CPU-s of user time (1.83 CPU-hours; ceiling 3,
-aim 2). On a 2-core machine that is about 55 minutes against CI's 120. The tt column bench
-(237 clocked cycles after a 10 us clock-free power-up wait) took 81 s here (0.34 CPU-s a
-simulated clock cycle; 0.83 in the CI run before CLK went straight into its bridge, 1.33 as
-first landed).
+The CI run of revision 7e3f941 (a clean clone, `bash .ci/run`), on 8 cores: 852 s (14.2 min)
+wall, 5,812 (+44 of system) CPU-s of user time (1.63 CPU-hours; ceiling 3, aim 2). On a 2-core
+machine that is about 49 minutes against CI's 120. Its figures equal those of the CI run of
+fbf9eaa that the Results and the datasheet quote (values.csv identical; the revisions between
+change documentation only). The whole-column benches cost 0.3-0.4 CPU-s a simulated clock cycle
+(0.83 before CLK went straight into its bridge, 1.33 as first landed).
 
 | bench | runs | seconds, all runs | target (CI budget) |
 |---|---|---|---|
-| offset (12 samples x 4 corners, 189 clocked cycles each) | 48 | 3,798 | <= 4,400 |
-| latch (12 samples at tt, nominal at 4 corners) | 16 | 573 | <= 800 |
-| calsign (2 residuals x 4 corners) | 8 | 473 | <= 500 |
-| column (4 corners, from power-up) | 4 | 438 | <= 800 |
-| startup | 4 | 274 | |
-| planted start-up fault (startup at 4 corners) | 4 | 259 | |
-| latch_kick | 4 | 219 | |
-| noise, settle, pixel, inl, loop, lvl_shift, ota | 4 each | 184 in all | |
-| core.toml: ota, caps_ratio (its DRC, LVS and extraction: ~10 s more) | 4 each | 9 | |
-| startup, faults, small benches, extracted core together | | 945 | <= 1,500 |
-| model (block runs, the agreement ramp, the model in Icarus; 4 corners) | 4 | 185 | |
-| flow (col_ctrl through OpenROAD, timing at slow and fast; 2 threads) | 1 | 123 (wall) | |
+| offset (12 samples x 4 corners, 189 clocked cycles each) | 48 | 3,340 | <= 4,400 |
+| latch (12 samples at tt, nominal at 4 corners) | 16 | 507 | <= 800 |
+| calsign (2 residuals x 4 corners) | 8 | 415 | <= 500 |
+| column (4 corners, from power-up) | 4 | 412 | <= 800 |
+| startup | 4 | 264 | |
+| planted start-up fault (startup at 4 corners) | 4 | 222 | |
+| latch_kick | 4 | 199 | |
+| noise, settle, pixel, inl, loop, lvl_shift, ota | 4 each | 178 in all | |
+| core.toml: ota, caps_ratio (its DRC, LVS and extraction: ~10 s more) | 4 each | 7 | |
+| startup, faults, small benches, extracted core together | | 870 | <= 1,500 |
+| model (block runs, the agreement ramp, the model in Icarus; 4 corners) | 4 | 160 | |
+| flow (col_ctrl through OpenROAD, timing at slow and fast; 2 threads) | 1 | 113 (wall) | |
 | logic (logic bench and reset test in Icarus) | 1 | 1 | |
-| planted cascode and SAR faults (ota at 4 corners; logic) | 5 | 9 | |
-| model, flow, logic and their faults together | | 318 | <= 2,800 |
-| all runs | 135 | 6,544 (1.82 CPU-h) | <= 10,800 |
+| planted cascode and SAR faults (ota at 4 corners; logic) | 5 | 8 | |
+| model, flow, logic and their faults together | | 282 | <= 2,800 |
+| all runs | 135 | 5,824 (1.62 CPU-h) | <= 10,800 |
 
 Seconds per run are its wall time with one ngspice thread a run and no more runs than cores (the
 flow runs on two threads: its CPU time is ~120 CPU-s for 98 s of wall, doc/flow.md). What cut
