@@ -28,7 +28,7 @@ all: rtl layout
 
 include rtl/rtl.mk
 
-rtl: build/col_ctrl.vvp
+rtl: build/col_ctrl.vvp build/col_ctrl_settled.vvp
 
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -26,6 +26,8 @@ column: the whole column from power-up, controller through d_cosim: calibration,
 *   code, sat   the held trim code and CAL_SAT (1: the search ended at code 0 or 63)
 .include ../cells/column.spice
 .include rig/column_rig.spi
+* controller build: the product controller
+.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/col_ctrl.vvp"]
 .param t_ramp=1u
 * event times from the end of the supply ramp (t_ramp + 0.1 us; make crossings sets t_ramp=1m)
 .param t_up={t_ramp+0.1u}

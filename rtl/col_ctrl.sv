@@ -32,7 +32,8 @@
 `timescale 1ns/1ps
 
 module col_ctrl #(
-    parameter int INT_CYCLES = 20            // integration time in clock cycles (>= 1)
+    parameter int INT_CYCLES = 20,           // integration time in clock cycles (>= 1)
+    parameter int N_WAIT     = 20            // bias and OTA up before phase R (DR-5; >= 1)
 ) (
     input  logic       CLK,
     input  logic       RST_N,                 // asynchronous, active low
@@ -55,7 +56,6 @@ module col_ctrl #(
 );
 
     // ---- cycle counts ----
-    localparam int N_WAIT    = 20;            // bias and OTA up before phase R (DR-5)
     localparam int N_PHASE_R = 10;            // auto-zero
     localparam int N_SWITCH  = 3;             // S1 open, S2 open + plates, S3 closed
     localparam int N_SETTLE  = 15;            // phase A settle (calibration and frame)

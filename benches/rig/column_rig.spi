@@ -65,7 +65,7 @@ abin [cmp_a dark_b start_b rstn_b clk_p] [cmp_d dark_d start_d rstn_d clk_d] bri
 actrl [cmp_d dark_d start_d rstn_d clk_d]
 + [code5 code4 code3 code2 code1 code0 valid cal_sat cal_done latch sel rstb tx h
 +  d5 d4 d3 d2 d1 d0 s3 s2 s1] ctrl_model
-.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/col_ctrl.vvp"]
+* ctrl_model: the including deck names the controller build (.model ctrl_model d_cosim ...)
 about [s1 s2 s3 d0 d1 d2 d3 d4 d5 h tx rstb sel latch]
 + [s1_l s2_l s3_l d0_l d1_l d2_l d3_l d4_l d5_l h_l tx_l rstb_l sel_l latch_l] bridge_out
 * observation only: flags and the held code, at VDDD levels
