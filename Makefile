@@ -6,8 +6,8 @@
 #   make layout-png      doc/layout.png from the drawn core (layout/plot.py)
 #   make column          the main job: the whole column at tt, printing the frame's figures
 #   make sim BENCH=x CORNER=tt   one bench at one corner (signoff sim)
-#   make crossings       block benches at the crossings, then the column at WORST, also with a
-#                        1 ms supply ramp (outside CI)
+#   make crossings       block benches and the column at the crossings, then the column at WORST
+#                        with a 1 ms supply ramp (outside CI)
 #   make offset100       100 mismatch samples of the offset bench at ff_cold (outside CI)
 #   make model           the channel model's harnesses (Icarus); make logic: the controller's
 #                        own bench and reset test around it
@@ -72,13 +72,13 @@ clean:
 
 # ---- long runs outside CI (results recorded in doc/)
 XCORNERS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
-XBENCHES := pixel startup ota loop settle noise lvl_shift latch_kick latch
+XBENCHES := pixel startup startup_ramp ota loop settle noise lvl_shift latch_kick latch
 WORST ?= ff_hot_lv
 JOBS ?= 4
 
 crossings: all
 	signoff sim crossings/crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 -j $(JOBS) --out build/crossings/blocks
-	signoff sim crossings/crossings.toml column --corner $(WORST) --out build/crossings/column
+	signoff sim crossings/crossings.toml column --corner $(XCORNERS) -j $(JOBS) --out build/crossings/column
 	signoff sim crossings/crossings.toml column --corner $(WORST) --at t_ramp=1m --out build/crossings/column_ramp
 	cat build/crossings/blocks/spec/table.md build/crossings/column/spec/table.md build/crossings/column_ramp/spec/table.md
 
