@@ -5,11 +5,16 @@ column: the whole column from power-up, controller through d_cosim: calibration,
 * choice that saves ~100 of them). Calibration
 * runs, then two frames back to back (START held from before CAL_DONE into the second frame): a
 * frame without light (dark frame) and a frame with a photocurrent for a 250-300 mV column swing
-* (light frame). Light level per corner (a stimulus choice): one photocurrent gives 250.5 to
-* 306.1 mV of swing over the corners (the pixel's conversion gain and the column's pull-down
-* move with process and supply), so IPH is 440 pA at 3.3 V (tt), 480 pA at 3.0 V (ss_hot,
-* ss_cold), 395 pA at 3.6 V (ff_cold), on from 28.0 us (between the dark frame's transfer and
-* the light frame's shutter).
+* (light frame), on from 28.0 us (between the dark frame's transfer and the light frame's
+* shutter). Light level (a stimulus the bench computes from the pixel's conversion at the
+* corner, which moves with process, supply and temperature, and ss_hot and ff_hot share the
+* last two): a replica pixel on its own supply, column line, sink and bias reads one light frame
+* of IPHR = iph_r at the controller's frame timing during the power-up wait; the deck stops after
+* it, sets IPH = iph_r x swing_target / (replica's swing) and resumes. Printed: rep_col_dark_v,
+* rep_swing_mv, rep_conv_uv_per_e (swing over iph_r x integration time / q) and iph_pa. A value
+* of iph given to the bench (make ptc: --at iph=...) is used as it is.
+* Stated start: every supply ramps from 0 V and the run starts with uic (every node at 0 V, PD
+* at pd0): the operating point at t = 0 fell back to a transient one at tt and ff_cold.
 * Every sample is taken from the frame's own events, never by an edge count from t = 0 (RL-1):
 * CAL_DONE's rise; the dark frame's reset sample at S1's first opening after it, its signal
 * sample at the first VALID after it; the light frame's at S1's first opening and VALID after
@@ -36,18 +41,88 @@ column: the whole column from power-up, controller through d_cosim: calibration,
 .param t_start2={t_rel+28.875u*ks} t_light={t_rel+16.875u*ks} t_stop={t_rel+22.675u*ks}
 .csparam t_end={t_stop}
 .csparam tclk_s={tclk}
-.param iph={ternary_fcn(vdd < 3.15, 480p, ternary_fcn(vdd > 3.45, 395p, 440p))}
+* light level: iph = 0 (the rig's default) takes it from the replica
+.param iph_r=440p swing_target=275m
+* replica frame (times scale with the clock as the controller's): pre-shutter at tr_p (TX with
+* RST on, as the dark frame's shutter), light from 0.25 us before its shutter at tr_a, shutter
+* 0.2 us, RST off for the integration (2 us), RST pulse 0.2 us, reset sample 1.0 us after its
+* release (S1's opening), TX 0.3-0.5 us after it, signal sample 1.5 us after TX falls (VALID)
+.param tr_p={t_up+0.3u} tr_a={tr_p+3.0u*ks}
+.csparam t_rstop={tr_a+5.45u*ks}
+.csparam t_rrs={tr_a+3.4u*ks}
+.csparam t_rsg={tr_a+5.4u*ks}
+.csparam t_lit={t_light}
+.csparam iph_set={iph}
+.csparam iph_rep={iph_r}
+.csparam swing_tgt={swing_target}
+.csparam t_rint={3.5u*ks}
 * XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes). No KLU here: its
 * operating point at t = 0 needs gmin stepping and leaves the floating nodes elsewhere (tt: code
 * 34 against 33, no-light swing 15.76 against 13.18 mV; doc/design-notes.md, CI cost)
 .option xtrtol=7
 
+* ---- light-level replica (stimulus, isolated from the column under test) ----
+VDDR vddr_s 0 PWL(0 0 0.1u 0 {t_up} {vdd})
+RDDR vddr_s vddr 1
+VRDR vrdr_s 0 PWL(0 0 0.1u 0 {t_up} {vrst_drain})
+RRDR vrdr_s vrdr 1k
+XCRDR vrdr 0 cap_cmim w=81.6u l=81.6u
+XBR vddr 0 vbnr vbncr vbpr vbpcr col_bias
+XPR vddr vrdr pdr txr rstbr selr colr 0 pixel
+XSR colr vbnr vbncr 0 col_sink
+* its column line and the CDS input capacitor
+CCOLR colr 0 2p
+CINR colr 0 1p
+* controls 0..VDDA, 2 ns edges, through 1 kOhm
+VTXR txr_s 0 PWL(0 0 {tr_p} 0 {tr_p+2n} {vdd} {tr_p+0.2u*ks} {vdd} {tr_p+0.2u*ks+2n} 0
++ {tr_a} 0 {tr_a+2n} {vdd} {tr_a+0.2u*ks} {vdd} {tr_a+0.2u*ks+2n} 0
++ {tr_a+3.7u*ks} 0 {tr_a+3.7u*ks+2n} {vdd} {tr_a+3.9u*ks} {vdd} {tr_a+3.9u*ks+2n} 0)
+RTXR txr_s txr 1k
+VRSR rstbr_s 0 PWL(0 0 {tr_a+0.2u*ks} 0 {tr_a+0.2u*ks+2n} {vdd} {tr_a+2.2u*ks} {vdd}
++ {tr_a+2.2u*ks+2n} 0 {tr_a+2.4u*ks} 0 {tr_a+2.4u*ks+2n} {vdd})
+RRSR rstbr_s rstbr 1k
+VSLR selr_s 0 PWL(0 0 {t_up} 0 {t_up+2n} {vdd})
+RSLR selr_s selr 1k
+* its photodiode: as the column's (CPD, from pd0), light from 0.25 us before the shutter to
+* 0.1 us after the transfer
+CPDR pdr 0 {cpd}
+.ic v(pdr)={pd0}
+IPHR pdr 0 PWL(0 0 {tr_a-0.25u*ks} 0 {tr_a-0.25u*ks+1n} {iph_r} {tr_a+4.0u*ks} {iph_r}
++ {tr_a+4.0u*ks+1n} 0)
+
 .control
 set num_threads=1
 
-save v(rstn_p) v(cal_done_a) v(valid_a) v(cal_sat_a) v(xcol.s1) v(xcol.latch_clk) v(col) v(out) v(vout0)
+save v(colr) v(rstn_p) v(cal_done_a) v(valid_a) v(cal_sat_a) v(xcol.s1) v(xcol.latch_clk) v(col) v(out) v(vout0)
 + v(xcol.vbn) i(vdda) v(code0_a) v(code1_a) v(code2_a) v(code3_a) v(code4_a) v(code5_a)
-tran 10n $&t_end
+* ---- the replica's frame, then the light level ----
+stop when time = $&t_rstop
+tran 10n $&t_end uic
+let rep_rst = -1
+let rep_sig = -1
+meas tran rep_rst find v(colr) at=$&t_rrs
+meas tran rep_sig find v(colr) at=$&t_rsg
+let rep_sw = rep_rst - rep_sig
+let iph_use = iph_set
+if iph_set <= 0
+  let iph_use = 0
+  if rep_sw > 0.1 and rep_sw < 0.6
+    let iph_use = iph_rep*swing_tgt/rep_sw
+  else
+    echo "ERROR: the replica's swing $&rep_sw V is out of 0.1-0.6 V: no light level"
+  end
+  let tl1 = t_lit + 1n
+  alter @iph[pwl] = [ 0 0 $&t_lit 0 $&tl1 $&iph_use ]
+end
+let rep_col_dark_v = rep_rst
+let rep_swing_mv = rep_sw*1e3
+let rep_conv_uv_per_e = rep_sw/(iph_rep*t_rint/1.602e-19)*1e6
+let iph_pa = iph_use*1e12
+print rep_col_dark_v
+print rep_swing_mv
+print rep_conv_uv_per_e
+print iph_pa
+resume
 * logic levels are read at 0.5 V, below half of the lowest VDDD (1.08 V); S1 at 1.0 V (VDDA side)
 meas tran t_rel   when v(rstn_p)=0.5 rise=1
 meas tran t_done  when v(cal_done_a)=0.5 rise=1

@@ -47,6 +47,12 @@ Vxm xm 0 0
 Vfm cfbm 0 0
 * column line: pixel (SEL on, RST and TX off) + col_sink + its col_bias, 2 pF line, CDS input caps
 Vddc  vddc 0 {vdd}
+* the pixel's reset drain, VDDA - 0.4 V, through 1 kOhm (noiseless: RST is off, and VRST reaches
+* FD only through its off-state capacitance) with 10 pF on chip
+.param vrst_drain={vdd-0.4}
+Vrdc  vrdcs 0 {vrst_drain}
+Rrdc  vrdcs vrstc 1k noisy=0
+XCrdc vrstc 0 cap_cmim w=81.6u l=81.6u
 XBc   vddc 0 vbnl vbncl vbpl vbpcl col_bias
 Vtxc  txcs 0 0
 Rtxc  txcs txc 1k noisy=0
@@ -55,7 +61,7 @@ Rrsc  rstcs rstbc 1k noisy=0
 Vsec  selcs 0 {vdd}
 Rsec  selcs selc 1k noisy=0
 XCpdc pdc 0 cap_cmim w=1.16u l=1.16u
-XPc   vddc pdc txc rstbc selc colc 0 pixel
+XPc   vddc vrstc pdc txc rstbc selc colc 0 pixel
 Ccolc colc 0 2p
 XSc   colc vbnl vbncl 0 col_sink
 XCPc  colc xcl cfbcl 0 cds_caps
@@ -63,10 +69,9 @@ Vxcl  xcls 0 1.5 ac 1
 Rxcl  xcls xcl 1k noisy=0
 Vfcl  fcls 0 0.9
 Rfcl  fcls cfbcl 1k noisy=0
-* FD at its reset level (VDDA + ~0.045 V after the RST release: benches/pixel.sp fd_v reads
-* VDDA + 0.043..0.046 V at the four corners) through 1 TH (noiseless, open above ~1 Hz);
-* PD below the TX barrier the same way
-Vfdc  fdcs 0 {vdd+0.045}
+* FD at its reset level (VRST + ~0.055 V after the RST release: benches/pixel.sp fd_vrst_mv)
+* through 1 TH (noiseless, open above ~1 Hz); PD below the TX barrier the same way
+Vfdc  fdcs 0 {vrst_drain+0.055}
 Lfdc  fdcs XPc.FD 1T
 Vpdc  pdcs 0 1.0
 Lpdc  pdcs pdc 1T

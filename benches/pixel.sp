@@ -1,7 +1,8 @@
 pixel: FD-to-column response per unit of transferred charge, faint against full light
 * The pixel drives a 2 pF column line loaded by the col_sink (biased by col_bias) and the CDS
 * input capacitor (1 pF to a 1.5 V node through 1 kOhm). TX, RSTB and SEL come from 0..{vdd}
-* sources with 2 ns edges through 1 kOhm.
+* sources with 2 ns edges through 1 kOhm; the reset drain VRST (VDDA - 0.4 V) from a bench source
+* through 1 kOhm with 10 pF of cap_cmim, as the column's references.
 * Photodiode (bench element on PD): a kit MIM capacitor (cap_cmim, ~2.2 fF, near the smallest the
 * kit draws) plus a constant photocurrent IPH out of its node, joined to the pixel's PD port
 * through a 0 V source VQ that meters the charge. A capacitor photodiode is not pinned: it is
@@ -18,9 +19,9 @@ pixel: FD-to-column response per unit of transferred charge, faint against full 
 *   - the dark run's charge over the same window is subtracted (TX's channel charge at turn-off,
 *     and the dark frame's own lag refill, ~300 e-), as is its column swing.
 * Check in each run: the charge from C_tot x dV(PD) + IPH x window agrees with it (qcheck_pct).
-* Sequence (us): SEL on from 0.2; shutter RST 0-3.0 with TX 2.5-2.7 (TX falls at 2.7:
+* Sequence (us): supplies 0.1-1.1, SEL on from 1.2; shutter RST 0-3.0 with TX 2.5-2.7 (TX falls at 2.7:
 * integration starts); RST pulse 20.0-21.0 (at its release the pMOS RST's gate lifts FD above
-* VDDA); reset level of COL sampled at 22.9; TX pulse 23.0-23.2 (two cycles, as the controller's); signal level sampled at 26.0.
+* VRST); reset level of COL sampled at 22.9; TX pulse 23.0-23.2 (two cycles, as the controller's); signal level sampled at 26.0.
 * Runs: dark (IPH = 0), faint (~25 mV of column swing) and full light (~280 mV);
 *   gain_X  = (COL swing - dark swing) / ((Q_X - Q_dark)/q), uV per transferred electron;
 *   ratio   = gain_faint / gain_full: does FD -> SF -> SEL -> COL follow the first mV of signal
@@ -31,12 +32,20 @@ pixel: FD-to-column response per unit of transferred charge, faint against full 
 .include ../cells/col_sink.spice
 .include ../cells/pixel.spice
 .param iph=0
+* reset drain, VDDA - 0.4 V (doc/blocks/pixel-bias.md, reset level)
+.param vrst_drain={vdd-0.4}
 * FD and PD are floating nodes of a few fF carrying tens of aC: the default charge tolerance
 * (chgtol 1e-14 C) lets the timestep skip over the RST and TX edges (RST's release feedthrough
 * differed by 7 mV between runs at ss_cold); 1e-18 C and abstol 1e-15 A make the edges' charge exact
 .option chgtol=1e-18 abstol=1e-15
 
-VDDA VDDA 0 {vdd}
+* stated start: every supply and bench level ramps from 0 V (0.1-1.1 us) and each run starts with
+* uic, every node at 0 V but PD and the charge meter (.ic): a start consistent with the circuit,
+* where the operating point of the bias and the floating PD and QI fell back to a transient one
+VDDA VDDA 0 PWL(0 0 0.1u 0 1.1u {vdd})
+VRS VRSS 0 PWL(0 0 0.1u 0 1.1u {vrst_drain})
+RRS VRSS VRSTD 1k
+XCRS VRSTD 0 cap_cmim w=81.6u l=81.6u
 XB VDDA 0 VBN VBNC VBP VBPC col_bias
 * estimated gate wiring on the bias lines (the rest of the column's loads)
 CBN VBN 0 0.8p
@@ -62,25 +71,28 @@ CQ QI 0 1f
 * controls 0..vdd, 2 ns edges, 1 kOhm source impedance
 VTX TXS 0 PWL(0 0 2.5u 0 2.502u {vdd} 2.7u {vdd} 2.702u 0 23u 0 23.002u {vdd} 23.2u {vdd} 23.202u 0)
 RTX TXS TX 1k
-* RST on from t = 0: FD defined in the op (a floating FD failed it at ss 0 C 3.6 V and left a
+* RST on from t = 0: FD follows VRST up (a floating FD failed the op at ss 0 C 3.6 V and left a
 * ~1 pS leak on PD, FD, QI: doc/design-notes.md, Crossings)
 VRST RSTS 0 PWL(0 0 3u 0 3.002u {vdd} 20u {vdd} 20.002u 0 21u 0 21.002u {vdd})
 RRST RSTS RSTB 1k
-VSEL SELS 0 PWL(0 0 0.2u 0 0.202u {vdd})
+VSEL SELS 0 PWL(0 0 1.2u 0 1.202u {vdd})
 RSEL SELS SEL 1k
 
-XP VDDA PD TX RSTB SEL COL 0 pixel
+XP VDDA VRSTD PD TX RSTB SEL COL 0 pixel
 * column line 2 pF and the sink
 CCOL COL 0 2p
 XS COL VBN VBNC 0 col_sink
 * next stage: CDS input capacitor to the OTA input node held at 1.5 V through 1 kOhm
 CIN COL X 1p
 RX X XR 1k
-VX XR 0 1.5
+VX XR 0 PWL(0 0 0.1u 0 1.1u 1.5)
 
-* sink compliance: a second col_sink on the same bias with its column swept in dc
+* sink compliance: a second col_sink on the same bias, its column at 1.0 V, then (full-light
+* run) down to 0.2 V and back from 27 to 43 us (0.1 V/us); the compliance is the mean of the
+* falling and the rising crossing, which the sink's lag puts ~12 mV either side (the mean lies
+* within 2 mV of a dc sweep's at tt and ff_hot)
 XSC COLC VBN VBNC 0 col_sink
-VCOLC COLC 0 1.0
+VCOLC COLC 0 PWL(0 0 0.1u 0 1.1u 1.0 27u 1.0 35u 0.2 43u 1.0)
 
 .control
 set num_threads=1
@@ -89,19 +101,6 @@ let tq = 23.2e-6 - 2.7e-6
 * photocurrents of the two runs (A)
 set iphf = 7.5e-12
 set iphh = 84e-12
-* ---- compliance of the sink: current 1% below its value at COL = 1.0 V ----
-dc VCOLC 0 1.5 0.005
-let isnk = -i(VCOLC)
-let iref = isnk[200]
-let vcomp_x = 0
-meas dc vcomp_x when isnk=$&iref*0.99 rise=1
-let vcomp = 1.5
-if iref > 1e-6
-  let vcomp = vcomp_x
-end
-set vcomp = $&vcomp
-let isink_ua = iref*1e6
-set isink_ua = $&isink_ua
 * ---- three runs: full light, faint light, dark (the dark run uses the full run's C_int) ----
 * per run: swing (V), charge through TX over the window (C), C_int, check (%)
 set cintv = 0
@@ -121,7 +120,11 @@ foreach k 1 2 3
   end
   alterparam iph=$ipv
   reset
-  tran 5n 27u
+  if $k = 1
+    tran 5n 43u uic
+  else
+    tran 5n 27u uic
+  end
   let vrst = -1
   let vsig = -1
   let pd0 = -1
@@ -162,20 +165,39 @@ foreach k 1 2 3
   let qcheck = 100*(qch - qchk)/qch
   set qcheck_{$run} = $&qcheck
   if $k = 1
+    * compliance of the sink: its current 1% below its value at 1.0 V (27 us)
+    let isnk = -i(VCOLC)
+    let iref = 0
+    meas tran iref find isnk at=27u
+    let ith = 0.99*iref
+    let vcomp_x = 1.5
+    let vcomp_y = 1.5
+    meas tran vcomp_x find v(COLC) when isnk=$&ith fall=1 td=27.1u
+    meas tran vcomp_y find v(COLC) when isnk=$&ith rise=1 td=35u
+    let vcomp = 1.5
+    if iref > 1e-6
+      let vcomp = (vcomp_x + vcomp_y)/2
+    end
+    set vcomp = $&vcomp
+    let isink_ua = iref*1e6
+    set isink_ua = $&isink_ua
     let vmin_h = 0
     let vfd_h = 0
     let vsfs_h = 0
     let vsfs_l = 0
+    let vdrn_h = 0
     meas tran vmin_h min v(COL) from=22.9u to=27u
     meas tran vfd_h find v(XP.FD) at=22.9u
     meas tran vsfs_h find v(XP.SFS) at=22.9u
     meas tran vsfs_l find v(XP.SFS) at=26.0u
+    meas tran vdrn_h find v(VRSTD) at=22.9u
     set vrst_h = $&vrst
     set vsig_h = $&vsig
     set vmin_h = $&vmin_h
     set vfd_h = $&vfd_h
     set vsfs_h = $&vsfs_h
     set vsfs_l = $&vsfs_l
+    set vdrn_h = $&vdrn_h
   end
 end
 * ---- figures ----
@@ -199,6 +221,7 @@ let dark_mv = $sw_dark*1e3
 let sink_margin_v = $vmin_h - $vcomp
 let vcomp_v = $vcomp
 let fd_v = $vfd_h
+let fd_vrst_mv = ($vfd_h - $vdrn_h)*1e3
 let isink_ua = $isink_ua
 let sf_vgs_v = $vfd_h - $vsfs_h
 let sel_vds_mv = ($vsfs_h - $vrst_h)*1e3
@@ -222,6 +245,7 @@ echo "sink_margin_v = $&sink_margin_v"
 echo "vcomp_v = $&vcomp_v"
 echo "isink_ua = $&isink_ua"
 echo "fd_v = $&fd_v"
+echo "fd_vrst_mv = $&fd_vrst_mv"
 echo "sf_vgs_v = $&sf_vgs_v"
 echo "sel_vds_mv = $&sel_vds_mv"
 echo "sel_vds_low_mv = $&sel_vds_low_mv"

@@ -13,6 +13,11 @@
 .include rig/cds_fixture.spi
 
 Vdda  vdda 0 {vdd}
+* the pixel's reset drain, VDDA - 0.4 V, through 1 kOhm with 10 pF on chip (as cells/column.spice)
+.param vrst_drain={vdd-0.4}
+Vrd   vrds 0 {vrst_drain}
+Rrd   vrds vrst 1k
+XCrd  vrst 0 cap_cmim w=81.6u l=81.6u
 XBIAS vdda 0 vbn vbnc vbp vbpc col_bias
 XREF  vref vout0 vtriml vtrimh cds_refs v0op=1.5
 XCTL  s1 s1b s2 s2b s3 s3b h hb dhi dlo cds_ctl_seq
@@ -30,7 +35,7 @@ XCpd pd 0 cap_cmim w=1.16u l=1.16u
 .ic v(pd)=1.0
 Iph  pd 0 pwl(0 0 0.4u 0 0.41u 1.8n 1.4u 1.8n 1.41u 0)
 * the column: pixel, 2 pF line, its cascoded sink on the shared bias
-XPIX vdda pd tx rstb sel col 0 pixel
+XPIX vdda vrst pd tx rstb sel col 0 pixel
 Ccol col 0 2p
 XSNK col vbn vbnc 0 col_sink
 

@@ -8,14 +8,15 @@
 * The comparator is latch_pre (a preamplifier of gain ~4 that isolates OUT from the kickback)
 * followed by sa_latch.
 * OTA: INP = VREF, INN = X, so a falling column raises OUT: OUT = VOUT0 + 4 (Vreset - Vsignal).
-* References VREF, VOUT0, VTRIML, VTRIMH come from outside through the bench's source impedance
-* and are decoupled on chip by 10 pF of cap_cmim each (82 um square).
-.subckt column VDDA VDDD VSS VREF VOUT0 VTRIML VTRIMH PD COL X OUT CMP
+* References VREF, VOUT0, VTRIML, VTRIMH and the pixel's reset drain VRST (VDDA - 0.4 V) come
+* from outside through the bench's source impedance and are decoupled on chip by 10 pF of
+* cap_cmim each (82 um square).
+.subckt column VDDA VDDD VSS VREF VOUT0 VTRIML VTRIMH VRST PD COL X OUT CMP
 + S1_L S2_L S3_L D0_L D1_L D2_L D3_L D4_L D5_L H_L TX_L RSTB_L SEL_L LATCH_L
 
 * bias and column
 xbias VDDA VSS vbn vbnc vbp vbpc col_bias
-xpix  VDDA PD tx rstb sel COL VSS pixel
+xpix  VDDA VRST PD tx rstb sel COL VSS pixel
 xsink COL vbn vbnc VSS col_sink
 
 * CDS core
@@ -77,4 +78,9 @@ xcw_vbpc  vbpc  VSS cparasitic c=40f
 xcw_lclk  latch_clk VSS cparasitic c=5f
 xcw_latp  lat_p   VSS cparasitic c=5f
 xcw_latn  lat_n   VSS cparasitic c=5f
+
+* reset drain VRST: 10 pF on chip, as the references, and its wire along the column. Last in the
+* cell: the kit draws mismatch per instance in netlist order, so the devices above keep theirs
+xcrst     VRST  VSS cap_cmim w=81.6u l=81.6u
+xcw_vrst  VRST  VSS cparasitic c=40f
 .ends column

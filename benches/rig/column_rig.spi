@@ -15,12 +15,13 @@
 * t_start1 for t_startw, then from t_start2 for 300 ns; DARK is dark1 until 1 us before t_start2,
 * then dark2.
 * References: VREF 1.5 V, VOUT0 0.9 V, VTRIML 1.5 V, VTRIMH 1.7 V from the bench through
-* 1 kOhm each (10 pF on chip, inside column). The column line is 2 pF; OUT drives the next
+* 1 kOhm each (10 pF on chip, inside column); the pixel's reset drain VRST, VDDA - 0.4 V
+* (vrst_drain), likewise, ramping with VDDA (a level derived from VDDA stays below it). The column line is 2 pF; OUT drives the next
 * stage, a 1 pF cap_cmim. The photodiode is a bench element: CPD with a photocurrent IPH, PD
 * starting at pd0.
 .param t_rel=11.025u t_start1=24u t_startw=300n t_start2=30u dark1=0 dark2=0 iph=0 t_light=29u
 .param t_stop=36u pwr0=0 t_clk=0 pd0=0
-.param cpd=2f t_ramp=1u pwr_seq=0 tclk=100n
+.param cpd=2f t_ramp=1u pwr_seq=0 tclk=100n vrst_drain={vdd-0.4}
 
 * supplies
 VDDA  vdda_s 0 PWL(0 {vdd*pwr0} {0.1u+pwr_seq*1u} {vdd*pwr0} {0.1u+pwr_seq*1u+t_ramp} {vdd})
@@ -37,6 +38,8 @@ VTL   vtriml_s 0 1.5
 RTL   vtriml_s vtriml 1k
 VTH   vtrimh_s 0 1.7
 RTH   vtrimh_s vtrimh 1k
+VRD   vrst_s 0 PWL(0 {vrst_drain*pwr0} {0.1u+pwr_seq*1u} {vrst_drain*pwr0} {0.1u+pwr_seq*1u+t_ramp} {vrst_drain})
+RRD   vrst_s vrst 1k
 
 * control inputs: 1 ns edges, 50 Ohm, kit input buffers on VDDD
 VRSTN rstn_s 0 PWL(0 0 {t_rel} 0 {t_rel+1n} {vddd})
@@ -74,7 +77,7 @@ aobs [cal_done cal_sat valid code0 code1 code2 code3 code4 code5]
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.2n t_fall=0.2n)
 
 * the column
-xcol vdda vddd 0 vref vout0 vtriml vtrimh pd col x out cmp_a
+xcol vdda vddd 0 vref vout0 vtriml vtrimh vrst pd col x out cmp_a
 + s1_l s2_l s3_l d0_l d1_l d2_l d3_l d4_l d5_l h_l tx_l rstb_l sel_l latch_l column
 
 * photodiode (bench): capacitance and a photocurrent that is on from t_light
