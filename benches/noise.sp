@@ -47,8 +47,8 @@ Vxm xm 0 0
 Vfm cfbm 0 0
 * column line: pixel (SEL on, RST and TX off) + col_sink + its col_bias, 2 pF line, CDS input caps
 Vddc  vddc 0 {vdd}
-* the pixel's reset drain, VDDA - 0.4 V, through 1 kOhm (noiseless: RST is off, and VRST reaches
-* FD only through its off-state capacitance) with 10 pF on chip
+* the pixel's reset drain, VDDA - 0.4 V, through 1 kOhm with 10 pF on chip; noiseless (RST is
+* off: with it noisy, column_uv at ff_hot is the same to 1 nV)
 .param vrst_drain={vdd-0.4}
 Vrdc  vrdcs 0 {vrst_drain}
 Rrdc  vrdcs vrstc 1k noisy=0

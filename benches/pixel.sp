@@ -186,11 +186,13 @@ foreach k 1 2 3
     let vsfs_h = 0
     let vsfs_l = 0
     let vdrn_h = 0
+    let vfd_s = 0
     meas tran vmin_h min v(COL) from=22.9u to=27u
     meas tran vfd_h find v(XP.FD) at=22.9u
     meas tran vsfs_h find v(XP.SFS) at=22.9u
     meas tran vsfs_l find v(XP.SFS) at=26.0u
     meas tran vdrn_h find v(VRSTD) at=22.9u
+    meas tran vfd_s find v(XP.FD) at=26.0u
     set vrst_h = $&vrst
     set vsig_h = $&vsig
     set vmin_h = $&vmin_h
@@ -198,6 +200,8 @@ foreach k 1 2 3
     set vsfs_h = $&vsfs_h
     set vsfs_l = $&vsfs_l
     set vdrn_h = $&vdrn_h
+    set vfd_s = $&vfd_s
+    set pd2_h = $&pd2
   end
 end
 * ---- figures ----
@@ -222,6 +226,9 @@ let sink_margin_v = $vmin_h - $vcomp
 let vcomp_v = $vcomp
 let fd_v = $vfd_h
 let fd_vrst_mv = ($vfd_h - $vdrn_h)*1e3
+* FD after the full frame's transfer, and its margin over PD's level (TX's barrier) after it
+let fd_sig_v = $vfd_s
+let fd_over_pd_v = $vfd_s - $pd2_h
 let isink_ua = $isink_ua
 let sf_vgs_v = $vfd_h - $vsfs_h
 let sel_vds_mv = ($vsfs_h - $vrst_h)*1e3
@@ -246,6 +253,8 @@ echo "vcomp_v = $&vcomp_v"
 echo "isink_ua = $&isink_ua"
 echo "fd_v = $&fd_v"
 echo "fd_vrst_mv = $&fd_vrst_mv"
+echo "fd_sig_v = $&fd_sig_v"
+echo "fd_over_pd_v = $&fd_over_pd_v"
 echo "sf_vgs_v = $&sf_vgs_v"
 echo "sel_vds_mv = $&sel_vds_mv"
 echo "sel_vds_low_mv = $&sel_vds_low_mv"
