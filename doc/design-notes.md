@@ -72,6 +72,15 @@ behind them (each figure with the bench and corner that made it). All figures ar
 - A row met while it still stood in signoff/pending fails signoff ("nothing fails under the
   pending row"): the pending list follows each CI run's figures.
 
+- Light frame's swing 325.7 mV at ff_hot (row 250-300): the photocurrent was chosen by VDDA
+  (480 pA at 3.0 V, sized for ss), and ss_hot and ff_hot share VDDA and temperature while the
+  pixel's conversion differs by 17 %. Fix: a replica pixel (own supply, column line, sink and
+  bias) reads a light frame in the power-up wait; the deck stops, sets IPH for 275 mV from its
+  swing and resumes: 274.4-275.2 mV at the five corners and the four crossings.
+- Column bench: the operating point at t = 0 fell back to a transient one at tt and ff_cold.
+  Fix: every supply ramps from 0 V (VRST with VDDA) and the run starts with uic; no fallback at
+  any corner or crossing.
+
 ## Pixel, column sink, bias (doc/blocks/pixel-bias.md, pixel-noise.md, column-path.md)
 
 - col_bias core current 3.9 uA against 5 uA: the square law overestimates an NU in moderate
@@ -119,6 +128,22 @@ behind them (each figure with the bench and corner that made it). All figures ar
 - Pixel bench: chgtol 1e-14 C is coarse for a 5 fF node (feedthrough differed by 7 mV between
   runs). Fix: chgtol=1e-18 in that deck. PD floating in the operating point (0.03 V or 2.4 V by
   gmin) changed the dark reference. Fix: `.ic v(pd)=1.0`.
+
+- FD's reset level above RST's off level: with its drain at VDDA, RST's release and TX's edge
+  leave FD 40-60 mV above VDDA, where the pMOS (gate and well at VDDA) conducts from FD: 17.6 pA
+  at ff, 70 C, 3.0 V (noise 949 uV, settling 3.75 us, ratio 0.787 at ff_hot); a slower edge
+  only lowered it. Fix: RST's drain on its own pin VRST = VDDA - 0.4 V (1 kOhm, 10 pF on chip):
+  FD ends 0.34-0.35 V below the off level, RST's channel below FD's junction leakage; ratio
+  1.0009-1.0032, noise 321-423 uV, settling 0.89-1.14 us at the five corners, the column's
+  sink margin >= 0.45 V (doc/blocks/pixel-bias.md, reset level).
+- Pixel bench: the sink's dc sweep fell back to a transient operating point at every corner (the
+  charge meter's QI has no DC path); with VRST every point of it fell back (PD floating) and the
+  transients at tt too. Fix: supplies ramped from 0 V and uic; the compliance from a ramp in the
+  transient, down and back at 0.1 V/us, the mean of the two crossings (each ~12 mV off by the
+  sink's lag; one ramp at 0.5 V/us read 42 mV high): within 1.6 mV of the dc sweep.
+- Pixel bench: the reset drain's node named VRST was overwritten by the measure `vrst` (the
+  column's reset level): a measure's vector replaces a node's of the same name, and the find on
+  it failed. Fix: node VRSTD.
 
 ## Crossings (doc/crossings.md)
 

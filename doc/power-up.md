@@ -6,11 +6,17 @@ Datasheet notes on bringing the column up. Figures are schematic and name their 
 
 | step | you do | the column does |
 |---|---|---|
-| 1 | ramp VDDA (3.0-3.6 V) and VDDD (1.08-1.32 V), in either order, RST_N held low | col_bias starts by itself (injector, then off); level-shifter outputs are undefined until VDDD passes about 0.5 V |
+| 1 | ramp VDDA (3.0-3.6 V) and VDDD (1.08-1.32 V), in either order, RST_N held low; VRST (VDDA - 0.4 V +- 0.1 V) with VDDA, never above it | col_bias starts by itself (injector, then off); level-shifter outputs are undefined until VDDD passes about 0.5 V |
 | 2 | wait until both supplies have stopped rising within their ranges | bias settled: start-up 0.58-0.76 us from zero current, sink current within 0.1 % after 4.8-7.3 us (`startup` bench, four corners) |
 | 3 | release RST_N at least 10 us after step 2 ends | the controller synchronises RST_N (2 cycles) and waits 20 cycles |
 | 4 | keep CLK running (10 MHz) | phase R, the 6-bit search; CAL_DONE 111 cycles after the release (`column` bench, cal_cycles) |
 | 5 | raise START (DARK with it for a dark frame) | frames; START before CAL_DONE is ignored |
+
+VRST is the pixel's reset drain, RST's p+ drain in the VDDA well: held above VDDA it would
+forward-bias that junction, so derive it from VDDA (the column rig ramps it with VDDA through
+1 kOhm, with 10 pF on chip). With RSTB low FD sits at VRST; the 0.4 V below VDDA keep the RST
+pMOS off once released (doc/blocks/pixel-bias.md, reset level: VDDA - 0.3 V at ff_hot and
+VDDA - 0.5 V at ss_hot and ss_cold hold the pixel, settle and noise rows).
 
 Count the 10 us from the end of the supply ramp, not from VDDA at 90 %: a 1 ms ramp is still
 rising at 90 % (about 3 mV/us), and the column follows it by about 2.4 mV/us, so a search that

@@ -1,6 +1,8 @@
 # Design notes: column path (benches pixel, settle, noise; second cut)
 
 Schematic figures from `signoff sim signoff/colreadout.toml BENCH --corner C` (no extraction).
+They are of the second cut, with RST's drain at VDDA; FD's reset level is now VRST = VDDA - 0.4 V
+and the benches' figures with it are in doc/blocks/pixel-bias.md (reset level).
 
 ## Results
 

@@ -63,3 +63,144 @@ Schematic figures, `signoff sim signoff/colreadout.toml BENCH --corner C` on thi
   column_uv 329.0 (noise bench).
 - The old chain start-up (three pMOS diodes VBP -> VBN) took 16.7 us at ss_cold with these loads
   and still conducted at ff_cold once running (VBN +11.5 mV by .op).
+
+## Reset level: the reset drain VRST (fifth corner ff_hot)
+
+Cause. RST is a pMOS whose gate swings 0..VDDA and whose drain was VDDA: its release and TX's
+rising edge lift FD 40-60 mV above VDDA, where the device (gate and well at VDDA, FD now its
+source) conducts. At ff, 70 C, 3.0 V that was 17.6 pA: noise 949 uV, settling 3.754 us,
+pixel_faint_light 0.787 at ff_hot (run of every bench at ff_hot before this change,
+/tmp/runs/before_ffhot/spec/BENCH/ff_hot). No edge rate turns it off: the fault is FD's level
+against the gate's off level, not the release.
+
+Fix. RST's drain is a pixel port VRST (cells/pixel.spice: `pixel VDDA VRST PD TX RSTB SEL COL
+VSS`; the well stays at VDDA), a column pin (cells/column.spice) fed from outside through
+1 kOhm and decoupled by 10 pF of cap_cmim on chip, as VREF, VOUT0 and the trim levels.
+VRST = VDDA - 0.4 V. In every bench it is a bench source `vrst_drain = {vdd-0.4}` through
+1 kOhm and 10 pF (the column rig ramps it with VDDA, so it never stands above VDDA, where RST's
+p+ drain would forward-bias its well). FD then ends 48.9-57.3 mV above VRST after the release
+(pixel bench fd_vrst_mv, five corners), 0.34-0.35 V below RST's off level.
+
+### Sizing: RST's leakage against the column's headroom
+
+RST alone (0.3u/0.4u, gate and well at VDDA, drain at VDDA - d, FD at VRST + x), ff, 70 C,
+VDDA 3.0 V, current out of FD in fA (negative: into FD, the junction leakage of FD's p+ in the
+VDDA well, which the channel no longer outweighs). Scratch deck of the device at `op`
+(/tmp/wtpx/scratch/leak2.sp, kit mos_ff); x = 0.055 V is FD after the release, 0.115 V with TX
+high (its edge adds ~0.06 V).
+
+| d = VDDA - VRST | 0 | 0.1 V | 0.2 V | 0.3 V | 0.4 V | 0.5 V |
+|---|---|---|---|---|---|---|
+| FD after release (x = 0.055 V) | 33,072 | 1,130 | 36.6 | -1.8 | -4.1 | -5.0 |
+| FD with TX high (x = 0.115 V) | 291,469 | 10,006 | 341 | 9.3 | -3.1 | -4.4 |
+
+The channel falls ~30x per 100 mV of d. At 0.3 V it is at the junctions' level after the
+release but still outweighs them under TX; at 0.4 V it is below them in both, with 0.1 V in hand
+for the device's threshold spread. Over the 3.1 us between the two samples 4 fA is 0.08 e-.
+
+The cost is headroom: the column's dark level falls by ~0.8 x d (pixel bench col_dark_v at tt
+1.800 -> 1.475 V, ss_hot 1.453 -> 1.133 V, ff_hot 1.495 -> 1.177 V), and a full frame takes FD
+down toward PD's level after the transfer (TX's barrier), below which the transfer would share
+charge. The margins at d = 0.4 V (the runs below): column bench sink_margin >= 0.448 V (ss_hot),
+0.360 V at the crossing ss_bcs; FD above PD after a full frame (fd_over_pd_v) >= 0.171 V
+(ff_hot; ff puts PD's reset level highest). Range shown: d = 0.3 V at ff_hot (ratio 1.0021,
+noise 423.4 uV, settling 0.939 us; fd_over_pd_v 0.265 V) and d = 0.5 V at ss_hot and ss_cold
+(ratio 1.0038 / 1.0031, settling 1.136 / 1.060 us, noise 388.4 / 320.0 uV; the pixel bench's
+vmin - vcomp 0.346 / 0.519 V, fd_over_pd_v 0.227 / 0.290 V): `signoff sim
+signoff/colreadout.toml pixel settle noise --corner ff_hot --at vrst_drain=2.7` (folder
+/tmp/wtpx/tol03) and `--corner ss_hot,ss_cold --at vrst_drain=2.5` (/tmp/wtpx/tol05). At
+ff_hot a drop of 0.5 V would bring fd_over_pd_v to ~0.08 V (extrapolated), so 0.4 V is the middle of the window
+that both ends allow: VRST = VDDA - 0.4 V +- 0.1 V.
+
+### Results at the five corners (schematic, core extracted)
+
+`signoff sim signoff/colreadout.toml pixel settle noise column --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3 --out /tmp/wtpx/final5` (runs in
+/tmp/wtpx/final5/spec/BENCH/CORNER):
+
+| bench | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| pixel | ratio (0.97-1.03) | 1.0018 | 1.0030 | 1.0022 | 1.0009 | 1.0032 |
+| pixel | gain_full, uV/e- | 27.28 | 24.76 | 25.08 | 30.06 | 29.05 |
+| pixel | swing_mv / faint_mv / dark_mv | 291.1 / 28.1 / 8.0 | 264.3 / 26.2 / 8.9 | 267.7 / 25.7 / 7.3 | 320.7 / 30.6 / 7.6 | 309.9 / 30.1 / 8.9 |
+| pixel | col_dark_v / fd_v | 1.475 / 2.954 | 1.133 / 2.652 | 1.231 / 2.649 | 1.801 / 3.257 | 1.177 / 2.656 |
+| pixel | fd_vrst_mv / fd_over_pd_v | 54.0 / 0.333 | 51.8 / 0.323 | 48.9 / 0.386 | 57.3 / 0.325 | 56.2 / 0.171 |
+| pixel | vcomp_v / vmin - vcomp (sink_margin_v) | 0.406 / 0.777 | 0.443 / 0.426 | 0.364 / 0.599 | 0.392 / 1.088 | 0.477 / 0.390 |
+| settle | time_us (<= 1.5) / col_step_mv | 1.000 / 304.1 | 1.139 / 276.1 | 1.062 / 279.7 | 0.886 / 335.1 | 0.936 / 323.5 |
+| noise | input_uv (<= 500) / column_uv | 360.8 / 307.3 | 389.3 / 336.0 | 320.6 / 268.9 | 348.1 / 294.0 | 422.6 / 365.1 |
+| column | gain / swing_mv | 3.9908 / 274.84 | 3.9908 / 274.50 | 3.9910 / 274.44 | 3.9905 / 275.15 | 3.9898 / 274.72 |
+| column | sink_margin_v / dark_swing_mv | 0.817 / 7.17 | 0.448 / 7.30 | 0.548 / 5.99 | 1.177 / 7.44 | 0.519 / 8.79 |
+| column | idd_ua / cal_cycles / col_drift_mv | 113.2 / 111.27 / 0.001 | 108.9 / 111.27 / 0.001 | 91.5 / 111.27 / 0.002 | 124.6 / 111.27 / 0.000 | 143.8 / 111.27 / 0.001 |
+
+Before (same commands on the revision before VRST, /tmp/wtpx/base_small and /tmp/wtpx/base_col):
+ff_hot noise 949.1 uV, settling 3.754 us, ratio 0.787, column swing 325.7 mV; pixel ratio
+0.988-0.995 and noise 322-430 uV at the other four. The model bench (`signoff sim
+signoff/colreadout.toml model --corner tt,ff_hot`, /tmp/wtpx/model): model_agreement 0.0062 /
+0.0198 % FS, model_noise 0.9893 / 0.9893, vcol_rst_v 1.4745 / 1.1768 V.
+
+### Crossings
+
+`signoff sim crossings/crossings.toml pixel settle noise --corner
+ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs --samples 0 -j 3 --out /tmp/wtpx/xsm` and the same with
+`column` (/tmp/wtpx/xcol):
+
+| bench | figure | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| pixel | ratio / fd_over_pd_v | 1.0009 / 0.477 | 1.0032 / 0.171 | 1.0040 / 0.300 | 1.0008 / 0.342 |
+| pixel | vcomp_v / vmin - vcomp | 0.368 / 1.094 | 0.477 / 0.390 | 0.507 / 0.226 | 0.349 / 1.237 |
+| settle | time_us | 1.068 | 0.936 | 0.945 | 1.054 |
+| noise | input_uv / column_uv | 322.5 / 272.3 | 422.6 / 365.1 | 443.6 / 387.7 | 308.2 / 257.0 |
+| column | swing_mv / gain | 274.37 / 3.9913 | 274.72 / 3.9898 | 274.40 / 3.9894 | 274.52 / 3.9914 |
+| column | sink_margin_v / idd_ua | 1.069 / 95.1 | 0.519 / 143.8 | 0.360 / 150.6 | 1.226 / 92.0 |
+
+Before: ff_hot_lv noise 949.1 uV, settling 3.754 us, ratio 0.787, swing 326 mV; ss_bcs noise
+491.5 uV (doc/crossings.md).
+
+The sink's own compliance (vcomp_v) is above the 0.45 V that the column bench's sink_margin
+takes as its budget at ff_hot (0.477 V) and ss_bcs (0.507 V), where the bias runs high (bcs
+resistors, 70 C); against the measured compliance the column's lowest light-frame level keeps
+0.49 V (ff_hot) and 0.30 V (ss_bcs).
+
+## The light frame's stimulus: a replica pixel in the column bench
+
+One photocurrent for every corner cannot hold the light frame within 250-300 mV: the pixel's
+conversion moves by 24.8-30.1 uV/e- over the corners (pixel bench gain_full), and the choice by
+VDDA (440 / 480 / 395 pA) put ff_hot, which shares VDDA and temperature with ss_hot, at
+325.7 mV. benches/column.sp now measures the conversion in the same run: a replica pixel with
+its own supply (same ramp), column line (2 pF and 1 pF for the CDS input), col_sink and
+col_bias copy, isolated from the column under test, reads one light frame of iph_r = 440 pA at
+the controller's frame timing (pre-shutter, shutter, 2 us integration, RST pulse, reset sample
+1.0 us after its release, TX pulse, signal sample 1.5 us after it) between the end of the supply
+ramp and the clock's start. The deck stops at 9.85 us, sets IPH = iph_r x 275 mV / (replica's
+swing) with `alter @iph[pwl]`, and resumes. A dark-frame share of ~7 mV in both swings is left
+in: it moves the result by at most 7 mV x (1 - 275 / replica swing), under 1 mV here.
+
+| figure (column bench) | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| rep_swing_mv at 440 pA | 275.15 | 249.79 | 253.61 | 303.03 | 292.40 | 258.63 | 292.40 | 285.78 | 263.55 |
+| iph_pa chosen | 439.8 | 484.4 | 477.1 | 399.3 | 413.8 | 467.8 | 413.8 | 423.4 | 459.1 |
+| swing_mv of the light frame | 274.84 | 274.50 | 274.44 | 275.15 | 274.72 | 274.37 | 274.72 | 274.40 | 274.52 |
+
+Runs: /tmp/wtpx/final5/spec/column/CORNER and /tmp/wtpx/xcol/spec/column/CORNER (commands
+above). A photocurrent given to the bench (`--at iph=...`, make ptc) is used as given. Cost: the
+column bench at tt took 112.3 s of analysis against 112.7 s on the revision before, the two run
+side by side (`signoff sim signoff/colreadout.toml column --corner tt`, /tmp/wtpx/cost_new and
+/tmp/wtpx/cost_base): the replica's devices cost what the start without an operating point saves.
+
+## Stated starts of the pixel and column benches (column_op)
+
+Before: the pixel bench's dc sweep of the sink's compliance fell back to a transient operating
+point at every corner (the charge meter's node QI has no DC path; PD floats), and the column
+bench's operating point at t = 0 at tt and ff_cold (/tmp/wtpx/base_small, /tmp/wtpx/base_col:
+"Transient op started" in run.log). Now both start from every supply ramped from 0 V with
+`uic` (every node at 0 V, PD and the meter at their .ic), and the pixel bench takes the sink's
+compliance from the same transient (below). No run of either bench at the five corners or the
+four crossings prints a transient-op, gmin- or source-stepping message (/tmp/wtpx/final5,
+/tmp/wtpx/xsm, /tmp/wtpx/xcol). Settle and noise keep their operating points (dynamic gmin
+stepping completes at every corner, no fallback).
+
+The compliance: the second sink's column held at 1.0 V, then ramped to 0.2 V and back at
+0.1 V/us; vcomp is the mean of the falling and the rising crossing of 99 % of its current at
+1.0 V. Each crossing is ~12 mV off by the sink's lag; the mean agrees with the former dc sweep
+within 1.6 mV at tt (0.4064 / 0.4080 V) and 1.0 mV at ff_hot (0.4768 / 0.4778 V). One ramp
+down at 0.5 V/us read 0.450 V at tt, at 0.05 V/us 0.413 V.

@@ -80,6 +80,9 @@ Before (notes-column-path.md): ratio 0.942 / 0.922 / 0.976 / 0.909; input_uv 535
 - FD is still above VDDA while RST is off: + 0.045 V after release, + 0.10 V during TX (tt,
   dark). With a pMOS reset to VDDA and gates swinging only 0..VDDA it cannot end below VDDA
   without a signal of the opposite sign on a port; the conduction is 16x smaller, not gone.
+  Closed since: RST's drain is its own pin VRST = VDDA - 0.4 V, FD ends VRST + 49-57 mV, RST's
+  channel falls below FD's junction leakage, and column_uv reads 269-365 uV at the five corners
+  (doc/blocks/pixel-bias.md, reset level).
 - noise_stretch (300 uV) is missed at every corner (331-445). What is left is set by DR-5's
   time constant (bias noise in 10 kHz..250 kHz, RF's kT/C on ~1 pF), the SF's 1/f and RST.
 - The RST term (73 uV tt, 127 uV ss_hot on COL) is a 1/f^2 spectrum of a pA conduction on FD
@@ -88,5 +91,5 @@ Before (notes-column-path.md): ratio 0.942 / 0.922 / 0.976 / 0.909; input_uv 535
 - A larger CF would cut RF's term but slows col_bias's start-up chain again; a faster start-up
   in col_bias (not changed here) would let tau and CF grow within DR-5.
 - Area: CF 250 um^2 of gate plus RF's serpentine (~15 x 21 um) per column.
-- The noise bench holds FD at VDDA + 0.045 V (the new reset level from pixel.sp fd_v); if the pixel
-  changes, that number must follow.
+- The noise bench holds FD at VRST + 0.055 V (pixel.sp fd_vrst_mv: 48.9-57.3 mV at the five
+  corners, /tmp/wtpx/final5); if the pixel changes, that number must follow.
