@@ -18,11 +18,12 @@ XTX FD TX PD VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 * drain on VRST, well at VDDA
 XRST FD RSTB VRST VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * SF: narrow and long for a high Vgs (~1.5 V at 10 uA with body effect): puts the column's
-* dark level ~1.8 V at tt and gives SEL, whose gate is at VDDA, the overdrive to stay in triode;
+* dark level ~1.5 V at tt (FD at VRST) and gives SEL, whose gate is at VDDA, the overdrive to
+* stay in triode;
 * 0.6u/1.2u (W/L as 0.5/1, 1.44x the area): less 1/f noise, and its gate brings FD back to
 * ~27 uV/e- at COL (250-300 mV for a full frame) after the smaller TX and RST
 XSF VDDA FD SFS VSS sg13_hv_nmos w=0.6u l=1.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* SEL: wide (10u), deep in triode: its drop (~6 mV at the column's top) changes little with the
+* SEL: wide (10u), deep in triode: its drop (~3.4 mV at the reset level) changes little with the
 * column level, so the faint-light gain matches the full swing's (2u gave -2.3% at the top)
 XSEL SFS SEL COL VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * wire load on FD (estimate)
