@@ -15,6 +15,9 @@ column: the whole column from power-up, controller through d_cosim: calibration,
 * of iph given to the bench (make ptc: --at iph=...) is used as it is.
 * Stated start: every supply ramps from 0 V and the run starts with uic (every node at 0 V, PD
 * at pd0): the operating point at t = 0 fell back to a transient one at tt and ff_cold.
+* Two dark frames (DARK = 1: pixel held at reset, no transfer) follow the light frame, with the
+* light off: repeat_mv is the second's input-referred offset minus the first's (DR-2, DR-7), and
+* dark_offset_mv the first's.
 * Every sample is taken from the frame's own events, never by an edge count from t = 0 (RL-1):
 * CAL_DONE's rise; the dark frame's reset sample at S1's first opening after it, its signal
 * sample at the first VALID after it; the light frame's at S1's first opening and VALID after
@@ -40,7 +43,10 @@ column: the whole column from power-up, controller through d_cosim: calibration,
 * rig's clock period, 100 ns; make ptc runs 125 and 200 ns)
 .param ks={tclk/100n}
 .param t_clk={t_up+9u} t_rel={t_up+10.025u} t_start1={t_rel+10.375u*ks} t_startw={8.5u*ks}
-.param t_start2={t_rel+28.875u*ks} t_light={t_rel+16.875u*ks} t_stop={t_rel+22.675u*ks}
+* two dark frames (DARK = 1) after the light frame: START again from t_start2 for 6 us
+.param t_start2={t_rel+21.5u*ks} t_startw2={6u*ks} dark1=0 dark2=1
+.param t_light={t_rel+16.875u*ks} t_loff={t_rel+22.7u*ks} t_stop={t_rel+30.25u*ks}
+.csparam t_lof={t_loff}
 .csparam t_end={t_stop}
 .csparam tclk_s={tclk}
 * light level: iph = 0 (the rig's default) takes it from the replica
@@ -113,9 +119,11 @@ if iph_set <= 0
   else
     echo "ERROR: the replica's swing $&rep_sw V is out of 0.1-0.6 V: no light level"
   end
-  let tl1 = t_lit + 1n
-  alter @iph[pwl] = [ 0 0 $&t_lit 0 $&tl1 $&iph_use ]
 end
+* light on for the light frame, off before the dark frames
+let tl1 = t_lit + 1n
+let tlo1 = t_lof + 1n
+alter @iph[pwl] = [ 0 0 $&t_lit 0 $&tl1 $&iph_use $&t_lof $&iph_use $&tlo1 0 ]
 let rep_col_dark_v = rep_rst
 let rep_swing_mv = rep_sw*1e3
 let rep_conv_uv_per_e = rep_sw/(iph_rep*t_rint/1.602e-19)*1e6
@@ -150,6 +158,15 @@ meas tran col_dec1 find v(col) at=t_dec1
 meas tran col_dec6 find v(col) at=t_dec6
 meas tran vbn_dec1 find v(xcol.vbn) at=t_dec1
 meas tran vbn_dec6 find v(xcol.vbn) at=t_dec6
+* the two dark frames: VALID after the light frame's, and after that
+let td_vl = t_vl + 50n
+meas tran t_vda   when v(valid_a)=0.5 rise=1 td=$&td_vl
+let td_vda = t_vda + 50n
+meas tran t_vdb   when v(valid_a)=0.5 rise=1 td=$&td_vda
+meas tran out_da  find v(out) at=t_vda
+meas tran out_db  find v(out) at=t_vdb
+meas tran vout0_da find v(vout0) at=t_vda
+meas tran vout0_db find v(vout0) at=t_vdb
 meas tran col_min_v min v(col) from=t_s1l to=t_vl
 meas tran idd avg i(vdda) from=t_rel to=t_vl
 let cal_cycles = (t_done - t_rel)/tclk_s
@@ -168,6 +185,10 @@ let t_s1d_us = t_s1d*1e6
 let t_vd_us = t_vd*1e6
 let t_s1l_us = t_s1l*1e6
 let t_vl_us = t_vl*1e6
+let t_vda_us = t_vda*1e6
+let t_vdb_us = t_vdb*1e6
+let dark_offset_mv = (out_da - vout0_da)/4*1e3
+let repeat_mv = (out_db - vout0_db)/4*1e3 - dark_offset_mv
 * held code and CAL_SAT at the end, read from the observation bridges at 0.5 V
 let last = length(time) - 1
 let code = (v(code0_a)[last] gt 0.5) + 2*(v(code1_a)[last] gt 0.5) + 4*(v(code2_a)[last] gt 0.5)
@@ -178,6 +199,8 @@ print t_s1d_us
 print t_vd_us
 print t_s1l_us
 print t_vl_us
+print t_vda_us
+print t_vdb_us
 print cal_cycles
 print gain
 print idd_ua
@@ -188,6 +211,8 @@ print col_min_v
 print sink_margin_v
 print col_drift_mv
 print vbn_drift_mv
+print dark_offset_mv
+print repeat_mv
 print code
 print sat
 rusage time

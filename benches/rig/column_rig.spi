@@ -12,14 +12,14 @@
 * into the controller (rtl/col_ctrl.sv, compiled by make into build/col_ctrl.vvp), and
 * dac_bridges (0.2 ns edges) bring its outputs out at VDDD levels into the column's kit buffers.
 * CMP comes back from the latch's VDDD inverter through an adc_bridge. START is high from
-* t_start1 for t_startw, then from t_start2 for 300 ns; DARK is dark1 until 1 us before t_start2,
+* t_start1 for t_startw, then from t_start2 for t_startw2 (300 ns); DARK is dark1 until 1 us before t_start2,
 * then dark2.
 * References: VREF 1.5 V, VOUT0 0.9 V, VTRIML 1.5 V, VTRIMH 1.7 V from the bench through
 * 1 kOhm each (10 pF on chip, inside column); the pixel's reset drain VRST, VDDA - 0.4 V
 * (vrst_drain), likewise, ramping with VDDA (a level derived from VDDA stays below it). The column line is 2 pF; OUT drives the next
 * stage, a 1 pF cap_cmim. The photodiode is a bench element: CPD with a photocurrent IPH, PD
 * starting at pd0.
-.param t_rel=11.025u t_start1=24u t_startw=300n t_start2=30u dark1=0 dark2=0 iph=0 t_light=29u
+.param t_rel=11.025u t_start1=24u t_startw=300n t_start2=30u t_startw2=300n dark1=0 dark2=0 iph=0 t_light=29u
 .param t_stop=36u pwr0=0 t_clk=0 pd0=0
 .param cpd=2f t_ramp=1u pwr_seq=0 tclk=100n vrst_drain={vdd-0.4}
 
@@ -45,7 +45,7 @@ RRD   vrst_s vrst 1k
 VRSTN rstn_s 0 PWL(0 0 {t_rel} 0 {t_rel+1n} {vddd})
 RRSTN rstn_s rstn_p 50
 VSTRT start_s 0 PWL(0 0 {t_start1} 0 {t_start1+1n} {vddd} {t_start1+t_startw} {vddd} {t_start1+t_startw+1n} 0
-+ {t_start2} 0 {t_start2+1n} {vddd} {t_start2+300n} {vddd} {t_start2+301n} 0)
++ {t_start2} 0 {t_start2+1n} {vddd} {t_start2+t_startw2} {vddd} {t_start2+t_startw2+1n} 0)
 RSTRT start_s start_p 50
 VDARK dark_s 0 PWL(0 {vddd*dark1} {t_start2-1u} {vddd*dark1} {t_start2-1u+1n} {vddd*dark2})
 RDARK dark_s dark_p 50
