@@ -54,6 +54,7 @@ flow (flow/), and a real-number model of the channel (model/col_model.sv).
 | VREF | in | 1.5 V | OTA input common mode; from outside through 1 kOhm, 10 pF on chip |
 | VOUT0 | in | 0.9 V | output dark level and comparator reference; 1 kOhm, 10 pF on chip |
 | VTRIML, VTRIMH | in | 1.5 V, 1.7 V | trim DAC plate levels; 1 kOhm, 10 pF on chip each |
+| VRST | in | VDDA - 0.4 V (+- 0.1 V), never above VDDA | the pixel's reset drain (FD's reset level); 1 kOhm, 10 pF on chip; ramps with VDDA (doc/power-up.md) |
 | CLK | in | VDDD | 10 MHz controller clock |
 | RST_N | in | VDDD | active-low reset; release >= 10 us after VDDA and VDDD stop rising |
 | START | in | VDDD | frame request, taken after CAL_DONE |
