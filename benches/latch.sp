@@ -1,66 +1,73 @@
-sa_latch bench: input offset of one mismatch sample, alone and behind latch_pre; decision time at 1 mV
-* Two comparators of one mismatch sample side by side: (1) the sa_latch alone, as below; (2) the
-* comparator as the column wires it, latch_pre in front of a second sa_latch whose VBP is
-* the column's VBP (the latch buffers it inside). Both are searched at once.
-* comp_offset_mv: the comparator's (2) input offset, found by the same search on its own input.
-* One sa_latch as in the column: VBP from the column's col_bias (the bias contract's VBP), its
-* other VBP loads in the column estimated as 0.5 pF (the OTA's two 36u/2u PU arrays, 0.23 pF
-* each by .op at tt, and 40 fF of wire), INN at 0.9 V (VOUT0) through 1 kOhm, INP from a
-* source through 1 kOhm, CLK from a kit sg13g2_buf_1 on VDDD fed through 1 kOhm with 1 ns edges, CMP loaded by a kit sg13g2_buf_1
-* (the controller's input flop).
-* Clock: 200 ns period, high (evaluate) 100 ns, as LATCH in the controller (one cycle high,
-* reset before and after). Offset: a binary search over 12 clock cycles inside one transient:
-* in each reset phase the deck reads CMP (held by the SR latch) and moves INP (stop / alter /
-* resume), from +-16 mV down to 8 uV. offset_mv = INP - INN at the trip point (CMP = 1 above).
+sa_latch bench: input offset of one mismatch sample, alone and behind latch_pre, at the column's timing; decision time at 1 mV
+* Two comparators of one mismatch sample side by side, each searched on its own input:
+*   (1) the sa_latch alone, on its own col_bias copy (its VBP kick reaches nothing of (2));
+*   (2) the comparator as the column wires it: latch_pre in front of a second sa_latch, both on
+*       one col_bias's VBP, as the OTA's folded sources share it in the column.
+* comp_offset_mv: the input offset of (2), found by the same search on its own input.
+* Each VBP carries 0.5 pF of cap_cmim for its other loads in the column (the OTA's two 36u/2u PU
+* arrays, 0.23 pF each by .op at tt, and 40 fF of wire; an estimate). INN at 0.9 V (VOUT0)
+* through 1 kOhm, INP from a source through 1 kOhm; CLK from a kit sg13g2_buf_1 on VDDD fed
+* through 1 kOhm with 1 ns edges; CMP loaded by a kit sg13g2_buf_1 (the controller's input flop).
+* Timing as in the column's search: one decision every 10 clock cycles of 100 ns; CLK high for
+* one cycle (800-900 ns of each 1 us); the input steps 100 ns after CLK falls, 800 ns before the
+* next clock (the trial bit, 7 cycles of settling, then the latch clock). Two decisions at +-16 mV first (the latch, latch_pre's
+* outputs and TAIL in their periodic state before the search; each decision flips CMP).
+* Offset: a binary search over 10 decisions inside one transient: 100 ns after each falling edge
+* the deck reads CMP (held by the SR latch) and moves INP (stop / alter / resume), from +-16 mV
+* down to a 31 uV interval. offset_mv = INP - INN at the trip point (CMP = 1 above).
 * Then decision_ns: CLK rise (VDDD/2) to CMP (VDDD/2), worse of the two directions, at trip +1 mV
-* after a decision at trip -10 mV, and at trip -1 mV after one at trip +10 mV.
-* vbp_kick_mv: peak-to-peak of VBP over the last two cycles (the latch's tail switching as the
-* column's other VBP loads see it).
+* after a decision at trip -10 mV, then at trip -1 mV (comparator (1)).
+* vbp_kick_mv: peak-to-peak of (2)'s VBP over the last decision (the column's VBP as latch_pre and
+* the latch load it). idd_*: VDDA current of (1) alone (its col_bias excluded).
 .include ../cells/sa_latch.spice
 .include ../cells/col_bias.spice
 .include ../cells/latch_pre.spice
 
-* the latch on its own VDDA source (va) so that its current is read alone; col_bias on vab
+* (1) on its own VDDA source (va) so that its current is read alone; the biases and (2) on vab
 va vdda 0 {vdd}
 vab vddab 0 {vdd}
 vd vddd 0 {vddd}
-* bias: the column's col_bias; VBP's other loads (OTA folded sources, wire) as a cap (estimate)
-xbias vddab 0 vbn vbnc vbp vbpc col_bias
-cvbp vbp 0 0.5p
-* inputs through 1 kOhm
+* (1): its own col_bias; VBP's other loads as a cap (estimate)
+xbias1 vddab 0 vbn1 vbnc1 vbp1 vbpc1 col_bias
+xcvbp1 vbp1 0 cap_cmim w=18.3u l=18.3u
+* inputs through 1 kOhm; INP starts at +16 mV (first warm-up decision)
 vinn inns 0 0.9
 rinn inns inn 1k
-vinp inps 0 0.9
+vinp inps 0 0.916
 rinp inps inp 1k
-* clock: kit buffer on VDDD
-vclk clks 0 pulse(0 {vddd} 100n 1n 1n 99n 200n)
+* clock: kit buffer on VDDD, high 800-900 ns of every 1 us
+vclk clks 0 pulse(0 {vddd} 800n 1n 1n 99n 1u)
 rclk clks clka 1k
 xcb clk clka vddd 0 sg13g2_buf_1
-xl vdda vddd 0 inp inn clk vbp cmp sa_latch
+xl vdda vddd 0 inp inn clk vbp1 cmp sa_latch
 xld cmpo cmp vddd 0 sg13g2_buf_1
-* (2) the comparator as in the column: latch_pre, then sa_latch on VBP
+* (2) the comparator as in the column: latch_pre, then sa_latch, on the column's VBP
+xbias vddab 0 vbn vbnc vbp vbpc col_bias
+xcvbp vbp 0 cap_cmim w=18.3u l=18.3u
 vinn2 inn2s 0 0.9
 rinn2 inn2s inn2 1k
-vinp2 inp2s 0 0.9
+vinp2 inp2s 0 0.916
 rinp2 inp2s inp2 1k
 xpre2 vddab 0 inp2 inn2 lp2 ln2 vbp latch_pre
 xl2 vddab vddd 0 lp2 ln2 clk vbp cmp2 sa_latch
 xld2 cmpo2 cmp2 vddd 0 sg13g2_buf_1
 
-* KLU, and a 1 ns largest step (the 0.1 ns print step alone held every step to 0.1 ns): at tt,
-* nominal and samples 1-2, offsets equal within one search step (7.8 uV), decision 0.23-0.27 ns
-* shorter, at 0.4 of the CPU time (doc/design-notes.md, CI cost)
+* KLU; the largest step 2 ns: the reset phases are quiet, and the clock's edges are breakpoints
 .option klu
 .control
 set num_threads=1
-save v(cmp) v(cmp2) v(clk) v(vddd) v(inp) v(vbp) i(va)
-* stops in the reset phase of each cycle, 150 ns after the rising edge
+save v(cmp) v(cmp2) v(clk) v(vddd) v(vbp) i(va)
+* decisions k = 0..14 at 0.8 + k us; a stop 100 ns after each falling edge, at 1.0 + k us
+let nw = 2
+let ns = 10
+let nd = nw + ns + 3
 let k = 0
-repeat 15
-  let tstop = 250n + k*200n
+repeat $&nd
+  let tstop = 1u + k*1u
   stop when time = $&tstop
   let k = k + 1
 end
+let tend = nd*1u
 let lo = -16m
 let hi = 16m
 let mid = 0
@@ -68,10 +75,33 @@ let lo2 = -16m
 let hi2 = 16m
 let mid2 = 0
 let bad = 0
-tran 0.1n 3.3u 0 1n
-* ---- binary search, cycles 0..11 ----
+tran 0.1n $&tend 0 2n
+* ---- warm-up: decision 0 at +16 mV, decision 1 at -16 mV ----
+let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
+let c2 = v(cmp2)[length(v(cmp2))-1]/v(vddd)[length(v(vddd))-1]
+if c < 0.5
+  let bad = bad + 1
+end
+if c2 < 0.5
+  let bad = bad + 1
+end
+alter vinp dc = 0.884
+alter vinp2 dc = 0.884
+resume
+let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
+let c2 = v(cmp2)[length(v(cmp2))-1]/v(vddd)[length(v(vddd))-1]
+if c > 0.5
+  let bad = bad + 1
+end
+if c2 > 0.5
+  let bad = bad + 1
+end
+alter vinp dc = 0.9
+alter vinp2 dc = 0.9
+resume
+* ---- binary search, decisions 2 .. ns+1 ----
 let k = 0
-repeat 12
+repeat $&ns
   let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
   if c > 0.5
     let hi = mid
@@ -87,7 +117,7 @@ repeat 12
   end
   let mid2 = (lo2+hi2)/2
   let k = k + 1
-  if k < 12
+  if k < ns
     let vnew = 0.9 + mid
   else
     let vnew = 0.9 + mid - 10m
@@ -99,7 +129,7 @@ repeat 12
 end
 let trip = mid
 let trip2 = mid2
-* ---- cycle 12 decided at trip -10 mV; cycle 13 at trip +1 mV ----
+* ---- decision ns+2 at trip -10 mV, ns+3 at trip +1 mV (CMP rises), ns+4 at trip -1 mV (falls) ----
 let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
 if c > 0.5
   let bad = bad + 1
@@ -107,14 +137,6 @@ end
 let vnew = 0.9 + trip + 1m
 alter vinp dc = $&vnew
 resume
-let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
-if c < 0.5
-  let bad = bad + 1
-end
-let vnew = 0.9 + trip + 10m
-alter vinp dc = $&vnew
-resume
-* ---- cycle 14 at trip +10 mV; cycle 15 at trip -1 mV ----
 let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
 if c < 0.5
   let bad = bad + 1
@@ -128,16 +150,18 @@ if c > 0.5
 end
 * ---- figures ----
 let vh = v(vddd)[0]/2
-let t13 = 100n + 13*200n - 5n
-let t15 = 100n + 15*200n - 5n
+let kr = nw + ns + 1
+let kf = nw + ns + 2
+let tr0 = 0.8u + kr*1u - 5n
+let tf0 = 0.8u + kf*1u - 5n
 let t_ck_r = -1
 let t_cmp_r = -1
 let t_ck_f = -1
 let t_cmp_f = -1
-meas tran t_ck_r when v(clk)=$&vh rise=1 td=$&t13
-meas tran t_cmp_r when v(cmp)=$&vh rise=1 td=$&t13
-meas tran t_ck_f when v(clk)=$&vh rise=1 td=$&t15
-meas tran t_cmp_f when v(cmp)=$&vh fall=1 td=$&t15
+meas tran t_ck_r when v(clk)=$&vh rise=1 td=$&tr0
+meas tran t_cmp_r when v(cmp)=$&vh rise=1 td=$&tr0
+meas tran t_ck_f when v(clk)=$&vh rise=1 td=$&tf0
+meas tran t_cmp_f when v(cmp)=$&vh fall=1 td=$&tf0
 let dec_r = (t_cmp_r - t_ck_r)*1e9
 let dec_f = (t_cmp_f - t_ck_f)*1e9
 let decision_ns = dec_r
@@ -150,7 +174,7 @@ end
 if t_cmp_f < 0
   let decision_ns = 1e3
 end
-* a wrong decision at +-1 mV or +-10 mV, or a trip at the end of the range, is a failure
+* a wrong decision at +-16, -10 or +-1 mV, or a trip at the end of the range, is a failure
 if bad > 0
   let decision_ns = 1e3
 end
@@ -158,13 +182,19 @@ let offset_mv = trip*1e3
 if abs(trip) > 15.9m
   let offset_mv = 1e3*trip/abs(trip)
 end
-* VBP disturbance by the latch's tail switching: peak-to-peak over the last two cycles
-meas tran vbp_max max v(vbp) from=2.9u to=3.3u
-meas tran vbp_min min v(vbp) from=2.9u to=3.3u
+* (2)'s VBP over the last decision, from 50 ns before its clock to 150 ns after
+let tk0 = 0.8u + (nd-1)*1u - 50n
+let tk1 = tk0 + 200n
+meas tran vbp_max max v(vbp) from=$&tk0 to=$&tk1
+meas tran vbp_min min v(vbp) from=$&tk0 to=$&tk1
 let vbp_kick_mv = (vbp_max - vbp_min)*1e3
-* latch supply current (col_bias excluded): idle (reset phase) and while evaluating
-meas tran i_idle avg i(va) from=3.02u to=3.09u
-meas tran i_eval avg i(va) from=3.11u to=3.19u
+* (1)'s supply current: idle (the reset phase before the last clock) and while evaluating
+let ti0 = 0.8u + (nd-1)*1u - 500n
+let ti1 = ti0 + 480n
+let te0 = ti1 + 30n
+let te1 = te0 + 80n
+meas tran i_idle avg i(va) from=$&ti0 to=$&ti1
+meas tran i_eval avg i(va) from=$&te0 to=$&te1
 let idd_idle_ua = -i_idle*1e6
 let idd_eval_ua = -i_eval*1e6
 echo "rise_ns = $&dec_r"

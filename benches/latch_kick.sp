@@ -22,6 +22,11 @@ latch_kick: latch_pre and sa_latch on the CDS loop in phase A: kickback onto OUT
 *   decision_ns    CLK rise (VDDD/2) to CMP crossing VDDD/2, worse of the two flips (1e3 if none)
 *   resid1_mv .. resid3_mv  OUT - VOUT0 1 ns before each clock
 *   ipre_ua        VDDA current of latch_pre (its own supply source), averaged over a reset phase
+*   node_min_v     lowest voltage of any comparator node (latch_pre's outputs and inner nodes, every
+*                  node of sa_latch that swings) from 50 ns before the first clock to the end:
+*                  three evaluations and their resets (RT-1: n+ junctions beside the pixel array)
+*   node_over_v    highest voltage of any of those nodes minus VDDA
+*                  The lines "lowest node" and "highest node" name the node that sets each.
 * The StrongARM takes the shared VBP as the column wires it (its tail sits behind its own VBP
 * buffer inside sa_latch).
 .include ../cells/col_bias.spice
@@ -114,7 +119,11 @@ alter vsh dc = $&vshn
 op
 let vshn = $vsh1 - (v(out) - v(vout0)) + 1m
 alter vsh dc = $&vshn
-save v(out) v(vout0) v(clk) v(cmp) v(pp) v(pn) v(vddd) i(vdpre)
+save v(out) v(vout0) v(clk) v(vddd) i(vdpre) v(vdda)
+save v(pp) v(pn) v(xpre.s) v(xpre.d1) v(xpre.d2) v(xpre.vc) v(xlat.dp) v(xlat.dn)
+save v(xlat.tail) v(xlat.ts) v(xlat.outp) v(xlat.outn) v(xlat.sb) v(xlat.rb) v(xlat.qp) v(xlat.qn)
+save v(xlat.qp_m) v(xlat.qn_m) v(xlat.clki) v(xlat.cka) v(xlat.ckb) v(xlat.cke) v(xlat.ckd) v(xlat.ckr)
+save v(xlat.ckm) v(xlat.ckt) v(xlat.kxb) v(xlat.kx) v(xlat.vbl) v(xlat.nl) v(cmp)
 tran 0.1n 2350n
 let vh = v(vddd)[0]/2
 let d = v(out) - v(vout0)
@@ -195,6 +204,31 @@ end
 * ---- latch_pre supply current, in a reset phase before the first clock ----
 meas tran ipre avg i(vdpre) from=200n to=290n
 let ipre_ua = -ipre*1e6
+* ---- extremes of the comparator's nodes over the three evaluations and resets (RT-1) ----
+let nmin = 1e3
+let nmax = -1e3
+set minnode = none
+set maxnode = none
+foreach nd pp pn xpre.s xpre.d1 xpre.d2 xpre.vc xlat.dp xlat.dn xlat.tail xlat.ts xlat.outp xlat.outn xlat.sb xlat.rb xlat.qp xlat.qn xlat.qp_m xlat.qn_m xlat.clki xlat.cka xlat.ckb xlat.cke xlat.ckd xlat.ckr xlat.ckm xlat.ckt xlat.kxb xlat.kx xlat.vbl xlat.nl cmp
+  * a measure that fails leaves the worst value (the rows then fail)
+  let mn = -1e3
+  let mx = 1e3
+  meas tran mn min v($nd) from=250n to=2350n
+  meas tran mx max v($nd) from=250n to=2350n
+  echo "node $nd: lowest $&mn V, highest $&mx V"
+  if mn < nmin
+    let nmin = mn
+    set minnode = $nd
+  end
+  if mx > nmax
+    let nmax = mx
+    set maxnode = $nd
+  end
+end
+let node_min_v = nmin
+let node_over_v = nmax - v(vdda)[0]
+echo "lowest node: $minnode"
+echo "highest node: $maxnode"
 let kick_mv = kick*1e3
 let kick_reset_mv = kickr*1e3
 let resid1_mv = res[0]*1e3
@@ -212,5 +246,7 @@ echo "ipre_ua = $&ipre_ua"
 echo "kick_mv = $&kick_mv"
 echo "decide_ok = $&decide_ok"
 echo "decision_ns = $&decision_ns"
+echo "node_min_v = $&node_min_v"
+echo "node_over_v = $&node_over_v"
 .endc
 .end

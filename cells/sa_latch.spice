@@ -5,16 +5,23 @@
 * Clocking: CLK comes at VDDD level (1.08-1.32 V) from a kit sg13g2_buf_1. A pMOS tail switch
 * on VDDA cannot be turned off from that level, so the cell has its own level shifter (the
 * lvl_shift core: kit inverter, cross-coupled hv pair, same sizes as cells/lvl_shift.spice) that
-* makes CKR, the reset clock at VDDA level (high = reset). CKR drives the nMOS reset switches,
-* CKT (CKR delayed) the pMOS tail switch: the tail is off while idle.
+* makes CKR, the reset clock at VDDA level (high = reset), from the side whose strong pull-down
+* starts the evaluation (CKA, two inverters). CKR drives the nMOS reset switches, CKT (CKR
+* delayed) the pMOS tail switch: the tail is off while idle.
+* Kick: the input pair's channel (~1 pF of gate a side) forms while TAIL rises at every evaluation
+* and vanishes at every reset edge; the gates' charge goes onto INP/INN (latch_pre's outputs), which
+* it drove to -1.06 V at each reset edge and +0.6 V at each evaluation. A neutraliser cancels it: a
+* copy of the pair as MOS capacitors on INP/INN whose channel node KX is driven in anti-phase
+* (VDDA in reset, VSS while evaluating), so the charge on INP/INN stays nearly constant.
+* Every node stays within -0.26 V and VDDA + 0.20 V at the five corners (latch_kick bench).
 * Tail: 20 PU units (sg13_hv_pmos 6u/2u, 5 uA each) = 100 uA while evaluating only, then a
 * switch to TAIL; no tail current while idle. Their gates sit on VBL, the cell's own copy of VBP (a
 * two-mirror buffer, 10 uA at all times), so the tail's kick stays off the shared VBP line.
 * Offset (kit mismatch: dVth 4.5 mV.um pMOS, 7 mV.um nMOS, and dL, dW 3 nm per device NOT
-* scaled by area). Simulated sensitivities at tt (one device shifted at a time, col_bias bench),
-* referred sigma of each pair: input pair dVth 0.46 mV, input pair dL 0.64 mV, pMOS latch
-* dVth 0.36 / dL 0.53 mV, nMOS latch dVth 0.99 / dL 0.28 mV: rss ~1.44 mV (OPEN against the
-* 1 mV row, see doc/blocks/latch-offset.md). dL acts through beta (Vov/2 * dL/L): the pair runs
+* scaled by area). Simulated sensitivities at tt (one device shifted at a time, at the latch
+* bench's column timing), referred sigma of each pair: input pair dVth 0.45 mV, input pair dL
+* 0.71 mV, pMOS latch dVth 0.35 / dL 0.44 mV, nMOS latch dVth 0.85 / dL 0.27 mV: rss ~1.35 mV
+* (OPEN against the 1 mV row, see doc/blocks/latch-offset.md). dL acts through beta (Vov/2 * dL/L): the pair runs
 * at high overdrive just after the tail switch closes, when the tail devices' drain node (TS,
 * idle at VDDA) dumps its charge into TAIL; the latch devices see large Vgs.
 * Equal capacitance on INP and INN by symmetry.
@@ -27,12 +34,22 @@ XCN1 CKA CLK VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u 
 XCN2 CKB CLKI VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XCP1 CKA CKB VDDA VDDA sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCP2 CKB CKA VDDA VDDA sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* CKB = CLK at VDDA level; CKR = its complement, driving ~25 fF (4 reset switches, delay chain)
-XCN3 CKR CKB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCP3 CKR CKB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* dummy inverter load on CKA so both sides of the core see the same load
+* CKA = CLK inverted at VDDA level: it falls through the wide pull-down (0.5 ns after CLK at
+* ss_hot), while CKB rises only through the weak pMOS (1.9 ns). CKR = CKA through two inverters
+* (CKD, then CKR), driving ~30 fF (4 reset switches, delay chain, neutraliser driver): CKR from
+* CKB through one inverter fell 1.1 ns later and the decision took 1.65 ns longer (ss_hot)
 XCN4 CKD CKA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCP4 CKD CKA VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCN5 CKR CKD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCP5 CKR CKD VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* dummy inverter load on CKB so both sides of the core see the same load (output CKE unused)
+XCN3 CKE CKB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCP3 CKE CKB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* charge dummies: half the pull-down's width, source and drain on the core node, gate on the
+* other clock phase: as a pull-down turns off, its channel charge and overlap pushed its node
+* (held then by a 0.5u pMOS only) to -0.35 V (ff_cold); the dummy takes the same charge back
+XCA CKA CLKI CKA VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCB CKB CLK CKB VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * ---- VBP buffer: VBP -> PU -> NU diode (NL) -> NU -> PU diode (VBL), 5 uA a branch ----
 * The tail gates (20 PU, ~1 pF) go from triode to saturation at every evaluation; on the shared
 * VBP they kicked it by -57 mV and OUT by 8 mV through the OTA's folded sources. Here the kick
@@ -72,6 +89,11 @@ XT17 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd
 XT18 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XT19 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XT20 TS VBL VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* TAIL bleed: ~46 nA (tt) past the switch, through the pair into the reset switches while idle.
+* Without it TAIL floats in reset, set by pA leakages: its level at the next evaluation depended
+* on the decisions before (1.02-1.47 V over three, tt), and the operating point failed
+* (gmin and source stepping) at ss_cold. TAIL now idles at 1.36-1.60 V, settled within the reset
+XTB TAIL VBL VDDA VDDA sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * CKT: CKR delayed by two inverters, so the tail turns on only after the reset switches are
 * off (their Vth mismatch would otherwise steer tail current: an offset term); first stage
 * small (slow); second stage: strong pull-up (switch off fast), weak long pull-down, so the
@@ -89,6 +111,27 @@ XTS TAIL CKT TS VDDA sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u p
 * own n-well tied to TAIL (b = s): no body effect, no well-to-source mismatch term
 XM1 DP INP TAIL TAIL sg13_hv_pmos w=80u l=2.5u ng=8 as=17p ad=13.6p ps=103.4u pd=82.7u
 XM2 DN INN TAIL TAIL sg13_hv_pmos w=80u l=2.5u ng=8 as=17p ad=13.6p ps=103.4u pd=82.7u
+* ---- kick neutraliser: the pair's copy as MOS capacitors, channel node KX in anti-phase ----
+* XK1/XK2: same size as XM1/XM2 (their channel charge Cox*W*L*(VDDA - Vg - |Vt|) at the end of an
+* evaluation, TAIL at VDDA, equals the copies' in reset, KX at VDDA; well on VDDA, no body effect
+* with KX at VDDA as with the pair's wells on TAIL). Kick at OUT 1.47 -> 0.02 mV (ff_hot), INP/INN
+* within 0.65-1.31 V at the five corners and ss_bcs (were -1.06 V at the reset edge, tt)
+XK1 KX INP KX VDDA sg13_hv_pmos w=80u l=2.5u ng=8 as=17p ad=13.6p ps=103.4u pd=82.7u
+XK2 KX INN KX VDDA sg13_hv_pmos w=80u l=2.5u ng=8 as=17p ad=13.6p ps=103.4u pd=82.7u
+* KX = CKR through two inverters: at the reset edge the pair's channel vanishes in ~2 ns (TAIL
+* falls), so KX rises through a strong pull-up; at an evaluation the channel forms as TAIL rises
+* over ~10-20 ns, so KX falls through a weak long pull-down (driven from CKM, KX fell before TAIL
+* rose: INP/INN dipped to 0.17 V and the decision took 6 ns longer)
+XKA1 KXB CKR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKA2 KXB CKR VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XKN KX KXB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKP KX KXB VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* TAIL to DP/DN: 4u x 4u of cap_cmim (~24 fF) a side. As TAIL rises at an evaluation the pair's
+* forming channel draws part of its charge from its drains (~10 fC into ~20 fF), which pulled
+* DP/DN to -0.52 V (ff_cold); the caps feed them the same rise (-0.52 -> -0.19 V with the
+* equaliser's dummies below), and add integration capacitance (nMOS latch term 0.92 -> 0.85 mV)
+XCX1 TAIL DP cap_cmim w=4u l=4u
+XCX2 TAIL DN cap_cmim w=4u l=4u
 * ---- regenerative latch: cross-coupled pMOS on the pair drains, cross-coupled nMOS to VSS ----
 * OUTP rises when INP > INN: less current in XM1 (higher gate) -> DN leads -> OUTP leads
 * pMOS 16u/2u: its Vth mismatch reaches the input divided by ~3.1 (simulated): 1.1 mV -> 0.36 mV
@@ -109,6 +152,10 @@ XR4 OUTP CKR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * sides until later leaves them equal (simulated: 5 mV on one reset switch moved the trip 0.34 mV)
 XE1 DP CKT DN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XE2 OUTP CKT OUTN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* XE1's channel charge at its release (DP/DN floating, TAIL rising): half-width dummies on CKM,
+* the complement of CKT, take it back
+XQ1 DP CKM DP VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQ2 DN CKM DN VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * ---- buffers: the SR latch's load on OUTP/OUTN depends on its state (Miller), which gave the
 * comparator a memory of its last decision; equal inverters isolate it (both start high) ----
 XB1 SB OUTP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -117,26 +164,33 @@ XB3 RB OUTN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XB4 RB OUTN VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * ---- SR latch (NAND pair on VDDA): SB, RB both high in reset = hold ----
 * QP = NAND(SB, QN), QN = NAND(RB, QP): OUTP high -> SB low -> QP high -> QN low
+* set/reset input at the bottom of each stack, fed-back input on top: with SB at the top, the
+* stack node was left floating low as QN fell and went to -0.36 V (ss_cold)
 XSA1 QP SB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSA2 QP QN VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSA3 QP SB QP_M VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSA4 QP_M QN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSA3 QP QN QP_M VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSA4 QP_M SB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSB1 QN RB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSB2 QN QP VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSB3 QN RB QN_M VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSB4 QN_M QP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSB3 QN QP QN_M VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSB4 QN_M RB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * ---- output: thick-oxide inverter on VDDD, input QN (VDDA level), CMP = NOT QN = QP ----
 * gate oxide takes VDDA; the pMOS sees only VDDD - 0 = 1.08 V of drive at worst: wide
 XO1 CMP QN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XO2 CMP QN VDDD VDDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* CMP hold: 2.6u x 2.6u of cap_cmim (~10 fF). QN falls in 0.2 ns; between XO1's release and XO2's
+* turn-on CMP floats and XO2's forming channel pulled it to -0.35 V (tt). With it: -0.20 V at
+* ff_cold, the decision 0.3 ns longer (ss_hot)
+XCCMP CMP VSS cap_cmim w=2.6u l=2.6u
 * load-matching dummy on QP (same gate as the output inverter)
 XO3 VSS QP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XO4 VDDD QP VDDD VDDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * estimated wire loads (estimates, not extracted): equal on both sides
-CDP DP VSS 5f
-CDN DN VSS 5f
-COP OUTP VSS 3f
-CON OUTN VSS 3f
-CTL TAIL VSS 5f
-CKRW CKR VSS 5f
+XCwdp DP VSS cparasitic c=5f
+XCwdn DN VSS cparasitic c=5f
+XCwop OUTP VSS cparasitic c=3f
+XCwon OUTN VSS cparasitic c=3f
+XCwtl TAIL VSS cparasitic c=5f
+XCwkr CKR VSS cparasitic c=5f
+XCwkx KX VSS cparasitic c=5f
 .ends sa_latch
