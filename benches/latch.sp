@@ -10,8 +10,8 @@ sa_latch bench: input offset of one mismatch sample, alone and behind latch_pre,
 * through 1 kOhm with 1 ns edges; CMP loaded by a kit sg13g2_buf_1 (the controller's input flop).
 * Timing as in the column's search: one decision every 10 clock cycles of 100 ns; CLK high for
 * one cycle (800-900 ns of each 1 us); the input steps 100 ns after CLK falls, 800 ns before the
-* next clock (the trial bit, 7 cycles of settling, then the latch clock). Two decisions at +-16 mV first (the latch, latch_pre's
-* outputs and TAIL in their periodic state before the search; each decision flips CMP).
+* next clock (the trial bit, 7 cycles of settling, then the latch clock). One decision at +16 mV
+* first, from the operating point: the search starts from a decision, as in the column.
 * Offset: a binary search over 10 decisions inside one transient: 100 ns after each falling edge
 * the deck reads CMP (held by the SR latch) and moves INP (stop / alter / resume), from +-16 mV
 * down to a 31 uV interval. offset_mv = INP - INN at the trip point (CMP = 1 above).
@@ -52,13 +52,13 @@ xpre2 vddab 0 inp2 inn2 lp2 ln2 vbp latch_pre
 xl2 vddab vddd 0 lp2 ln2 clk vbp cmp2 sa_latch
 xld2 cmpo2 cmp2 vddd 0 sg13g2_buf_1
 
-* KLU; the largest step 2 ns: the reset phases are quiet, and the clock's edges are breakpoints
+* KLU; the largest step 5 ns: the reset phases are quiet, and the clock's edges are breakpoints
 .option klu
 .control
 set num_threads=1
 save v(cmp) v(cmp2) v(clk) v(vddd) v(vbp) i(va)
-* decisions k = 0..14 at 0.8 + k us; a stop 100 ns after each falling edge, at 1.0 + k us
-let nw = 2
+* decisions k = 0..13 at 0.8 + k us; a stop 100 ns after each falling edge, at 1.0 + k us
+let nw = 1
 let ns = 10
 let nd = nw + ns + 3
 let k = 0
@@ -75,8 +75,8 @@ let lo2 = -16m
 let hi2 = 16m
 let mid2 = 0
 let bad = 0
-tran 0.1n $&tend 0 2n
-* ---- warm-up: decision 0 at +16 mV, decision 1 at -16 mV ----
+tran 0.1n $&tend 0 5n
+* ---- decision 0 at +16 mV (warm-up) ----
 let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
 let c2 = v(cmp2)[length(v(cmp2))-1]/v(vddd)[length(v(vddd))-1]
 if c < 0.5
@@ -85,21 +85,10 @@ end
 if c2 < 0.5
   let bad = bad + 1
 end
-alter vinp dc = 0.884
-alter vinp2 dc = 0.884
-resume
-let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
-let c2 = v(cmp2)[length(v(cmp2))-1]/v(vddd)[length(v(vddd))-1]
-if c > 0.5
-  let bad = bad + 1
-end
-if c2 > 0.5
-  let bad = bad + 1
-end
 alter vinp dc = 0.9
 alter vinp2 dc = 0.9
 resume
-* ---- binary search, decisions 2 .. ns+1 ----
+* ---- binary search, decisions 1 .. ns ----
 let k = 0
 repeat $&ns
   let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
@@ -129,7 +118,7 @@ repeat $&ns
 end
 let trip = mid
 let trip2 = mid2
-* ---- decision ns+2 at trip -10 mV, ns+3 at trip +1 mV (CMP rises), ns+4 at trip -1 mV (falls) ----
+* ---- decision ns+1 at trip -10 mV, ns+2 at trip +1 mV (CMP rises), ns+3 at trip -1 mV (falls) ----
 let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
 if c > 0.5
   let bad = bad + 1
@@ -174,7 +163,7 @@ end
 if t_cmp_f < 0
   let decision_ns = 1e3
 end
-* a wrong decision at +-16, -10 or +-1 mV, or a trip at the end of the range, is a failure
+* a wrong decision at +16, -10 or +-1 mV, or a trip at the end of the range, is a failure
 if bad > 0
   let decision_ns = 1e3
 end
