@@ -45,11 +45,13 @@ XCP5 CKR CKD VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u
 * dummy inverter load on CKB so both sides of the core see the same load (output CKE unused)
 XCN3 CKE CKB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCP3 CKE CKB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* charge dummies: half the pull-down's width, source and drain on the core node, gate on the
-* other clock phase: as a pull-down turns off, its channel charge and overlap pushed its node
-* (held then by a 0.5u pMOS only) to -0.35 V (ff_cold); the dummy takes the same charge back
-XCA CKA CLKI CKA VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCB CKB CLK CKB VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* core node hold: 3.6u x 3.6u of cap_cmim (~20 fF) on CKA and on CKB. As a pull-down turns off,
+* its channel charge and overlap pushed its node (held then by a 0.5u pMOS only) to -0.35 V
+* (ff_cold); -0.20 V with them, the decision 0.1 ns longer (ss_hot). Half-width charge dummies on
+* the other clock phase did as well (-0.13 V) but stopped the column bench's power-up at tt
+* (timestep too small while this core flipped with VDDA at 1.6 V)
+XCA CKA VSS cap_cmim w=3.6u l=3.6u
+XCB CKB VSS cap_cmim w=3.6u l=3.6u
 * ---- VBP buffer: VBP -> PU -> NU diode (NL) -> NU -> PU diode (VBL), 5 uA a branch ----
 * The tail gates (20 PU, ~1 pF) go from triode to saturation at every evaluation; on the shared
 * VBP they kicked it by -57 mV and OUT by 8 mV through the OTA's folded sources. Here the kick
