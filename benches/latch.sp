@@ -16,7 +16,8 @@ sa_latch bench: input offset of one mismatch sample, alone and behind latch_pre,
 * the deck reads CMP (held by the SR latch) and moves INP (stop / alter / resume), from +-16 mV
 * down to a 31 uV interval. offset_mv = INP - INN at the trip point (CMP = 1 above).
 * Then decision_ns: CLK rise (VDDD/2) to CMP (VDDD/2), worse of the two directions, at trip +1 mV
-* after a decision at trip -10 mV, then at trip -1 mV (comparator (1)).
+* and at trip -1 mV, the first against the search's last decision so that CMP flips at both
+* (comparator (1)).
 * vbp_kick_mv: peak-to-peak of (2)'s VBP over the last decision (the column's VBP as latch_pre and
 * the latch load it). idd_*: VDDA current of (1) alone (its col_bias excluded).
 .include ../cells/sa_latch.spice
@@ -57,10 +58,10 @@ xld2 cmpo2 cmp2 vddd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(cmp) v(cmp2) v(clk) v(vddd) v(vbp) i(va)
-* decisions k = 0..13 at 0.8 + k us; a stop 100 ns after each falling edge, at 1.0 + k us
+* decisions k = 0..12 at 0.8 + k us; a stop 100 ns after each falling edge, at 1.0 + k us
 let nw = 1
 let ns = 10
-let nd = nw + ns + 3
+let nd = nw + ns + 2
 let k = 0
 repeat $&nd
   let tstop = 1u + k*1u
@@ -109,7 +110,13 @@ repeat $&ns
   if k < ns
     let vnew = 0.9 + mid
   else
-    let vnew = 0.9 + mid - 10m
+    * the first decision-time step goes against the last decision, so CMP flips at both
+    if c > 0.5
+      let first = -1m
+    else
+      let first = 1m
+    end
+    let vnew = 0.9 + mid + first
   end
   alter vinp dc = $&vnew
   let vnew2 = 0.9 + mid2
@@ -118,29 +125,38 @@ repeat $&ns
 end
 let trip = mid
 let trip2 = mid2
-* ---- decision ns+1 at trip -10 mV, ns+2 at trip +1 mV (CMP rises), ns+3 at trip -1 mV (falls) ----
+* ---- decisions ns+1 and ns+2 at trip +-1 mV, the first against the last search decision ----
 let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
-if c > 0.5
-  let bad = bad + 1
+if first > 0
+  if c < 0.5
+    let bad = bad + 1
+  end
+else
+  if c > 0.5
+    let bad = bad + 1
+  end
 end
-let vnew = 0.9 + trip + 1m
+let vnew = 0.9 + trip - first
 alter vinp dc = $&vnew
 resume
 let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
-if c < 0.5
-  let bad = bad + 1
-end
-let vnew = 0.9 + trip - 1m
-alter vinp dc = $&vnew
-resume
-let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
-if c > 0.5
-  let bad = bad + 1
+if first > 0
+  if c > 0.5
+    let bad = bad + 1
+  end
+else
+  if c < 0.5
+    let bad = bad + 1
+  end
 end
 * ---- figures ----
 let vh = v(vddd)[0]/2
-let kr = nw + ns + 1
-let kf = nw + ns + 2
+let kr = nw + ns
+let kf = nw + ns + 1
+if first < 0
+  let kf = nw + ns
+  let kr = nw + ns + 1
+end
 let tr0 = 0.8u + kr*1u - 5n
 let tf0 = 0.8u + kf*1u - 5n
 let t_ck_r = -1
@@ -163,7 +179,7 @@ end
 if t_cmp_f < 0
   let decision_ns = 1e3
 end
-* a wrong decision at +16, -10 or +-1 mV, or a trip at the end of the range, is a failure
+* a wrong decision at +16 or +-1 mV, or a trip at the end of the range, is a failure
 if bad > 0
   let decision_ns = 1e3
 end
