@@ -1,4 +1,4 @@
-sa_latch bench: input offset of one mismatch sample, alone and behind latch_pre, at the column's timing; decision time at 1 mV
+sa_latch bench: input offset of one mismatch sample, alone and behind latch_pre; decision time at 1 mV
 * Two comparators of one mismatch sample side by side, each searched on its own input:
 *   (1) the sa_latch alone, on its own col_bias copy (its VBP kick reaches nothing of (2));
 *   (2) the comparator as the column wires it: latch_pre in front of a second sa_latch, both on

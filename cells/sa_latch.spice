@@ -9,21 +9,23 @@
 * starts the evaluation (CKA, two inverters). CKR drives the nMOS reset switches, CKT (CKR
 * delayed) the pMOS tail switch: the tail is off while idle.
 * Kick: the input pair's channel (~1 pF of gate a side) forms while TAIL rises at every evaluation
-* and vanishes at every reset edge; the gates' charge goes onto INP/INN (latch_pre's outputs), which
-* it drove to -1.06 V at each reset edge and +0.6 V at each evaluation. A neutraliser cancels it: a
-* copy of the pair as MOS capacitors on INP/INN whose channel node KX is driven in anti-phase
-* (VDDA in reset, VSS while evaluating), so the charge on INP/INN stays nearly constant.
-* Every node stays within -0.26 V and VDDA + 0.20 V at the five corners (latch_kick bench).
+* and vanishes at every reset edge; the gates' charge goes onto INP/INN (latch_pre's outputs): it
+* drove them to -1.06 V (column, tt) and -1.31 V (ff_cold) at each reset edge and +0.7 V above idle
+* at each evaluation. A neutraliser cancels it: a copy of the pair as MOS capacitors on INP/INN
+* whose channel node KX is driven in anti-phase (VDDA in reset, VSS while evaluating), so the
+* charge on INP/INN stays nearly constant. Every node of the comparator stays within -0.25 V and
+* VDDA + 0.19 V at the five corners and the four crossings (latch_kick bench).
 * Tail: 20 PU units (sg13_hv_pmos 6u/2u, 5 uA each) = 100 uA while evaluating only, then a
 * switch to TAIL; no tail current while idle. Their gates sit on VBL, the cell's own copy of VBP (a
 * two-mirror buffer, 10 uA at all times), so the tail's kick stays off the shared VBP line.
 * Offset (kit mismatch: dVth 4.5 mV.um pMOS, 7 mV.um nMOS, and dL, dW 3 nm per device NOT
 * scaled by area). Simulated sensitivities at tt (one device shifted at a time, at the latch
 * bench's column timing), referred sigma of each pair: input pair dVth 0.45 mV, input pair dL
-* 0.71 mV, pMOS latch dVth 0.35 / dL 0.44 mV, nMOS latch dVth 0.85 / dL 0.27 mV: rss ~1.35 mV
-* (OPEN against the 1 mV row, see doc/blocks/latch-offset.md). dL acts through beta (Vov/2 * dL/L): the pair runs
-* at high overdrive just after the tail switch closes, when the tail devices' drain node (TS,
-* idle at VDDA) dumps its charge into TAIL; the latch devices see large Vgs.
+* 0.75 mV, pMOS latch dVth 0.35 / dL 0.49 mV, nMOS latch dVth 0.85 / dL 0.22 mV: rss ~1.38 mV
+* (OPEN against the 1 mV row, see doc/blocks/latch-offset.md). dL acts through beta
+* (Vov/2 * dL/L): the pair runs at high overdrive just after the tail switch closes, when the
+* tail devices' drain node (TS, idle at VDDA) dumps its charge into TAIL; the latch devices see
+* large Vgs.
 * Equal capacitance on INP and INN by symmetry.
 * Junction areas for one finger: as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
 .subckt sa_latch VDDA VDDD VSS INP INN CLK VBP CMP
@@ -117,7 +119,7 @@ XM2 DN INN TAIL TAIL sg13_hv_pmos w=80u l=2.5u ng=8 as=17p ad=13.6p ps=103.4u pd
 * XK1/XK2: same size as XM1/XM2 (their channel charge Cox*W*L*(VDDA - Vg - |Vt|) at the end of an
 * evaluation, TAIL at VDDA, equals the copies' in reset, KX at VDDA; well on VDDA, no body effect
 * with KX at VDDA as with the pair's wells on TAIL). Kick at OUT 1.47 -> 0.02 mV (ff_hot), INP/INN
-* within 0.65-1.31 V at the five corners and ss_bcs (were -1.06 V at the reset edge, tt)
+* within 0.50-1.31 V at the five corners and the four crossings (were down to -1.31 V)
 XK1 KX INP KX VDDA sg13_hv_pmos w=80u l=2.5u ng=8 as=17p ad=13.6p ps=103.4u pd=82.7u
 XK2 KX INN KX VDDA sg13_hv_pmos w=80u l=2.5u ng=8 as=17p ad=13.6p ps=103.4u pd=82.7u
 * KX = CKR through two inverters: at the reset edge the pair's channel vanishes in ~2 ns (TAIL
