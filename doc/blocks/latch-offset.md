@@ -91,10 +91,65 @@ Input pair +1.93 mV (dL 7.5 nm between M1 and M2, 1.8 sigma, and dVth -0.98 mV),
 pair +0.99 mV (dL 8.2 nm, 1.9 sigma), nMOS latch pair +0.45 mV, all others +0.05 mV. The
 area-independent dL draws dominate it.
 
+## The latch bench at the column's timing
+
+benches/latch.sp now runs as the column's search does: one decision every 10 clock cycles of
+100 ns (CLK high 800-900 ns of each 1 us), the input stepped 100 ns after CLK falls and 800 ns
+before the next clock, one decision at +16 mV from the operating point before the search, a
+10-step search (+-16 mV down to a 31 uV interval), then the decision times at trip +1 and -1 mV.
+Comparator (1), the StrongARM alone, has its own col_bias copy (it kicked the shared VBP on the
+edge where (2) decides); each VBP carries 0.5 pF of cap_cmim for the OTA's loads. The offsets
+are the same at a 1, 2, 5 or 10 ns largest step (samples 1, 2, 8, 12 at tt, scratch copies);
+5 ns: ~35 CPU-s a run, 13 runs at tt and 4 nominal corners ~580 CPU-s (507 as landed with 16
+decisions in 3.3 us).
+
+The landed cells at this timing (a copy of this revision with the cells of 2c7845c, `signoff sim
+signoff/colreadout.toml latch --corner tt -j 3`, folder /tmp/cmp/landed_latch): StrongARM alone
+1.11 mV sigma (1.81 mV in the old bench), comparator 0.73 mV (0.80), decision 16.99 ns at tt
+(16.4); 19.28 ns at ss_hot (scratch copy, 18.7 in the old bench): after 900 ns of reset the
+floating TAIL starts lower.
+
+## Sensitivities of the final cell
+
+Method as above, at the latch bench's column timing (scratch deck with comparator (1) only), the
+shift of the trip per +5 mV on one device's gate (a series source) and per +3 nm of its L:
+
+| corner | pair dVth | pair dL | pMOS dVth | pMOS dL | nMOS dVth | nMOS dL | rss |
+|---|---|---|---|---|---|---|---|
+| tt, landed cell (with the resized latch_pre) | 0.45 | 0.66 | 0.32 | 0.53 | 0.92 | 0.22 | 1.39 |
+| tt, final cell | 0.45 | 0.75 | 0.35 | 0.49 | 0.85 | 0.22 | 1.38 |
+| ss_hot, final cell | 0.45 | 0.75 | 0.28 | 0.49 | 0.81 | 0.22 | 1.34 |
+| tt, + 24 fF MIM on DP and DN (earlier cut, not kept) | 0.45 | 0.71 | 0.31 | 0.44 | 0.72 | 0.18 | 1.24 |
+| tt, + 54 fF MIM on DP and DN (earlier cut, not kept) | 0.45 | 0.62 | 0.28 | 0.31 | 0.61 | 0.18 | 1.08 |
+
+The search resolves 31 uV, so a term carries +-0.03 mV. More capacitance on DP/DN lengthens the
+integration before the latch pairs engage and divides their terms, but costs decision time:
+19.18 ns (24 fF) and 20.2 ns (54 fF, over the row) at ss_hot against 18.4 ns without (scratch
+latch bench, on the cut before the CMP and level-shifter holds, which added 0.4 ns). Neither was kept: the row
+stays missed with either, and the comparator as wired meets its own row with a wide margin.
+
+## Sign-off figures of the final cell
+
+`signoff sim signoff/colreadout.toml latch --corner tt -j 3` (the rows' 12 samples and the
+nominal run, folder /tmp/cmp/final/latch_tt) and `signoff sim signoff/colreadout.toml latch
+--corner C --samples 0` (folders /tmp/cmp/final/latch_C):
+
+| corner | StrongARM alone sigma (row <= 1 mV) | comparator sigma (row <= 1 mV) | decision, nominal (samples) (row <= 20 ns) | VBP kick of (2) | (1) I_eval / idle |
+|---|---|---|---|---|---|
+| tt | 1.38 mV, missed (mean +0.23, -2.42..+3.11) | 0.39 mV, met (mean +0.05, -0.48..+0.70) | 16.81 ns (16.37-17.67) | 0.002 mV | 55.3 / 10.3 uA |
+| ss_hot | - | - | 18.82 ns | 0.001 mV | 49.4 / 9.9 uA |
+| ss_cold | - | - | 18.52 ns | 0.001 mV | 45.1 / 8.3 uA |
+| ff_cold | - | - | 15.42 ns | 0.003 mV | 67.4 / 11.3 uA |
+| ff_hot | - | - | 14.93 ns | 0.001 mV | 53.9 / 13.1 uA |
+
+I_idle includes the latch's own VBP buffer (10 uA) and the TAIL bleed (~46 nA). The samples draw
+other values than the landed cell's (the device count changed).
+
 ## Open
 
-- latch.offset_mv sigma: 1.34 mV tt, 1.27 ss_hot, 1.66 ff_cold over 12 samples (row: 1 mV),
-  not met; 0.90 mV at ss_cold. What is left
+- latch.offset_mv sigma: 1.38 mV over the row's 12 samples at tt (row: 1 mV), not met (1.81 mV in
+  the old bench, 2.69 mV at ff_hot there). Attempts with the final cell: DP/DN capacitance (table
+  above). What is left
   to try, from the numbers above: (1) longer L where dL dominates: pair 5u (dL term halves at
   the same Vov; keep W/L with the area, which doubles the gate area to ~1.9 pF a side) and
   pMOS latch 4u; (2) remove the tail charge dump without moving the switch to VDDA (the VDDA
@@ -103,10 +158,7 @@ area-independent dL draws dominate it.
   level; (3) raise the preamp gain with the pair kept in saturation: DP/DN rise to ~1.8 V, close
   to TAIL, because the cross-coupled pMOS sit in a VDDA well (body effect); a well at TAIL
   shared with the pair may keep it in saturation (not tried).
-- VBP kick: 70 mV peak-to-peak on the column's VBP at every latch evaluation (col_bias with 0.5
-  pF of other loads), recovering in tens of ns. It modulates the OTA's folded current sources
-  while the latch decides. The column/offset benches should show whether it moves OUT at the
-  decision; a local RC (rhigh + MIM to VDDA) on the latch's tail gates would confine it.
-- Input capacitance: the pair is now 80u/2.5u (gate area ~0.96 pF a side, Cox ~4.8 fF/um2); in
-  evaluation the OTA output sees Cgs bootstrapped by TAIL plus Cgd and the kickback of DP; the
-  column's settle bench should be rerun with this cell.
+- VBP kick: closed by the latch's own VBP buffer; comparator (2)'s VBP moves 0.001-0.003 mV at its
+  decision in the latch bench (table above).
+- Input capacitance: closed; OUT sees latch_pre's pair, not this one (settling in
+  doc/blocks/latch-pre.md).
