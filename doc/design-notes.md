@@ -205,8 +205,36 @@ behind them (each figure with the bench and corner that made it). All figures ar
   and the kick lifted them past the cascodes (latch_kick 1.47 mV at tt, fails); pair 168u/2.1u
   with loads 2.2u/22u (gain 4.1, 0.65 pF on OUT): 0.56 mV at the column's timing, latch_kick
   0.21 / 0.17 / 0.12 / 0.28 mV, settling 1.03 / 1.16 us (tt / ss_hot), column and offset benches
-  met at tt. Next: the latch bench at the column's timing with comparator (1) on its own bias,
-  then the resized cell at every corner (signoff/pending).
+  met at tt. Done: the latch bench runs at the column's timing with comparator (1) on its own
+  col_bias (landed cells there: StrongARM alone 1.11 mV, comparator 0.73 mV, 12 samples at tt);
+  latch_pre carries the 168u/2.1u pair and 2.2u/22u loads.
+- latch_kick 1.47 mV at ff_hot and 2.31 mV at ss_bcs (row 0.4), and RT-1, latch_pre's outputs
+  1 V below ground at each StrongARM reset edge (-0.98 V tt, -1.31 V ff_cold in latch_kick). One
+  cause for both: the StrongARM's input pair forms ~1 pF of channel a side at each evaluation
+  (outputs +0.7 V, past the cascodes when the bias runs 31 % high) and loses it at each reset edge
+  (outputs down with TAIL; the diode loads, off, return them at 5 uA). Fix in sa_latch: a kick
+  neutraliser, copies of the pair as MOS capacitors on its inputs with their channel node KX
+  driven in anti-phase: kick at OUT 0.016-0.046 mV at the five corners, 0.019-0.057 mV at the
+  four crossings; latch_pre's outputs 0.50-1.31 V (doc/blocks/latch-pre.md).
+- The neutraliser driven one inverter after the level shifter: KX fell before TAIL rose, the
+  inputs dipped to 0.15 V and the decision took 6 ns longer. Fix: KX = CKR through two inverters
+  with a strong pull-up and a weak pull-down, timed like TAIL's moves.
+- With the kick gone, TAIL charges the pair's gates itself: the StrongARM alone read 20.0 ns at
+  ss_hot (row 20) with the fixes below. Fix: CKR taken from CKA (the level shifter's fast side,
+  through two inverters) instead of CKB (its weak pMOS side): 18.82 ns at ss_hot.
+- Nodes past -0.3 V besides latch_pre's outputs: DP/DN -0.52 V (the forming channel draws charge
+  from the pair's drains; fix: 24 fF of MIM from TAIL to DP and DN, XE1 dummies), the SR latch's
+  stack nodes -0.36 V (stack order; fix: set/reset input at the bottom), the level shifter's core
+  -0.35 V (pull-down release; fix: 20 fF of MIM on CKA and CKB; half-width charge dummies did it
+  too but stopped the column's power-up at tt, timestep too small), CMP -0.35 V (fix: 10 fF of
+  MIM). Every comparator node now within -0.25 V and VDDA + 0.19 V at the five corners and the
+  four crossings (rows comparator_node_min, comparator_node_over).
+- TAIL floated in reset: its level depended on the decisions before, and the latch_kick
+  operating point failed at ss_cold once the TAIL-DP caps were in. Fix: a ~46 nA bleed into TAIL.
+- StrongARM alone offset: 1.38 mV sigma over 12 samples at tt (row 1 mV, missed). 24 fF and 54 fF
+  on DP/DN: 1.24 and 1.08 mV by sensitivities, for 0.8 and 1.8 ns of decision (54 fF: 20.2 ns at
+  ss_hot, over the row); not kept (doc/blocks/latch-offset.md). The comparator as wired reads
+  0.39 mV.
 
 ## Model, its bench and sweeps (doc/model.md, benches/model.py, sweeps/)
 
