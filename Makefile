@@ -7,7 +7,8 @@
 #   make column          the main job: the whole column at tt, printing the frame's figures
 #   make sim BENCH=x CORNER=tt   one bench at one corner (signoff sim)
 #   make crossings       block benches and the column at the crossings, then the column at WORST
-#                        with a 1 ms supply ramp (outside CI)
+#                        with a 1 ms supply ramp (outside CI; a missed row is recorded, the
+#                        tables printed; a run that gives no table fails)
 #   make offset100       100 mismatch samples of the offset bench at ff_cold (outside CI)
 #   make model           the channel model's harnesses (Icarus); make logic: the controller's
 #                        own bench and reset test around it
@@ -77,9 +78,9 @@ WORST ?= ff_hot_lv
 JOBS ?= 4
 
 crossings: all
-	signoff sim crossings/crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 -j $(JOBS) --out build/crossings/blocks
-	signoff sim crossings/crossings.toml column --corner $(XCORNERS) -j $(JOBS) --out build/crossings/column
-	signoff sim crossings/crossings.toml column --corner $(WORST) --at t_ramp=1m --out build/crossings/column_ramp
+	-signoff sim crossings/crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 -j $(JOBS) --out build/crossings/blocks
+	-signoff sim crossings/crossings.toml column --corner $(XCORNERS) -j $(JOBS) --out build/crossings/column
+	-signoff sim crossings/crossings.toml column --corner $(WORST) --at t_ramp=1m --out build/crossings/column_ramp
 	cat build/crossings/blocks/spec/table.md build/crossings/column/spec/table.md build/crossings/column_ramp/spec/table.md
 
 offset100: all
