@@ -493,3 +493,29 @@ Runs: /tmp/cost/F_off_ffc12, F_off_ssc12, F_cs_ffc, F_cs_ssc, F_col_tt, F_col_ss
 F_ffc_s95 (chosen); base_ffc,
 old_ffc_s4..12, O_cs_ffc, O_col_tt (committed); sweep/ (starts); prof_ffc1, prof_new1
 (profiles).
+
+### Fifth corner and 130 clocked cycles
+
+- The offset bench ran 189 clocked cycles a run: CLK from 14.05 us, RST_N released 0.175 us
+  later, the product's 20-cycle wait, the calibration and two dark frames (74.3 CPU-s a run at
+  ff_hot). Fix: the controller's wait is a parameter (N_WAIT, 20 in the product); the offset and
+  calsign benches, which start from a settled bias, run build/col_ctrl_settled.vvp with N_WAIT =
+  1, release RST_N 25 ns before the first edge and stop 0.1 us after the first dark frame's
+  VALID: 129 clocked cycles, 55.7 CPU-s a run. The 12 samples at ff_hot moved by at most
+  0.0011 mV trimmed and 0.0009 mV untrimmed (`signoff sim signoff/colreadout.toml offset
+  --corner ff_hot`, before and after); calsign at tt and ff_hot by at most 0.001 mV.
+- With one dark frame the offset bench no longer gives the repeat (offset.drift_mv): the row
+  offset_repeat read "no value" in all 12 runs. Fix: the column bench reads two dark frames after
+  its light frame (light off) and prints repeat_mv; the row is judged there, at the five corners
+  without mismatch (signoff/pending, offset_repeat_samples).
+- The column bench's first cut stopped at t_rel + 30.1 us, 27 ns before the second dark frame's
+  VALID (3.8 us after the first's): the measure failed and every row of the bench read no value.
+  Fix: t_stop at t_rel + 30.25 us.
+- The start-up fault reran the whole start-up bench (two copies of col_bias, a 40 us run and a
+  1.05 ms run, ~66 s a corner) at every corner. Fix: the forced zero-current start
+  (benches/startup.sp, 13 s) and the 1 ms ramp (benches/startup_ramp.sp, 17 s, own row
+  bias_startup_ramp) are two decks; the fault reruns the first only and still reads 1000 us at
+  tt, ss_cold and ff_hot. Figures unchanged (tt 0.66991 us, ff_hot 0.61826 us).
+- `make crossings` stopped at the first crossing miss (make ends on signoff's non-zero exit), so
+  the column runs did not run. Fix: its runs are recorded whatever they read; a run that leaves no
+  table still fails the target.
