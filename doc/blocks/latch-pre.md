@@ -104,7 +104,11 @@ sets each. Rows comparator_node_min (>= -0.3 V) and comparator_node_over (<= 0.3
 | ff_wcs | -0.250, CKT | 0.191, CKT | - |
 
 Runs as in the table above (/tmp/cmp/final/kick5, /tmp/cmp/final/kickx_C; landed:
-/tmp/cmp/landed_kick). Besides latch_pre's outputs, the landed cells also took DP/DN to -0.34 V
+/tmp/cmp/landed_kick). In the whole column at tt (the column bench's deck from `signoff sim
+signoff/colreadout.toml column --corner tt`, rerun with lat_p, lat_n, DP and CKT saved, folder
+/tmp/cmp/colchk; gain 3.992, 111.27 cycles as in the signed run), from 12 us (bias settled) to the
+end: lat_p 0.77-1.25 V, lat_n down to 0.45 V (latch_pre unbalanced by the search's early bits, no
+kick), DP down to -0.13 V, CKT down to -0.24 V; the review's case read -1.06 / -0.99 V. Besides latch_pre's outputs, the landed cells also took DP/DN to -0.34 V
 (tt) and -0.43 V (ff_cold), the SR latch's stack nodes to -0.36 V (ss_cold), the level shifter's
 core nodes to -0.35 V (ff_cold) and CMP to -0.35 V (ss_cold); each fix is in
 doc/blocks/latch-logic.md. CKT (the tail switch's gate) now sets both extremes: it undershoots as
