@@ -124,15 +124,16 @@ XK1 KX INP KX VDDA sg13_hv_pmos w=80u l=2.5u ng=8 as=17p ad=13.6p ps=103.4u pd=8
 XK2 KX INN KX VDDA sg13_hv_pmos w=80u l=2.5u ng=8 as=17p ad=13.6p ps=103.4u pd=82.7u
 * KX = CKR through two inverters: at the reset edge the pair's channel vanishes in ~2 ns (TAIL
 * falls), so KX rises through a strong pull-up; at an evaluation the channel forms as TAIL rises
-* over ~10-20 ns, so KX falls through a weak long pull-down (driven from CKM, KX fell before TAIL
-* rose: INP/INN dipped to 0.17 V and the decision took 6 ns longer)
+* over ~10-20 ns, so KX falls through a weak long pull-down (driven from CKD, one inverter after
+* the level shifter, KX fell before TAIL rose: INP/INN dipped to 0.15 V, the decision took 6 ns
+* longer)
 XKA1 KXB CKR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKA2 KXB CKR VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN KX KXB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKP KX KXB VDDA VDDA sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * TAIL to DP/DN: 4u x 4u of cap_cmim (~24 fF) a side. As TAIL rises at an evaluation the pair's
 * forming channel draws part of its charge from its drains (~10 fC into ~20 fF), which pulled
-* DP/DN to -0.52 V (ff_cold); the caps feed them the same rise (-0.52 -> -0.19 V with the
+* DP/DN to -0.52 V (ff_cold); the caps feed them the same rise (-0.52 -> -0.23 V with the
 * equaliser's dummies below), and add integration capacitance (nMOS latch term 0.92 -> 0.85 mV)
 XCX1 TAIL DP cap_cmim w=4u l=4u
 XCX2 TAIL DN cap_cmim w=4u l=4u
