@@ -28,49 +28,55 @@ the controller (rtl/col_ctrl.sv) runs beside the transistors through ngspice's d
 
 ## Results
 
-Figures from the CI run of this revision (`make test`: `signoff run` on signoff/colreadout.toml
-and signoff/core.toml; each run's deck and log are in build/signoff/CONFIG/spec/BENCH/CORNER, or
-CORNER_sample_N); the CI run of revision fbf9eaa, whose later changes are documentation.
-The datasheet (doc/datasheet.md) gives every figure at every corner with its source, the pins
-and the timing. "core extracted": the bench simulates cds_ota and cds_caps from their drawn,
-C-extracted layout (layout/core.py) and every other cell from its schematic; "schematic": the
-bench holds no core cell. "met" or "missed" against the locked limit at every corner. `signoff/core.toml` ends SIGNOFF PASS; `signoff/colreadout.toml` ends SIGNOFF OPEN, every
-open item being in `signoff/pending`.
+Figures from the CI run of revision 0a134b8 (a clean clone, `bash .ci/run`: `make test`, which
+runs `signoff run` on signoff/colreadout.toml and signoff/core.toml; each run's deck and log are
+in build/signoff/CONFIG/spec/BENCH/CORNER, or CORNER_sample_N); the later changes of this revision
+are documentation, comments, and the datasheet's generator (unit-tested). The datasheet
+(doc/datasheet.md) gives every figure at every corner with its source, the pins and the timing.
+"core extracted": the bench simulates cds_ota and cds_caps from their drawn, C-extracted layout
+(layout/core.py) and every other cell from its schematic; "schematic": the bench holds no core
+cell. "met" or "missed" against the locked limit at every corner. `signoff/core.toml` ends
+SIGNOFF PASS; `signoff/colreadout.toml` ends SIGNOFF OPEN, every open item being in
+`signoff/pending`.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | netlist | status |
-|---|---|---|---|---|---|---|---|
-| noise at the column input (estimate: .noise + kT/C), uV rms | <= 500 (stretch 300) | 379 | 430 | 322 | 374 | core extracted | met (stretch missed) |
-| offset after trim, mV, 12 samples a corner: range | +-2 (stretch +-1) | -0.13..+0.98 | -0.61..+0.47 | -0.58..+0.52 | -0.50..+0.65 | core extracted | met (stretch met) |
-| offset after trim: mean / sigma, mV | - | +0.00 / 0.31 | -0.00 / 0.50 | -0.13 / 0.52 | -0.11 / 0.51 | core extracted | reported |
-| offset before trim, mV (reported) | - | 1.34..1.47 | 0.84..0.96 | 0.89..1.01 | 1.96..2.12 | core extracted | reported |
-| CDS settling to 0.1 % of 1.2 V, us | <= 1.5 | 1.00 | 1.12 | 1.07 | 0.88 | core extracted | met |
-| OTA open-loop gain (worst over OUT 0.9-2.1 V), dB | >= 60 | 70.3 | 69.3 | 70.7 | 70.7 | core extracted | met |
-| CDS-loop phase margin, amplify / reset phase, deg | >= 60 | 89.0 / 82.4 | 89.0 / 80.3 | 89.0 / 81.9 | 89.0 / 82.7 | core extracted | met |
-| INL over a 300 mV swing, % FS | <= 0.25 | 0.0039 | 0.0050 | 0.0046 | 0.0046 | core extracted | met |
-| calibration, cycles from reset release | <= 160 | 111.3 | 111.3 | 111.3 | 111.3 | core extracted | met |
-| VDDA current, whole column, uA | <= 270 (tt) | 113.2 | - | - | - | core extracted | met |
-| CDS gain, light against dark frame, V/V | 3.94-4.06 tt, 3.88-4.12 | 3.992 | 3.991 | 3.991 | 3.992 | core extracted | met |
-| bias start-up from zero current (and a slow ramp), us | <= 10 | 0.67 | 0.76 | 0.76 | 0.58 | schematic | met |
-| model against transistors, slow ramp, % FS | <= 0.5 | 0.0062 | 0.0053 | 0.0063 | 0.0211 | model vs core extracted | met |
-| logic bench failures / outputs unknown after reset (Icarus) | 0 / 0 | 0 / 0 | - | - | - | logic | met |
-| routed flow: violations; worst setup / hold slack, ns (slow and fast, 5 % derate) | 0; >= 0 | 0; 78.5 / 0.19 | - | - | - | OpenROAD | met |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| noise at the column input (estimate: .noise + kT/C), uV rms | <= 500 (stretch 300) | 359 | 387 | 319 | 346 | 420 | core extracted | met (stretch missed) |
+| offset after trim, mV, 12 samples a corner: range | +-2 (stretch +-1) | -0.11..+0.02 | -0.56..+0.48 | -0.56..+0.53 | -0.47..+0.68 | -0.27..-0.14 | core extracted | met (stretch met) |
+| offset after trim: mean / sigma, mV | - | -0.06 / 0.03 | +0.25 / 0.37 | +0.21 / 0.44 | -0.15 / 0.46 | -0.22 / 0.04 | core extracted | reported |
+| offset before trim, mV (reported) | - | 1.36..1.48 | 0.85..0.96 | 0.90..1.01 | 2.00..2.15 | 1.20..1.33 | core extracted | reported |
+| CDS settling to 0.1 % of 1.2 V, us | <= 1.5 | 1.03 | 1.18 | 1.10 | 0.91 | 0.97 | core extracted | met |
+| OTA open-loop gain (worst over OUT 0.9-2.1 V), dB | >= 60 | 70.3 | 69.3 | 70.7 | 70.7 | 68.3 | core extracted | met |
+| CDS-loop phase margin, amplify / reset phase, deg | >= 60 | 89.2 / 82.6 | 89.2 / 80.3 | 89.2 / 82.0 | 89.2 / 82.9 | 89.1 / 79.7 | core extracted | met |
+| INL over a 300 mV swing, % FS | <= 0.25 | 0.014 | 0.012 | 0.015 | 0.015 | 0.011 | core extracted | met |
+| calibration, cycles from reset release | <= 160 | 111.3 | 111.3 | 111.3 | 111.3 | 111.3 | core extracted | met |
+| VDDA current, whole column, uA | <= 270 (tt) | 114.2 | - | - | - | - | core extracted | met |
+| CDS gain, light against dark frame, V/V | 3.94-4.06 tt, 3.88-4.12 | 3.991 | 3.991 | 3.991 | 3.991 | 3.990 | core extracted | met |
+| bias start-up from zero current / a 1 ms ramp, us | <= 10 | 0.67 / 0 | 0.76 / 0 | 0.76 / 0 | 0.58 / 0 | 0.62 / 0 | schematic | met |
+| model against transistors, slow ramp, % FS | <= 0.5 | 0.013 | 0.012 | 0.013 | 0.023 | 0.019 | model vs core extracted | met |
+| logic bench failures / outputs unknown after reset (Icarus) | 0 / 0 | 0 / 0 | - | - | - | - | logic | met |
+| routed flow: violations; worst setup / hold slack, ns (slow and fast, 5 % derate) | 0; >= 0 | 0; 78.5 / 0.19 | - | - | - | - | OpenROAD | met |
 
-The project's own rows (same runs): level shifter at VDDA 3.6 V / VDDD 1.08 V flips in 1.25 /
-1.64 / 1.46 / 0.99 ns (limit 10); latch decision 16.4 / 18.7 / 17.8 / 14.8 ns (limit 20); the
-StrongARM's kick at OUT 0.14 / 0.36 / 0.07 / 0.24 mV (limit 0.4); pixel faint-to-full light
-response 0.992 / 0.991 / 0.995 / 0.988 (0.97-1.03); light-frame column swing 278 / 272 / 275 /
-279 mV (250-300, with a light level per supply stated in benches/column.sp); the column's drift
-over the search 0.001 / 0.001 / 0.001 / 0.000 mV (limit 0.1); sink margin 1.16 / 0.79 / 0.89 /
-1.51 V; calibration from a forced -12 / +12 mV residual ends at +0.01 / +0.76 mV tt, +0.40 /
-+0.31 ss_hot, +0.44 / +0.35 ss_cold, +0.68 / +0.34 ff_cold (limit +-2); offset repeat between
-two dark frames within 0.0003 mV (limit 0.2); comparator (latch_pre + StrongARM) offset sigma
-0.80 mV over 12 samples at tt (limit 1; see `signoff/pending`, latch_bench); StrongARM alone 1.81
-mV (limit 1: missed). The drawn core alone (signoff/core.toml, extracted): OTA gain 70.3 / 69.3 /
-70.7 / 70.7 dB, Cin/Cf 3.9963 / 3.9966 / 3.9966 / 3.9959 (4 +- 0.2 %); DRC clean, LVS matched;
-area 5,137 um2 (doc/layout.md).
+The project's own rows (same runs, tt / ss_hot / ss_cold / ff_cold / ff_hot): level shifter at
+VDDA 3.6 V / VDDD 1.08 V flips in 1.25 / 1.64 / 1.46 / 0.99 / 1.16 ns (limit 10); latch decision
+16.8 / 18.8 / 18.5 / 15.4 / 14.9 ns (limit 20); the StrongARM's kick at OUT 0.027 / 0.016 / 0.018
+/ 0.046 / 0.019 mV (limit 0.4); every comparator node between -0.25 V and VDDA + 0.19 V (rows
+-0.3 V and VDDA + 0.3 V); pixel faint-to-full light response 1.002 / 1.003 / 1.002 / 1.001 /
+1.003 (0.97-1.03); light-frame column swing 274.8 / 274.4 / 274.4 / 275.1 / 274.7 mV (250-300,
+the light level computed by the bench from a replica pixel); the column's drift over the search
+at most 0.002 mV (limit 0.1); sink margin 0.82 / 0.45 / 0.55 / 1.18 / 0.52 V; calibration from a
+forced -12 / +12 mV residual ends at +0.03 / +0.78 mV tt, +0.38 / +0.31 ss_hot, +0.43 / +0.36
+ss_cold, +0.71 / +0.36 ff_cold, +0.85 / +0.60 ff_hot (limit +-2); a later dark frame repeats the
+first within 0.008 mV (limit 0.2; column bench, no mismatch: `signoff/pending`,
+offset_repeat_samples); comparator (latch_pre + StrongARM) offset sigma 0.39 mV over 12 samples
+at tt (limit 1); StrongARM alone 1.38 mV (limit 1: missed, pending). The drawn core alone
+(signoff/core.toml, extracted): OTA gain 70.3 / 69.3 / 70.7 / 70.7 / 68.3 dB, Cin/Cf 3.9963 /
+3.9966 / 3.9966 / 3.9959 / 3.9959 (4 +- 0.2 %); DRC clean, LVS matched; area 5,137 um2
+(doc/layout.md).
 
 Beyond the locked corners: doc/crossings.md (`make crossings`: ss 0 C 3.6 V, ff 70 C 3.0 V, ss
-with bcs passives, ff with wcs passives). Three misses there stand in `signoff/pending`.
+with bcs passives, ff with wcs passives). One miss there (latch_decision 20.18 ns at ss 0 C
+3.6 V) stands in `signoff/pending`.
 
 ## Set-up
 
@@ -126,38 +132,44 @@ signoff/colreadout.toml and signoff/core.toml, whose runs go in parallel on the 
 then `make citime` (tools/ci_time.py: seconds per bench, from each run's folder), then
 the pending list. `/usr/bin/time` around `make test` gives the whole CPU time.
 
-The CI run of revision 7e3f941 (a clean clone, `bash .ci/run`), on 8 cores: 852 s (14.2 min)
-wall, 5,812 (+44 of system) CPU-s of user time (1.63 CPU-hours; ceiling 3, aim 2). On a 2-core
-machine that is about 49 minutes against CI's 120. Its figures equal those of the CI run of
-fbf9eaa that the Results and the datasheet quote (values.csv identical; the revisions between
-change documentation only). The whole-column benches cost 0.3-0.4 CPU-s a simulated clock cycle
-(0.83 before CLK went straight into its bridge, 1.33 as first landed).
+The CI run of revision 0a134b8 (a clean clone, `bash .ci/run`, empty HOME), on 8 cores: 939 s
+(15.6 min) wall, 6,512 (+47 of system) CPU-s of user time (1.82 CPU-hours; the developers' limit
+2.0, CI's ceiling 3). On a 2-core machine that is about 55 minutes against CI's 120. One more
+ngspice run (make crossings' column with a 1 ms ramp) ran beside it on the same 8 cores, so the
+seconds per run below, which are wall times, may read up to an eighth high; the CPU-s above are
+user time and are not inflated that way. Against the budget of the plan (architecture, "CI with
+the fifth corner and the bank"):
 
-| bench | runs | seconds, all runs | target (CI budget) |
+| bench | runs | seconds, all runs | budget |
 |---|---|---|---|
-| offset (12 samples x 4 corners, 189 clocked cycles each) | 48 | 3,340 | <= 4,400 |
-| latch (12 samples at tt, nominal at 4 corners) | 16 | 507 | <= 800 |
-| calsign (2 residuals x 4 corners) | 8 | 415 | <= 500 |
-| column (4 corners, from power-up) | 4 | 412 | <= 800 |
-| startup | 4 | 264 | |
-| planted start-up fault (startup at 4 corners) | 4 | 222 | |
-| latch_kick | 4 | 199 | |
-| noise, settle, pixel, inl, loop, lvl_shift, ota | 4 each | 178 in all | |
-| core.toml: ota, caps_ratio (its DRC, LVS and extraction: ~10 s more) | 4 each | 7 | |
-| startup, faults, small benches, extracted core together | | 870 | <= 1,500 |
-| model (block runs, the agreement ramp, the model in Icarus; 4 corners) | 4 | 160 | |
-| flow (col_ctrl through OpenROAD, timing at slow and fast; 2 threads) | 1 | 113 (wall) | |
-| logic (logic bench and reset test in Icarus) | 1 | 1 | |
-| planted cascode and SAR faults (ota at 4 corners; logic) | 5 | 8 | |
-| model, flow, logic and their faults together | | 282 | <= 2,800 |
-| all runs | 135 | 5,824 (1.62 CPU-h) | <= 10,800 |
+| offset (12 samples x 5 corners, 129 clocked cycles each) | 60 | 3,961 | <= 3,000 (over: signoff/pending, ci_time) |
+| column (5 corners, from power-up, with its light-level replica and two dark frames) | 5 | 592 | |
+| calsign (2 residuals x 5 corners) | 10 | 585 | |
+| latch (12 samples at tt, nominal at 5 corners, the column's timing) | 17 | 581 | |
+| latch_kick (5 corners) | 5 | 274 | |
+| column, calsign, latch, latch_kick together | 37 | 2,032 | <= 1,900 (over) |
+| startup (forced start), startup_ramp (1 ms ramp), 5 corners each | 10 | 162 | |
+| planted start-up fault (the forced start at 5 corners) | 5 | 67 | |
+| startup and its fault together | 15 | 229 | <= 500 |
+| noise, pixel, settle, inl, loop, lvl_shift, ota (5 corners each) | 35 | 216 | |
+| core.toml: ota, caps_ratio (its DRC, LVS and extraction: ~10 s more) | 10 | 13 | |
+| small benches and core.toml together | 45 | 229 | <= 300 |
+| model (block runs, the agreement ramp, the model in Icarus; 5 corners) | 5 | 194 | |
+| flow (col_ctrl through OpenROAD, timing at slow and fast; 2 threads) | 1 | 109 (wall) | |
+| logic, and the planted cascode and SAR faults | 7 | 11 | |
+| model, logic, flow and their faults together | 13 | 314 | <= 400 |
+| bank | - | not built (signoff/pending, multicolumn) | <= 1,100 |
+| all runs | 170 | 6,765 | <= 7,200 |
 
 Seconds per run are its wall time with one ngspice thread a run and no more runs than cores (the
 flow runs on two threads: its CPU time is ~120 CPU-s for 98 s of wall, doc/flow.md). What cut
 the whole-column benches by more than half was CLK's bench-side kit buffer: its edges set the
 time step of the whole column on every clock edge; CLK now goes into the controller's bridge
 through 50 Ohm, the buffer stays in the netlist, static, so that every mismatch sample keeps its
-draw (doc/design-notes.md, CI cost). Long sweeps are make targets outside CI: `make crossings`
+draw (doc/design-notes.md, CI cost). The offset bench's 129 clocked cycles (189 before) come from
+a calibration with a one-cycle wait (the controller's N_WAIT; the bench starts from a settled
+bias) and one dark frame; the start-up fault reruns only the 40 us forced start (doc/design-notes.md,
+Fifth corner and 130 clocked cycles). Long sweeps are make targets outside CI: `make crossings`
 (doc/crossings.md), `make offset100` (doc/offset100.md), `make ptc`, `make fpn`,
 `make linearity` (doc/ptc.md, fpn.md, linearity.md).
 
