@@ -90,8 +90,8 @@ waits for its end.
 
 The record of the landed cells (the reset drain at VDDA, latch_pre with a 120u/1.5u pair, no
 kick neutraliser, a light level chosen by VDDA) read at ff_hot_lv: pixel_faint_light 0.787,
-settling 3.754 us, noise 949.1 uV, latch_kick 1.467 mV, column swing 326 mV (300.0 mV with 440
-pA); at ss_bcs latch_kick 2.312 mV and noise 491.5 uV; latch_decision 19.43 / 15.22 / 16.31 /
+settling 3.754 us, noise 949.1 uV, latch_kick 1.467 mV, column swing 300.0 mV (column run) and 326.4 mV
+(1 ms ramp run), with the light level chosen by VDDA; at ss_bcs latch_kick 2.312 mV and noise 491.5 uV; latch_decision 19.43 / 15.22 / 16.31 /
 17.9 ns at ss_cold_hv / ff_hot_lv / ss_bcs / ff_wcs; every other row met. The causes, as found
 then: at ff 70 C the 0.3u/0.4u RST pMOS leaked 6.6 pA at Vgs = 0 and 17.6 pA from FD at
 VDDA + 0.04 V, where its release left FD, a conductance of 0.2-0.4 nS on FD's 5 fF (a faint

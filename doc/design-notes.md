@@ -171,6 +171,13 @@ behind them (each figure with the bench and corner that made it). All figures ar
   follow (S +6 mV) and OUT moves. The bias runs 31 % high there (sink 13.1 uA: rppd bcs -10 %
   and 70 C mobility in a constant-gm reference), which raises the loads' Vgs and so the idle
   outputs (1.15 V, against 1.05 V at ss_cold_hv). Open: latch_pre's headroom, not changed here.
+- Both closed in the next revision (doc/crossings.md): the pixel's reset drain VRST 0.4 V below
+  VDDA (pixel 1.0032, settling 0.967 us, noise 419.9 uV at ff_hot_lv) and sa_latch's kick
+  neutraliser (latch_kick 0.019-0.057 mV at the four crossings). New there: latch_decision
+  20.18 ns at ss_cold_hv (19.43 ns before), open (signoff/pending, crossing_latch_decision).
+- INL rose from 0.0039 to 0.0140 % FS at tt (limit 0.25) with latch_pre's larger input pair on OUT
+  (`signoff sim ... inl --corner tt` on each branch before the merge: 0.00387 with the pixel's
+  changes alone, 0.01395 with the comparator's); cause not analysed, well inside the row.
 
 ## CDS core (doc/blocks/cds.md)
 
