@@ -1,41 +1,28 @@
-* column: one pixel column of the self-calibrating readout, wiring the leaf cells.
-* Hand-written. Included by the benches (not a listed cell); sign-off supplies the leaves.
-*
-* Logic-side inputs (*_L) are 0..VDDD levels from the controller; each enters through the kit's
-* sg13g2_buf_1 on VDDD (the logic's output drive), then a lvl_shift to VDDA for the switches.
-* Thirteen level shifters: S1 S2 S3 (cds_sw), D0..D5 and H (trim_dac), TX RSTB SEL (pixel).
-* The latch clock stays at VDDD (sa_latch takes it at that level); CMP returns at VDDD.
-* The comparator is latch_pre (a preamplifier of gain ~4 that isolates OUT from the kickback)
-* followed by sa_latch.
-* OTA: INP = VREF, INN = X, so a falling column raises OUT: OUT = VOUT0 + 4 (Vreset - Vsignal).
-* References VREF, VOUT0, VTRIML, VTRIMH and the pixel's reset drain VRST (VDDA - 0.4 V) come
-* from outside through the bench's source impedance and are decoupled on chip by 10 pF of
-* cap_cmim each (82 um square).
+* column: one pixel column, wiring the leaf cells
 .subckt column VDDA VDDD VSS VREF VOUT0 VTRIML VTRIMH VRST PD COL X OUT CMP
 + S1_L S2_L S3_L D0_L D1_L D2_L D3_L D4_L D5_L H_L TX_L RSTB_L SEL_L LATCH_L
 
-* bias and column
+* bias the column
 xbias VDDA VSS vbn vbnc vbp vbpc col_bias
 xpix  VDDA VRST PD tx rstb sel COL VSS pixel
 xsink COL vbn vbnc VSS col_sink
 
-* CDS core
+* build the CDS core
 xcaps COL X cfb VSS cds_caps
 xota  VDDA VSS VREF X OUT vbn vbnc vbp vbpc cds_ota
 xsw   X OUT cfb VOUT0 s1 s1b s2 s2b s3 s3b VDDA VSS cds_sw
 xdac  X VTRIML VTRIMH d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b h hb VDDA VSS trim_dac
-* trim comparator: latch_pre takes the StrongARM's kickback on its own outputs, off OUT
+* compare: preamplifier, then StrongARM
 xpre  VDDA VSS OUT VOUT0 lat_p lat_n vbp latch_pre
 xlat  VDDA VDDD VSS lat_p lat_n latch_clk vbp CMP sa_latch
-* (the StrongARM's tail kick stays on its own VBP buffer inside sa_latch, off the shared vbp)
 
-* on-chip reference decoupling (10 pF each: keeps kickback and switching off the references)
+* decouple the references (10 pF each)
 xcref  VREF   VSS cap_cmim w=81.6u l=81.6u
 xcout0 VOUT0  VSS cap_cmim w=81.6u l=81.6u
 xctl   VTRIML VSS cap_cmim w=81.6u l=81.6u
 xcth   VTRIMH VSS cap_cmim w=81.6u l=81.6u
 
-* logic-side buffers: kit sg13g2_buf_1 on VDDD, one per controller output used by the analog side
+* buffer the logic side (kit buf_1, VDDD)
 xbs1  s1_b  S1_L   VDDD VSS sg13g2_buf_1
 xbs2  s2_b  S2_L   VDDD VSS sg13g2_buf_1
 xbs3  s3_b  S3_L   VDDD VSS sg13g2_buf_1
@@ -51,7 +38,7 @@ xbrst rstb_b RSTB_L VDDD VSS sg13g2_buf_1
 xbsel sel_b SEL_L  VDDD VSS sg13g2_buf_1
 xblat latch_clk LATCH_L VDDD VSS sg13g2_buf_1
 
-* level shifters 1.2 V -> VDDA (13)
+* shift the controls to VDDA (13)
 xls1  VDDD VDDA VSS s1_b  s1  s1b  lvl_shift
 xls2  VDDD VDDA VSS s2_b  s2  s2b  lvl_shift
 xls3  VDDD VDDA VSS s3_b  s3  s3b  lvl_shift
@@ -66,12 +53,14 @@ xltx  VDDD VDDA VSS tx_b  tx  txb  lvl_shift
 xlrst VDDD VDDA VSS rstb_b rstb rstbb lvl_shift
 xlsel VDDD VDDA VSS sel_b sel selb lvl_shift
 
-* estimated wire loads as the kit's cparasitic, which follows the cap corner
-* (schematic estimate: ~0.2 fF/um of minimum metal over field)
-xcw_out   OUT   VSS cparasitic c=20f   $ OTA output to cds_sw, latch and the next stage: ~100 um
-xcw_x     X     VSS cparasitic c=10f   $ summing node between cds_caps, OTA, switch S1 and trim_dac: ~50 um
+* estimated wire loads (~0.2 fF/um)
+* OUT: OTA to cds_sw, latch, next stage, ~100 um
+xcw_out   OUT   VSS cparasitic c=20f
+* X: summing node, ~50 um
+xcw_x     X     VSS cparasitic c=10f
 xcw_cfb   cfb   VSS cparasitic c=5f
-xcw_vbn   vbn   VSS cparasitic c=40f   $ bias lines run along the column: ~200 um
+* bias lines along the column, ~200 um
+xcw_vbn   vbn   VSS cparasitic c=40f
 xcw_vbnc  vbnc  VSS cparasitic c=40f
 xcw_vbp   vbp   VSS cparasitic c=40f
 xcw_vbpc  vbpc  VSS cparasitic c=40f
@@ -79,8 +68,7 @@ xcw_lclk  latch_clk VSS cparasitic c=5f
 xcw_latp  lat_p   VSS cparasitic c=5f
 xcw_latn  lat_n   VSS cparasitic c=5f
 
-* reset drain VRST: 10 pF on chip, as the references, and its wire along the column. Last in the
-* cell: the kit draws mismatch per instance in netlist order, so the devices above keep theirs
+* decouple VRST; last, keeps mismatch order
 xcrst     VRST  VSS cap_cmim w=81.6u l=81.6u
 xcw_vrst  VRST  VSS cparasitic c=40f
 .ends column

@@ -1,31 +1,19 @@
-* trim_dac: 6-bit binary charge-domain offset trim on the summing node X, plus a half-unit cell.
-* Units of the kit's MIM, top plate (PLUS) on X, bottom plate switched between VTRIML and VTRIMH
-* by two transmission gates a bit. Di = 1 puts plate i at VTRIMH (sign chain: raising the code
-* lowers OUT by Cu*(VTRIMH-VTRIML)/Cf a code).
-* Unit Cu: w = l = 1.77 um: 1.5 fF/um^2 * 3.13 um^2 + 40 aF/um * 7.08 um = 4.98 fF, within the MIM
-* minimum (>= 1.14 um wide, >= 1.3 um^2). Cu/Cf = 4.98/249.7 = 0.020: with VTRIMH-VTRIML = 0.2 V,
-* 4.0 mV a code at OUT, 1.0 mV input-referred. Bits are repeated units (1, 2, 4, 8, 16, 32).
-* Half cell: w = l = 1.24 um: 1.5 * 1.54 + 0.04 * 4.96 = 2.50 fF (1.54 um^2, 1.24 um wide, also
-* within the minimum); a series pair of units would leave a floating middle node instead.
-* On X: 63.5 units = 316 fF (<= 0.35 pF).
-* Switches: nMOS and pMOS 0.5u/0.45u: Ron ~10-20 kOhm at 1.5-1.7 V, times <= 160 fF (bit 5):
-* a few ns, small against the 700 ns settle of a SAR step; their charge lands on the driven
-* plates, never on X. Junction areas: one finger, as=ad=w*0.34u, ps=pd=2*(w+0.34u).
+* trim_dac: 6-bit charge trim of the summing node
 .subckt trim_dac X VTRIML VTRIMH D0 D1 D2 D3 D4 D5 D0B D1B D2B D3B D4B D5B H HB VDDA VSS
-* ---- bit 0: 1 unit on plate p0
+* bit 0: 1 unit on plate p0
 XC0_1  X p0 cap_cmim w=1.77u l=1.77u
 XN0L p0 D0B VTRIML VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP0L p0 D0  VTRIML VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN0H p0 D0  VTRIMH VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP0H p0 D0B VTRIMH VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ---- bit 1: 2 units on plate p1
+* bit 1: 2 units on plate p1
 XC1_1  X p1 cap_cmim w=1.77u l=1.77u
 XC1_2  X p1 cap_cmim w=1.77u l=1.77u
 XN1L p1 D1B VTRIML VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP1L p1 D1  VTRIML VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN1H p1 D1  VTRIMH VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP1H p1 D1B VTRIMH VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ---- bit 2: 4 units on plate p2
+* bit 2: 4 units on plate p2
 XC2_1  X p2 cap_cmim w=1.77u l=1.77u
 XC2_2  X p2 cap_cmim w=1.77u l=1.77u
 XC2_3  X p2 cap_cmim w=1.77u l=1.77u
@@ -34,7 +22,7 @@ XN2L p2 D2B VTRIML VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u p
 XP2L p2 D2  VTRIML VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN2H p2 D2  VTRIMH VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP2H p2 D2B VTRIMH VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ---- bit 3: 8 units on plate p3
+* bit 3: 8 units on plate p3
 XC3_1  X p3 cap_cmim w=1.77u l=1.77u
 XC3_2  X p3 cap_cmim w=1.77u l=1.77u
 XC3_3  X p3 cap_cmim w=1.77u l=1.77u
@@ -47,7 +35,7 @@ XN3L p3 D3B VTRIML VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u p
 XP3L p3 D3  VTRIML VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN3H p3 D3  VTRIMH VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP3H p3 D3B VTRIMH VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ---- bit 4: 16 units on plate p4
+* bit 4: 16 units on plate p4
 XC4_1  X p4 cap_cmim w=1.77u l=1.77u
 XC4_2  X p4 cap_cmim w=1.77u l=1.77u
 XC4_3  X p4 cap_cmim w=1.77u l=1.77u
@@ -68,7 +56,7 @@ XN4L p4 D4B VTRIML VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u p
 XP4L p4 D4  VTRIML VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN4H p4 D4  VTRIMH VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP4H p4 D4B VTRIMH VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ---- bit 5: 32 units on plate p5
+* bit 5: 32 units on plate p5
 XC5_1  X p5 cap_cmim w=1.77u l=1.77u
 XC5_2  X p5 cap_cmim w=1.77u l=1.77u
 XC5_3  X p5 cap_cmim w=1.77u l=1.77u
@@ -105,14 +93,13 @@ XN5L p5 D5B VTRIML VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u p
 XP5L p5 D5  VTRIML VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN5H p5 D5  VTRIMH VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP5H p5 D5B VTRIMH VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ---- half cell: 2.50 fF on plate ph, H = 1 puts it at VTRIMH
+* half cell: 2.50 fF on plate ph
 XCH    X ph cap_cmim w=1.24u l=1.24u
 XNHL ph HB VTRIML VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPHL ph H  VTRIML VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNHH ph H  VTRIMH VSS  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPHH ph HB VTRIMH VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* estimated wire loads (estimates, before extraction): X routing over the array ~5 fF; each plate
-* net ~1 fF plus its bottom-plate parasitic (~1% of its units)
+* estimated wire loads: X ~5 fF, plates ~1% of units
 XCwx X  VSS cparasitic c=5f
 XCw0 p0 VSS cparasitic c=1f
 XCw1 p1 VSS cparasitic c=1f
