@@ -1,5 +1,65 @@
 # Design notes: column path (benches pixel, settle, noise; second cut)
 
+## The column (cells/column.spice)
+
+This section tells you how cells/column.spice wires the leaf cells into one pixel column of the
+self-calibrating readout. The file is hand-written. It is not a listed cell: the benches include
+it, and sign-off supplies the leaves (schematic or drawn and extracted).
+
+| port | role |
+|---|---|
+| VDDA, VDDD, VSS | 3.0-3.6 V analog supply, 1.08-1.32 V logic supply, ground |
+| VREF, VOUT0, VTRIML, VTRIMH | references from outside, decoupled on chip |
+| VRST | the pixel's reset drain, VDDA - 0.4 V, decoupled on chip |
+| PD | photodiode node (bench element) |
+| COL, X, OUT | column line, summing node, CDS output (observation) |
+| CMP | comparator decision, at VDDD level |
+| S1_L S2_L S3_L D0_L..D5_L H_L TX_L RSTB_L SEL_L LATCH_L | controller outputs, 0..VDDD |
+
+Wiring, in netlist order (the kit draws mismatch per instance in that order, so it stays):
+
+- Bias and column: col_bias makes vbn, vbnc, vbp, vbpc; the pixel drives COL; col_sink loads it.
+- CDS core: cds_caps (COL, X, cfb), cds_ota with INP = VREF and INN = X, cds_sw, trim_dac on X.
+  A falling column raises OUT: OUT = VOUT0 + 4 (Vreset - Vsignal).
+- Trim comparator: latch_pre (a preamplifier of gain ~4) takes (OUT, VOUT0) and takes the
+  StrongARM's kickback on its own outputs, off OUT; sa_latch follows. The StrongARM's tail kick
+  stays on its own VBP buffer inside sa_latch, off the shared vbp.
+- References VREF, VOUT0, VTRIML, VTRIMH come from outside through the bench's source impedance
+  and are decoupled on chip by 10 pF of cap_cmim each (81.6 um square, ~82 um): it keeps
+  kickback and switching off the references.
+- Logic-side inputs (*_L) are 0..VDDD levels from the controller. Each enters through the kit's
+  sg13g2_buf_1 on VDDD (the logic's output drive), then a lvl_shift to VDDA for the switches:
+  thirteen level shifters, S1 S2 S3 (cds_sw), D0..D5 and H (trim_dac), TX RSTB SEL (pixel). The
+  latch clock stays at VDDD (sa_latch takes it at that level) and CMP returns at VDDD.
+- The reset drain VRST has 10 pF on chip, as the references, and its wire along the column.
+  Those two are last in the cell, so the devices above keep their mismatch draws.
+
+Estimated wire loads are the kit's cparasitic, which follows the cap corner (schematic estimate:
+~0.2 fF/um of minimum metal over field):
+
+| net | load | estimate |
+|---|---|---|
+| OUT | 20 fF | OTA output to cds_sw, latch and the next stage, ~100 um |
+| X | 10 fF | summing node between cds_caps, OTA, S1 and trim_dac, ~50 um |
+| cfb | 5 fF | |
+| vbn, vbnc, vbp, vbpc | 40 fF each | bias lines along the column, ~200 um |
+| latch_clk, lat_p, lat_n | 5 fF each | |
+| VRST | 40 fF | wire along the column |
+
+| figure | value | run |
+|---|---|---|
+| calibration cycles (row <= 160) | 111.2676 | run column |
+| supply current (row <= 270) | 114.2016 uA | run column |
+| gain | 3.990712 V/V | run column |
+| column swing (row 250-300) | 274.766 mV | run column |
+| column drift | 0.001 mV | run column |
+| sink margin | 0.817091 V | run column |
+
+"Run column" is `signoff sim signoff/colreadout.toml column --corner tt --samples 0 -j 1`,
+folder /tmp/sty_cells/before/colreadout_column (schematic, this revision).
+
+## The second cut
+
 Schematic figures from `signoff sim signoff/colreadout.toml BENCH --corner C` (no extraction).
 They are of the second cut, with RST's drain at VDDA; FD's reset level is now VRST = VDDA - 0.4 V
 and the benches' figures with it are in doc/blocks/pixel-bias.md (reset level).

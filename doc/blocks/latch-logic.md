@@ -1,5 +1,47 @@
 # Design notes: latch, level shifter, controller
 
+## lvl_shift (cells/lvl_shift.spice)
+
+This section tells you what the 1.2 V -> 3.3 V level shifter does and why it has its sizes. One
+shifter serves one switch control line; a column has 13 of them (doc/blocks/column-path.md).
+
+| port | role |
+|---|---|
+| IN | 0..VDDD logic level, from a kit sg13g2_buf_1 |
+| OUT, OUTB | IN at VDDA level, and its complement |
+| VDDD, VDDA, VSS | logic supply, analog supply, ground |
+
+The kit's sg13g2_inv_1 on VDDD makes IN's complement INB. A cross-coupled sg13_hv core on VDDA
+(nMOS pull-downs driven by IN and INB, cross-coupled weak pMOS loads) turns the pair into full
+VDDA levels, and VDDA inverters buffer each side. No static current flows in either state.
+
+The crossing that sizes it (DR-6): at ss, 0 C, VDDD 1.08 V, VDDA 3.6 V a pull-down has only ~0.3 V
+of overdrive against a pMOS load fully on (abs(Vgs) = VDDA). So the pull-downs are wide and the
+loads narrow and long: the nMOS out-drives the pMOS ~4x there (at fs, 0 C the core still flips
+with the pull-downs cut to 2u), and the flip is set by the weak pMOS pull-up (~1.4 ns at ss 0 C
+3.6 V into the output inverter; sizing run, its folder not kept).
+
+| device | size | why |
+|---|---|---|
+| XI0 | kit sg13g2_inv_1 on VDDD | complement of IN |
+| XN1, XN2 | nMOS 8u/0.45u (minimum L) | current at ~0.3 V overdrive (ss 0 C, VDDD 1.08 V) |
+| XP1, XP2 | pMOS 0.5u/1u, cross-coupled | weak (W/L 0.5) so the pull-downs win; their current sets the flip time |
+| XN3/XP3, XN4/XP4 | nMOS 1u, pMOS 2u, 0.45u | output inverters: a switch gate of up to ~20 fF plus wire each, < 1 ns edges; pMOS 2x nMOS |
+| XCA, XCB, XCINB | cparasitic 3 fF, 3 fF, 2 fF | estimated wire loads of the internal nodes |
+
+Junction areas are for one finger: as = ad = w x 0.34u, ps = pd = 2 (w + 0.34u).
+
+| figure | value | run |
+|---|---|---|
+| flip time at the crossing (row <= 10 ns), tt, VDDA 3.6 V, VDDD 1.08 V | 1.2474 ns | lvl_shift |
+| rise time, same | 0.39366 ns | lvl_shift |
+| static VDDA current | 0.0020744 nA | lvl_shift |
+
+The run is `signoff sim signoff/colreadout.toml lvl_shift --corner tt --samples 0 -j 1`, folder
+/tmp/sty_cells/before/colreadout_lvl_shift (schematic, this revision).
+
+## Design failures met
+
 Design failures met, cause and fix, one line each.
 
 - sa_latch, tail switch clocked from VDDD: a pMOS tail switch on VDDA cannot be turned off by a

@@ -1,5 +1,143 @@
 # Design notes: StrongARM latch offset
 
+## sa_latch (cells/sa_latch.spice)
+
+This section tells you what the trim search's StrongARM comparator does and why it has its
+sizes; its offset follows below. sa_latch is a pMOS-input StrongARM with an SR latch and a VDDD
+output. CLK high means evaluate, CLK low reset; the SR latch holds the decision through the reset
+phase.
+
+| port | role |
+|---|---|
+| INP, INN | from latch_pre's OUTP, OUTN (the OTA output's side and VOUT0's), CM ~0.9-1.0 V: hence a pMOS pair |
+| CLK | latch clock at VDDD level (1.08-1.32 V), from a kit sg13g2_buf_1 |
+| CMP | decision at VDDD level: 1 means INP > INN |
+| VBP | bias contract (PU = 5 uA); the cell buffers it |
+| VDDA, VDDD, VSS | supplies, ground |
+
+### Clocking
+
+A pMOS tail switch on VDDA cannot be turned off from a VDDD-level clock, so the cell has its own
+level shifter: the lvl_shift core (kit inverter, cross-coupled hv pair, the sizes of
+cells/lvl_shift.spice; doc/blocks/latch-logic.md). It makes CKR, the reset clock at VDDA level
+(high = reset), from the side whose strong pull-down starts the evaluation. CKA is CLK inverted
+at VDDA level: it falls through the wide pull-down (0.5 ns after CLK at ss_hot), while CKB rises
+only through the weak pMOS (1.9 ns). CKR = CKA through two inverters (CKD, then CKR), driving
+~30 fF (4 reset switches, the delay chain, the neutraliser's driver). CKR from CKB through one
+inverter fell 1.1 ns later and the decision took 1.65 ns longer (ss_hot). A dummy inverter on CKB
+(output CKE unused) gives both sides of the core the same load.
+
+CKR drives the nMOS reset switches; CKT, CKR delayed by two inverters, drives the pMOS tail
+switch, so the tail turns on only after the reset switches are off (their Vth mismatch would
+otherwise steer tail current: an offset term). The first stage is small (slow); the second has a
+strong pull-up (switch off fast) and a weak long pull-down, so the switch closes over ~1 ns and
+TS's charge enters TAIL less abruptly (pair dL term 0.37 -> 0.34 mV per 3 nm). The tail is off
+while idle.
+
+Core node hold: 3.6u x 3.6u of cap_cmim (~20 fF) on CKA and on CKB. As a pull-down turns off, its
+channel charge and overlap pushed its node (held then by a 0.5u pMOS only) to -0.35 V (ff_cold);
+-0.20 V with them, the decision 0.1 ns longer (ss_hot). Half-width charge dummies on the other
+clock phase did as well (-0.13 V) but stopped the column bench's power-up at tt (timestep too
+small while this core flipped with VDDA at 1.6 V).
+
+### Bias buffer and tail
+
+The tail is 20 PU units (sg13_hv_pmos 6u/2u, 5 uA each) = 100 uA while evaluating only, then a
+switch to TAIL; no tail current flows while idle, and it flows only while CLK is high (one cycle
+in ten of the search, none in frames). 100 uA buys the decision time (<= 20 ns at 1 mV with the
+80u pair): 16 units gave 20.7 ns at ss_hot, 20 units 18.5 ns; each added unit raises the latch
+pairs' referred share. The tail switch, 10u/0.45u, drops < 0.1 V at 100 uA.
+
+The tail gates sit on VBL, the cell's own copy of VBP, so the tail's kick stays off the shared
+VBP line. The tail gates (20 PU, ~1 pF) go from triode to saturation at every evaluation; on the
+shared VBP they kicked it by -57 mV and OUT by 8 mV through the OTA's folded sources. The buffer
+is VBP -> PU (XBF1) -> NU diode (NL, XBF2) -> NU (XBF3) -> PU diode (VBL, XBF4), 5 uA a branch,
+10 uA at all times. The kick lands on VBL, reaches NL only through XBF3's Cgd and VBP only
+through XBF1's: two mirrors of isolation, and every node settles in tens of ns (an RC filter of
+0.5 MOhm / 2 pF held the bias 2.5 us from settled, through the core's loop, at ss_hot). XBF1 is
+the only gate on the shared line (~30 fF); VBL = VBP, so each tail unit carries 5 uA. VBL holds
+on 1 pF of cap_cmim (25.8u square) to VDDA, as the tail gates follow VDDA: tau ~35 ns with XBF4's
+gm.
+
+TAIL bleed (XTB, 0.5u/20u at VBL): ~46 nA (tt) past the switch, through the pair into the reset
+switches while idle. Without it TAIL floats in reset, set by pA leakages: its level at the next
+evaluation depended on the decisions before (1.02-1.47 V over three, tt), and the operating
+point failed (gmin and source stepping) at ss_cold. TAIL now idles at 1.36-1.60 V, settled
+within the reset.
+
+### Input pair and kick neutraliser
+
+Input pair XM1/XM2, 80u/2.5u: 200 um^2 each for sigma(dVth) 0.45 mV; W/L 32 lowers Vov (gm/I up,
+which also divides the latch devices' terms; dL/beta term 0.47 -> 0.37 mV per 3 nm against
+40u/2.5u). Gate area ~0.96 pF each (Cox ~4.8 fF/um^2); the OTA side sees Cgd and, in reset, Cgs
+in series with TAIL. 8 fingers of 10u (drains: 4 inner strips, sources: 5) keep DP/DN light. The
+pair's own n-well is tied to TAIL (b = s): no body effect and no well-to-source mismatch term.
+
+Kick: the input pair's channel (~1 pF of gate a side) forms while TAIL rises at every evaluation
+and vanishes at every reset edge; the gates' charge goes onto INP/INN (latch_pre's outputs). It
+drove them to -1.06 V (column, tt) and -1.31 V (ff_cold) at each reset edge and +0.7 V above idle
+at each evaluation. The neutraliser cancels it: XK1/XK2, a copy of the pair as MOS capacitors on
+INP/INN whose channel node KX is driven in anti-phase (VDDA in reset, VSS while evaluating), so
+the charge on INP/INN stays nearly constant. They are the pair's size: the pair's channel charge
+Cox W L (VDDA - Vg - abs(Vt)) at the end of an evaluation, TAIL at VDDA, equals the copies' in
+reset with KX at VDDA; their well is on VDDA, so there is no body effect with KX at VDDA, as with
+the pair's wells on TAIL. Kick at OUT 1.47 -> 0.02 mV (ff_hot); INP/INN within 0.50-1.31 V at the
+five corners and the four crossings (were down to -1.31 V). Every node of the comparator stays
+within -0.25 V and VDDA + 0.19 V there (latch_kick runs in doc/blocks/latch-pre.md).
+
+KX = CKR through two inverters (XKA1/XKA2, then XKN/XKP). At the reset edge the pair's channel
+vanishes in ~2 ns (TAIL falls), so KX rises through a strong pull-up (XKP 10u/0.45u); at an
+evaluation the channel forms as TAIL rises over ~10-20 ns, so KX falls through a weak long
+pull-down (XKN 1u/2u). Driven from CKD, one inverter after the level shifter, KX fell before
+TAIL rose: INP/INN dipped to 0.15 V and the decision took 6 ns longer.
+
+TAIL to DP/DN: 4u x 4u of cap_cmim (~24 fF) a side. As TAIL rises at an evaluation the pair's
+forming channel draws part of its charge from its drains (~10 fC into ~20 fF), which pulled DP/DN
+to -0.52 V (ff_cold); the caps feed them the same rise (-0.52 -> -0.23 V with the equaliser's
+dummies below) and add integration capacitance (nMOS latch term 0.92 -> 0.85 mV).
+
+### Latch, reset and output
+
+| device | size | why |
+|---|---|---|
+| XM3, XM4 cross-coupled pMOS on DP/DN | 16u/2u, 2 fingers | Vth mismatch reaches the input divided by ~3.1 (simulated): 1.1 mV -> 0.36 mV |
+| XM5, XM6 cross-coupled nMOS to VSS | 8u/1u, 2 fingers | divided by ~3.5 (simulated, 100 uA tail): 3.5 mV -> 0.99 mV, the largest term; 16u/2u cost 4 ns of decision; a long, low-gm latch pair made both terms worse (the latch's own threshold sets when each side starts) |
+| XR1-XR4 reset switches | 1u/0.45u on CKR | pair drains and outputs to VSS while CKR is high |
+| XE1, XE2 equalisers DP-DN, OUTP-OUTN | 1u/0.45u on CKT | released after the reset switches: the four reset switches (sigma(dVth) ~15 mV each) release with unequal charge, one device shorting the two sides until later leaves them equal (5 mV on one reset switch moved the trip 0.34 mV) |
+| XQ1, XQ2 | 0.5u/0.45u on CKM | half-width dummies that take back XE1's channel charge at its release (DP/DN floating, TAIL rising) |
+| XB1-XB4 output buffers | nMOS 1u, pMOS 2u | equal inverters (both start high) isolate OUTP/OUTN from the SR latch, whose state-dependent (Miller) load gave the comparator a memory of its last decision |
+| XSA1-4, XSB1-4 SR latch | NAND pair on VDDA, pMOS 1u, nMOS 2u | SB, RB both high in reset = hold; QP = NAND(SB, QN), QN = NAND(RB, QP): OUTP high -> SB low -> QP high -> QN low. Set/reset input at the bottom of each stack, fed-back input on top: with SB on top the stack node was left floating low as QN fell and went to -0.36 V (ss_cold) |
+| XO1, XO2 output inverter | thick oxide on VDDD, nMOS 1u, pMOS 4u | input QN (VDDA level), CMP = NOT QN = QP; the gate oxide takes VDDA, the pMOS sees only VDDD - 0 = 1.08 V of drive at worst: wide |
+| XCCMP | 2.6u x 2.6u cap_cmim (~10 fF) | QN falls in 0.2 ns; between XO1's release and XO2's turn-on CMP floats and XO2's forming channel pulled it to -0.35 V (tt); with it -0.20 V at ff_cold, the decision 0.3 ns longer (ss_hot) |
+| XO3, XO4 | the output inverter's gate on QP | load-matching dummy |
+| XCw* | cparasitic: DP, DN, TAIL, CKR, KX 5 fF; OUTP, OUTN 3 fF | estimated wire loads, equal on both sides |
+
+INP and INN carry equal capacitance by symmetry. Junction areas for one finger: as = ad =
+w x 0.34u, ps = pd = 2 (w + 0.34u).
+
+### Offset in brief
+
+The kit draws dVth (4.5 mV.um pMOS, 7 mV.um nMOS) and dL, dW of 3 nm per device, not scaled by
+area. Simulated sensitivities at tt (one device shifted at a time, at the latch bench's column
+timing), referred sigma of each pair: input pair dVth 0.45 mV, input pair dL 0.75 mV, pMOS latch
+dVth 0.35 / dL 0.49 mV, nMOS latch dVth 0.85 / dL 0.22 mV: rss ~1.38 mV, still open against the
+1 mV row (table "Sensitivities of the final cell" below). dL acts through beta (Vov/2 x dL/L): the
+pair runs at high overdrive just after the tail switch closes, when the tail devices' drain node
+(TS, idle at VDDA) dumps its charge into TAIL; the latch devices see large Vgs.
+
+| figure | value | run |
+|---|---|---|
+| decision at 1 mV (row <= 20 ns), tt | 16.81 ns | latch |
+| VDDA current idle / evaluating | 10.274 / 55.281 uA | latch |
+| VBP kick | 0.002 mV | latch |
+| kick at OUT (row <= 0.4 mV) | 0.027051 mV | latch_kick |
+| node extremes (rows -0.3 V, +0.3 V) | -0.23808 V, VDDA + 0.17879 V | latch_kick |
+
+Runs: `signoff sim signoff/colreadout.toml B --corner tt --samples 0 -j 1`, folder
+/tmp/sty_cells/before/colreadout_B (schematic, this revision, nominal: no mismatch samples).
+
+## Design failures met
+
 Design failures met, cause and fix, one line each; then the measurements behind them and what
 is still open.
 

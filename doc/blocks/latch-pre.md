@@ -1,5 +1,72 @@
 # Design notes: kickback-isolating preamplifier latch_pre, and the comparator's kick
 
+## latch_pre (cells/latch_pre.spice)
+
+This section tells you what the trim comparator's preamplifier does and why. latch_pre is a
+continuous-time preamplifier between (OUT, VOUT0) and the StrongARM (OUTP -> sa_latch INP,
+OUTN -> sa_latch INN). Its job is isolation: the StrongARM's kick lands on OUTP/OUTN, and a
+cascode keeps it off the pair that OUT drives. sa_latch cancels most of its kick itself (its
+neutraliser, doc/blocks/latch-offset.md); what is left moves OUTP/OUTN by tenths of a volt. It
+has no clock and no switch: nothing here switches.
+
+| port | role |
+|---|---|
+| INP, INN | OUT and VOUT0 of the CDS amplifier (input CM 0.9 V) |
+| OUTP, OUTN | to sa_latch INP, INN (~1.0 V, the StrongARM's pMOS pair CM) |
+| VBP | bias contract (PU = 5 uA) |
+| VDDA, VSS | supply, ground |
+
+Topology: a pMOS differential pair with a tail of 2 PU units at VBP (10 uA), pMOS cascodes at VC,
+nMOS diode loads to VSS, and 0.3 pF of cap_cmim on each output for the kick's charge. Sign:
+INP > INN gives less current in XM1, so OUTN falls and OUTP rises: OUTP/OUTN keep the polarity of
+INP/INN (CMP = 1 means OUT > VOUT0 through the StrongARM).
+
+The pair and the cascodes have their n-well on VDDA: the body effect raises S, and so D, which
+leaves D 0.49 V or more above the highest OUTP/OUTN under the kick (ff_hot, bias 31 % high).
+With the wells on the sources the cascodes conducted backwards under the kick and OUT moved
+17 mV. Operating points over the five corners: S 1.91-2.10 V, D1/D2 1.66-1.89 V, VC 0.54-0.68 V,
+OUTP/OUTN 0.98-1.04 V (headroom table below).
+
+Device reasons (the sizing table below lists them all):
+
+- Tail, 5 uA a side: the pair's gm/I in weak inversion is what buys gain at this current;
+  abs(Vds) ~1.0-1.3 V (S at 1.9-2.1 V), saturated down to VDDA = 3.0 V.
+- Pair, 353 um^2 each: sigma(dVth) = 4.5 mV.um x sqrt(2/353) = 0.34 mV. W/L 80 for weak
+  inversion at 5 uA (gm/I ~18, gm ~91 uS); L 2.1u halves the 3 nm dL term against 1.5u. Gate
+  ~0.65 pF on INP and on INN alike; 8 fingers of 21u.
+- Cascodes 10u/0.5u isolate D1/D2 (and, through the pair's Cgd, INP/INN) from the outputs: small
+  overlap to VC and OUTx. Vsg ~1.24 V at 5 uA puts D 0.15-0.25 V below S (the pair saturated in
+  weak inversion, >= 4 kT/q). Their mismatch reaches the input only through the pair's output
+  conductance.
+- Loads, 6 nMOS diode units 2.2u/22u a side (W/L 0.1, 290 um^2): Vgs ~1.0 V at 5 uA puts the
+  outputs where the StrongARM's pMOS pair wants its CM. sigma(dVth) 7 mV.um over 290 um^2 a side
+  is 0.58 mV, divided by gm(pair)/gm(load) ~4.1 at the input: 0.14 mV. Their ~0.9 pF of gate a
+  side takes the kick's charge too. 1.1u/22u (gain 5.6) put the outputs at 1.21 V and the kick
+  past the cascodes. Diodes only, no cross-coupled pair: the output stays linear and memory-free.
+- Kick charge, 14u x 14u of cap_cmim (~0.3 pF) a side with the loads' gates: without them (or at
+  10u x 10u) the kick left the cascodes' range and reached OUT (1.8 mV, 0.36 mV). Cost: the output
+  pole, ~95 ns with the StrongARM's inputs in reset, settled in the 800 ns from a trial bit to
+  the latch clock.
+- Cascode gate VC: a narrow PU-length pMOS at VBP (1.25 uA) into a wide nMOS diode in weak
+  inversion (0.62 V tt). D = VC + Vsg(cascode) and S = 0.9 V + Vsg(pair), both pMOS with the same
+  well bias and near the same current density, so S - D ~ 0.9 V - VC - 0.1 V tracks over the
+  corners.
+- VC decoupling, 18u x 18u of cap_cmim (~0.5 pF): the kick through the cascodes' Cgd moves VC
+  (and with it D) by a few mV only.
+- Estimated wire loads as the kit's cparasitic: S 5 fF, D1, D2 and VC 3 fF each.
+
+Junction areas: one finger as = ad = w x 0.34u, ps = pd = 2 (w + 0.34u); for ng fingers the inner
+strips are shared (sources ng/2 + 1 strips, drains ng/2).
+
+| figure | value | run |
+|---|---|---|
+| gain, -3 dB into sa_latch in reset, tt | 4.1 (4.07), 1.7 MHz (1.69) | scratch `.op`/`.ac` deck (sizing section below) |
+| offset sigma at the input | pair dVth 0.34 mV, loads 0.14 mV | computed from the kit's mismatch coefficients, above |
+| VDDA current | 11.3 uA (tail 10 uA, VC bias 1.3 uA); 11.289 uA | sizing run; `signoff sim signoff/colreadout.toml latch_kick --corner tt --samples 0 -j 1`, folder /tmp/sty_cells/before/colreadout_latch_kick (ipre_ua) |
+| kick at OUT (row <= 0.4 mV), tt | 0.027051 mV | the same latch_kick run |
+
+## Design failures met
+
 Design failures met, cause and fix, one line each; then the sizing, the headroom at the highest
 bias, and the comparator's kick and node extremes with the runs that made them.
 

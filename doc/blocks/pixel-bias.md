@@ -1,5 +1,136 @@
 # Design notes: pixel, col_sink, col_bias (cause and fix)
 
+This document tells you what the pixel, the column sink and the column bias do and why they have
+their sizes; the design failures met follow, then the measurements behind the later changes.
+"Run B" means `signoff sim signoff/colreadout.toml B --corner tt --samples 0 -j 1`, folder
+/tmp/sty_cells/before/colreadout_B (schematic, this revision). A figure marked "sizing run" was
+recorded with the cell when it was sized; that run's folder was not kept.
+
+## pixel (cells/pixel.spice)
+
+A 4T pixel with a hard (pMOS) reset to its own reset drain VRST. TX (nMOS) moves the
+photodiode's charge to FD; RST is a pMOS from FD to VRST (well at VDDA) with its gate RSTB active
+low, so FD is pinned at VRST while reset is held (no soft-reset creep, DR-2). SF is the source
+follower (drain VDDA, gate FD); SEL (nMOS, gate at VDDA when on) sits between the SF's source and
+COL. PD is a port: the photodiode is a bench element.
+
+| port | role |
+|---|---|
+| VDDA, VSS | supply (SF drain, RST well), ground |
+| VRST | reset drain, VDDA - 0.4 V |
+| PD | photodiode node (bench element) |
+| TX, RSTB, SEL | transfer (high on), reset (low on), select (high on), 0..VDDA |
+| COL | column line |
+
+FD is ~5 fF: the junctions of TX and RST, the SF's gate and the 3.5 fF wire estimate. TX and RST
+are the narrowest contacted devices, for the least feedthrough onto FD.
+
+VRST = VDDA - 0.4 V: RST's release and TX's rising edge couple FD up (+0.05 / +0.06 V). With FD
+left above VDDA (RSTB's off level) the RST pMOS conducted from FD (17.6 pA at ff, 70 C, 3.0 V);
+0.4 V below the off level it conducts < 0.01 pA there, below FD's junction leakage, and the
+column keeps its headroom at ss, 3.0 V (section "Reset level" below).
+
+| device | size | why |
+|---|---|---|
+| XTX | 0.3u (contacted minimum) / 0.5u | least overlap and channel charge onto FD at its rising edge (+0.06 V); still moves a full frame (~10k e-) within the 0.2 us TX pulse |
+| XRST | 0.3u / 0.4u (pMOS minimum L), drain on VRST, well at VDDA | least release feedthrough (overlap and channel charge); a longer RST leaks less but its channel charge lifts FD more (0.5u/2u: FD + 0.25 V, ratio 0.46) |
+| XSF | 0.6u / 1.2u | narrow and long for a high Vgs (~1.5 V at 10 uA with body effect): puts the column's dark level ~1.5 V at tt (FD at VRST) and gives SEL, gate at VDDA, the overdrive to stay in triode; W/L as 0.5/1 with 1.44x the area: less 1/f noise, and its gate brings FD back to ~27 uV/e- at COL (250-300 mV for a full frame) after the smaller TX and RST |
+| XSEL | 10u / 0.5u | deep in triode: its drop (~3.4 mV at the reset level) changes little with the column level, so the faint-light gain matches the full swing's (2u gave -2.3 % at the top) |
+| XCFD, XCSFS | cparasitic 3.5 fF, 1 fF | estimated wire loads on FD and on the SF's source |
+
+| figure | value | run |
+|---|---|---|
+| faint/full ratio (row 0.97..1.03) | 1.0018 | run pixel |
+| gain_faint / gain_full | 27.329 / 27.281 uV/e- | run pixel |
+| column dark level, full swing | 1.4745 V, 291.13 mV | run pixel |
+
+## col_sink (cells/col_sink.spice)
+
+A cascoded nMOS column current sink of 10 uA: two NU units (sg13_hv_nmos 2u/2u, the bias
+contract's 5 uA unit) at VBN under a cascode at VBNC. The bottom pair's gate takes VBN through a
+low-pass inside the cell.
+
+| port | role |
+|---|---|
+| COL | column line (sink output) |
+| VBN, VBNC | bias contract from col_bias |
+| VSS | ground |
+
+| device | size | why |
+|---|---|---|
+| XRF | rhigh 0.5u x 20u, 9 segments (b = 8 bends), body to VSS | 1360 Ohm/sq, ~0.6 MOhm tt: no DC current, so no IR drop and no 1/f |
+| XCF1-5 | nMOS gate capacitors 5 x 10u/5u (gate VBNF, channel and well at VSS) | ~1.0 pF at VBN (moderate inversion, ~4 fF/um^2), ~0.33 pF below Vth during start-up |
+| XMB1, XMB2 | 2 x NU 2u/2u at VBNF | 10 uA; VBNF = VBN at DC |
+| XMC1, XMC2 | 2 x 6u/2u at VBNC | three times the NU width per unit of current: less Vgs and a lower Vdsat, for the compliance at ss_hot |
+| XCMID, XCVBNF | cparasitic 3 fF, 2 fF | estimated wire loads on the internal nodes |
+
+Compliance (1 % current loss): 0.41 V tt, 0.44 V ss_hot, 0.37 V ss_cold, 0.40 V ff_cold; a
+2 x 4u/2u cascode read 0.452 V at ss_hot, over the 0.45 V of the voltage plan (the pixel bench's
+vcomp_v at four corners in doc/blocks/pixel-noise.md, Results). VBNC is not filtered: its noise
+reaches the drain current only through the bottom pair's output resistance, negligible in
+.noise.
+
+Why the gate filter: col_bias's noise on VBN (its mirror, diode and resistor, flat to MHz) would
+reach COL as sink current noise times 1/gm of the SF (~500 uV of column_uv at tt, sizing run).
+RF and CF put a pole at 250 kHz tt (tau 0.64 us; 194 kHz / 0.82 us ss_cold, 229 kHz ss_hot,
+297 kHz ff_cold; sizing run). The pole is as low as DR-5 allows: the sink current must be within
+0.1 % of final 12 us after VDDA reaches 90 %, that is the bias start-up (0.6-0.8 us) plus ~9 tau
+(0.1 % of the current is ~0.13 mV on the gate). The startup bench's sink_us reads 5.75 us tt,
+6.25 ss_hot, 7.28 ss_cold, 4.84 ff_cold (table in "Start-up and bias settling" below; 5.7531 us
+in run startup). The CDS, whose samples are ~1.7 us apart, cancels noise below ~100 kHz, so the
+bias noise left is the band ~100-250 kHz instead of the column's own ~3 MHz.
+
+CF is a MOS capacitor, not MIM: in depletion (gate below Vth, while the bias is still starting)
+it is ~1/3 of its inversion value, so it loads col_bias's start-up less (a 2 pF MIM kept the old
+diode-chain start-up from starting within 20 us at ss_cold). Area: CF 5 x 10u x 5u = 250 um^2 of
+gate (~1.0 pF in inversion at VBN); RF 0.5u wide, 9 segments of 20u (180 um, ~0.6 MOhm tt,
+~0.8 MOhm ss_cold wcs), a serpentine of ~15 x 21 um.
+
+## col_bias (cells/col_bias.spice)
+
+A constant-gm (beta-multiplier) bias reference for the column. It makes the shared bias
+contract:
+
+| port | contract |
+|---|---|
+| VBN | NU = nMOS 2u/2u carries 5 uA |
+| VBNC | nMOS cascode gate: leaves an NU source ~0.3 V of Vds |
+| VBP | PU = pMOS 6u/2u carries 5 uA |
+| VBPC | pMOS cascode gate: leaves a PU source ~0.3 V of abs(Vds) |
+| VDDA, VSS | supply, ground |
+
+Core: M1 (NU diode) and M2 (4 x NU, source on R) under a PU mirror M3/M4. K = 4 sets
+gm1 = 2 (1 - 1/sqrt(K)) / R = 1/R, so I = 5 uA at tt with R ~34 kOhm of rppd (4 x 1u/27.5u; 1u
+wide against edge spread). Any core current regenerates to the operating point (K = 4), so the
+start-up only has to start it.
+
+| device | size | why |
+|---|---|---|
+| XM1 | NU 2u/2u diode | the VBN reference, carries the core current (5 uA at tt) |
+| XM2A-D | 4 x NU, source on R | K = 4 |
+| XM3 | PU 6u/2u | feeds M1, 1:1 mirror of M4 |
+| XM4 | PU 6u/2u diode | the VBP reference, carries the core current |
+| XR1-4 | rppd 1u x 27.5u in series | R ~34 kOhm |
+| XMC1-3 (VBNC) | PU source into an NU cascode replica (diode) on a triode nMOS 2u/7u, gate VBNC | the triode device drops ~0.28 V at 5 uA, so the replica's source sits where an NU source under an NU cascode sits |
+| XMC4-6 (VBPC) | NU sink under a PU cascode replica (diode) on a triode pMOS 6u/7u, gate VBPC | the same for a PU source |
+| XSU1 | pMOS 0.5u/40u, gate at VSS | start-up pull-up on SN: 0.75-1.6 uA over the corners (sizing run); the only static cost |
+| XSU2, XSU3 | 2 x NU at VBN | sense: 10 uA once running, 6x the pull-up at ff_cold, SN < 0.1 V |
+| XSU4 | nMOS 2u/1u, gate SN | injector: pulls VBP (and the PU loads' gates) down while SN is high, ~0.1 mA at Vgs 3 V |
+
+Start-up is a sense-and-inject loop. SN is pulled up by the weak long pMOS (~1 uA) and pulled
+down by two NU copies at VBN (10 uA once the core runs). With no core current SN sits at VDDA
+and the injector pulls VBP down hard; once the core carries ~10-30 % of its current SN falls to a
+few tens of mV and the injector is off (no leakage into the core).
+
+Branches: core 2 x 5 uA, VBNC replica 5 uA, VBPC replica 5 uA, start-up sense ~1 uA.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|
+| VDDA current (idd_ua), uA | 21.30 | 20.2 | 17.2 | 23.7 | startup; tt 21.304 in run startup, the rest in "Start-up and bias settling" below |
+| start-up time (time_us), us | 0.67 | 0.76 | 0.76 | 0.58 | the same; tt 0.66967 in run startup |
+
+## Design failures met
+
 - col_bias core current 3.9 uA with 4 x rppd 1u/32u (R ~34 kOhm from the square-law estimate
   gm = 1/R): NU at 5 uA is in moderate inversion (gm/Id ~6), so the square law overestimates I.
   Fix: 4 x rppd 1u/27.5u, 5.02 uA at tt.
