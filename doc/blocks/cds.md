@@ -41,9 +41,10 @@ Junction areas are for one finger: as = ad = w x 0.34u, ps = pd = 2 (w + 0.34u).
 
 | figure | value | run |
 |---|---|---|
-| VDDA current | 59.194 uA (58.6 uA in the sizing run) | run ota |
+| VDDA current | 59.194 uA (58.6 uA in an earlier ota run, folder not kept) | run ota |
 | open-loop gain | 70.331 dB | run ota |
 | GBW, open-loop phase margin | 23.04 MHz, 78.531 deg | run ota |
+| the same, drawn and extracted | 59.194 uA, 70.331 dB, 23.04 MHz, 78.531 deg | `signoff sim signoff/core.toml ota --corner tt --samples 0 -j 1`, folder /tmp/sty_cells/before/core_ota |
 
 ## cds_caps (cells/cds_caps.spice)
 
@@ -67,6 +68,10 @@ The top plate (PLUS) of every used unit is on X, the high-impedance summing node
 plate, which carries the larger parasitic to the substrate, sits on the driven nets: COL (the
 column line) and CFB (OUT or VOUT0 through a switch). Plate and wiring parasitics come from the
 extraction of the drawn array (layout/core.py), which replaces this netlist in sign-off.
+
+| figure | value | run |
+|---|---|---|
+| Cin, Cf, ratio (row 3.992-4.008), drawn and extracted | 1009.7 fF, 252.66 fF, 3.9963 | `signoff sim signoff/core.toml caps_ratio --corner tt --samples 0 -j 1`, folder /tmp/sty_cells/before/core_caps_ratio |
 
 ## cds_sw (cells/cds_sw.spice)
 

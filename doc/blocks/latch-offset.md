@@ -9,7 +9,7 @@ phase.
 
 | port | role |
 |---|---|
-| INP, INN | from latch_pre's OUTP, OUTN (the OTA output's side and VOUT0's), CM ~0.9-1.0 V: hence a pMOS pair |
+| INP, INN | INP the OTA output's side (OUT), INN VOUT0's, input CM ~0.9 V: hence a pMOS pair; in the column they come through latch_pre's OUTP, OUTN (~1.0 V) |
 | CLK | latch clock at VDDD level (1.08-1.32 V), from a kit sg13g2_buf_1 |
 | CMP | decision at VDDD level: 1 means INP > INN |
 | VBP | bias contract (PU = 5 uA); the cell buffers it |
