@@ -1,4 +1,4 @@
-# Design notes: pixel, col_sink, col_bias (cause and fix)
+# Design notes: pixel, col_sink, col_bias
 
 This document tells you what the pixel, the column sink and the column bias do and why they have
 their sizes; the design failures met follow, then the measurements behind the later changes.
