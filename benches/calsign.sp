@@ -1,16 +1,16 @@
-calsign: calibration from a forced pre-trim residual (DR-1)
+calsign: calibration from a forced residual
 .include ../cells/column.spice
 .include rig/column_rig.spi
-* controller build: the controller with a one-cycle wait: the bias is settled before CLK starts
+* name the settled-start controller
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/col_ctrl_settled.vvp"]
-* stated start as benches/offset.sp: CLK from 14.05 us, RST_N released 25 ns before it
+* state the start
 .param pwr0=0 pwr_seq=1 t_ramp=4u t_clk=14u t_rel=14.025u t_start1=80u t_start2=81u iph=0 t_light=1 t_stop=23.4u pd0=0
 .param resid=0.012
 .csparam t_end={t_stop}
-* XSPICE devices force trtol to 1; xtrtol keeps 7 for them (tool notes)
+* keep trtol 7 for XSPICE
 .option xtrtol=7
 
-* residual step onto X: S1 opens 13 cycles after release (2 sync, 1 wait, 10 phase R); step 5 later
+* step the residual onto X
 xcr  x rstep cap_cmim w=3.65u l=3.65u
 VRS  rstep 0 PWL(0 0 {t_rel+1.8u} 0 {t_rel+1.81u} {-resid*50})
 
@@ -21,7 +21,7 @@ save v(xcol.latch_clk) v(cal_done_a) v(out) v(vout0)
 tran 10n $&t_end uic
 meas tran t_lat1 when v(xcol.latch_clk)=0.5 rise=1 td=14.0u
 meas tran t_done when v(cal_done_a)=0.5 rise=1
-* residuals: mid code, held code
+* read the residuals
 meas tran res_u_o find v(out) at=t_lat1
 meas tran res_u_r find v(vout0) at=t_lat1
 let res_u = res_u_o - res_u_r
@@ -32,7 +32,7 @@ let pre_mv = res_u/4*1e3
 let resid_mv = res_e/4*1e3
 let t_lat1_us = t_lat1*1e6
 let t_done_us = t_done*1e6
-* held code at the end
+* read the held code
 let last = length(time) - 1
 let code = (v(code0_a)[last] gt 0.5) + 2*(v(code1_a)[last] gt 0.5) + 4*(v(code2_a)[last] gt 0.5)
 let code = code + 8*(v(code3_a)[last] gt 0.5) + 16*(v(code4_a)[last] gt 0.5) + 32*(v(code5_a)[last] gt 0.5)

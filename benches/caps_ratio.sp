@@ -1,7 +1,4 @@
-* caps_ratio: Cin/Cf of cds_caps by AC charge into X held at its DC level (ratio, cin_ff, cf_ff)
-* X sits on a 0 V ammeter at VREF (1.5 V), as the OTA's virtual ground holds it; COL and CFB get
-* 1 V of AC in turn, so i(vx) is the charge each plate pair moves: wiring coupling to X counts,
-* plate-to-substrate parasitics do not (their nodes are driven).
+caps_ratio: Cin/Cf of cds_caps
 .include ../cells/cds_caps.spice
 
 Vx   xs  0 1.5

@@ -1,48 +1,27 @@
-sa_latch bench: input offset of one mismatch sample, alone and behind latch_pre; decision time at 1 mV
-* Two comparators of one mismatch sample side by side, each searched on its own input:
-*   (1) the sa_latch alone, on its own col_bias copy (its VBP kick reaches nothing of (2));
-*   (2) the comparator as the column wires it: latch_pre in front of a second sa_latch, both on
-*       one col_bias's VBP, as the OTA's folded sources share it in the column.
-* comp_offset_mv: the input offset of (2), found by the same search on its own input.
-* Each VBP carries 0.5 pF of cap_cmim for its other loads in the column (the OTA's two 36u/2u PU
-* arrays, 0.23 pF each by .op at tt, and 40 fF of wire; an estimate). INN at 0.9 V (VOUT0)
-* through 1 kOhm, INP from a source through 1 kOhm; CLK from a kit sg13g2_buf_1 on VDDD fed
-* through 1 kOhm with 1 ns edges; CMP loaded by a kit sg13g2_buf_1 (the controller's input flop).
-* Timing as in the column's search: one decision every 10 clock cycles of 100 ns; CLK high for
-* one cycle (800-900 ns of each 1 us); the input steps 100 ns after CLK falls, 800 ns before the
-* next clock (the trial bit, 7 cycles of settling, then the latch clock). One decision at +16 mV
-* first, from the operating point: the search starts from a decision, as in the column.
-* Offset: a binary search over 10 decisions inside one transient: 100 ns after each falling edge
-* the deck reads CMP (held by the SR latch) and moves INP (stop / alter / resume), from +-16 mV
-* down to a 31 uV interval. offset_mv = INP - INN at the trip point (CMP = 1 above).
-* Then decision_ns: CLK rise (VDDD/2) to CMP (VDDD/2), worse of the two directions, at trip +1 mV
-* and at trip -1 mV, the first against the search's last decision so that CMP flips at both
-* (comparator (1)).
-* vbp_kick_mv: peak-to-peak of (2)'s VBP over the last decision (the column's VBP as latch_pre and
-* the latch load it). idd_*: VDDA current of (1) alone (its col_bias excluded).
+latch: StrongARM offset and decision time
 .include ../cells/sa_latch.spice
 .include ../cells/col_bias.spice
 .include ../cells/latch_pre.spice
 
-* (1) on its own VDDA source (va) so that its current is read alone; the biases and (2) on vab
+* supply (1) alone
 va vdda 0 {vdd}
 vab vddab 0 {vdd}
 vd vddd 0 {vddd}
-* (1): its own col_bias; VBP's other loads as a cap (estimate)
+* bias (1) and load its VBP
 xbias1 vddab 0 vbn1 vbnc1 vbp1 vbpc1 col_bias
 xcvbp1 vbp1 0 cap_cmim w=18.3u l=18.3u
-* inputs through 1 kOhm; INP starts at +16 mV (first warm-up decision)
+* drive the inputs
 vinn inns 0 0.9
 rinn inns inn 1k
 vinp inps 0 0.916
 rinp inps inp 1k
-* clock: kit buffer on VDDD, high 800-900 ns of every 1 us
+* clock through a kit buffer
 vclk clks 0 pulse(0 {vddd} 800n 1n 1n 99n 1u)
 rclk clks clka 1k
 xcb clk clka vddd 0 sg13g2_buf_1
 xl vdda vddd 0 inp inn clk vbp1 cmp sa_latch
 xld cmpo cmp vddd 0 sg13g2_buf_1
-* (2) the comparator as in the column: latch_pre, then sa_latch, on the column's VBP
+* build (2) as the column
 xbias vddab 0 vbn vbnc vbp vbpc col_bias
 xcvbp vbp 0 cap_cmim w=18.3u l=18.3u
 vinn2 inn2s 0 0.9
@@ -53,12 +32,12 @@ xpre2 vddab 0 inp2 inn2 lp2 ln2 vbp latch_pre
 xl2 vddab vddd 0 lp2 ln2 clk vbp cmp2 sa_latch
 xld2 cmpo2 cmp2 vddd 0 sg13g2_buf_1
 
-* KLU; the largest step 5 ns: the reset phases are quiet, and the clock's edges are breakpoints
+* solve with KLU
 .option klu
 .control
 set num_threads=1
 save v(cmp) v(cmp2) v(clk) v(vddd) v(vbp) i(va)
-* decisions k = 0..12 at 0.8 + k us; a stop 100 ns after each falling edge, at 1.0 + k us
+* stop after each decision
 let nw = 1
 let ns = 10
 let nd = nw + ns + 2
@@ -77,7 +56,7 @@ let hi2 = 16m
 let mid2 = 0
 let bad = 0
 tran 0.1n $&tend 0 5n
-* ---- decision 0 at +16 mV (warm-up) ----
+* check the warm-up decision
 let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
 let c2 = v(cmp2)[length(v(cmp2))-1]/v(vddd)[length(v(vddd))-1]
 if c < 0.5
@@ -89,7 +68,7 @@ end
 alter vinp dc = 0.9
 alter vinp2 dc = 0.9
 resume
-* ---- binary search, decisions 1 .. ns ----
+* search the trip point
 let k = 0
 repeat $&ns
   let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
@@ -110,7 +89,7 @@ repeat $&ns
   if k < ns
     let vnew = 0.9 + mid
   else
-    * the first decision-time step goes against the last decision, so CMP flips at both
+    * step against the last decision
     if c > 0.5
       let first = -1m
     else
@@ -125,7 +104,7 @@ repeat $&ns
 end
 let trip = mid
 let trip2 = mid2
-* ---- decisions ns+1 and ns+2 at trip +-1 mV, the first against the last search decision ----
+* decide at trip +-1 mV
 let c = v(cmp)[length(v(cmp))-1]/v(vddd)[length(v(vddd))-1]
 if first > 0
   if c < 0.5
@@ -149,7 +128,7 @@ else
     let bad = bad + 1
   end
 end
-* ---- figures ----
+* time the decisions
 let vh = v(vddd)[0]/2
 let kr = nw + ns
 let kf = nw + ns + 1
@@ -179,7 +158,7 @@ end
 if t_cmp_f < 0
   let decision_ns = 1e3
 end
-* a wrong decision at +16 or +-1 mV, or a trip at the end of the range, is a failure
+* fail wrong decisions
 if bad > 0
   let decision_ns = 1e3
 end
@@ -187,13 +166,13 @@ let offset_mv = trip*1e3
 if abs(trip) > 15.9m
   let offset_mv = 1e3*trip/abs(trip)
 end
-* (2)'s VBP over the last decision, from 50 ns before its clock to 150 ns after
+* measure (2)'s VBP kick
 let tk0 = 0.8u + (nd-1)*1u - 50n
 let tk1 = tk0 + 200n
 meas tran vbp_max max v(vbp) from=$&tk0 to=$&tk1
 meas tran vbp_min min v(vbp) from=$&tk0 to=$&tk1
 let vbp_kick_mv = (vbp_max - vbp_min)*1e3
-* (1)'s supply current: idle (the reset phase before the last clock) and while evaluating
+* average (1)'s supply current
 let ti0 = 0.8u + (nd-1)*1u - 500n
 let ti1 = ti0 + 480n
 let te0 = ti1 + 30n

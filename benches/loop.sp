@@ -1,7 +1,4 @@
-* CDS loop gain, both phases
-* Middlebrook double injection at INN; phase R and phase A at OUT 0.9, 1.5, 2.1 V.
-* Prints pm_reset_deg, pm_amplify_deg (worst level) and the unity-gain frequencies.
-* Method: doc/benches.md, loop.
+loop: CDS loop gain, both phases
 .include ../cells/col_bias.spice
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice
@@ -9,24 +6,23 @@
 .include ../cells/trim_dac.spice
 .include ../cells/latch_pre.spice
 .include rig/cds_fixture.spi
-* op start: 1 TOhm on every node (X floats in phase A; RL-5)
+* shunt every node (RL-5)
 .option rshunt=1e12
 
-* one CDS stage with its bench fixture; ports: the summing node X (feedback side) and the OTA's
-* inverting input INN, between which the injection sources sit at top level
+* build one phase's loop
 .subckt cds_phase x inn out s1v=0 s2v=0 s3v=0 vsh=0
 Vdda  vdda 0 {vdd}
 XBIAS vdda 0 vbn vbnc vbp vbpc col_bias
 XREF  vref vout0 vtriml vtrimh cds_refs
 XCTL  s1 s1b s2 s2b s3 s3b dhi dlo cds_ctl_dc s1v={s1v} s2v={s2v} s3v={s3v}
-* column: bench source through 1 kOhm and the 2 pF line
+* drive the column line
 Vcol  cols 0 1.7
 Rcol  cols col 1k noisy=0
 Ccol  col 0 2p
-* the stage, half cell at VTRIML
+* place the stage
 XST   vdda col x inn out vref vout0 vtriml vtrimh s1 s1b s2 s2b s3 s3b dhi dlo dlo dhi
 + vbn vbnc vbp vbpc cds_stage
-* DC level of OUT in phase A (X floats there): 1 TH from OUT - vsh to X
+* set OUT's DC level
 Vsh   out outs {vsh}
 Lfb   outs x 1T
 .ends cds_phase
@@ -35,7 +31,7 @@ Xr   xr   innr   outr   cds_phase s1v=1 s2v=1 s3v=0 vsh=0
 Xa09 xa09 inna09 outa09 cds_phase s1v=0 s2v=0 s3v=1 vsh=-0.6
 Xa15 xa15 inna15 outa15 cds_phase s1v=0 s2v=0 s3v=1 vsh=0
 Xa21 xa21 inna21 outa21 cds_phase s1v=0 s2v=0 s3v=1 vsh=0.6
-* injection: series voltage source X -> INN (+ at INN), shunt current into INN
+* inject at INN
 Vir   innr   xr   0 ac 1
 Iir   0 innr   0 ac 0
 Via09 inna09 xa09 0 ac 1
@@ -49,13 +45,13 @@ Iia21 0 inna21 0 ac 0
 set num_threads=1
 op
 echo "out levels: phase R $&v(outr), phase A $&v(outa09) $&v(outa15) $&v(outa21) V"
-* voltage injection
+* inject a voltage
 ac dec 40 100 1g
 let tv_r   = -v(xr)/v(innr)
 let tv_a09 = -v(xa09)/v(inna09)
 let tv_a15 = -v(xa15)/v(inna15)
 let tv_a21 = -v(xa21)/v(inna21)
-* current injection
+* inject a current
 alter vir ac = 0
 alter via09 ac = 0
 alter via15 ac = 0
@@ -65,7 +61,7 @@ alter iia09 ac = 1
 alter iia15 ac = 1
 alter iia21 ac = 1
 ac dec 40 100 1g
-* i(V) flows from INN (+) through the source into the X side: the current into the return side
+* combine the two runs
 let ti_r   = i(vir)/(1 - i(vir))
 let ti_a09 = i(via09)/(1 - i(via09))
 let ti_a15 = i(via15)/(1 - i(via15))

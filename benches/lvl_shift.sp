@@ -1,19 +1,14 @@
-lvl_shift bench: flip time and static VDDA current of one level shifter
-* Driven like in the column: a kit sg13g2_buf_1 on VDDD, fed by a source through 1 kOhm with
-* 1 ns edges; OUT and OUTB each load a switch gate (a kit sg13_hv_nmos, ~20 fF) plus 5 fF of wire.
-* The project row runs this deck at VDDA 3.6 V with VDDD 1.08 V (DR-6) at every corner.
-* flip_ns: the worse of the rising and falling IN-to-OUT delays, 50% to 50% (IN = the shifter's
-* input, the buffer's output). idd_static_na: the larger VDDA current of the two settled states.
+lvl_shift: level shifter flip time and current
 .include ../cells/lvl_shift.spice
 
 va vdda 0 {vdd}
 vd vddd 0 {vddd}
-* input: rises at 20 ns, falls at 120 ns, 1 ns edges, through 1 kOhm
+* drive IN through a kit buffer
 vin ins 0 pulse(0 {vddd} 20n 1n 1n 99n 400n)
 rin ins ina 1k
 xbuf in ina vddd 0 sg13g2_buf_1
 xls vddd vdda 0 in out outb lvl_shift
-* loads: switch gates (hv nMOS w=4u l=1u, ~20 fF) and wire
+* load with switch gates and wire
 xgl1 sw1 out sw1 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xgl2 sw2 outb sw2 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vsw1 sw1 0 1.5
@@ -33,8 +28,7 @@ meas tran t_in_r when inn=0.5 rise=1
 meas tran t_in_f when inn=0.5 fall=1
 meas tran t_out_r when outn=0.5 rise=1
 meas tran t_out_f when outn=0.5 fall=1
-* static current: 60-100 ns (IN high, settled) and 160-200 ns (IN low, settled); VDDA
-* delivers current out of its + node, so the supply current is -i(va)
+* average the settled currents
 meas tran i_hi avg i(va) from=60n to=100n
 meas tran i_lo avg i(va) from=160n to=200n
 let rise_ns = (t_out_r - t_in_r)*1e9
@@ -47,7 +41,7 @@ let idd_static_na = -i_hi*1e9
 if -i_lo > -i_hi
   let idd_static_na = -i_lo*1e9
 end
-* a shifter that does not flip leaves OUT at one rail: check both levels
+* check both levels
 meas tran v_hi find outn at=100n
 meas tran v_lo find outn at=200n
 if v_hi < 0.9

@@ -1,7 +1,4 @@
-* Input-referred noise estimate
-* .noise in both phases, sampled kT/C, the column line and the references, each term printed.
-* Prints input_uv, the RSS of the terms (an estimate: ngspice has no periodic noise).
-* Method: doc/benches.md, noise.
+noise: input-referred noise estimate
 .include ../cells/col_bias.spice
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice
@@ -11,7 +8,7 @@
 .include ../cells/pixel.spice
 .include ../cells/latch_pre.spice
 .include rig/cds_fixture.spi
-* op start: 1 TOhm on every node (X floats in phase A; RL-5)
+* shunt every node (RL-5)
 .option rshunt=1e12
 
 .subckt cds_phase x inn out s1v=0 s2v=0 s3v=0 vsh=0 rnz=0
@@ -19,36 +16,35 @@ Vdda  vdda 0 {vdd}
 XBIAS vdda 0 vbn vbnc vbp vbpc col_bias
 XREF  vref vout0 vtriml vtrimh cds_refs rnz={rnz}
 XCTL  s1 s1b s2 s2b s3 s3b dhi dlo cds_ctl_dc s1v={s1v} s2v={s2v} s3v={s3v}
-* column: bench source through 1 kOhm (noiseless), 2 pF line
+* drive the column line
 Vcol  cols 0 1.7
 Rcol  cols col 1k noisy=0
 Ccol  col 0 2p
-* the stage, half cell at VTRIML
+* place the stage
 XST   vdda col x inn out vref vout0 vtriml vtrimh s1 s1b s2 s2b s3 s3b dhi dlo dlo dhi
 + vbn vbnc vbp vbpc cds_stage
-* DC level of X where it floats (S1 open): 1 TH from OUT - vsh (noiseless, open above ~1 Hz)
+* set X's DC level
 Vsh   out outs {vsh}
 Lfb   outs x 1T
 .ends cds_phase
 
-* phase R: unity feedback through S1; phase A: OUT at VOUT0 = 0.9 V (dark level)
+* place phase R and phase A
 Xr xr xr outr cds_phase s1v=1 s2v=1 s3v=0 vsh=0
 Xa xa xa outa cds_phase s1v=0 s2v=0 s3v=1 vsh=-0.6
-* the same two phases with the references' 1 kOhm noisy
+* repeat with noisy references
 Xr2 xr2 xr2 outr2 cds_phase s1v=1 s2v=1 s3v=0 vsh=0 rnz=1
 Xa2 xa2 xa2 outa2 cds_phase s1v=0 s2v=0 s3v=1 vsh=-0.6 rnz=1
-* C_X: the instant S1 opens (S1 open, S2 closed, S3 open), X driven by 1 A AC
+* measure C_X as S1 opens
 Xs xs xs outs cds_phase s1v=0 s2v=1 s3v=0 vsh=0
 Iinj 0 xs 0 ac 1
-* Cin: one cds_caps with COL driven and X, CFB held
+* measure Cin
 XCm colm xm cfbm 0 cds_caps
 Vcm colm 0 0 ac 1
 Vxm xm 0 0
 Vfm cfbm 0 0
-* column line: pixel (SEL on, RST and TX off) + col_sink + its col_bias, 2 pF line, CDS input caps
+* build the column line
 Vddc  vddc 0 {vdd}
-* the pixel's reset drain, VDDA - 0.4 V, through 1 kOhm with 10 pF on chip; noiseless (RST is
-* off: with it noisy, column_uv at ff_hot is the same to 1 nV)
+* drive the reset drain
 .param vrst_drain={vdd-0.4}
 Vrdc  vrdcs 0 {vrst_drain}
 Rrdc  vrdcs vrstc 1k noisy=0
@@ -69,19 +65,18 @@ Vxcl  xcls 0 1.5 ac 1
 Rxcl  xcls xcl 1k noisy=0
 Vfcl  fcls 0 0.9
 Rfcl  fcls cfbcl 1k noisy=0
-* FD at its reset level (VRST + ~0.055 V after the RST release: benches/pixel.sp fd_vrst_mv)
-* through 1 TH (noiseless, open above ~1 Hz); PD below the TX barrier the same way
+* hold FD and PD
 Vfdc  fdcs 0 {vrst_drain+0.055}
 Lfdc  fdcs XPc.FD 1T
 Vpdc  pdcs 0 1.0
 Lpdc  pdcs pdc 1T
-* thermometer
+* read the temperature
 Vt tk 0 1
 Rt tk 0 1 tc1=3.331667e-3 noisy=0
 
 .control
 set num_threads=1
-* results are carried between analyses (each makes its own plot) in shell variables
+* carry results in variables
 op
 let tkelvin = 300.15/(-i(vt))
 set tk = $&tkelvin
@@ -96,10 +91,10 @@ noise v(xr) iinj dec 20 1e4 1e9
 set vrv = $&onoise_total
 noise v(outa) iinj dec 20 1e4 1e9
 set vav = $&onoise_total
-* column line on COL
+* integrate the column
 noise v(colc) vxcl dec 20 1e4 1e9
 set vcv = $&onoise_total
-* references: the same outputs with the references' 1 kOhm noisy, and CFB in phase R
+* integrate the references
 noise v(xr2) iinj dec 20 1e4 1e9
 set vrv2 = $&onoise_total
 noise v(outa2) iinj dec 20 1e4 1e9
@@ -115,7 +110,7 @@ let noise_r_uv = 1e6*$vrv*cx_cin
 let noise_a_uv = 1e6*$vav/4
 let ktc_uv = 1e6*sqrt(boltz*$tk/$cxv)*cx_cin
 let column_uv = 1e6*sqrt(2)*$vcv
-* references: noise power added by the noisy 1 kOhm (clipped at zero)
+* subtract the noiseless power
 let pr = $vrv2^2 - $vrv^2
 let pa = $vav2^2 - $vav^2
 let pf = $vfv2^2 - $vfv^2

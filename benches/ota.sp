@@ -1,33 +1,30 @@
-* OTA open-loop gain
-* cds_ota with its phase-A CDS load; OUT swept 0.9..2.1 V by a 1 TH / 1 F DC loop.
-* Prints the worst gain_db, gbw_mhz, pm_open_deg over the sweep, and idd_ua.
-* Method: doc/benches.md, ota.
+ota: OTA open-loop gain
 .include ../cells/col_bias.spice
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice
 .include ../cells/cds_caps.spice
 .include rig/cds_fixture.spi
 
-* ---- supplies
+* supply and meter the OTA
 Vdda  vdda 0 {vdd}
 Vidd  vdda vdda_ota 0                 $ ammeter: the OTA's own VDDA current
-* bias from the project's col_bias (bias contract: VBN, VBNC, VBP, VBPC)
+* bias from col_bias
 XBIAS vdda 0 vbn vbnc vbp vbpc col_bias
-* ---- references (AC on VREF) and switch controls in phase A, S3 closed
+* drive VREF, hold phase A
 XREF  vref vout0 vtriml vtrimh cds_refs vac=1
 XCTL  s1 s1b s2 s2b s3 s3b dhi dlo cds_ctl_dc s1v=0 s2v=0 s3v=1
-* ---- column side of Cin: bench source through 1 kOhm and the 2 pF line
+* drive the column line
 Vcol cols 0 1.7
 Rcol cols col 1k
 Ccol col 0 2p
 
-* ---- device under test
+* place the stage
 XO   vdda_ota 0 vref x out vbn vbnc vbp vbpc cds_ota
 XSW  x out cfb vout0 s1 s1b s2 s2b s3 s3b vdda 0 cds_sw
 XCP  col x cfb 0 cds_caps
 Cnext out 0 1p                        $ next stage (1 pF)
 Cwout out 0 20f                       $ OUT wire (estimate)
-* ---- DC loop: OUT - Vsh -> 1 TH -> X, X held at AC ground by 1 F
+* close the DC loop
 Vsh  out outs 0
 Lfb  outs x 1T
 Cbig x 0 1
@@ -40,7 +37,7 @@ echo "idd_ua = $&idd_ua"
 set gworst = 1000
 set ugfworst = 1e12
 set pmworst = 1000
-* stepped out from the centre in 0.1 V steps so each operating point starts near the last
+* sweep OUT from the centre
 foreach lv 0 -0.1 -0.2 -0.3 -0.4 -0.5 -0.6 -0.4 -0.2 0 0.1 0.2 0.3 0.4 0.5 0.6
   alter vsh dc = $lv
   ac dec 20 1 1g

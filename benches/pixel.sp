@@ -1,96 +1,55 @@
-pixel: FD-to-column response per unit of transferred charge, faint against full light
-* The pixel drives a 2 pF column line loaded by the col_sink (biased by col_bias) and the CDS
-* input capacitor (1 pF to a 1.5 V node through 1 kOhm). TX, RSTB and SEL come from 0..{vdd}
-* sources with 2 ns edges through 1 kOhm; the reset drain VRST (VDDA - 0.4 V) from a bench source
-* through 1 kOhm with 10 pF of cap_cmim, as the column's references.
-* Photodiode (bench element on PD): a kit MIM capacitor (cap_cmim, ~2.2 fF, near the smallest the
-* kit draws) plus a constant photocurrent IPH out of its node, joined to the pixel's PD port
-* through a 0 V source VQ that meters the charge. A capacitor photodiode is not pinned: it is
-* reset, and refilled at transfer, through TX's subthreshold barrier, so for a faint signal it
-* does not give back all of IPH x integration time (lag). The figure therefore does not use
-* IPH x time but the charge that crosses TX, measured here:
-*   - FQ copies the current through VQ into CQ = 1 fF (bench integrator: v(QI) in fC), so the
-*     simulator integrates it with its own charge-conserving method (a post-run trapezoid
-*     `meas integ` of i(VQ) missed 8-25% of the sub-ns spike at TX's rising edge);
-*   - the PD port also carries the pixel's own capacitance (TX's source junction and overlap,
-*     ~0.3 fF), which sits behind VQ: C_int = (charge through VQ) / (PD's voltage change) over
-*     the integration, when TX is off, and its share C_int x dV(PD) is added back over the
-*     transfer window 22.95-23.60 us;
-*   - the dark run's charge over the same window is subtracted (TX's channel charge at turn-off,
-*     and the dark frame's own lag refill, ~300 e-), as is its column swing.
-* Check in each run: the charge from C_tot x dV(PD) + IPH x window agrees with it (qcheck_pct).
-* Sequence (us): supplies 0.1-1.1, SEL on from 1.2; shutter RST 0-3.0 with TX 2.5-2.7 (TX falls at 2.7:
-* integration starts); RST pulse 20.0-21.0 (at its release the pMOS RST's gate lifts FD above
-* VRST); reset level of COL sampled at 22.9; TX pulse 23.0-23.2 (two cycles, as the controller's); signal level sampled at 26.0.
-* Runs: dark (IPH = 0), faint (~25 mV of column swing) and full light (~280 mV);
-*   gain_X  = (COL swing - dark swing) / ((Q_X - Q_dark)/q), uV per transferred electron;
-*   ratio   = gain_faint / gain_full: does FD -> SF -> SEL -> COL follow the first mV of signal
-*             as it follows a full swing (the review case of the pMOS reset);
-*   transfer_X = (Q_X - Q_dark) / (IPH x integration time): the bench photodiode's transfer
-*             efficiency (reported, a property of the bench element, not of the pixel).
+pixel: response per electron, faint and full light
 .include ../cells/col_bias.spice
 .include ../cells/col_sink.spice
 .include ../cells/pixel.spice
 .param iph=0
-* reset drain, VDDA - 0.4 V (doc/blocks/pixel-bias.md, reset level)
+* set the reset drain level
 .param vrst_drain={vdd-0.4}
-* FD and PD are floating nodes of a few fF carrying tens of aC: the default charge tolerance
-* (chgtol 1e-14 C) lets the timestep skip over the RST and TX edges (RST's release feedthrough
-* differed by 7 mV between runs at ss_cold); 1e-18 C and abstol 1e-15 A make the edges' charge exact
+* resolve the edges' charge
 .option chgtol=1e-18 abstol=1e-15
 
-* stated start: every supply and bench level ramps from 0 V (0.1-1.1 us) and each run starts with
-* uic, every node at 0 V but PD and the charge meter (.ic): a start consistent with the circuit,
-* where the operating point of the bias and the floating PD and QI fell back to a transient one
+* ramp supplies from 0 V
 VDDA VDDA 0 PWL(0 0 0.1u 0 1.1u {vdd})
 VRS VRSS 0 PWL(0 0 0.1u 0 1.1u {vrst_drain})
 RRS VRSS VRSTD 1k
 XCRS VRSTD 0 cap_cmim w=81.6u l=81.6u
 XB VDDA 0 VBN VBNC VBP VBPC col_bias
-* estimated gate wiring on the bias lines (the rest of the column's loads)
+* load the bias lines
 CBN VBN 0 0.8p
 CBP VBP VDDA 0.8p
 CBNC VBNC 0 0.2p
 CBPC VBPC VDDA 0.2p
 
-* photodiode: MIM capacitance (1.16 um square, 1.35 um^2: ~2.2 fF with fringe) and photocurrent,
-* metered by VQ. A kit MIM rather than a plain C: a linear capacitor like the spec's "capacitor
-* with a photocurrent", with the kit's corner spread (the transfer efficiency follows it).
+* place the bench photodiode
 XCPD PDC 0 cap_cmim w=1.16u l=1.16u
 IPH PDC 0 {iph}
 VQ PDC PD 0
-* PD floats in the dark run's operating point (TX off, no photocurrent), where gmin alone set it
-* (2.43 V, above the TX barrier, against ~1.6 V in light): every run starts it at 1.0 V, below the
-* barrier, as after an exposed frame, so that the shutter leaves the same state in all three
+* start PD below the barrier
 .ic v(PD)=1.0
-* bench charge meter: v(QI) = integral of i(VQ) in fC (starts at 0 V)
+* meter the charge (fC)
 FQ 0 QI VQ 1
 CQ QI 0 1f
 .ic v(QI)=0
 
-* controls 0..vdd, 2 ns edges, 1 kOhm source impedance
+* drive the controls
 VTX TXS 0 PWL(0 0 2.5u 0 2.502u {vdd} 2.7u {vdd} 2.702u 0 23u 0 23.002u {vdd} 23.2u {vdd} 23.202u 0)
 RTX TXS TX 1k
-* RST on from t = 0: FD follows VRST up (a floating FD failed the op at ss 0 C 3.6 V and left a
-* ~1 pS leak on PD, FD, QI: doc/design-notes.md, Crossings)
+* hold RST on from t = 0
 VRST RSTS 0 PWL(0 0 3u 0 3.002u {vdd} 20u {vdd} 20.002u 0 21u 0 21.002u {vdd})
 RRST RSTS RSTB 1k
 VSEL SELS 0 PWL(0 0 1.2u 0 1.202u {vdd})
 RSEL SELS SEL 1k
 
 XP VDDA VRSTD PD TX RSTB SEL COL 0 pixel
-* column line 2 pF and the sink
+* load the column line
 CCOL COL 0 2p
 XS COL VBN VBNC 0 col_sink
-* next stage: CDS input capacitor to the OTA input node held at 1.5 V through 1 kOhm
+* load with the CDS input
 CIN COL X 1p
 RX X XR 1k
 VX XR 0 PWL(0 0 0.1u 0 1.1u 1.5)
 
-* sink compliance: a second col_sink on the same bias, its column at 1.0 V, then (full-light
-* run) down to 0.2 V and back from 27 to 43 us (0.1 V/us); the compliance is the mean of the
-* falling and the rising crossing, which the sink's lag puts ~12 mV either side (the mean lies
-* within 2 mV of a dc sweep's at tt and ff_hot)
+* sweep a second sink
 XSC COLC VBN VBNC 0 col_sink
 VCOLC COLC 0 PWL(0 0 0.1u 0 1.1u 1.0 27u 1.0 35u 0.2 43u 1.0)
 
@@ -98,13 +57,11 @@ VCOLC COLC 0 PWL(0 0 0.1u 0 1.1u 1.0 27u 1.0 35u 0.2 43u 1.0)
 set num_threads=1
 let q_e = 1.602e-19
 let tq = 23.2e-6 - 2.7e-6
-* photocurrents of the two runs (A)
+* set the photocurrents
 set iphf = 7.5e-12
 set iphh = 84e-12
-* ---- three runs: full light, faint light, dark (the dark run uses the full run's C_int) ----
-* per run: swing (V), charge through TX over the window (C), C_int, check (%)
+* run full, faint, dark
 set cintv = 0
-* k = 1 full, 2 faint, 3 dark
 foreach k 1 2 3
   if $k = 1
     set run = full
@@ -149,14 +106,13 @@ foreach k 1 2 3
     let cint = 1e-15*(qi1 - qi0)/(pd1 - pd0)
     set cintv = $&cint
   end
-  * charge that crossed TX from FD into PD (C): what VQ delivered plus what the pixel's own PD cap took
+  * sum the charge through TX
   let qch = cint*(pd2 - pd1) - 1e-15*(qi2 - qi1)
   let sw = vrst - vsig
   set sw_{$run} = $&sw
   set qch_{$run} = $&qch
   set cint_{$run} = $&cint
-  * independent check: C_tot from the integration (IPH x 20 us over PD's drop), times PD's rise,
-  * plus IPH over the window
+  * check the charge
   let qchk = qch
   if $k < 3
     let ctot = $ipv*20e-6/(pd0 - pd1)
@@ -165,7 +121,7 @@ foreach k 1 2 3
   let qcheck = 100*(qch - qchk)/qch
   set qcheck_{$run} = $&qcheck
   if $k = 1
-    * compliance of the sink: its current 1% below its value at 1.0 V (27 us)
+    * find the sink's compliance
     let isnk = -i(VCOLC)
     let iref = 0
     meas tran iref find isnk at=27u
@@ -204,7 +160,7 @@ foreach k 1 2 3
     set pd2_h = $&pd2
   end
 end
-* ---- figures ----
+* compute the figures
 let qt_f = $qch_faint - $qch_dark
 let qt_h = $qch_full - $qch_dark
 let gain_faint = ($sw_faint - $sw_dark)/(qt_f/q_e)*1e6
@@ -226,7 +182,7 @@ let sink_margin_v = $vmin_h - $vcomp
 let vcomp_v = $vcomp
 let fd_v = $vfd_h
 let fd_vrst_mv = ($vfd_h - $vdrn_h)*1e3
-* FD after the full frame's transfer, and its margin over PD's level (TX's barrier) after it
+* read FD after the transfer
 let fd_sig_v = $vfd_s
 let fd_over_pd_v = $vfd_s - $pd2_h
 let isink_ua = $isink_ua

@@ -1,18 +1,16 @@
-startup: col_bias from a forced zero-current state
+startup: col_bias from zero current
 .include ../cells/col_bias.spice
 .include ../cells/col_sink.spice
 .include ../cells/cds_ota.spice
 .include ../cells/latch_pre.spice
 .include ../cells/sa_latch.spice
 
-* ---- (a) forced zero-current state ----
+* build the bias and its sink
 VDDA_A VDDA_A 0 {vdd}
 XBA VDDA_A 0 VBN_A VBNC_A VBP_A VBPC_A col_bias
 XSA COLA VBN_A VBNC_A 0 col_sink
 VCOLA COLA 0 1.5
-* the column's other bias loads, as in cells/column.spice, on their own supply VDDL_A (so that
-* i(VDDA_A) stays the bias's own current): the OTA, the comparator's preamplifier, the StrongARM
-* with its clock low, and the bias wires
+* load the bias as the column
 VDDL_A VDDL_A 0 {vdd}
 VRA REFA 0 1.5
 VQA Q9A 0 0.9
@@ -26,20 +24,20 @@ XWNCA VBNC_A 0 cparasitic c=40f
 XWPCA VBPC_A 0 cparasitic c=40f
 .ic v(VBN_A)=0 v(VBP_A)={vdd} v(VBNC_A)=0 v(VBPC_A)={vdd}
 .ic v(XBA.NR)=0 v(XBA.R1)=0 v(XBA.R2)=0 v(XBA.R3)=0 v(XBA.MN)=0 v(XBA.MP)={vdd}
-* start-up sense node low (injector off): the start-up must first raise it
+* hold the sense node low
 .ic v(XBA.SN)=0 v(XSA.MID)=0 v(XSA.VBNF)=0 v(XLA.NL)=0 v(XLA.VBL)={vdd}
 
-* the StrongARM's output side is on VDDD
+* supply the StrongARM's VDDD
 VDDD VDDD 0 {vddd}
 
 .control
 set num_threads=1
 save i(VDDA_A) i(VCOLA)
-* run 40 us from the forced state
+* run from the forced state
 tran 5n 40u uic
 let ia = -i(VDDA_A)
 let ia_end = ia[length(ia)-1]
-* sink within 0.1 % of its end value
+* time the sink to 0.1 %
 let isa = -i(VCOLA)
 let isa_end = isa[length(isa)-1]
 let isa_err = abs(isa - isa_end)/abs(isa_end)
@@ -48,7 +46,7 @@ if isa_end > 5e-6
   meas tran tsax when isa_err=1e-3 cross=last
   let tsa = tsax
 end
-* last crossing of 90 % of the operating current
+* time the bias to 90 %
 let ta = 1000e-6
 if ia_end > 5e-6
   let thr = 0.9*ia_end

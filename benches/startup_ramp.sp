@@ -5,12 +5,12 @@ startup_ramp: col_bias from a 1 ms VDDA ramp
 .include ../cells/latch_pre.spice
 .include ../cells/sa_latch.spice
 
-* ---- (b) slow VDDA ramp, 0 to {vdd} in 1 ms ----
+* ramp the bias and its sink
 VDDA_B VDDA_B 0 PWL(0 0 1m {vdd})
 XBB VDDA_B 0 VBN_B VBNC_B VBP_B VBPC_B col_bias
 XSB COLB VBN_B VBNC_B 0 col_sink
 VCOLB COLB 0 PWL(0 0 1m 1.5)
-* the column's other bias loads, as for copy A, on a supply that ramps with VDDA_B
+* load the bias as the column
 VDDL_B VDDL_B 0 PWL(0 0 1m {vdd})
 VRB REFB 0 PWL(0 0 1m 1.5)
 VQB Q9B 0 PWL(0 0 1m 0.9)
@@ -22,17 +22,17 @@ XWNB VBN_B 0 cparasitic c=40f
 XWPB VBP_B 0 cparasitic c=40f
 XWNCB VBNC_B 0 cparasitic c=40f
 XWPCB VBPC_B 0 cparasitic c=40f
-* the StrongARM's output side is on VDDD
+* supply the StrongARM's VDDD
 VDDD VDDD 0 {vddd}
 
 .control
 set num_threads=1
 save i(VDDA_B)
-* run the ramp and 50 us beyond
+* run the ramp and 50 us
 tran 100n 1.05m uic
 let ib = -i(VDDA_B)
 let ib_end = ib[length(ib)-1]
-* last crossing of 90 % of the end current, from VDDA at 90 % (0.9 ms)
+* time the bias to 90 %
 let tb = 1000e-6
 if ib_end > 5e-6
   let thr = 0.9*ib_end

@@ -1,18 +1,11 @@
-* model stage: CDS stage parameters for the channel model
-* One transient of the CDS stage in a calibration's switch order, column from a bench source:
-* dark residual at mid code, trim step (code 0 and 63), half cell, large-signal gain, slew and
-* settling. Written by benches/model.py with the corner's header and netlist; it writes
-* stage_data.txt, which model.py reads (doc/model.md, parameters).
-*   1.0 us S1 opens, 1.1 S2 opens, 1.2 S3 closes (code 32, half cell at VTRIML)
-*   4.0 code 0, 6.0 code 63, 8.0 code 32, 10.0 half cell to VTRIMH
-*   12.0 column 1.7 -> 1.4 V (a full-scale transfer), 17.0 column +10 mV (small step), 19.5 end
+model stage: CDS stage parameters
 .include rig/cds_fixture.spi
 
 Vdda  vdda 0 {vdd}
 XBIAS vdda 0 vbn vbnc vbp vbpc col_bias
 XREF  vref vout0 vtriml vtrimh cds_refs v0op=1.5
 
-* switches 0..VDDA, 2 ns edges, through 1 kOhm (level-shifter outputs)
+* switch in a calibration's order
 Vs1  s1s 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 Rs1  s1s s1 1k noisy=0
 Vs1b s1bs 0 pwl(0 0 1u 0 1.002u {vdd})
@@ -25,12 +18,12 @@ Vs3  s3s 0 pwl(0 0 1.2u 0 1.202u {vdd})
 Rs3  s3s s3 1k noisy=0
 Vs3b s3bs 0 pwl(0 {vdd} 1.2u {vdd} 1.202u 0)
 Rs3b s3bs s3b 1k noisy=0
-* half cell: VTRIMH from 10 us
+* move the half cell
 Vh   hs 0 pwl(0 0 10u 0 10.002u {vdd})
 Rh   hs h 1k noisy=0
 Vhb  hbs 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
 Rhb  hbs hb 1k noisy=0
-* code: D5 alone (32) to 4 us, none (0) to 6 us, all (63) to 8 us, D5 alone after
+* step the trim code
 Vd5  d5s 0 pwl(0 {vdd} 4u {vdd} 4.002u 0 6u 0 6.002u {vdd})
 Rd5  d5s d5 1k noisy=0
 Vd5b d5bs 0 pwl(0 0 4u 0 4.002u {vdd} 6u {vdd} 6.002u 0)
@@ -40,12 +33,12 @@ Rdl  dls dl 1k noisy=0
 Vdlb dlbs 0 pwl(0 {vdd} 6u {vdd} 6.002u 0 8u 0 8.002u {vdd})
 Rdlb dlbs dlb 1k noisy=0
 
-* column: bench source through 1 kOhm, 2 pF line
+* step the column
 Vcol cols 0 pwl(0 1.7 12u 1.7 12.002u 1.4 17u 1.4 17.002u 1.41)
 Rcol cols col 1k noisy=0
 Ccol col 0 2p
 
-* the CDS stage as cds_stage wires it, with each trim bit driven
+* place the stage, bits driven
 XO   vdda 0 vref x out vbn vbnc vbp vbpc cds_ota
 XSW  x out cfb vout0 s1 s1b s2 s2b s3 s3b vdda 0 cds_sw
 XCP  col x cfb 0 cds_caps
