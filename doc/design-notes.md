@@ -179,7 +179,7 @@ behind them (each figure with the bench and corner that made it). All figures ar
   (`signoff sim ... inl --corner tt` on each branch before the merge: 0.00387 with the pixel's
   changes alone, 0.01395 with the comparator's); cause not analysed, well inside the row.
 
-## CDS core (doc/blocks/cds.md)
+## CDS core (doc/blocks/cds.md, trim-dac.md)
 
 - A control variable named `gmin` set ngspice's gmin option (1000 S). Renamed.
 - `let` vectors vanish when a later analysis opens a new plot. Kept in shell variables.
