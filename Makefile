@@ -15,6 +15,9 @@
 #   make flow            col_ctrl through the stock OpenROAD flow (flow/run.sh)
 #   make ptc, fpn, linearity   sweeps of the model (outside CI; records in doc/)
 #   make plots, datasheet      doc/ plots and doc/datasheet.md's table from recorded runs
+#   make pydeps          the Python packages that the plots and sweeps import (matplotlib,
+#                        numpy), installed for PYTHON when missing; ptc, fpn, linearity and
+#                        plots run it first
 #   make test            what CI runs: own tests, then signoff run on every configuration, then the pending list
 SHELL := /bin/bash
 BENCH ?= column
@@ -23,7 +26,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn linearity plots datasheet
+.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn linearity plots datasheet pydeps noiserun
 
 all: rtl layout
 
@@ -104,6 +107,18 @@ build/model/frame.vvp: rtl/col_ctrl.sv model/col_model.sv model/col_channel.sv m
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s frame_tb -o $@ $^
 
+# ---- Python packages of the plots and sweeps: each checked, then installed when missing
+# (pip, as .ci/run installs klayout; apt's python3-NAME when pip cannot), then checked again
+PYDEPS := numpy matplotlib
+pydeps:
+	@set -e; for m in $(PYDEPS); do \
+	  if $(PYTHON) -c "import $$m" 2>/dev/null; then echo "== pydeps: $$m present for $(PYTHON)"; continue; fi; \
+	  echo "== pydeps: $$m missing for $(PYTHON), installing it"; \
+	  $(PYTHON) -m pip install -q --break-system-packages $$m \
+	    || { apt-get update -qq && apt-get install -y -qq python3-$$m >/dev/null; }; \
+	  $(PYTHON) -c "import $$m; print('== pydeps: $$m', $$m.__version__, 'installed')"; \
+	done
+
 # ---- sweeps of the channel model (outside CI; records in doc/: ptc.md, fpn.md, linearity.md)
 # modelrun: the model bench at MCORNER (its parameters from block runs on transistors)
 MCORNER ?= tt
@@ -112,19 +127,19 @@ modelrun: all
 	signoff sim signoff/colreadout.toml model --corner $(MCORNER) --out build/modelrun
 
 ptc: MCORNER = tt
-ptc: modelrun
+ptc: pydeps modelrun
 	$(PYTHON) sweeps/ptc.py --args $(MARGS) --corner $(MCORNER) --run "make ptc: model bench at $(MCORNER) (build/modelrun)"
 	signoff sim signoff/colreadout.toml column --corner tt --at tclk=125n,200n --at iph=150p,300p -j $(JOBS) --out build/pixelcheck
 	$(PYTHON) sweeps/pixel_check.py --args build/modelrun/spec/model/tt/model.args --runs build/pixelcheck/spec/column
 
-linearity: modelrun
+linearity: pydeps modelrun
 	$(PYTHON) sweeps/linearity.py --args $(MARGS) --corner $(MCORNER) --run "make linearity: model bench at $(MCORNER) (build/modelrun)"
 
 # fpn: at the corner of the offset runs it reads (make offset100: 100 samples at ff_cold)
 OFFSET_RUNS ?= build/offset100/spec/offset/ff_cold_sample_*/run.log
 CMP_SIGMA_MV ?= 0.80
 fpn: MCORNER = ff_cold
-fpn: modelrun
+fpn: pydeps modelrun
 	$(PYTHON) sweeps/fpn.py --args $(MARGS) --corner $(MCORNER) --offset-runs '$(OFFSET_RUNS)' --cmp-sigma-mv $(CMP_SIGMA_MV) --cmp-source "the latch bench's comparator_offset_sigma at tt (CI run, README)" --run "make fpn: model bench at $(MCORNER) (build/modelrun)"
 
 # ---- the controller's own benches in Icarus (tests/logic/): logic.failures, logic.reset_unknown
@@ -140,10 +155,24 @@ flow:
 	@grep -E 'User time|System time|Elapsed' build/flow-time.log
 
 # ---- datasheet (doc/datasheet.md): plots from recorded runs and the table from a CI run's values
+# the noise plot reads a CI run's noise logs (make test); without one, the noise bench at the
+# five corners first (build/noiserun)
+NOISE_CI := build/signoff/colreadout/spec/noise
+ifneq ($(wildcard $(NOISE_CI)/tt/run.log),)
+NOISE_RUNS := $(NOISE_CI)
+NOISE_TITLE := Input-referred noise terms (estimate; CI run)
+else
+NOISE_RUNS := build/noiserun/spec/noise
+NOISE_TITLE := Input-referred noise terms (estimate; noise bench, build/noiserun)
+plots: noiserun
+endif
+noiserun: all
+	signoff sim signoff/colreadout.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j $(JOBS) --out build/noiserun
+
 plots: MCORNER = tt
-plots: modelrun
+plots: pydeps modelrun
 	$(PYTHON) tools/plots.py settle --data build/modelrun/spec/model/tt/stage_data.txt
-	$(PYTHON) tools/plots.py noise --runs build/signoff/colreadout/spec/noise --title "Input-referred noise terms (estimate; CI run)"
+	$(PYTHON) tools/plots.py noise --runs $(NOISE_RUNS) --title "$(NOISE_TITLE)"
 
 DS_RUN ?= CI run of this revision (make test)
 datasheet:

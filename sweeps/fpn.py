@@ -78,6 +78,7 @@ def main():
     a = ap.parse_args()
     p = channel.read_args(a.args)
     unt, trm, missing = read_offset_runs(a.offset_runs)
+    print(f"fpn: parameters from {a.args}; {len(unt)} offset runs with figures", flush=True)
     mu_u, s_u = stats(unt)
     mu_t, s_t = stats(trm)
     gain = p["gain"]
@@ -95,6 +96,8 @@ def main():
             codes.append(code)
             sats += sat
             levels.append(sum((f[1] - p["vout0_v"]) / gain for f in fr) / len(fr) * 1e3)
+            if (j + 1) % 100 == 0 or j + 1 == a.columns:
+                print(f"fpn: {label}: {j + 1} of {a.columns} columns run", flush=True)
         mean, sig, raw = fpn_sigma(levels, tvar if noise > 0 else 0.0)
         passes[label] = (levels, codes, sats, mean, sig, raw)
         print(f"fpn: {label}: {a.columns} columns, mean {mean:+.3f} mV, fixed pattern "
@@ -126,6 +129,7 @@ def main():
         f.write(f"| untrimmed residual (transistors, offset bench) | mean {mu_u:.3f} mV, sigma {s_u:.3f} mV |\n")
         f.write(f"| trim step, half cell (model parameters) | {p['step_v'] * 1e3:.4f} mV, {p['half_v'] * 1e3:.4f} mV |\n")
         f.write(f"| the offset bench itself (transistors, same runs): trimmed | mean {mu_t:+.3f} mV, sigma {s_t:.3f} mV |\n")
+    print(f"fpn: wrote {a.md}", flush=True)
     levels = passes["quiet"][0]
     import matplotlib
     matplotlib.use("Agg")
@@ -139,6 +143,7 @@ def main():
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(a.png)
+    print(f"fpn: wrote {a.png}", flush=True)
     return 0
 
 

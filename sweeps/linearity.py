@@ -32,11 +32,14 @@ def main():
     ap.add_argument("--png", default="doc/transfer.png")
     a = ap.parse_args()
     p = channel.read_args(a.args)
+    print(f"linearity: parameters from {a.args}; {a.levels} light levels", flush=True)
     pts = []
     for i in range(a.levels):
         iph = IPH_FULL * 1.2 * i / (a.levels - 1)
         _, fr = channel.run_frames(p, 1, iph_a=iph, noise_v=0.0, dark_every=0)
         pts.append((iph, fr[0][2], fr[0][1]))           # iph, vcol, vout
+        if (i + 1) % 20 == 0 or i + 1 == a.levels:
+            print(f"linearity: {i + 1} of {a.levels} levels run", flush=True)
     vrst = p["vcol_rst_v"]
     swing = [vrst - c for _, c, _ in pts]
     # the fit over the specification's 300 mV full scale
@@ -59,6 +62,7 @@ def main():
         f.write("The model is linear in its charge-to-column and CDS equations, so its INL is only "
                 "what the settling within the frame's 15 settle cycles leaves; the transistors' "
                 "INL is the CI run's inl row (README, Results).\n")
+    print(f"linearity: wrote {a.md}", flush=True)
     print(f"linearity: INL {inl_pct:.4f} % FS, gain {gain:.5f} over {len(xs)} levels")
     import matplotlib
     matplotlib.use("Agg")
@@ -72,6 +76,7 @@ def main():
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(a.png)
+    print(f"linearity: wrote {a.png}", flush=True)
     return 0
 
 

@@ -68,6 +68,7 @@ def main():
         for iph in IPHS:
             t = transistor_swing(a.runs, iph, tclk)
             m = model_swing(p, iph, tclk)
+            print(f"pixel check: {tclk} {iph}: transistor run read, model run", flush=True)
             rows.append((tclk, iph, t, m))
     with open(a.md, "a") as f:
         f.write("\n## The pixel response against the transistors\n\n")
@@ -98,6 +99,7 @@ def main():
                     "leaves its 0.9-2.1 V range there. ")
         f.write("The model's pixel is linear in charge, with the conversion gain and transfer "
                 "share that the pixel bench gives at ~280 mV of swing.\n")
+    print(f"pixel check: appended to {a.md}", flush=True)
     for tclk, iph, t, m in rows:
         print(f"pixel check: {tclk} {iph}: transistors {t['swing_mv']:.2f} mV, model {m:.2f} mV")
     return 0

@@ -77,6 +77,7 @@ def main():
     ap.add_argument("--png", default="doc/ptc.png")
     a = ap.parse_args()
     p = channel.read_args(a.args)
+    print(f"ptc: parameters from {a.args}; 13 light levels, {a.frames} frames each", flush=True)
     # light levels: 0, then 12 up to ~11,000 e- (~300 mV at the column)
     iphs = [0.0] + [0.45e-9 * f for f in (0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.45,
                                            0.6, 0.8, 1.0)]
@@ -110,6 +111,7 @@ def main():
         f.write(f"| read noise, input-referred, uV rms | {read_in_uv:.0f} (dark frames) | {p['noise_v'] * 1e6:.0f} (noise bench estimate) |\n")
         f.write(f"| read noise, electrons rms | {read_e:.1f} | {p['noise_v'] / (p['cg_vpc'] * Q_E):.1f} |\n")
         f.write(f"| intercept of the fit, uV^2 | {b * 1e12:.0f} | {dark_var * 1e12:.0f} (dark variance) |\n")
+    print(f"ptc: wrote {a.md}", flush=True)
     print(f"ptc: k = {k * 1e6:.3f} uV/e- at OUT, {cg_col_uv:.3f} uV/e- at the column "
           f"(parameter {cg_param_uv:.3f}); read noise {read_in_uv:.0f} uV, {read_e:.1f} e-")
     try:
@@ -134,6 +136,7 @@ def main():
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(a.png)
+    print(f"ptc: wrote {a.png}", flush=True)
     return 0
 
 

@@ -44,6 +44,7 @@ def main():
     n.add_argument("--png", default="doc/noise.png")
     n.add_argument("--title", default="Input-referred noise terms (estimate)")
     a = ap.parse_args()
+    print(f"plots: {a.what}: reading {a.data if a.what == 'settle' else a.runs}", flush=True)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -82,6 +83,7 @@ def main():
         ax.legend(fontsize=8)
         fig.tight_layout()
         fig.savefig(a.png)
+    print(f"plots: {a.what}: wrote {a.png}", flush=True)
     return 0
 
 

@@ -92,6 +92,15 @@ listed in `signoff/pending`, and no release is cut while one is. `make column` r
 (the whole column at tt from power-up, printing the frame's figures); `make sim BENCH=x CORNER=c`
 runs one bench at one corner.
 
+The plots and the model's sweeps (`make plots`, `make ptc`, `make fpn`, `make linearity`) import
+matplotlib and numpy, which the machine image need not carry. Each of these targets runs `make
+pydeps` first: it checks `/usr/bin/python3 -c "import NAME"` for each package and, when one is
+missing, installs it with `/usr/bin/python3 -m pip install -q --break-system-packages NAME` (apt's
+`python3-NAME` when pip cannot), then checks again; a package that still does not import stops
+the target. `make plots` reads the noise logs of a CI run (`make test`) when there is one, else
+runs the noise bench at the five corners first (build/noiserun). The scripts print a line per
+step as they run.
+
 ## Pins
 
 | pin | dir | level | function |
