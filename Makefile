@@ -1,24 +1,5 @@
-# dobcolreadout: build, run and sign off the self-calibrating pixel column readout.
-#   make                 build everything that is built from source (the controller for d_cosim,
-#                        the drawn core's GDS)
-#   make layout          the drawn CDS core: build/layout/cds_ota.gds, cds_caps.gds (layout/core.py)
-#   make rules           own rule checks on it (LU.b, wide-metal spacing: layout/rules.py)
-#   make layout-png      doc/layout.png from the drawn core (layout/plot.py)
-#   make column          the main job: the whole column at tt, printing the frame's figures
-#   make sim BENCH=x CORNER=tt   one bench at one corner (signoff sim)
-#   make crossings       block benches and the column at the crossings, then the column at WORST
-#                        with a 1 ms supply ramp (outside CI; a missed row is recorded, the
-#                        tables printed; a run that gives no table fails)
-#   make offset100       100 mismatch samples of the offset bench at ff_cold (outside CI)
-#   make model           the channel model's harnesses (Icarus); make logic: the controller's
-#                        own bench and reset test around it
-#   make flow            col_ctrl through the stock OpenROAD flow (flow/run.sh)
-#   make ptc, fpn, linearity   sweeps of the model (outside CI; records in doc/)
-#   make plots, datasheet      doc/ plots and doc/datasheet.md's table from recorded runs
-#   make pydeps          the Python packages that the plots and sweeps import (matplotlib,
-#                        numpy), installed for PYTHON when missing; ptc, fpn, linearity and
-#                        plots run it first
-#   make test            what CI runs: own tests, then signoff run on every configuration, then the pending list
+# Makefile: build, run and sign off the column readout
+
 SHELL := /bin/bash
 BENCH ?= column
 CORNER ?= tt

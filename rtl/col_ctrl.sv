@@ -1,33 +1,4 @@
-// col_ctrl: sequencer and 6-bit SAR of the self-calibrating pixel column readout.
-//
-// One clock CLK (10 MHz, 100 ns a cycle). RST_N is asynchronous and active low; its release is
-// synchronised by two flops, so every other flop leaves reset on a clock edge. START and DARK come
-// from outside the clock domain and go through two-flop synchronisers. CMP is not synchronised
-// by a chain: it is read only at the edge that closes the decide cycle of a bit, and the latch
-// was clocked (LATCH = 1) for the whole cycle before that one. The StrongARM decides within
-// ~20 ns of its clock edge and its SR latch holds the decision through the reset phase, so CMP
-// has been static for >= 180 ns when the flop that takes it (the code bit itself) samples it:
-// no transition near the sampling edge, hence no metastability window to resolve, and one flop
-// is enough.
-//
-// Outputs are all registered (decoded from the next state), so the analog switches see no
-// decode glitches.
-//
-// Sign chain (architecture, DR-1): CMP = 1 means OUT > VOUT0; raising the code lowers OUT, so a
-// trial bit is kept when CMP = 1. The SAR truncates (residual in [0, 1) LSB above VOUT0); the
-// half cell H, stepped to VTRIMH with the plates in frames only, removes half an LSB (DR-4).
-//
-// Calibration after reset release (cycles):
-//   sync 2, WAIT 20, phase R 10, switch order 3 (S1 opens; S2 opens and the plates take the
-//   code; S3 closes), phase A settle 15 at mid code, SAR 6 x (trial bit 1, settle 7, LATCH 1,
-//   decide 1), hold 2 -> CAL_DONE (+ CAL_SAT for code 0 or 63); then one break cycle
-//   (S3 open before S1/S2 close) and idle in phase R.
-// Frame (START taken in idle after CAL_DONE; DARK taken with it):
-//   shutter 2 (TX, RST), integrate INT_CYCLES, RST pulse 2, phase R 10, switch order 3 (plates
-//   take the held code and H goes to 1 one cycle after S1 opens), TX pulse 2, settle 15,
-//   VALID 2, break 1, idle. A dark frame keeps RSTB = 0 throughout, pulses TX only in the
-//   shutter (pixel held at reset) and skips the integration: shutter 2 then RST pulse 2, 20
-//   cycles shorter, since a pixel held at reset integrates nothing.
+// col_ctrl: sequencer and 6-bit trim SAR
 
 `timescale 1ns/1ps
 
@@ -55,7 +26,7 @@ module col_ctrl #(
     output logic [5:0] CODE                   // held trim code (observation)
 );
 
-    // ---- cycle counts ----
+    // count the cycles of each step
     localparam int N_PHASE_R = 10;            // auto-zero
     localparam int N_SWITCH  = 3;             // S1 open, S2 open + plates, S3 closed
     localparam int N_SETTLE  = 15;            // phase A settle (calibration and frame)
@@ -77,14 +48,14 @@ module col_ctrl #(
         ST_SHUTTER, ST_INTEG, ST_RSTP, ST_TX, ST_VALID
     } state_t;
 
-    // ---- reset: asynchronous assertion, synchronous release ----
+    // release the reset on a clock edge
     logic [1:0] rst_sync;
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) rst_sync <= 2'b00;
         else        rst_sync <= {rst_sync[0], 1'b1};
     wire rst_n = rst_sync[1];
 
-    // ---- START, DARK synchronisers ----
+    // synchronise START and DARK
     logic [1:0] start_sync, dark_sync;
     always_ff @(posedge CLK or negedge rst_n)
         if (!rst_n) begin
@@ -97,7 +68,7 @@ module col_ctrl #(
     wire start_s = start_sync[1];
     wire dark_s  = dark_sync[1];
 
-    // ---- state ----
+    // hold the state
     state_t      st, st_n;
     logic [15:0] cnt, cnt_n;                  // cycle within the state
     logic [2:0]  bit_i, bit_n;                // SAR bit under trial
@@ -106,7 +77,7 @@ module col_ctrl #(
     logic        dark, dark_n;                // current frame is dark
     logic        done, done_n;                // calibration finished since reset
 
-    // next state
+    // choose the next state
     always_comb begin
         st_n    = st;
         cnt_n   = cnt + 16'd1;
@@ -162,7 +133,7 @@ module col_ctrl #(
                     dark_n  = dark_s;
                 end
             end
-            ST_SHUTTER:                       // a dark frame has no integration
+            ST_SHUTTER:                       // dark: no integration
                 if (cnt == N_SHUTTER - 1) begin
                     if (dark) st_n = ST_RSTP;
                     else      st_n = ST_INTEG;
@@ -180,17 +151,17 @@ module col_ctrl #(
         endcase
     end
 
-    // states in which a frame holds the pixel at reset (RSTB = 0)
+    // name the pixel-reset states (RSTB = 0)
     function automatic logic pixel_reset(state_t s);
         return (s == ST_IDLE) || (s == ST_SHUTTER) || (s == ST_RSTP) || (s == ST_BREAK);
     endfunction
 
-    // output decode of the next state (registered below)
+    // decode the outputs from the next state
     logic       s1_n, s2_n, s3_n, h_n, tx_n, rstb_n, latch_n, valid_n;
     logic       phase_r, phase_a, plates;
     logic [5:0] d_n;
     always_comb begin
-        // phase R: S1, S2 closed (auto-zero); phase A: S3 closed
+        // group the phases
         phase_r = (st_n == ST_WAIT) || (st_n == ST_PH_R) || (st_n == ST_IDLE)
                || (st_n == ST_SHUTTER) || (st_n == ST_INTEG) || (st_n == ST_RSTP);
         phase_a = (st_n == ST_SETTLE) || (st_n == ST_SAR) || (st_n == ST_HOLD)
@@ -207,6 +178,7 @@ module col_ctrl #(
         valid_n = (st_n == ST_VALID);
     end
 
+    // register the state and outputs
     always_ff @(posedge CLK or negedge rst_n)
         if (!rst_n) begin
             st       <= ST_WAIT;

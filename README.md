@@ -92,6 +92,24 @@ listed in `signoff/pending`, and no release is cut while one is. `make column` r
 (the whole column at tt from power-up, printing the frame's figures); `make sim BENCH=x CORNER=c`
 runs one bench at one corner.
 
+| target | what it does |
+|---|---|
+| `make` | builds everything built from source: the controller for d_cosim (rtl/rtl.mk), the channel model's harnesses, the drawn core's GDS |
+| `make layout` | the drawn CDS core: build/layout/cds_ota.gds, cds_caps.gds (layout/core.py) |
+| `make rules` | own rule checks on it (LU.b, wide-metal spacing: layout/rules.py) |
+| `make layout-png` | doc/layout.png from the drawn core (layout/plot.py) |
+| `make column` | the main job: the whole column at tt, printing the frame's figures |
+| `make sim BENCH=x CORNER=tt` | one bench at one corner (signoff sim) |
+| `make crossings` | block benches and the column at the crossings, then the column at WORST with a 1 ms supply ramp (outside CI; a missed row is recorded, the tables printed; a run that gives no table fails) |
+| `make offset100` | 100 mismatch samples of the offset bench at ff_cold (outside CI) |
+| `make model` | the channel model's harnesses (Icarus) |
+| `make logic` | the controller's own bench and reset test (tests/logic/; doc/blocks/controller.md) |
+| `make flow` | col_ctrl through the stock OpenROAD flow (flow/run.sh) |
+| `make ptc`, `make fpn`, `make linearity` | sweeps of the model (outside CI; records in doc/) |
+| `make plots`, `make datasheet` | doc/ plots and doc/datasheet.md's table from recorded runs |
+| `make pydeps` | the Python packages that the plots and sweeps import, installed when missing |
+| `make test` | what CI runs: own tests, then signoff run on every configuration, then the pending list |
+
 The plots and the model's sweeps (`make plots`, `make ptc`, `make fpn`, `make linearity`) import
 matplotlib and numpy, which the machine image need not carry. Each of these targets runs `make
 pydeps` first: it checks `/usr/bin/python3 -c "import NAME"` for each package and, when one is
