@@ -24,7 +24,7 @@ layout: $(GDS)
 $(GDS) &: layout/core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -t -r layout/core.py -rd out=build/layout
 
-# own rule checks (LU.b, wide-metal spacing) on the drawn core
+# check the drawn core's own rules
 rules: layout
 	$(PYTHON) layout/rules.py $(GDS)
 
@@ -43,7 +43,7 @@ unit:
 signoff: all
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-# seconds per bench of the signoff run just made (the README's CI table)
+# time each bench of the last signoff run
 citime:
 	@echo "== CI time: seconds per bench of this signoff run"; $(PYTHON) tools/ci_time.py build/signoff
 
@@ -55,7 +55,7 @@ test: all unit rules signoff citime pending
 clean:
 	rm -rf build
 
-# ---- long runs outside CI (results recorded in doc/)
+# run the long jobs outside CI
 XCORNERS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
 XBENCHES := pixel startup startup_ramp ota loop settle noise lvl_shift latch_kick latch
 WORST ?= ff_hot_lv
@@ -71,7 +71,7 @@ offset100: all
 	signoff sim signoff/colreadout.toml offset --corner ff_cold --samples 100 -j $(JOBS) --out build/offset100
 	$(PYTHON) benches/offset_stats.py build/offset100 --corner ff_cold --limit 2
 
-# ---- the real-number model (Icarus, as rtl/rtl.mk): harnesses in build/model/ (doc/model.md)
+# build the model's harnesses
 .PHONY: model
 all: model
 model: build/model/ramp.vvp build/model/noise.vvp build/model/frame.vvp
@@ -88,8 +88,7 @@ build/model/frame.vvp: rtl/col_ctrl.sv model/col_model.sv model/col_channel.sv m
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s frame_tb -o $@ $^
 
-# ---- Python packages of the plots and sweeps: each checked, then installed when missing
-# (pip, as .ci/run installs klayout; apt's python3-NAME when pip cannot), then checked again
+# install the plots' Python packages
 PYDEPS := numpy matplotlib
 pydeps:
 	@set -e; for m in $(PYDEPS); do \
@@ -100,8 +99,7 @@ pydeps:
 	  $(PYTHON) -c "import $$m; print('== pydeps: $$m', $$m.__version__, 'installed')"; \
 	done
 
-# ---- sweeps of the channel model (outside CI; records in doc/: ptc.md, fpn.md, linearity.md)
-# modelrun: the model bench at MCORNER (its parameters from block runs on transistors)
+# sweep the channel model
 MCORNER ?= tt
 MARGS = build/modelrun/spec/model/$(MCORNER)/model.args
 modelrun: all
@@ -116,28 +114,26 @@ ptc: pydeps modelrun
 linearity: pydeps modelrun
 	$(PYTHON) sweeps/linearity.py --args $(MARGS) --corner $(MCORNER) --run "make linearity: model bench at $(MCORNER) (build/modelrun)"
 
-# fpn: at the corner of the offset runs it reads (make offset100: 100 samples at ff_cold)
+# sweep fpn at the offset runs' corner
 OFFSET_RUNS ?= build/offset100/spec/offset/ff_cold_sample_*/run.log
 CMP_SIGMA_MV ?= 0.80
 fpn: MCORNER = ff_cold
 fpn: pydeps modelrun
 	$(PYTHON) sweeps/fpn.py --args $(MARGS) --corner $(MCORNER) --offset-runs '$(OFFSET_RUNS)' --cmp-sigma-mv $(CMP_SIGMA_MV) --cmp-source "the latch bench's comparator_offset_sigma at tt (CI run, README)" --run "make fpn: model bench at $(MCORNER) (build/modelrun)"
 
-# ---- the controller's own benches in Icarus (tests/logic/): logic.failures, logic.reset_unknown
+# run the controller's logic benches
 .PHONY: logic
 logic:
 	$(PYTHON) tests/logic/run.py all
 
-# col_ctrl through the stock OpenROAD flow (build/flow), with its CPU time (outside signoff)
+# run col_ctrl through OpenROAD
 .PHONY: flow
 flow:
 	@mkdir -p build
 	/usr/bin/time -v -o build/flow-time.log bash flow/run.sh
 	@grep -E 'User time|System time|Elapsed' build/flow-time.log
 
-# ---- datasheet (doc/datasheet.md): plots from recorded runs and the table from a CI run's values
-# the noise plot reads a CI run's noise logs (make test); without one, the noise bench at the
-# five corners first (build/noiserun)
+# make the datasheet's plots and table
 NOISE_CI := build/signoff/colreadout/spec/noise
 ifneq ($(wildcard $(NOISE_CI)/tt/run.log),)
 NOISE_RUNS := $(NOISE_CI)
