@@ -104,9 +104,10 @@ runs one bench at one corner.
 | `make offset100` | 100 mismatch samples of the offset bench at ff_cold (outside CI) |
 | `make model` | the channel model's harnesses (Icarus) |
 | `make logic` | the controller's own bench and reset test (tests/logic/; doc/blocks/controller.md) |
-| `make flow` | col_ctrl through the stock OpenROAD flow (flow/run.sh) |
-| `make ptc`, `make fpn`, `make linearity` | sweeps of the model (outside CI; records in doc/) |
-| `make plots`, `make datasheet` | doc/ plots and doc/datasheet.md's table from recorded runs |
+| `make flow` | col_ctrl through the stock OpenROAD flow (flow/run.sh; build/flow), with its CPU time (build/flow-time.log; outside signoff) |
+| `make modelrun MCORNER=tt` | the model bench at one corner (build/modelrun): the channel model's parameters from block runs on transistors |
+| `make ptc`, `make fpn`, `make linearity` | sweeps of the model (outside CI; records in doc/ptc.md, fpn.md, linearity.md); fpn at ff_cold, the corner of the offset runs it reads (`make offset100`) |
+| `make plots`, `make datasheet` | doc/ plots from recorded runs, and doc/datasheet.md's table from a CI run's values |
 | `make pydeps` | the Python packages that the plots and sweeps import, installed when missing |
 | `make test` | what CI runs: own tests, then signoff run on every configuration, then the pending list |
 
