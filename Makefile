@@ -99,16 +99,30 @@ pydeps:
 	  $(PYTHON) -c "import $$m; print('== pydeps: $$m', $$m.__version__, 'installed')"; \
 	done
 
+# run signoff sim, keeping missed rows
+# (a row missed has its figure outside its limit, and is recorded in LOG; a run whose rows are
+# neither met nor missed, or that prints no row, stops the target)
+define sim_keep
+signoff sim $(1) | tee $(2); rc=$${PIPESTATUS[0]}; \
+if [ $$rc -ne 0 ]; then \
+  grep -q '^row ' $(2) || exit $$rc; \
+  if grep '^row ' $(2) | grep -v '^row [^,]*, met ' | grep -qv '^row [^,]*, missed '; then exit $$rc; fi; \
+  echo "== rows missed (figures outside their limits) recorded in $(2); the figures are read on"; \
+fi
+endef
+
 # sweep the channel model
 MCORNER ?= tt
 MARGS = build/modelrun/spec/model/$(MCORNER)/model.args
 modelrun: all
 	signoff sim signoff/colreadout.toml model --corner $(MCORNER) --out build/modelrun
 
+PIXELCHECK = signoff/colreadout.toml column --corner tt --at tclk=125n,200n --at iph=150p,300p -j $(JOBS) --out build/pixelcheck
 ptc: MCORNER = tt
 ptc: pydeps modelrun
 	$(PYTHON) sweeps/ptc.py --args $(MARGS) --corner $(MCORNER) --run "make ptc: model bench at $(MCORNER) (build/modelrun)"
-	signoff sim signoff/colreadout.toml column --corner tt --at tclk=125n,200n --at iph=150p,300p -j $(JOBS) --out build/pixelcheck
+	@mkdir -p build
+	$(call sim_keep,$(PIXELCHECK),build/pixelcheck.log)
 	$(PYTHON) sweeps/pixel_check.py --args build/modelrun/spec/model/tt/model.args --runs build/pixelcheck/spec/column
 
 linearity: pydeps modelrun
@@ -143,8 +157,10 @@ NOISE_RUNS := build/noiserun/spec/noise
 NOISE_TITLE := Input-referred noise terms (estimate; noise bench, build/noiserun)
 plots: noiserun
 endif
+NOISERUN = signoff/colreadout.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j $(JOBS) --out build/noiserun
 noiserun: all
-	signoff sim signoff/colreadout.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j $(JOBS) --out build/noiserun
+	@mkdir -p build
+	$(call sim_keep,$(NOISERUN),build/noiserun.log)
 
 plots: MCORNER = tt
 plots: pydeps modelrun
