@@ -117,8 +117,11 @@ pydeps` first: it checks `/usr/bin/python3 -c "import NAME"` for each package an
 missing, installs it with `/usr/bin/python3 -m pip install -q --break-system-packages NAME` (apt's
 `python3-NAME` when pip cannot), then checks again; a package that still does not import stops
 the target. `make plots` reads the noise logs of a CI run (`make test`) when there is one, else
-runs the noise bench at the five corners first (build/noiserun). The scripts print a line per
-step as they run.
+runs the noise bench at the five corners first (build/noiserun). A row that those transistor
+runs miss (the pixel check of `make ptc` drives 150-300 pA at 8 and 5 MHz, outside column_swing's
+250-300 mV by design) is recorded in build/pixelcheck.log or build/noiserun.log and the target reads
+on; a run that prints no row, or a row neither met nor missed, stops it. The scripts print a line
+per step as they run.
 
 ## Pins
 
