@@ -1,21 +1,5 @@
-# dobcolreadout: build, run and sign off the self-calibrating pixel column readout.
-#   make                 build everything that is built from source (the controller for d_cosim,
-#                        the drawn core's GDS)
-#   make layout          the drawn CDS core: build/layout/cds_ota.gds, cds_caps.gds (layout/core.py)
-#   make rules           own rule checks on it (LU.b, wide-metal spacing: layout/rules.py)
-#   make layout-png      doc/layout.png from the drawn core (layout/plot.py)
-#   make column          the main job: the whole column at tt, printing the frame's figures
-#   make sim BENCH=x CORNER=tt   one bench at one corner (signoff sim)
-#   make crossings       block benches and the column at the crossings, then the column at WORST
-#                        with a 1 ms supply ramp (outside CI; a missed row is recorded, the
-#                        tables printed; a run that gives no table fails)
-#   make offset100       100 mismatch samples of the offset bench at ff_cold (outside CI)
-#   make model           the channel model's harnesses (Icarus); make logic: the controller's
-#                        own bench and reset test around it
-#   make flow            col_ctrl through the stock OpenROAD flow (flow/run.sh)
-#   make ptc, fpn, linearity   sweeps of the model (outside CI; records in doc/)
-#   make plots, datasheet      doc/ plots and doc/datasheet.md's table from recorded runs
-#   make test            what CI runs: own tests, then signoff run on every configuration, then the pending list
+# Makefile: build, run and sign off the column readout
+
 SHELL := /bin/bash
 BENCH ?= column
 CORNER ?= tt
@@ -23,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn linearity plots datasheet
+.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn linearity plots datasheet pydeps noiserun
 
 all: rtl layout
 
@@ -40,7 +24,7 @@ layout: $(GDS)
 $(GDS) &: layout/core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -t -r layout/core.py -rd out=build/layout
 
-# own rule checks (LU.b, wide-metal spacing) on the drawn core
+# check the drawn core's own rules
 rules: layout
 	$(PYTHON) layout/rules.py $(GDS)
 
@@ -59,7 +43,7 @@ unit:
 signoff: all
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-# seconds per bench of the signoff run just made (the README's CI table)
+# time each bench of the last signoff run
 citime:
 	@echo "== CI time: seconds per bench of this signoff run"; $(PYTHON) tools/ci_time.py build/signoff
 
@@ -71,7 +55,7 @@ test: all unit rules signoff citime pending
 clean:
 	rm -rf build
 
-# ---- long runs outside CI (results recorded in doc/)
+# run the long jobs outside CI
 XCORNERS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
 XBENCHES := pixel startup startup_ramp ota loop settle noise lvl_shift latch_kick latch
 WORST ?= ff_hot_lv
@@ -87,7 +71,7 @@ offset100: all
 	signoff sim signoff/colreadout.toml offset --corner ff_cold --samples 100 -j $(JOBS) --out build/offset100
 	$(PYTHON) benches/offset_stats.py build/offset100 --corner ff_cold --limit 2
 
-# ---- the real-number model (Icarus, as rtl/rtl.mk): harnesses in build/model/ (doc/model.md)
+# build the model's harnesses
 .PHONY: model
 all: model
 model: build/model/ramp.vvp build/model/noise.vvp build/model/frame.vvp
@@ -104,46 +88,84 @@ build/model/frame.vvp: rtl/col_ctrl.sv model/col_model.sv model/col_channel.sv m
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s frame_tb -o $@ $^
 
-# ---- sweeps of the channel model (outside CI; records in doc/: ptc.md, fpn.md, linearity.md)
-# modelrun: the model bench at MCORNER (its parameters from block runs on transistors)
+# install the plots' Python packages
+PYDEPS := numpy matplotlib
+pydeps:
+	@set -e; for m in $(PYDEPS); do \
+	  if $(PYTHON) -c "import $$m" 2>/dev/null; then echo "== pydeps: $$m present for $(PYTHON)"; continue; fi; \
+	  echo "== pydeps: $$m missing for $(PYTHON), installing it"; \
+	  $(PYTHON) -m pip install -q --break-system-packages $$m \
+	    || { apt-get update -qq && apt-get install -y -qq python3-$$m >/dev/null; }; \
+	  $(PYTHON) -c "import $$m; print('== pydeps: $$m', $$m.__version__, 'installed')"; \
+	done
+
+# run signoff sim, keeping missed rows
+# (a row missed has its figure outside its limit, and is recorded in LOG; a run whose rows are
+# neither met nor missed, or that prints no row, stops the target)
+define sim_keep
+signoff sim $(1) | tee $(2); rc=$${PIPESTATUS[0]}; \
+if [ $$rc -ne 0 ]; then \
+  grep -q '^row ' $(2) || exit $$rc; \
+  if grep '^row ' $(2) | grep -v '^row [^,]*, met ' | grep -qv '^row [^,]*, missed '; then exit $$rc; fi; \
+  echo "== rows missed (figures outside their limits) recorded in $(2); the figures are read on"; \
+fi
+endef
+
+# sweep the channel model
 MCORNER ?= tt
 MARGS = build/modelrun/spec/model/$(MCORNER)/model.args
 modelrun: all
 	signoff sim signoff/colreadout.toml model --corner $(MCORNER) --out build/modelrun
 
+PIXELCHECK = signoff/colreadout.toml column --corner tt --at tclk=125n,200n --at iph=150p,300p -j $(JOBS) --out build/pixelcheck
 ptc: MCORNER = tt
-ptc: modelrun
+ptc: pydeps modelrun
 	$(PYTHON) sweeps/ptc.py --args $(MARGS) --corner $(MCORNER) --run "make ptc: model bench at $(MCORNER) (build/modelrun)"
-	signoff sim signoff/colreadout.toml column --corner tt --at tclk=125n,200n --at iph=150p,300p -j $(JOBS) --out build/pixelcheck
+	@mkdir -p build
+	$(call sim_keep,$(PIXELCHECK),build/pixelcheck.log)
 	$(PYTHON) sweeps/pixel_check.py --args build/modelrun/spec/model/tt/model.args --runs build/pixelcheck/spec/column
 
-linearity: modelrun
+linearity: pydeps modelrun
 	$(PYTHON) sweeps/linearity.py --args $(MARGS) --corner $(MCORNER) --run "make linearity: model bench at $(MCORNER) (build/modelrun)"
 
-# fpn: at the corner of the offset runs it reads (make offset100: 100 samples at ff_cold)
+# sweep fpn at the offset runs' corner
 OFFSET_RUNS ?= build/offset100/spec/offset/ff_cold_sample_*/run.log
 CMP_SIGMA_MV ?= 0.80
 fpn: MCORNER = ff_cold
-fpn: modelrun
+fpn: pydeps modelrun
 	$(PYTHON) sweeps/fpn.py --args $(MARGS) --corner $(MCORNER) --offset-runs '$(OFFSET_RUNS)' --cmp-sigma-mv $(CMP_SIGMA_MV) --cmp-source "the latch bench's comparator_offset_sigma at tt (CI run, README)" --run "make fpn: model bench at $(MCORNER) (build/modelrun)"
 
-# ---- the controller's own benches in Icarus (tests/logic/): logic.failures, logic.reset_unknown
+# run the controller's logic benches
 .PHONY: logic
 logic:
 	$(PYTHON) tests/logic/run.py all
 
-# col_ctrl through the stock OpenROAD flow (build/flow), with its CPU time (outside signoff)
+# run col_ctrl through OpenROAD
 .PHONY: flow
 flow:
 	@mkdir -p build
 	/usr/bin/time -v -o build/flow-time.log bash flow/run.sh
 	@grep -E 'User time|System time|Elapsed' build/flow-time.log
 
-# ---- datasheet (doc/datasheet.md): plots from recorded runs and the table from a CI run's values
+# make the datasheet's plots and table
+NOISE_CI := build/signoff/colreadout/spec/noise
+ifneq ($(wildcard $(NOISE_CI)/tt/run.log),)
+NOISE_RUNS := $(NOISE_CI)
+NOISE_TITLE := Input-referred noise terms (estimate; CI run)
+else
+NOISE_RUNS := build/noiserun/spec/noise
+NOISE_TITLE := Input-referred noise terms (estimate; noise bench, build/noiserun)
+plots: noiserun
+endif
+NOISERUN = signoff/colreadout.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j $(JOBS) --out build/noiserun
+noiserun: all
+	@mkdir -p build
+	$(call sim_keep,$(NOISERUN),build/noiserun.log)
+
 plots: MCORNER = tt
-plots: modelrun
+plots: pydeps modelrun
 	$(PYTHON) tools/plots.py settle --data build/modelrun/spec/model/tt/stage_data.txt
-	$(PYTHON) tools/plots.py noise --runs build/signoff/colreadout/spec/noise --title "Input-referred noise terms (estimate; CI run)"
+	$(PYTHON) tools/plots.py noise --runs $(NOISE_RUNS) --title "$(NOISE_TITLE)"
 
 DS_RUN ?= CI run of this revision (make test)
 datasheet:

@@ -92,6 +92,37 @@ listed in `signoff/pending`, and no release is cut while one is. `make column` r
 (the whole column at tt from power-up, printing the frame's figures); `make sim BENCH=x CORNER=c`
 runs one bench at one corner.
 
+| target | what it does |
+|---|---|
+| `make` | builds everything built from source: the controller for d_cosim (rtl/rtl.mk), the channel model's harnesses, the drawn core's GDS |
+| `make layout` | the drawn CDS core: build/layout/cds_ota.gds, cds_caps.gds (layout/core.py) |
+| `make rules` | own rule checks on it (LU.b, wide-metal spacing: layout/rules.py) |
+| `make layout-png` | doc/layout.png from the drawn core (layout/plot.py) |
+| `make column` | the main job: the whole column at tt, printing the frame's figures |
+| `make sim BENCH=x CORNER=tt` | one bench at one corner (signoff sim) |
+| `make crossings` | block benches and the column at the crossings, then the column at WORST with a 1 ms supply ramp (outside CI; a missed row is recorded, the tables printed; a run that gives no table fails) |
+| `make offset100` | 100 mismatch samples of the offset bench at ff_cold (outside CI) |
+| `make model` | the channel model's harnesses (Icarus) |
+| `make logic` | the controller's own bench and reset test (tests/logic/; doc/blocks/controller.md) |
+| `make flow` | col_ctrl through the stock OpenROAD flow (flow/run.sh; build/flow), with its CPU time (build/flow-time.log; outside signoff) |
+| `make modelrun MCORNER=tt` | the model bench at one corner (build/modelrun): the channel model's parameters from block runs on transistors |
+| `make ptc`, `make fpn`, `make linearity` | sweeps of the model (outside CI; records in doc/ptc.md, fpn.md, linearity.md); fpn at ff_cold, the corner of the offset runs it reads (`make offset100`) |
+| `make plots`, `make datasheet` | doc/ plots from recorded runs, and doc/datasheet.md's table from a CI run's values |
+| `make pydeps` | the Python packages that the plots and sweeps import, installed when missing |
+| `make test` | what CI runs: own tests, then signoff run on every configuration, then the pending list |
+
+The plots and the model's sweeps (`make plots`, `make ptc`, `make fpn`, `make linearity`) import
+matplotlib and numpy, which the machine image need not carry. Each of these targets runs `make
+pydeps` first: it checks `/usr/bin/python3 -c "import NAME"` for each package and, when one is
+missing, installs it with `/usr/bin/python3 -m pip install -q --break-system-packages NAME` (apt's
+`python3-NAME` when pip cannot), then checks again; a package that still does not import stops
+the target. `make plots` reads the noise logs of a CI run (`make test`) when there is one, else
+runs the noise bench at the five corners first (build/noiserun). A row that those transistor
+runs miss (the pixel check of `make ptc` drives 150-300 pA at 8 and 5 MHz, outside column_swing's
+250-300 mV by design) is recorded in build/pixelcheck.log or build/noiserun.log and the target reads
+on; a run that prints no row, or a row neither met nor missed, stops it. The scripts print a line
+per step as they run.
+
 ## Pins
 
 | pin | dir | level | function |
