@@ -287,3 +287,15 @@ documentation and comments. Corners are tt / ss_hot / ss_cold / ff_cold / ff_hot
        comparator_node_over (<= VDDA + 0.3 V) over 31 nodes
      - closed: every node within -0.25 V and VDDA + 0.19 V at the five corners and the four
        crossings; in the column at tt lat_p 0.77-1.25 V, lat_n >= 0.45 V (doc/blocks/latch-pre.md)
+   * - RT-2
+     - make targets that plot need a package nothing installs
+     - M
+     - a clean clone: `make plots` stops with "No module named 'matplotlib'", as do `make ptc`,
+       `make fpn` and `make linearity`
+     - a `pydeps` prerequisite of every plotting target checks numpy and matplotlib for
+       /usr/bin/python3 and installs what is missing (pip, then apt), then checks again; `make
+       plots` runs the noise bench itself when no CI run is there; the sweeps print a line a step
+     - `make plots` and `make ptc` in a clean clone of the house-style revision, matplotlib
+       absent at first
+     - closed: "pydeps: matplotlib missing ..., installing it", then both targets rc 0 (make
+       linearity too); make fpn not run (it reads make offset100's 100 samples)
