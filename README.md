@@ -207,7 +207,7 @@ Fifth corner and 130 clocked cycles). Long sweeps are make targets outside CI: `
 ## Layout of the repository
 
 - `cells/` one leaf block a file (SPICE subcircuits), and `column.spice`, which wires them
-- `rtl/` the controller and its d_cosim wrapper; `rtl/rtl.mk` builds it
+- `rtl/` the controller and its d_cosim wrapper (doc/blocks/controller.md); `rtl/rtl.mk` builds it
 - `model/` the real-number model of the channel (`col_model.sv`) and its harnesses (doc/model.md)
 - `flow/` the controller through the stock OpenROAD flow (`run.sh`, doc/flow.md)
 - `layout/` the drawn CDS core (`core.py`), its own rule checks (`rules.py`) and plot script
@@ -218,10 +218,10 @@ Fifth corner and 130 clocked cycles). Long sweeps are make targets outside CI: `
 - `sweeps/` the model's sweeps outside CI (`make ptc`, `make fpn`, `make linearity`)
 - `signoff/` the sign-off configurations (`colreadout.toml`, `core.toml`), the locked limits (a
   copy, never edited) and `pending`
-- `crossings/` the crossing corners beyond the locked four (`make crossings`)
+- `crossings/` the crossing corners beyond the locked five (`make crossings`)
 - `doc/` the datasheet (`datasheet.md` and its plots), design notes (`design-notes.md`: each
   failure, its cause and fix), the review table (`design_review.rst`), the block records
-  (`blocks/`), bench methods (`benches.md`), the model (`model.md`), the flow (`flow.md`), the
+  (`blocks/`: each cell's sizing and figures), bench methods (`benches.md`), the model (`model.md`), the flow (`flow.md`), the
   drawn core (`layout.md`, `layout.png`), crossings (`crossings.md`), power-up (`power-up.md`),
   the 100-sample offset run (`offset100.md`), the model's records (`ptc.md`, `fpn.md`,
   `linearity.md`)
