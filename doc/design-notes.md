@@ -526,3 +526,16 @@ old_ffc_s4..12, O_cs_ffc, O_col_tt (committed); sweep/ (starts); prof_ffc1, prof
 - `make crossings` stopped at the first crossing miss (make ends on signoff's non-zero exit), so
   the column runs did not run. Fix: its runs are recorded whatever they read; a run that leaves no
   table still fails the target.
+
+### House-style pass
+
+- The first clean-clone CI of the house-style revision (35200ac) ended SIGNOFF FAIL: the planted
+  faults bias_cascode_starved and startup_injector_on_vbn did not apply ("1 out of 1 hunk
+  FAILED"), since their patches carried col_bias's old comment lines as context. Fix: both
+  patches made again against the restyled cell, with the same one-line slip each (l=7u typed
+  0.7u; the injector's drain typed VBN); every patch in tests/faults/ checked with `patch
+  --dry-run` before the next CI. The same run's colreadout values.csv is identical to that of the
+  CI run of 0a134b8 (315 lines), so no figure moved with the comments.
+- The same run took 7,084 + 47 CPU-s without its faults and core.toml (the CI run of 0a134b8:
+  6,512 + 47 with them), every bench 2-20 % slower on identical netlists: the host's speed moves
+  between runs on this machine too (README, CI time).
