@@ -30,8 +30,8 @@ the controller (rtl/col_ctrl.sv) runs beside the transistors through ngspice's d
 
 Figures from the CI run of revision 0a134b8 (a clean clone, `bash .ci/run`: `make test`, which
 runs `signoff run` on signoff/colreadout.toml and signoff/core.toml; each run's deck and log are
-in build/signoff/CONFIG/spec/BENCH/CORNER, or CORNER_sample_N); the later changes of this revision
-are documentation, comments, and the datasheet's generator (unit-tested). The datasheet
+in build/signoff/CONFIG/spec/BENCH/CORNER, or CORNER_sample_N); the CI run of 32072d2, after the
+house-style pass, gave the same values.csv line for line (README, CI time). The datasheet
 (doc/datasheet.md) gives every figure at every corner with its source, the pins and the timing.
 "core extracted": the bench simulates cds_ota and cds_caps from their drawn, C-extracted layout
 (layout/core.py) and every other cell from its schematic; "schematic": the bench holds no core
@@ -163,34 +163,36 @@ signoff/colreadout.toml and signoff/core.toml, whose runs go in parallel on the 
 then `make citime` (tools/ci_time.py: seconds per bench, from each run's folder), then
 the pending list. `/usr/bin/time` around `make test` gives the whole CPU time.
 
-The CI run of revision 0a134b8 (a clean clone, `bash .ci/run`, empty HOME), on 8 cores: 939 s
-(15.6 min) wall, 6,512 (+47 of system) CPU-s of user time (1.82 CPU-hours; the developers' limit
-2.0, CI's ceiling 3). On a 2-core machine that is about 55 minutes against CI's 120. One more
-ngspice run (make crossings' column with a 1 ms ramp) ran beside it on the same 8 cores, so the
-seconds per run below, which are wall times, may read up to an eighth high; the CPU-s above are
-user time and are not inflated that way. Against the budget of the plan (architecture, "CI with
-the fifth corner and the bank"):
+The CI run of revision 32072d2 (a clean clone, `bash .ci/run`, empty HOME, nothing else running),
+on 8 cores: 879 s (14.7 min) wall, 6,307 (+42 of system) CPU-s of user time (1.76 CPU-hours; the
+developers' limit 2.0, CI's ceiling 3). On a 2-core machine that is about 53 minutes against CI's
+120. Its values.csv equals that of the CI run of 0a134b8, which the Results quote, line for line
+(the revisions between change comments, documents, make targets and the fault patches' context).
+The same host's speed moved between runs of identical netlists: 0a134b8 took 6,512 + 47 CPU-s
+(one more ngspice run beside it), and a house-style run without its faults and core.toml 7,084 +
+47 (doc/design-notes.md, House-style pass). Against the budget of the plan (architecture, "CI
+with the fifth corner and the bank"):
 
 | bench | runs | seconds, all runs | budget |
 |---|---|---|---|
-| offset (12 samples x 5 corners, 129 clocked cycles each) | 60 | 3,961 | <= 3,000 (over: signoff/pending, ci_time) |
-| column (5 corners, from power-up, with its light-level replica and two dark frames) | 5 | 592 | |
-| calsign (2 residuals x 5 corners) | 10 | 585 | |
-| latch (12 samples at tt, nominal at 5 corners, the column's timing) | 17 | 581 | |
-| latch_kick (5 corners) | 5 | 274 | |
-| column, calsign, latch, latch_kick together | 37 | 2,032 | <= 1,900 (over) |
+| offset (12 samples x 5 corners, 129 clocked cycles each) | 60 | 3,625 | <= 3,000 (over: signoff/pending, ci_time) |
+| column (5 corners, from power-up, with its light-level replica and two dark frames) | 5 | 598 | |
+| latch (12 samples at tt, nominal at 5 corners, the column's timing) | 17 | 557 | |
+| calsign (2 residuals x 5 corners) | 10 | 535 | |
+| latch_kick (5 corners) | 5 | 253 | |
+| column, calsign, latch, latch_kick together | 37 | 1,943 | <= 1,900 (over) |
 | startup (forced start), startup_ramp (1 ms ramp), 5 corners each | 10 | 162 | |
-| planted start-up fault (the forced start at 5 corners) | 5 | 67 | |
-| startup and its fault together | 15 | 229 | <= 500 |
-| noise, pixel, settle, inl, loop, lvl_shift, ota (5 corners each) | 35 | 216 | |
-| core.toml: ota, caps_ratio (its DRC, LVS and extraction: ~10 s more) | 10 | 13 | |
-| small benches and core.toml together | 45 | 229 | <= 300 |
-| model (block runs, the agreement ramp, the model in Icarus; 5 corners) | 5 | 194 | |
-| flow (col_ctrl through OpenROAD, timing at slow and fast; 2 threads) | 1 | 109 (wall) | |
+| planted start-up fault (the forced start at 5 corners) | 5 | 64 | |
+| startup and its fault together | 15 | 226 | <= 500 |
+| noise, pixel, settle, inl, loop, lvl_shift, ota (5 corners each) | 35 | 212 | |
+| core.toml: ota, caps_ratio (its DRC, LVS and extraction: ~10 s more) | 10 | 12 | |
+| small benches and core.toml together | 45 | 224 | <= 300 |
+| model (block runs, the agreement ramp, the model in Icarus; 5 corners) | 5 | 193 | |
+| flow (col_ctrl through OpenROAD, timing at slow and fast; 2 threads) | 1 | 103 (wall) | |
 | logic, and the planted cascode and SAR faults | 7 | 11 | |
-| model, logic, flow and their faults together | 13 | 314 | <= 400 |
+| model, logic, flow and their faults together | 13 | 307 | <= 400 |
 | bank | - | not built (signoff/pending, multicolumn) | <= 1,100 |
-| all runs | 170 | 6,765 | <= 7,200 |
+| all runs | 170 | 6,324 | <= 7,200 |
 
 Seconds per run are its wall time with one ngspice thread a run and no more runs than cores (the
 flow runs on two threads: its CPU time is ~120 CPU-s for 98 s of wall, doc/flow.md). What cut
