@@ -1,5 +1,6 @@
 column: whole column from power-up
 .include ../cells/column.spice
+.include ../cells/bank.spice
 .include rig/column_rig.spi
 * name the product controller
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/col_ctrl.vvp"]

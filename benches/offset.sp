@@ -1,5 +1,6 @@
 offset: dark offset before and after trim
 .include ../cells/column.spice
+.include ../cells/bank.spice
 .include rig/column_rig.spi
 * name the settled-start controller
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/col_ctrl_settled.vvp"]

@@ -54,9 +54,10 @@ aobs [cal_done cal_sat valid code0 code1 code2 code3 code4 code5]
 + [cal_done_a cal_sat_a valid_a code0_a code1_a code2_a code3_a code4_a code5_a] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.2n t_fall=0.2n)
 
-* place the column
+* place a bank of one column
 xcol vdda vddd 0 vref vout0 vtriml vtrimh vrst pd col x out cmp_a
-+ s1_l s2_l s3_l d0_l d1_l d2_l d3_l d4_l d5_l h_l tx_l rstb_l sel_l latch_l column
++ s1_l s2_l s3_l d0_l d1_l d2_l d3_l d4_l d5_l h_l tx_l rstb_l sel_l latch_l bfast_l bank1
+VBFL bfast_l 0 0
 
 * light the bench photodiode
 CPD  pd 0 {cpd}
