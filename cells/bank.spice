@@ -30,18 +30,18 @@ xlrst VDDD VDDA VSS rstb_b rstbi rstbbi lvl_shift
 xlsel VDDD VDDA VSS sel_b  seli  selbi  lvl_shift
 xlbf  VDDD VDDA VSS bf_b   bf    bfb    lvl_shift
 
-* drive the lines (64 loads each)
-xds1  VDDA VSS s1i   S1   line_drv
-xds1b VDDA VSS s1bi  S1B  line_drv
-xds2  VDDA VSS s2i   S2   line_drv
-xds2b VDDA VSS s2bi  S2B  line_drv
-xds3  VDDA VSS s3i   S3   line_drv
-xds3b VDDA VSS s3bi  S3B  line_drv
-xdh   VDDA VSS hi    H    line_drv
-xdhb  VDDA VSS hbi   HB   line_drv
-xdtx  VDDA VSS txi   TX   line_drv
-xdrst VDDA VSS rstbi RSTB line_drv
-xdsel VDDA VSS seli  SEL  line_drv
+* drive the lines (64 loads each; line_drv inverts)
+xds1  VDDA VSS s1bi   S1   line_drv
+xds1b VDDA VSS s1i    S1B  line_drv
+xds2  VDDA VSS s2bi   S2   line_drv
+xds2b VDDA VSS s2i    S2B  line_drv
+xds3  VDDA VSS s3bi   S3   line_drv
+xds3b VDDA VSS s3i    S3B  line_drv
+xdh   VDDA VSS hbi    H    line_drv
+xdhb  VDDA VSS hi     HB   line_drv
+xdtx  VDDA VSS txbi   TX   line_drv
+xdrst VDDA VSS rstbbi RSTB line_drv
+xdsel VDDA VSS selbi  SEL  line_drv
 * drive LATCH on VDDD (sa_latch shifts it)
 xblt  lat_m  LATCH_L VDDD VSS sg13g2_buf_4
 xdlt  LATCH  lat_m   VDDD VSS sg13g2_buf_16
