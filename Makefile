@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn linearity plots datasheet pydeps noiserun
+.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn linearity plots datasheet pydeps noiserun bank
 
 all: rtl layout
 
@@ -66,6 +66,14 @@ crossings: all
 	-signoff sim crossings/crossings.toml column --corner $(XCORNERS) -j $(JOBS) --out build/crossings/column
 	-signoff sim crossings/crossings.toml column --corner $(WORST) --at t_ramp=1m --out build/crossings/column_ramp
 	cat build/crossings/blocks/spec/table.md build/crossings/column/spec/table.md build/crossings/column_ramp/spec/table.md
+
+# run the bank at every corner, and 12 mismatch samples at ff_hot (a missed row is recorded)
+BANKCORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+bank: all
+	@mkdir -p build
+	$(call sim_keep,signoff/colreadout.toml bank --corner $(BANKCORNERS) --samples 0 -j $(JOBS) --out build/bank/corners,build/bank-corners.log)
+	$(call sim_keep,signoff/colreadout.toml bank --corner ff_hot --samples 12 -j $(JOBS) --out build/bank/ff_hot12,build/bank-ff_hot12.log)
+	$(PYTHON) tools/bank_table.py build/bank/corners build/bank/ff_hot12
 
 offset100: all
 	signoff sim signoff/colreadout.toml offset --corner ff_cold --samples 100 -j $(JOBS) --out build/offset100

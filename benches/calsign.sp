@@ -8,8 +8,8 @@ calsign: calibration from a forced residual
 .param pwr0=0 pwr_seq=1 t_ramp=4u t_clk=14u t_rel=14.025u t_start1=80u t_start2=81u iph=0 t_light=1 t_stop=23.4u pd0=0
 .param resid=0.012
 .csparam t_end={t_stop}
-* keep trtol 7 for XSPICE
-.option xtrtol=7
+* keep trtol 7 for XSPICE; KLU, reltol 3e-4 (CI cost)
+.option xtrtol=7 klu reltol=3e-4
 
 * step the residual onto X
 xcr  x rstep cap_cmim w=3.65u l=3.65u

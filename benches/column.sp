@@ -28,8 +28,8 @@ column: whole column from power-up
 .csparam iph_rep={iph_r}
 .csparam swing_tgt={swing_target}
 .csparam t_rint={3.5u*ks}
-* keep trtol 7 for XSPICE, no KLU
-.option xtrtol=7
+* keep trtol 7 for XSPICE; KLU, reltol 3e-4 (CI cost)
+.option xtrtol=7 klu reltol=3e-4
 
 * build the light-level replica
 VDDR vddr_s 0 PWL(0 0 0.1u 0 {t_up} {vdd})

@@ -9,8 +9,8 @@ offset: dark offset before and after trim
 .param iph=0 t_light=1 t_stop=26.95u pd0=0
 .csparam t_end={t_stop}
 .csparam t_clk1={t_clk+50n}
-* keep trtol 7 for XSPICE
-.option xtrtol=7
+* keep trtol 7 for XSPICE; KLU, reltol 3e-4 (CI cost)
+.option xtrtol=7 klu reltol=3e-4
 
 .control
 set num_threads=1
