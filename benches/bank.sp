@@ -10,10 +10,10 @@ bank: four columns and stand-ins for 60 on one bias, from power-up
 .param t_clk={t_up+9u} t_rel={t_up+10.025u}
 * CAL_DONE 111.3 cycles after the release
 .param t_dn={t_rel+11.13u}
-* START through three frames; DARK for the first
-.param t_st={t_dn-1u} t_stw={12.6u} t_dk={t_dn+1.5u}
-* light frame C's integration (frame B ends ~t_dn+7.8 us)
-.param t_lon={t_dn+7.9u} t_loff={t_dn+10.6u} t_stop={t_dn+12.1u}
+* START through four frames; DARK for the first
+.param t_st={t_dn-1u} t_stw={14.5u} t_dk={t_dn+1.5u}
+* light frame C's integration (frame B's VALID ~t_dn+7.6 us)
+.param t_lon={t_dn+7.9u} t_loff={t_dn+10.6u} t_stop={t_dn+16.1u}
 .param cpd=2f pd0=0 nsg=60 vrst_drain={vdd-0.4}
 .csparam t_end={t_stop}
 .csparam t_rel_s={t_rel}
@@ -225,9 +225,9 @@ repeat 6
   echo "raw vss_min $&j $&smin"
   let j = j + 1
 end
-* read the three frames (VALID after CAL_DONE)
+* read the four frames (VALID after CAL_DONE): dark, no light, light, no light
 let td = t_done
-foreach f a b c
+foreach f a b c d
   let tv = 9.99e99
   meas tran tv when v(valid_a)=0.6 rise=1 td=$&td
   let ts = tv - 2.5u

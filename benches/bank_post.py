@@ -3,17 +3,20 @@
 
     python3 benches/bank_post.py [RUN_LOG]     (default: $SIGNOFF_DIR/run.log)
 
-The deck prints its samples as `raw NAME [INDEX ...] VALUE` lines (no '=', so signoff judges
+Frames after CAL_DONE: a (dark frame, pixels held at reset), b (no light), c (light on every
+column but column 2), d (no light). The deck prints its samples as `raw NAME [INDEX ...] VALUE` lines (no '=', so signoff judges
 none of them); this script reads them and prints the bank's figures as `name = value`, which
 signoff judges as bank.NAME:
 
     cal_cycles_max      CAL_DONE after RST_N's release, clock cycles (one sequencer: every column's)
     offset_max_mv       trimmed dark-frame offset, input-referred, the column farthest from zero
-    crosstalk_mv        the dark column's input-referred output, light-frame less dark-frame
+    crosstalk_mv        the dark column's input-referred output, its neighbours lit (frame c)
+                        less its neighbours dark (frame d); both frames follow a no-light frame,
+                        so the column's own pixel history is the same in both
     startup_us          the latest of the bias block's and each real column's VDDA current
                         reaching 90 % of its settled value, from the supply ramp's end
     drift_mv            each column's line (COL) from the first to the last decision, the largest
-    gain_far            the far column's CDS gain, light frame against the no-light frame
+    gain_far            the far column's CDS gain, light frame c against no-light frame d
     idd_ua_per_column   the bank's VDDA current over calibration and frames, over 64 columns
     kick_mv             OUT - VOUT0 at a comparator's pins, largest move in the 100 ns after a
                         decision's LATCH edge, over the real columns and the six decisions
@@ -96,15 +99,15 @@ def figures(raw):
         return get(raw, "colr", frame, k) - get(raw, "cols", frame, k)
 
     f["offset_max_mv"] = farthest([read("a", k) / 4 * 1e3 for k in range(REAL)])
-    f["crosstalk_mv"] = (read("c", DARK) - read("b", DARK)) / 4 * 1e3
+    f["crosstalk_mv"] = (read("c", DARK) - read("d", DARK)) / 4 * 1e3
     t90 = [get(raw, "t90", b) for b in BRANCHES]
     f["startup_us"] = (max(t90) - t_up) * 1e6
     f["drift_mv"] = farthest([(get(raw, "col_dec", DECISIONS, k) - get(raw, "col_dec", 1, k)) * 1e3
                               for k in range(REAL)])
-    dsw = swing("c", FAR) - swing("b", FAR)
+    dsw = swing("c", FAR) - swing("d", FAR)
     if abs(dsw) < 1e-3:
         raise PostError(f"the far column's light swing is {dsw * 1e3:.3f} mV: no gain")
-    f["gain_far"] = (read("c", FAR) - read("b", FAR)) / dsw
+    f["gain_far"] = (read("c", FAR) - read("d", FAR)) / dsw
     f["idd_ua_per_column"] = abs(get(raw, "i_vdda")) / NB * 1e6
     f["kick_mv"] = max(get(raw, "kick", j, k) for j in range(1, DECISIONS + 1)
                        for k in range(REAL)) * 1e3

@@ -27,7 +27,7 @@ def samples():
         for k in range(4):
             s[("col_dec", str(j), str(k))] = repr(1.5 + (j - 1) * 1e-5 * (k - 1))
             s[("kick", str(j), str(k))] = repr(1e-5 * j + 1e-6 * k)
-    for f in "abc":
+    for f in "abcd":
         s[("t_valid", f)] = "3e-05"
         s[("t_s1", f)] = "2.8e-05"
         for k in range(4):
@@ -153,3 +153,11 @@ def test_main_exit_codes(tmp_path, capsys):
     bad.write_text("raw\n")
     assert bank_post.main(["x", str(bad)]) == 1
     assert bank_post.main(["x", str(tmp_path / "none.log")]) == 1
+
+
+def test_crosstalk_reads_frames_c_and_d_not_b():
+    s = samples()
+    s[("out", "b", "2")] = repr(0.9 + 4 * 2e-3)        # the pixel's history moves frame b only
+    assert figures(s)["crosstalk_mv"] == pytest.approx(0.05)
+    s[("out", "d", "2")] = repr(0.9 + 4 * 0.08e-3)
+    assert figures(s)["crosstalk_mv"] == pytest.approx(-0.03)
