@@ -13,7 +13,7 @@ all: rtl layout
 
 include rtl/rtl.mk
 
-rtl: build/col_ctrl.vvp build/col_ctrl_settled.vvp
+rtl: build/col_ctrl.vvp build/col_ctrl_settled.vvp build/col_bank4.vvp
 
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -84,7 +84,7 @@ build/model/noise.vvp: model/col_model.sv model/noise_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s noise_tb -o $@ $^
 
-build/model/frame.vvp: rtl/col_ctrl.sv model/col_model.sv model/col_channel.sv model/frame_tb.sv
+build/model/frame.vvp: rtl/col_seq.sv rtl/col_sar.sv rtl/col_ctrl.sv model/col_model.sv model/col_channel.sv model/frame_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s frame_tb -o $@ $^
 

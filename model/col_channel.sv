@@ -16,13 +16,14 @@ module col_channel #(
     output logic [5:0] CODE,
     output real        VCOL, VOUT
 );
-    logic       s1, s2, s3, h, tx, rstb, sel, latch, cmp;
+    logic       s1, s2, s3, h, tx, rstb, sel, latch, bfast, cmp;
     logic [5:0] d;
 
     col_ctrl #(.INT_CYCLES(INT_CYCLES)) u_ctrl (
         .CLK(CLK), .RST_N(RST_N), .START(START), .DARK(DARK), .CMP(cmp),
         .S1(s1), .S2(s2), .S3(s3), .D(d), .H(h), .TX(tx), .RSTB(rstb), .SEL(sel),
-        .LATCH(latch), .CAL_DONE(CAL_DONE), .CAL_SAT(CAL_SAT), .VALID(VALID), .CODE(CODE)
+        .LATCH(latch), .BFAST(bfast), .CAL_DONE(CAL_DONE), .CAL_SAT(CAL_SAT), .VALID(VALID),
+        .CODE(CODE)
     );
 
     col_model #(.ID(ID), .VERBOSE(VERBOSE)) u_model (

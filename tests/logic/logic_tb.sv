@@ -1,8 +1,11 @@
-// logic_tb: self-checking bench of col_ctrl around the channel model.
+// logic_tb: self-checking bench of col_ctrl and col_bank around the channel model.
 //
 // One channel (model/col_channel.sv) at 10 MHz, the model's parameters from
 // tests/cases/model/tt.args (tests/logic/run.py passes them). The residual of each case is set
 // through the model's VOS: residual r = res_v + VOS, input-referred.
+// Beside it, on the same CLK, RST_N, START, DARK and light: col_bank (NB = 4) driving four
+// models (ID 1..4, each its own noise draws) with residuals -20, -5.5, +3, +25 mV, and the two
+// d_cosim wrappers (col_ctrl_cosim, col_bank_cosim), all run through every case below.
 // Expected figures, from col_ctrl's header (cycles of 100 ns):
 //   code      largest c in 0..63 with r - step_v (c - 32) > cmp_os_v / gain (truncating SAR):
 //             within +-1 of it for r alone, and exactly for r + n, n the model's noise draw of
@@ -19,6 +22,13 @@
 //             a dark frame without the photocharge term, also under light
 //   frame     S1 opens; 1 cycle later S2 opens and the plates and H step; 1 later S3 closes;
 //             TX pulses 2 (light) or 1 (dark: shutter only), RSTB released 2 or 0 times
+//   BFAST     1 in reset; falls 21 cycles after the first edge after the release (sync 2 +
+//             wait 20 - 1: the edge that begins phase R); 0 from then on, frames included
+//   bank      each column's code by the same rule from its own r + n, CAL_SAT likewise, OUT at
+//             VALID by the same rule; on every clock edge and reset change (sampled 1 ns
+//             after): the bank's S1 S2 S3 H TX RSTB SEL LATCH VALID CAL_DONE BFAST equal
+//             col_ctrl's, and column k's D, CODE, CAL_SAT equal those of a col_ctrl driven by
+//             column k's CMP; each d_cosim vector equals its packing (doc/blocks/controller.md)
 // Prints one line per check ("logic check NAME: PASS|FAIL ...") and logic.failures.
 // Listed misses (checks that fail at this revision): none.
 
@@ -34,6 +44,8 @@ module logic_tb;
     localparam real T_INT    = 37 * TCK * 1e-9;    // s
     localparam real IPH_L    = 0.45e-9;            // A: ~270 mV of column swing
     localparam real TOL_OUT  = 1e-3;               // V at OUT
+    localparam real T_BFAST  = 21 * TCK + 50.0;    // BFAST falls (phase R begins)
+    localparam int  NB       = 4;                  // bank columns
 
     logic       clk = 1'b0, rst_n = 1'b0, start = 1'b0, dark = 1'b0;
     logic       cal_done, cal_sat, valid;
@@ -47,6 +59,116 @@ module logic_tb;
     );
 
     always #50 clk = ~clk;                    // 10 MHz
+
+    // ---- the bank: col_bank around four models ----
+    logic            b_s1, b_s2, b_s3, b_h, b_tx, b_rstb, b_sel, b_latch, b_bfast, b_cal_done, b_valid;
+    logic [NB-1:0]   b_cmp, b_sat;
+    logic [6*NB-1:0] b_d, b_code;
+    real             b_res[NB];               // column k's residual r, input-referred
+    real             b_n[NB];                 // column k's noise draw of this CDS cycle
+    real             b_out[NB], b_nv[NB];     // column k's OUT and draw at VALID
+    integer          b_mism = 0, b_col_mism = 0, cs_mism = 0, samples = 0;
+    event            b_set;                   // b_res changed
+
+    col_bank #(.NB(NB)) u_bank (
+        .CLK(clk), .RST_N(rst_n), .START(start), .DARK(dark), .CMP(b_cmp),
+        .S1(b_s1), .S2(b_s2), .S3(b_s3), .H(b_h), .TX(b_tx), .RSTB(b_rstb), .SEL(b_sel),
+        .LATCH(b_latch), .BFAST(b_bfast), .CAL_DONE(b_cal_done), .VALID(b_valid), .D(b_d),
+        .CODE(b_code), .CAL_SAT(b_sat)
+    );
+
+    for (genvar k = 0; k < NB; k++) begin : g_col
+        real        vos = 0.0, vcol, vout;
+        logic [5:0] r_d, r_code;
+        logic       r_sat;
+
+        col_model #(.ID(k + 1), .VERBOSE(0)) u_m (
+            .S1(b_s1), .S2(b_s2), .S3(b_s3), .H(b_h), .TX(b_tx), .RSTB(b_rstb), .SEL(b_sel),
+            .LATCH(b_latch), .D(b_d[6*k +: 6]), .CMP(b_cmp[k]), .IPH(iph), .COL_EXT(1'b0),
+            .VCOL_EXT(0.0), .VOS(vos), .VCOL(vcol), .VOUT(vout)
+        );
+
+        // reference: col_ctrl on column k's decisions
+        col_ctrl u_ref (
+            .CLK(clk), .RST_N(rst_n), .START(start), .DARK(dark), .CMP(b_cmp[k]),
+            .S1(), .S2(), .S3(), .D(r_d), .H(), .TX(), .RSTB(), .SEL(), .LATCH(), .BFAST(),
+            .CAL_DONE(), .CAL_SAT(r_sat), .VALID(), .CODE(r_code)
+        );
+
+        always @(b_set) vos = b_res[k] - u_m.res_v;
+        always @(u_m.n_v) b_n[k] = u_m.n_v;
+        always @(posedge b_valid) begin
+            #1 b_out[k] = vout;
+            b_nv[k] = u_m.n_v;
+        end
+        always @(clk or rst_n) begin
+            #1;
+            if (r_d !== b_d[6*k +: 6] || r_code !== b_code[6*k +: 6] || r_sat !== b_sat[k]) begin
+                b_col_mism++;
+                if (b_col_mism <= 5)
+                    $display("logic bank: column %0d at %.0f ns: D %b CODE %b CAL_SAT %b, col_ctrl %b %b %b",
+                             k, $realtime, b_d[6*k +: 6], b_code[6*k +: 6], b_sat[k], r_d, r_code, r_sat);
+            end
+        end
+    end
+
+    // ---- the d_cosim wrappers ----
+    localparam int    CB_S = (13 * NB + 11 + 7) / 8;   // bits of col_bank_cosim's dout6 .. dout0
+    wire [23:0]       c_dout;
+    wire [13*NB+10:0] cb_dout;                // {dout7, ..., dout0}
+    col_ctrl_cosim u_cc (.din({u_ch.cmp, dark, start, rst_n, clk}), .dout(c_dout));
+    col_bank_cosim #(.NB(NB)) u_cb (
+        .din({b_cmp, dark, start, rst_n, clk}), .dout7(cb_dout[13*NB+10:7*CB_S]),
+        .dout6(cb_dout[7*CB_S-1:6*CB_S]), .dout5(cb_dout[6*CB_S-1:5*CB_S]),
+        .dout4(cb_dout[5*CB_S-1:4*CB_S]), .dout3(cb_dout[4*CB_S-1:3*CB_S]),
+        .dout2(cb_dout[3*CB_S-1:2*CB_S]), .dout1(cb_dout[2*CB_S-1:CB_S]), .dout0(cb_dout[CB_S-1:0])
+    );
+
+    // pack col_bank's outputs bit by bit, as documented
+    function automatic logic [13*NB+10:0] bank_packed();
+        logic [13*NB+10:0] v;
+        for (int k = 0; k < NB; k++) begin
+            v[6*k +: 6]            = b_d[6*k +: 6];
+            v[6*NB + 11 + k]       = b_sat[k];
+            v[7*NB + 11 + 6*k +: 6] = b_code[6*k +: 6];
+        end
+        v[6*NB]      = b_s1;
+        v[6*NB + 1]  = b_s2;
+        v[6*NB + 2]  = b_s3;
+        v[6*NB + 3]  = b_h;
+        v[6*NB + 4]  = b_tx;
+        v[6*NB + 5]  = b_rstb;
+        v[6*NB + 6]  = b_sel;
+        v[6*NB + 7]  = b_latch;
+        v[6*NB + 8]  = b_cal_done;
+        v[6*NB + 9]  = b_valid;
+        v[6*NB + 10] = b_bfast;
+        return v;
+    endfunction
+
+    // compare on every clock edge and reset change
+    wire [10:0] g_ctrl = {u_ch.s1, u_ch.s2, u_ch.s3, u_ch.h, u_ch.tx, u_ch.rstb, u_ch.sel,
+                          u_ch.latch, valid, cal_done, u_ch.bfast};
+    wire [10:0] g_bank = {b_s1, b_s2, b_s3, b_h, b_tx, b_rstb, b_sel, b_latch, b_valid,
+                          b_cal_done, b_bfast};
+    always @(clk or rst_n) begin
+        #1;
+        samples++;
+        if (g_bank !== g_ctrl) begin
+            b_mism++;
+            if (b_mism <= 5)
+                $display("logic bank: at %.0f ns S1 S2 S3 H TX RSTB SEL LATCH VALID CAL_DONE BFAST %b, col_ctrl %b",
+                         $realtime, g_bank, g_ctrl);
+        end
+        if (c_dout !== {u_ch.bfast, code, valid, cal_sat, cal_done, u_ch.latch, u_ch.sel, u_ch.rstb,
+                        u_ch.tx, u_ch.h, u_ch.d, u_ch.s3, u_ch.s2, u_ch.s1}
+            || cb_dout !== bank_packed()) begin
+            cs_mism++;
+            if (cs_mism <= 5)
+                $display("logic cosim: at %.0f ns col_ctrl_cosim %b, col_bank_cosim %b", $realtime,
+                         c_dout, cb_dout);
+        end
+    end
 
     // ---- check bookkeeping ----
     integer failures = 0, checks = 0;
@@ -79,6 +201,11 @@ module logic_tb;
     always @(posedge u_ch.h)  t_hr  = $realtime;
     always @(u_ch.d) if (t_d < t_s1f) t_d = $realtime;   // first change after S1 opens
     always @(posedge u_ch.rstb) n_rstb++;
+    real    t_bfast_f;
+    integer n_bfast_r = 0;
+    bit     bfast_rel;                        // BFAST as RST_N was released
+    always @(negedge u_ch.bfast) t_bfast_f = $realtime;
+    always @(posedge u_ch.bfast) if (rst_n === 1'b1) n_bfast_r++;
     real    t_latch[$];                       // LATCH rises since the last reset
     always @(posedge u_ch.latch) t_latch.push_back($realtime);
 
@@ -106,6 +233,8 @@ module logic_tb;
         iph   = 0.0;
         vos   = r - u_ch.u_model.res_v;
         repeat (5) @(negedge clk);
+        bfast_rel = u_ch.bfast;
+        n_bfast_r = 0;
         rst_n = 1'b1;
         t_rel = $realtime;
         t_latch.delete();
@@ -157,6 +286,29 @@ module logic_tb;
                         (r + u_ch.u_model.n_v) * 1e3));
         check({name, "_sat"}, cal_sat === (cn == 0 || cn == 63),
               $sformatf("CAL_SAT %b, expected %0d", cal_sat, cn == 0 || cn == 63));
+        check({name, "_bfast"}, bfast_rel === 1'b1 && t_bfast_f - t_rel > T_BFAST - 1.0
+              && t_bfast_f - t_rel < T_BFAST + 1.0 && n_bfast_r == 0 && u_ch.bfast === 1'b0,
+              $sformatf("BFAST %b at the release, fell %.1f ns after it (expected %.1f), %0d rises since",
+                        bfast_rel, t_bfast_f - t_rel, T_BFAST, n_bfast_r));
+        bank_cal({name, "_bank"});
+    endtask
+
+    // ---- the bank's codes after a calibration: each column by the same rule ----
+    task automatic bank_cal(input string name);
+        bit    ok = 1'b1;
+        int    ce, cn, c;
+        string got = "", exp = "";
+        for (int k = 0; k < NB; k++) begin
+            c  = b_code[6*k +: 6];
+            ce = exp_code(b_res[k]);
+            cn = exp_code(b_res[k] + b_n[k]);
+            ok &= c == cn && c >= ce - 1 && c <= ce + 1 && b_sat[k] === (cn == 0 || cn == 63);
+            got = {got, $sformatf(" %0d/%b", c, b_sat[k])};
+            exp = {exp, $sformatf(" %0d/%0d", cn, cn == 0 || cn == 63)};
+        end
+        check(name, ok && b_cal_done === 1'b1,
+              $sformatf("CAL_DONE %b; code/CAL_SAT of columns 0..3:%s; expected from r + n:%s (and within +-1 of r alone)",
+                        b_cal_done, got, exp));
     endtask
 
     // ---- one frame: START held n_hold cycles ----
@@ -197,6 +349,23 @@ module logic_tb;
         ve = exp_out(r, code, q, n_v_v);
         check({name, "_out"}, vout_v > ve - TOL_OUT && vout_v < ve + TOL_OUT,
               $sformatf("OUT %.5f V at VALID, expected %.5f +-%.1f mV", vout_v, ve, TOL_OUT * 1e3));
+        check({name, "_bfast"}, u_ch.bfast === 1'b0 && n_bfast_r == 0,
+              $sformatf("BFAST %b at the frame's end, %0d rises since the release", u_ch.bfast, n_bfast_r));
+        bank_out({name, "_bank_out"}, q);
+    endtask
+
+    // ---- the bank's OUT at VALID: each column by the same rule ----
+    task automatic bank_out(input string name, input real q);
+        bit  ok = 1'b1;
+        real e, worst = 0.0;
+        for (int k = 0; k < NB; k++) begin
+            e = b_out[k] - exp_out(b_res[k], b_code[6*k +: 6], q, b_nv[k]);
+            if (e < 0.0) e = -e;
+            if (e > worst) worst = e;
+            ok &= e < TOL_OUT;
+        end
+        check(name, ok, $sformatf("worst |OUT - expected| over %0d columns %.3f mV (+-%.1f)",
+                                  NB, worst * 1e3, TOL_OUT * 1e3));
     endtask
 
     // ---- the cases ----
@@ -206,7 +375,12 @@ module logic_tb;
         real r_pos, tb[$];
 
         r_pos = 5.5e-3;
+        b_res[0] = -20e-3;                    // the bank's residuals
+        b_res[1] = -5.5e-3;
+        b_res[2] = 3e-3;
+        b_res[3] = 25e-3;
         #1;                                   // the model has read its plusargs
+        -> b_set;
         $display("logic: model gain %.4f, res_v %.2f mV, step_v %.3f mV, noise_v %.0f uV",
                  u_ch.u_model.gain, u_ch.u_model.res_v * 1e3, u_ch.u_model.step_v * 1e3,
                  u_ch.u_model.noise_v * 1e6);
@@ -228,9 +402,10 @@ module logic_tb;
         #23 rst_n = 1'b0;                     // asynchronous, off the clock edges
         #1;
         check("rst_mid_cal_outputs", cal_done === 1'b0 && u_ch.s1 === 1'b1 && u_ch.s2 === 1'b1
-              && u_ch.s3 === 1'b0 && u_ch.d === 6'd32 && code === 6'd32 && u_ch.latch === 1'b0,
-              $sformatf("CAL_DONE %b S1 %b S2 %b S3 %b D %0d CODE %0d LATCH %b in reset",
-                        cal_done, u_ch.s1, u_ch.s2, u_ch.s3, u_ch.d, code, u_ch.latch));
+              && u_ch.s3 === 1'b0 && u_ch.d === 6'd32 && code === 6'd32 && u_ch.latch === 1'b0
+              && u_ch.bfast === 1'b1,
+              $sformatf("CAL_DONE %b S1 %b S2 %b S3 %b D %0d CODE %0d LATCH %b BFAST %b in reset",
+                        cal_done, u_ch.s1, u_ch.s2, u_ch.s3, u_ch.d, code, u_ch.latch, u_ch.bfast));
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         t_rel = $realtime;
@@ -248,6 +423,7 @@ module logic_tb;
         check("rst_mid_cal_code", int'(code) == exp_code(r_pos + u_ch.u_model.n_v),
               $sformatf("code %0d, expected %0d from this search's r + n (the clean search: %0d)",
                         code, exp_code(r_pos + u_ch.u_model.n_v), c_pos));
+        bank_cal("rst_mid_cal_bank");
         #23 rst_n = 1'b0;                     // reset after CAL_DONE clears it at once
         #1 check("rst_clears_cal_done", cal_done === 1'b0, $sformatf("CAL_DONE %b", cal_done));
 
@@ -270,6 +446,7 @@ module logic_tb;
               && int'(code) == exp_code(r_pos + u_ch.u_model.n_v), $sformatf("%s, code %0d (expected %0d)",
               fmt_t(t_cal - t_rel, T_CAL), code, exp_code(r_pos + u_ch.u_model.n_v)));
         check("start_early_no_tx", n_tx == ntx, $sformatf("%0d TX pulses before CAL_DONE", n_tx - ntx));
+        bank_cal("start_early_bank");
         repeat (100) @(negedge clk);
         check("start_early_no_frame", n_valid == nb,
               $sformatf("%0d VALID pulses up to 10 us after CAL_DONE", n_valid - nb));
@@ -296,6 +473,7 @@ module logic_tb;
                       && vout_v < exp_out(r_pos, c, IPH_L * T_INT, n_v_v) + TOL_OUT,
                       $sformatf("OUT %.5f V, expected %.5f", vout_v,
                                 exp_out(r_pos, c, IPH_L * T_INT, n_v_v)));
+                bank_out($sformatf("b2b_bank_out_%0d", k + 1), IPH_L * T_INT);
             end
         end
         start = 1'b0;
@@ -306,6 +484,27 @@ module logic_tb;
                   $sformatf("%.1f, %.1f ns, expected %.1f", tb[1] - tb[0], tb[2] - tb[1], T_B2B));
         repeat (80) @(negedge clk);
         check("b2b_stop", n_valid == nb + 3, $sformatf("%0d frames for START held over three", n_valid - nb));
+
+        // the bank at both ends of the code: column 0 at 0, column 3 at 63
+        b_res[0] = -40e-3;
+        b_res[3] = 40e-3;
+        -> b_set;
+        reset_to(r_pos);
+        wait_cal(200, ok);
+        bank_cal("bank_ends");
+        check("bank_ends_exact", b_code[5:0] == 6'd0 && b_code[23:18] == 6'd63 && b_sat === 4'b1001,
+              $sformatf("codes %0d, %0d; CAL_SAT %b; expected 0, 63; 1001", b_code[5:0],
+                        b_code[23:18], b_sat));
+        frame_case("bank_ends_dark", 1'b1, 1'b0, r_pos);
+
+        // the bank against col_ctrl, and the d_cosim packings, over the whole run
+        check("bank_globals", b_mism == 0 && samples > 3000,
+              $sformatf("%0d of %0d samples differ from col_ctrl's", b_mism, samples));
+        check("bank_columns", b_col_mism == 0,
+              $sformatf("%0d column samples differ from col_ctrl's (%0d columns x %0d samples)",
+                        b_col_mism, NB, samples));
+        check("cosim_packing", cs_mism == 0,
+              $sformatf("%0d of %0d samples differ from the documented packing", cs_mism, samples));
 
         $display("logic.checks = %0d", checks);
         $display("logic.failures = %0d", failures);

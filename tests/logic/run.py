@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""run.py: build and run the logic benches of col_ctrl in Icarus; print their counts.
+"""run.py: build and run the logic benches of col_ctrl and col_bank in Icarus; print their counts.
 
     python3 tests/logic/run.py [logic|reset|all]
 
@@ -17,12 +17,13 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 ARGS = os.path.join(ROOT, "tests/cases/model/tt.args")
+RTL = ["rtl/col_seq.sv", "rtl/col_sar.sv", "rtl/col_ctrl.sv", "rtl/col_bank.sv"]
 BENCHES = {
     # name: (top, sources, plusarg file, counts printed)
-    "logic": ("logic_tb", ["rtl/col_ctrl.sv", "model/col_model.sv", "model/col_channel.sv",
-                           "tests/logic/logic_tb.sv"], ARGS, ["logic.failures"]),
-    "reset": ("reset_tb", ["rtl/col_ctrl.sv", "tests/logic/reset_tb.sv"], None,
-              ["logic.reset_unknown"]),
+    "logic": ("logic_tb", RTL + ["rtl/col_ctrl_cosim.sv", "rtl/col_bank_cosim.sv",
+                                 "model/col_model.sv", "model/col_channel.sv",
+                                 "tests/logic/logic_tb.sv"], ARGS, ["logic.failures"]),
+    "reset": ("reset_tb", RTL + ["tests/logic/reset_tb.sv"], None, ["logic.reset_unknown"]),
 }
 TIMEOUT_S = 600
 
