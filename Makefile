@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn linearity plots datasheet pydeps noiserun
+.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn fpn-bank linearity plots datasheet pydeps noiserun
 
 all: rtl layout
 
@@ -74,7 +74,7 @@ offset100: all
 # build the model's harnesses
 .PHONY: model
 all: model
-model: build/model/ramp.vvp build/model/noise.vvp build/model/frame.vvp
+model: build/model/ramp.vvp build/model/noise.vvp build/model/frame.vvp build/model/bank.vvp
 
 build/model/ramp.vvp: model/col_model.sv model/ramp_tb.sv
 	@mkdir -p $(@D)
@@ -87,6 +87,11 @@ build/model/noise.vvp: model/col_model.sv model/noise_tb.sv
 build/model/frame.vvp: rtl/col_seq.sv rtl/col_sar.sv rtl/col_ctrl.sv model/col_model.sv model/col_channel.sv model/frame_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s frame_tb -o $@ $^
+
+# build the bank harness (64 columns)
+build/model/bank.vvp: rtl/col_seq.sv rtl/col_sar.sv rtl/col_bank.sv model/col_model.sv model/bank_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s bank_tb -o $@ $^
 
 # install the plots' Python packages
 PYDEPS := numpy matplotlib
@@ -134,6 +139,18 @@ CMP_SIGMA_MV ?= 0.80
 fpn: MCORNER = ff_cold
 fpn: pydeps modelrun
 	$(PYTHON) sweeps/fpn.py --args $(MARGS) --corner $(MCORNER) --offset-runs '$(OFFSET_RUNS)' --cmp-sigma-mv $(CMP_SIGMA_MV) --cmp-source "the latch bench's comparator_offset_sigma at tt (CI run, README)" --run "make fpn: model bench at $(MCORNER) (build/modelrun)"
+
+# sweep a bank of 64 model columns: fixed pattern and banding
+# (spreads: the untrimmed residual's sigma over the 100 offset runs at ff_cold and the
+# comparator's sigma, as doc/fpn.md has them; the trim step's spread and the row noise are
+# assumed, no run measures them yet)
+BANK_READS ?= 16
+BANK_RES_SD_MV ?= 0.039
+BANK_CMP_SD_MV ?= $(CMP_SIGMA_MV)
+BANK_STEP_SD_PCT ?= 1
+BANK_ROW_NOISE_UV ?= 100
+fpn-bank: modelrun build/model/bank.vvp
+	$(PYTHON) sweeps/bank.py --args $(MARGS) --reads $(BANK_READS) --res-sd-mv $(BANK_RES_SD_MV) --step-sd-pct $(BANK_STEP_SD_PCT) --cmp-sd-mv $(BANK_CMP_SD_MV) --row-noise-uv $(BANK_ROW_NOISE_UV)
 
 # run the controller's logic benches
 .PHONY: logic

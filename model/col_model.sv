@@ -15,6 +15,9 @@
 //   hold       S1 and S3 open: OUT holds
 //   settling   per step dt: dOUT = clip(e (1 - exp(-dt/tau_s)), +-slew_vps dt), e = target - OUT
 //   comparator LATCH rises: CMP = (OUT > vout0_v + cmp_os_v) after t_cmp_s; held until the next
+//   mismatch   once at time 0, from the column's own seed, each only when its spread is > 0:
+//              res_v += res_sd_v N(0,1); step_v, half_v x= 1 + step_sd N(0,1) (one trim DAC
+//              unit); cmp_os_v += cmp_sd_v N(0,1)
 //
 // Parameters: plusargs in SI units (+gain=3.99 ...), defaults the tt values (doc/model.md).
 
@@ -58,6 +61,9 @@ module col_model #(
     real    dt_s       = 1e-9;                // internal step
     integer shot       = 0;                   // 1: Poisson transfer
     integer seed       = 1;                   // random draws
+    real    res_sd_v   = 0.0;                 // column-to-column spread of res_v (sigma)
+    real    step_sd    = 0.0;                 // relative spread of step_v and half_v (sigma)
+    real    cmp_sd_v   = 0.0;                 // spread of cmp_os_v (sigma, at OUT)
 
     // ---- state ----
     real    q_pd, q_fd;                       // photodiode and FD charge, C
@@ -69,6 +75,7 @@ module col_model #(
     real    dt_ns;
     real    alpha, lim;                       // settling per step, slew per step
     real    alpha_c, lim_c;                   // the same for the column
+    real    x_step;                           // this column's trim unit over the nominal
     integer rng;
 
     task automatic arg(input string name, inout real v);
@@ -95,7 +102,16 @@ module col_model #(
         arg("fd_drop_v", fd_drop_v);   arg("transfer", transfer); arg("col_tau_s", col_tau_s); arg("col_slew_vps", col_slew_vps);
         arg("cmp_os_v", cmp_os_v); arg("t_cmp_s", t_cmp_s);   arg("dt_s", dt_s);
         iarg("shot", shot);      iarg("seed", seed);
+        arg("res_sd_v", res_sd_v); arg("step_sd", step_sd);   arg("cmp_sd_v", cmp_sd_v);
         rng    = seed + 7919 * ID;
+        // draw this column's mismatch
+        if (res_sd_v > 0.0) res_v = res_v + res_sd_v * gauss();
+        if (step_sd > 0.0) begin
+            x_step = 1.0 + step_sd * gauss();
+            step_v = step_v * x_step;
+            half_v = half_v * x_step;
+        end
+        if (cmp_sd_v > 0.0) cmp_os_v = cmp_os_v + cmp_sd_v * gauss();
         dt_ns  = dt_s * 1e9;
         alpha  = 1.0 - $exp(-dt_s / tau_s);
         lim    = slew_vps * dt_s;

@@ -81,6 +81,13 @@ source (the CI run's table in the README, or the design value of the cell).
 | t_cmp_s | s | decision delay after LATCH rises | 16.4e-9 | 16.4e-9: latch decision, tt |
 | dt_s | s | internal step | 1e-9 | default |
 | seed | - | seed of every draw (column ID adds 7919 ID) | 1 | 1 |
+| res_sd_v | V | column mismatch: res_v + res_sd_v N(0, 1), drawn once from the column's seed | 0 | 0 (not in tt.args) |
+| step_sd | - | column mismatch: step_v and half_v x (1 + step_sd N(0, 1)), one trim unit | 0 | 0 (not in tt.args) |
+| cmp_sd_v | V | column mismatch: cmp_os_v + cmp_sd_v N(0, 1) at OUT | 0 | 0 (not in tt.args) |
+
+The three mismatch draws are made at time 0, in that order, each only when its spread is above
+0, so a run without them draws exactly as before. Each column's draws come from its own seed
+(seed + 7919 ID), so the columns of a bank differ and a rerun repeats them.
 
 The transistors are silent in transient, so an agreement ramp runs the model with `+noise_v=0`
 and every other parameter unchanged (RV-4); the noise is checked apart (noise harness below).
@@ -127,6 +134,20 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
   OUT) and `model.noise_expect_uv` (gain x noise_v). With 1000 cycles the rms itself is known to
   about 2.2 % (1/sqrt(2N)); with the defaults it reads 1497 uV against 1513 expected (-1.1 %,
   seed 1) in 6 s.
+- `model/bank_tb.sv` (build/model/bank.vvp, NB = 64): NB models under one col_bank, one
+  bias and one set of references (every plusarg shared), each with its own draws (ID 0..NB-1;
+  `+res_sd_v`, `+step_sd`, `+cmp_sd_v` above), and a row noise, one draw a read (each falling
+  edge of S1: the calibration's and every frame's), rms `+row_noise_v`, added to every column's
+  input through VOS. After the calibration it reads `+reads` (16) dark frames back to back and
+  prints each column's code, CAL_SAT and draws, each read's row draw and the NB outputs at VALID,
+  then `bank.fpn_uv` (rms over columns of each column's mean dark output over the reads,
+  input-referred), `bank.banding_uv` (rms over reads of the row mean, input-referred) and
+  `bank.mean_uv`. The calibration's own row draw is in every column's code alike: it moves the
+  mean dark level, neither the fixed pattern nor the banding. sweeps/bank.py (`make fpn-bank`,
+  outside CI) runs it with a model bench run's model.args and the spreads given, reads every line,
+  works both figures out again from the outputs and stops if they differ from the harness's;
+  tests/test_bank.py checks the reading and, on a 3-column build, that a row noise lands wholly
+  in the banding and a column mismatch in the fixed pattern. 64 columns and 16 reads take 56 s.
 - `model/col_channel.sv` wires col_ctrl to the model; `model/frame_tb.sv` (build/model/frame.vvp)
   runs it from reset: calibration, then `+frames` frames at `+iph_a` (every `+dark_every`-th
   dark), printing the held code, OUT at each VALID and settle_us, the time from the transfer's
@@ -137,7 +158,9 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
 
 `make logic` (or `python3 tests/logic/run.py all`) builds and runs both in Icarus:
 
-- `tests/logic/logic_tb.sv`: col_ctrl around the model with `tests/cases/model/tt.args`.
+- `tests/logic/logic_tb.sv`: col_ctrl around the model with `tests/cases/model/tt.args`, and
+  beside it, on the same inputs, col_bank (NB = 4) around four models with residuals -20, -5.5,
+  +3 and +25 mV and both d_cosim wrappers (doc/blocks/controller.md lists the bank's checks).
   Calibration from +5.5, -7.5 and 0 mV and next to both ends (-30.5, +30.5 mV: codes 1 and 62,
   CAL_SAT = 0), ending at code 0 and 63 (-40, +40 mV: CAL_SAT = 1), each against the expected code
   +-1 for the residual alone and exactly for the residual plus that search's noise draw (read
@@ -148,22 +171,26 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
   light and a dark frame under light (VALID 56 / 36 cycles after START's first edge, 2 cycles
   wide; the switch order, S2, the plates and H one cycle after S1 opens and S3 one more; TX and
   RSTB pulses; OUT within 1 mV of the model's expected level); three frames back to back (58
-  cycles apart, then none). 82 checks; all pass with tt.args (seed 1) and with each of seeds
-  1-100 (the noise on: every expectation that the noise can move uses the model's draw).
+  cycles apart, then none); BFAST 1 in reset and falling 21 cycles after the first edge after
+  the release, 0 in every frame. 122 checks; all pass with tt.args (seed 1). Before the bank's
+  checks were added (82 checks) all passed with each of seeds 1-100 (the noise on: every
+  expectation that the noise can move uses the model's draw).
   One line a check, then `logic.failures`. A check that fails stays in and is listed in the
   bench's header.
-- `tests/logic/reset_tb.sv`: RST_N low from t = 0 with START, DARK and CMP unknown, then known;
-  from two cycles after the release, every output bit on every clock edge for 400 cycles
+- `tests/logic/reset_tb.sv`: col_ctrl and col_bank (NB = 4), RST_N low from t = 0 with START,
+  DARK and CMP unknown, then known; from two cycles after the release, every output bit (BFAST
+  included) on every clock edge for 400 cycles
   (calibration, a light and a dark frame, frames back to back); prints `logic.reset_unknown`.
 
 signoff runs both as the command bench `logic` (signoff/colreadout.toml): its rows read
 logic.failures and logic.reset_unknown, figures of one bench, so one command prints both, as
 `failures = N` and `reset_unknown = N`. The runner exits non-zero when Icarus fails to compile or
 run, or when a count line is missing, repeated or garbled (tests/test_logic_run.py). The planted
-fault `sar_keeps_bit_on_low_cmp` (tests/faults/) keeps each trial bit on CMP = 0; the bench counts
-23 failures under it.
+fault `sar_keeps_bit_on_low_cmp` (tests/faults/, on rtl/col_sar.sv) keeps each trial bit on
+CMP = 0; the bench counts 34 failures under it (23 before the bank's checks).
 
-Other slips of col_ctrl tried on copies (not kept as faults), failures counted by the bench: the
+Other slips of col_ctrl tried on copies before its split into col_seq and col_sar (not kept as
+faults), failures counted by the 82-check bench of then: the
 half cell stepping in the search 3; CAL_SAT at 63 only 1; TX in a dark frame's transfer 2; RSTB
 released in a dark frame 2; the plates stepping as S1 opens (DR-7) 4; S3 closing a cycle early 4;
 LATCH in the decide cycle 7; VALID 3 cycles 5; settle 14 cycles 21; integration one cycle short
