@@ -1,5 +1,5 @@
-# col_ctrl timing constraints (10 MHz)
-current_design col_ctrl
+# col_bank timing constraints (10 MHz)
+current_design col_bank
 
 set clk_period 100.0
 set clk_io_pct 0.2
@@ -17,7 +17,8 @@ set_load 0.010 [all_outputs]                                  ;# 10 fF: level sh
 # from flops on CLK (the column's level shifters and latch, or the sensor's sequencer) and
 # outputs go to flops or switches that settle within the cycle, so each side gets 20 ns and
 # the block 80 ns. START, DARK and RST_N release are synchronised; CMP is static for >= 180 ns
-# before it is sampled (rtl/col_ctrl.sv), so the 20 ns budget is conservative for them too.
+# before it is sampled (rtl/col_seq.sv, rtl/col_sar.sv), so the 20 ns budget is conservative for
+# them too.
 set non_clock_inputs [lsearch -inline -all -not -exact [all_inputs] [get_ports CLK]]
 set_input_delay  [expr {$clk_period * $clk_io_pct}] -clock CLK $non_clock_inputs
 set_output_delay [expr {$clk_period * $clk_io_pct}] -clock CLK [all_outputs]

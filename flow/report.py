@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""col_ctrl flow figures: routed DRC count and worst slack from the flow's reports.
+"""col_bank flow figures: routed DRC count and worst slack from the flow's reports.
 
 Reads the two corners' timing reports that flow/sta.tcl writes (slow and fast Liberty, routed
 SPEF, 5 % derate), the detailed router's DRC report and its log. Prints three judged figures,
@@ -21,6 +21,7 @@ import re
 import sys
 from pathlib import Path
 
+DESIGN = "col_bank"
 CORNERS = ("slow", "fast")
 SECTIONS = ("units", "setup", "slack", "area", "power", "limits", "paths", "end")
 # the bench is "flow": signoff names these flow.violations, flow.setup_slack_ns, flow.hold_slack_ns
@@ -55,8 +56,8 @@ def number(text, what):
 
 def split_sections(text, what):
     lines = text.splitlines()
-    if not lines or lines[0].strip() != "== col_ctrl routed timing":
-        raise ReportError(f"{what}: not a col_ctrl timing report")
+    if not lines or lines[0].strip() != f"== {DESIGN} routed timing":
+        raise ReportError(f"{what}: not a {DESIGN} timing report")
     sections = {"head": []}
     order = []
     name = "head"

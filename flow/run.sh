@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# col_ctrl through the stock OpenROAD flow, then its timing and DRC figures
+# col_bank (64 columns) through the stock OpenROAD flow, then its timing and DRC figures
 #
 #   bash flow/run.sh            from the project root
 # Work folder: $SIGNOFF_DIR when set (a signoff command bench), else build/flow.
@@ -26,8 +26,8 @@ make -C "$FLOW_HOME" \
     exit 1
   }
 
-RES=$WORK/results/ihp-sg13g2/col_ctrl/base
-REP=$WORK/reports/ihp-sg13g2/col_ctrl/base
+RES=$WORK/results/ihp-sg13g2/col_bank/base
+REP=$WORK/reports/ihp-sg13g2/col_bank/base
 LIB=$FLOW_HOME/platforms/ihp-sg13g2/lib
 
 # sign-off timing of the routed design: one corner a session, 5 % derate; RC 11 % from
@@ -38,9 +38,9 @@ for corner in slow fast; do
     fast) lib=$LIB/sg13g2_stdcell_fast_1p32V_m40C.lib rc=0.89 ;;
   esac
   rm -f "$WORK/sta_$corner.rpt"
-  ODB=$RES/6_final.odb SDC=$ROOT/flow/col_ctrl.sdc LIB_FILE=$lib \
+  ODB=$RES/6_final.odb SDC=$ROOT/flow/col_bank.sdc LIB_FILE=$lib \
     RCX_RULES=$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules RC_FACTOR=$rc \
-    SPEF=$WORK/col_ctrl_$corner.spef RPT=$WORK/sta_$corner.rpt \
+    SPEF=$WORK/col_bank_$corner.spef RPT=$WORK/sta_$corner.rpt \
     openroad -no_init -no_splash -exit -threads 2 "$ROOT/flow/sta.tcl" \
     > "$WORK/sta_$corner.log" 2>&1 || {
       tail -n 20 "$WORK/sta_$corner.log" >&2
@@ -51,4 +51,4 @@ done
 
 exec "$PYTHON" "$ROOT/flow/report.py" \
   --slow "$WORK/sta_slow.rpt" --fast "$WORK/sta_fast.rpt" \
-  --drc "$REP/5_route_drc.rpt" --route-log "$WORK/logs/ihp-sg13g2/col_ctrl/base/5_2_route.log"
+  --drc "$REP/5_route_drc.rpt" --route-log "$WORK/logs/ihp-sg13g2/col_bank/base/5_2_route.log"

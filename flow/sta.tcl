@@ -1,5 +1,5 @@
-# Sign-off timing of the routed col_ctrl at one corner (OpenROAD's OpenSTA)
-# Env: ODB (6_final.odb), SDC (flow/col_ctrl.sdc, as committed), LIB_FILE (one corner's
+# Sign-off timing of the routed col_bank at one corner (OpenROAD's OpenSTA)
+# Env: ODB (6_final.odb), SDC (flow/col_bank.sdc, as committed), LIB_FILE (one corner's
 # Liberty), RCX_RULES (the platform's OpenRCX rules), RC_FACTOR (R and C scale of the corner),
 # SPEF (written here), RPT (report to write).
 # One corner a session, so two corners' delays never mix in one timer.
@@ -45,7 +45,7 @@ proc section {name} {
 }
 
 set f [open $rpt w]
-puts $f "== col_ctrl routed timing"
+puts $f "== col_bank routed timing"
 puts $f "liberty [file tail $::env(LIB_FILE)]"
 puts $f "spef [file tail $::env(SPEF)] rc_factor $::env(RC_FACTOR)"
 puts $f "cells $n_cells"

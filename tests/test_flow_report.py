@@ -156,6 +156,8 @@ GARBLED = {
     "check_setup text without a warning": (
         "sta_slow.rpt", lambda t: t.replace("== setup\n", "== setup\nsomething else\n")),
     "no antenna check": ("route.log", lambda t: t.replace("ANT-0002", "ANT-9999")),
+    "report of another design": (
+        "sta_fast.rpt", lambda t: t.replace("== col_bank routed timing", "== col_ctrl routed timing")),
 }
 
 

@@ -9,7 +9,9 @@ cell) that nulls it, switch charge injection included. Analog on sg13_hv MOS at 
 logic on the kit's sg13g2 standard cells at VDDD 1.08-1.32 V, 0 to 70 C.
 
 Every circuit is a hand-written SPICE subcircuit of kit devices (cells/), simulated in ngspice;
-the controller (rtl/col_ctrl.sv) runs beside the transistors through ngspice's d_cosim (Icarus).
+the controller (rtl/col_ctrl.sv: the sequencer col_seq and the SAR col_sar) runs beside the
+transistors through ngspice's d_cosim (Icarus); rtl/col_bank.sv is the controller of a bank of
+columns, one sequencer and a SAR a column.
 
 ```
  VDDA 3.0-3.6 V domain (sg13_hv)                                            | VDDD 1.08-1.32 V
@@ -94,7 +96,7 @@ runs one bench at one corner.
 
 | target | what it does |
 |---|---|
-| `make` | builds everything built from source: the controller for d_cosim (rtl/rtl.mk), the channel model's harnesses, the drawn core's GDS |
+| `make` | builds everything built from source: the controllers for d_cosim (rtl/rtl.mk: col_ctrl, col_ctrl settled, a bank of 4), the channel model's harnesses, the drawn core's GDS |
 | `make layout` | the drawn CDS core: build/layout/cds_ota.gds, cds_caps.gds (layout/core.py) |
 | `make rules` | own rule checks on it (LU.b, wide-metal spacing: layout/rules.py) |
 | `make layout-png` | doc/layout.png from the drawn core (layout/plot.py) |
@@ -102,11 +104,12 @@ runs one bench at one corner.
 | `make sim BENCH=x CORNER=tt` | one bench at one corner (signoff sim) |
 | `make crossings` | block benches and the column at the crossings, then the column at WORST with a 1 ms supply ramp (outside CI; a missed row is recorded, the tables printed; a run that gives no table fails) |
 | `make offset100` | 100 mismatch samples of the offset bench at ff_cold (outside CI) |
-| `make model` | the channel model's harnesses (Icarus) |
+| `make model` | the channel model's harnesses (Icarus), the bank harness of 64 columns among them |
 | `make logic` | the controller's own bench and reset test (tests/logic/; doc/blocks/controller.md) |
-| `make flow` | col_ctrl through the stock OpenROAD flow (flow/run.sh; build/flow), with its CPU time (build/flow-time.log; outside signoff) |
+| `make flow` | col_bank (64 columns) through the stock OpenROAD flow (flow/run.sh; build/flow), with its CPU time (build/flow-time.log; outside signoff) |
 | `make modelrun MCORNER=tt` | the model bench at one corner (build/modelrun): the channel model's parameters from block runs on transistors |
 | `make ptc`, `make fpn`, `make linearity` | sweeps of the model (outside CI; records in doc/ptc.md, fpn.md, linearity.md); fpn at ff_cold, the corner of the offset runs it reads (`make offset100`) |
+| `make fpn-bank` | the bank harness (64 model columns under col_bank, a common row noise): fixed pattern and banding over dark reads (sweeps/bank.py; outside CI; doc/model.md) |
 | `make plots`, `make datasheet` | doc/ plots from recorded runs, and doc/datasheet.md's table from a CI run's values |
 | `make pydeps` | the Python packages that the plots and sweeps import, installed when missing |
 | `make test` | what CI runs: own tests, then signoff run on every configuration, then the pending list |
@@ -209,9 +212,10 @@ Fifth corner and 130 clocked cycles). Long sweeps are make targets outside CI: `
 ## Layout of the repository
 
 - `cells/` one leaf block a file (SPICE subcircuits), and `column.spice`, which wires them
-- `rtl/` the controller and its d_cosim wrapper (doc/blocks/controller.md); `rtl/rtl.mk` builds it
+- `rtl/` the controller: sequencer, SAR, one column, a bank, and the d_cosim wrappers
+  (doc/blocks/controller.md); `rtl/rtl.mk` builds the wrappers
 - `model/` the real-number model of the channel (`col_model.sv`) and its harnesses (doc/model.md)
-- `flow/` the controller through the stock OpenROAD flow (`run.sh`, doc/flow.md)
+- `flow/` the bank controller (64 columns) through the stock OpenROAD flow (`run.sh`, doc/flow.md)
 - `layout/` the drawn CDS core (`core.py`), its own rule checks (`rules.py`) and plot script
 - `benches/` ngspice decks, one a bench; `benches/rig/` the shared fixtures (`cds_fixture.spi`
   for the CDS benches, `column_rig.spi` for the whole-column benches); `benches/model.py` and

@@ -190,13 +190,12 @@ fault `sar_keeps_bit_on_low_cmp` (tests/faults/, on rtl/col_sar.sv) keeps each t
 CMP = 0; the bench counts 34 failures under it (23 before the bank's checks).
 
 Other slips of col_ctrl tried on copies before its split into col_seq and col_sar (not kept as
-faults), failures counted by the 82-check bench of then: the
-half cell stepping in the search 3; CAL_SAT at 63 only 1; TX in a dark frame's transfer 2; RSTB
-released in a dark frame 2; the plates stepping as S1 opens (DR-7) 4; S3 closing a cycle early 4;
-LATCH in the decide cycle 7; VALID 3 cycles 5; settle 14 cycles 21; integration one cycle short
-8; the next trial bit not set 11. Not seen, and equivalent at the outputs: START taken in idle
-without the CAL_DONE flag (idle is reached only after calibration), and the DARK flag left out of
-the reset (set whenever a frame is taken).
+faults), failures counted by the 82-check bench of then: the half cell stepping in the search 3;
+CAL_SAT at 63 only 1; TX in a dark frame's transfer 2; RSTB released in a dark frame 2; the plates
+stepping as S1 opens (DR-7) 4; S3 closing a cycle early 4; LATCH in the decide cycle 7; VALID 3
+cycles 5; settle 14 cycles 21; integration one cycle short 8; the next trial bit not set 11. Not
+seen, and equivalent at the outputs: START taken in idle without the CAL_DONE flag (idle is reached
+only after calibration), and the DARK flag left out of the reset (set whenever a frame is taken).
 
 ## Failures met (cause and fix)
 
