@@ -4,8 +4,9 @@
 // tests/cases/model/tt.args (tests/logic/run.py passes them). The residual of each case is set
 // through the model's VOS: residual r = res_v + VOS, input-referred.
 // Beside it, on the same CLK, RST_N, START, DARK and light: col_bank (NB = 4) driving four
-// models (ID 1..4, each its own noise draws) with residuals -20, -5.5, +3, +25 mV, and the two
-// d_cosim wrappers (col_ctrl_cosim, col_bank_cosim), all run through every case below.
+// models (ID 1..4, each its own noise draws) with residuals -20.5, -5.5, +3.5, +25.5 mV (mid-code:
+// off by two needs a 4-sigma draw), and the two d_cosim wrappers (col_ctrl_cosim,
+// col_bank_cosim), all run through every case below.
 // Expected figures, from col_ctrl's header (cycles of 100 ns):
 //   code      largest c in 0..63 with r - step_v (c - 32) > cmp_os_v / gain (truncating SAR):
 //             within +-1 of it for r alone, and exactly for r + n, n the model's noise draw of
@@ -375,10 +376,10 @@ module logic_tb;
         real r_pos, tb[$];
 
         r_pos = 5.5e-3;
-        b_res[0] = -20e-3;                    // the bank's residuals
+        b_res[0] = -20.5e-3;                  // the bank's residuals, mid-code
         b_res[1] = -5.5e-3;
-        b_res[2] = 3e-3;
-        b_res[3] = 25e-3;
+        b_res[2] = 3.5e-3;
+        b_res[3] = 25.5e-3;
         #1;                                   // the model has read its plusargs
         -> b_set;
         $display("logic: model gain %.4f, res_v %.2f mV, step_v %.3f mV, noise_v %.0f uV",

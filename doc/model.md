@@ -159,8 +159,9 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
 `make logic` (or `python3 tests/logic/run.py all`) builds and runs both in Icarus:
 
 - `tests/logic/logic_tb.sv`: col_ctrl around the model with `tests/cases/model/tt.args`, and
-  beside it, on the same inputs, col_bank (NB = 4) around four models with residuals -20, -5.5,
-  +3 and +25 mV and both d_cosim wrappers (doc/blocks/controller.md lists the bank's checks).
+  beside it, on the same inputs, col_bank (NB = 4) around four models with residuals -20.5,
+  -5.5, +3.5 and +25.5 mV and both d_cosim wrappers (doc/blocks/controller.md lists the bank's
+  checks).
   Calibration from +5.5, -7.5 and 0 mV and next to both ends (-30.5, +30.5 mV: codes 1 and 62,
   CAL_SAT = 0), ending at code 0 and 63 (-40, +40 mV: CAL_SAT = 1), each against the expected code
   +-1 for the residual alone and exactly for the residual plus that search's noise draw (read

@@ -200,6 +200,29 @@ the benches that start from a settled bias: offset, calsign) and build/col_bank4
 (col_bank_cosim, NB = 4). The d_cosim model names the .vvp in sim_args (Icarus,
 simulation="ivlng"); ngspice's ivlng.so / ivlng.vpi run it through libvvp.
 
+## The logic bench and the reset test
+
+`python3 tests/logic/run.py all` (`make logic`; signoff's command bench `logic`) runs both in
+Icarus. tests/logic/logic_tb.sv runs col_ctrl around the channel model (doc/model.md lists its
+cases) and beside it, on the same CLK, RST_N, START, DARK and light, col_bank with NB = 4 around
+four model columns (residuals -20.5, -5.5, +3.5 and +25.5 mV, mid-code; each column its own noise
+draws) and both d_cosim wrappers. On top of col_ctrl's own checks:
+
+| check | what it checks |
+|---|---|
+| NAME_bfast, each calibration (7) | BFAST 1 at the release, falling 2150 ns after it, no rise since |
+| NAME_bfast, each single frame (5) | BFAST 0 at the frame's end, no rise since the release |
+| NAME_bank, each calibration (10) | each column's code equal to the code for its residual plus its own noise draw, and within +-1 of the code for the residual alone; CAL_SAT by the same rule; CAL_DONE |
+| NAME_bank_out, each frame (8) | each column's OUT at VALID within 1 mV of the model's level for its own residual, code and draw |
+| bank_ends, bank_ends_exact | columns 0 and 3 at -40 and +40 mV: codes 0 and 63, CAL_SAT 1001 |
+| bank_globals | on every clock edge and reset change, sampled 1 ns after: the bank's S1 S2 S3 H TX RSTB SEL LATCH VALID CAL_DONE BFAST equal col_ctrl's |
+| bank_columns | on the same samples: column k's D, CODE and CAL_SAT equal those of a col_ctrl driven by column k's CMP |
+| cosim_packing | on the same samples: each wrapper's output vector equals its packing (the tables above), built bit by bit in the bench |
+
+tests/logic/reset_tb.sv checks every output bit of col_ctrl (24, BFAST included) and of col_bank
+with NB = 4 (63) for X or Z on both clock edges for 400 cycles after the release, the inputs
+unknown for the first 2 us of reset.
+
 ## Measured
 
 | figure | value | run |
