@@ -157,7 +157,7 @@ fpn-bank: modelrun build/model/bank.vvp
 logic:
 	$(PYTHON) tests/logic/run.py all
 
-# run col_ctrl through OpenROAD
+# run col_bank (64 columns) through OpenROAD
 .PHONY: flow
 flow:
 	@mkdir -p build

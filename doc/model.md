@@ -148,6 +148,19 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
   works both figures out again from the outputs and stops if they differ from the harness's;
   tests/test_bank.py checks the reading and, on a 3-column build, that a row noise lands wholly
   in the banding and a column mismatch in the fixed pattern. 64 columns and 16 reads take 56 s.
+
+  | figure (one run, 64 columns, 16 dark reads) | value |
+  |---|---|
+  | codes; CAL_SAT | 32 to 34; 0 |
+  | fixed pattern, rms over columns, input-referred | 633.0 uV (the read noise left in a 16-read mean: 94.8 uV) |
+  | banding, rms over reads of the row mean | 138.5 uV (row noise 100 uV with the columns' own noise averaged: 110.7 uV expected; 16 reads know an rms to about 18 %) |
+  | mean dark level; farthest column | -42.0 uV; column 38 at +1197.3 uV |
+
+  Run: `python3 sweeps/bank.py --args A --reads 16 --res-sd-mv 0.039 --step-sd-pct 1
+  --cmp-sd-mv 0.80 --row-noise-uv 100` (seed 1), A being tests/cases/model/tt.args without its
+  comments; the spreads are make fpn-bank's defaults (the Makefile names their sources; the trim
+  step's spread and the row noise are assumed). `make fpn-bank` itself, on a model bench run's
+  parameters, was not run.
 - `model/col_channel.sv` wires col_ctrl to the model; `model/frame_tb.sv` (build/model/frame.vvp)
   runs it from reset: calibration, then `+frames` frames at `+iph_a` (every `+dark_every`-th
   dark), printing the held code, OUT at each VALID and settle_us, the time from the transfer's
@@ -173,9 +186,9 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
   wide; the switch order, S2, the plates and H one cycle after S1 opens and S3 one more; TX and
   RSTB pulses; OUT within 1 mV of the model's expected level); three frames back to back (58
   cycles apart, then none); BFAST 1 in reset and falling 21 cycles after the first edge after
-  the release, 0 in every frame. 122 checks; all pass with tt.args (seed 1). Before the bank's
-  checks were added (82 checks) all passed with each of seeds 1-100 (the noise on: every
-  expectation that the noise can move uses the model's draw).
+  the release, 0 in every frame. 122 checks; all pass with tt.args (seed 1) and with each of
+  seeds 1-100 (the noise on: every expectation that the noise can move uses the model's draw;
+  logic_tb.vvp run with +seed=N ahead of tt.args).
   One line a check, then `logic.failures`. A check that fails stays in and is listed in the
   bench's header.
 - `tests/logic/reset_tb.sv`: col_ctrl and col_bank (NB = 4), RST_N low from t = 0 with START,

@@ -227,7 +227,8 @@ unknown for the first 2 us of reset.
 
 | figure | value | run |
 |---|---|---|
-| logic.checks, logic.failures (col_ctrl, col_bank with NB = 4 and both wrappers under the channel model, tests/logic/logic_tb.sv) | 122, 0 | `python3 tests/logic/run.py all` (model parameters tests/cases/model/tt.args; build/logic) |
+| logic.checks, logic.failures (col_ctrl, col_bank with NB = 4 and both wrappers under the channel model, tests/logic/logic_tb.sv) | 122, 0 | `python3 tests/logic/run.py all` (model parameters tests/cases/model/tt.args; build/logic), and `signoff sim signoff/colreadout.toml logic --out /tmp/wl/logic` (12.2 CPU-s for both benches) |
+| the same bench at seeds 1-100 | 122, 0 at each | build/logic/logic_tb.vvp with +seed=N ahead of tt.args's plusargs |
 | logic.reset_edges, logic.reset_unknown (col_ctrl and col_bank, tests/logic/reset_tb.sv) | 800, 0 | the same run |
 | the planted fault sar_keeps_bit_on_low_cmp (tests/faults/, on rtl/col_sar.sv) | logic.failures 34 | `patch -p1` on a copy of the tree (/tmp/wl/fault), then the same command |
 | slips tried on copies (not kept as faults) | logic.failures 7 for BFAST falling a cycle late, 5 for BFAST high again in idle, 12 for the bank's CMP[k] wired to column k+1's SAR | the same command on a copy (/tmp/wl/mut) |
