@@ -44,11 +44,11 @@ abin [cmp_a dark_b start_b rstn_b clk_p] [cmp_d dark_d start_d rstn_d clk_d] bri
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n)
 * run the controller (d_cosim)
 actrl [cmp_d dark_d start_d rstn_d clk_d]
-+ [code5 code4 code3 code2 code1 code0 valid cal_sat cal_done latch sel rstb tx h
++ [bfast code5 code4 code3 code2 code1 code0 valid cal_sat cal_done latch sel rstb tx h
 +  d5 d4 d3 d2 d1 d0 s3 s2 s1] ctrl_model
 * bridge out at VDDD levels
-about [s1 s2 s3 d0 d1 d2 d3 d4 d5 h tx rstb sel latch]
-+ [s1_l s2_l s3_l d0_l d1_l d2_l d3_l d4_l d5_l h_l tx_l rstb_l sel_l latch_l] bridge_out
+about [s1 s2 s3 d0 d1 d2 d3 d4 d5 h tx rstb sel latch bfast]
++ [s1_l s2_l s3_l d0_l d1_l d2_l d3_l d4_l d5_l h_l tx_l rstb_l sel_l latch_l bfast_l] bridge_out
 * observe flags and code
 aobs [cal_done cal_sat valid code0 code1 code2 code3 code4 code5]
 + [cal_done_a cal_sat_a valid_a code0_a code1_a code2_a code3_a code4_a code5_a] bridge_out
@@ -57,7 +57,6 @@ aobs [cal_done cal_sat valid code0 code1 code2 code3 code4 code5]
 * place a bank of one column
 xcol vdda vddd 0 vref vout0 vtriml vtrimh vrst pd col x out cmp_a
 + s1_l s2_l s3_l d0_l d1_l d2_l d3_l d4_l d5_l h_l tx_l rstb_l sel_l latch_l bfast_l bank1
-VBFL bfast_l 0 0
 
 * light the bench photodiode
 CPD  pd 0 {cpd}
