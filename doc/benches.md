@@ -49,11 +49,12 @@ column, offset and calsign benches drive it. It is hand-written; the including d
   netlist order).
 - Controller: XSPICE adc_bridges (0.1 ns delay, threshold VDDD/2) take the levels into the
   controller (rtl/col_ctrl.sv, compiled by make into build/col_ctrl.vvp; din = {CMP, DARK,
-  START, RST_N, CLK}), and dac_bridges (0.2 ns edges) bring its outputs out at VDDD levels into
+  START, RST_N, CLK}, dout = {BFAST, CODE[5:0], VALID, CAL_SAT, CAL_DONE, LATCH, SEL, RSTB, TX,
+  H, D[5:0], S3, S2, S1}), and dac_bridges (0.2 ns edges) bring its outputs out at VDDD levels into
   the column's kit buffers. CMP comes back from the latch's VDDD inverter through an adc_bridge.
   The flags and the held code also leave through dac_bridges for observation only (*_a nodes).
 - References: VREF 1.5 V, VOUT0 0.9 V, VTRIML 1.5 V, VTRIMH 1.7 V from the bench through 1 kOhm
-  each (their 10 pF on chip sit inside column); the pixel's reset drain VRST, VDDA - 0.4 V
+  each (their 10 pF on chip sit in col_refs, in the bank of one); the pixel's reset drain VRST, VDDA - 0.4 V
   (vrst_drain), likewise, ramping with VDDA (a level derived from VDDA stays below it).
 - Loads: the column line is 2 pF; OUT drives the next stage, a 1 pF cap_cmim. The photodiode
   is a bench element: CPD (cpd, 2 fF) with a photocurrent IPH (iph) on from t_light, PD
