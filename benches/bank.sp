@@ -21,6 +21,7 @@ bank: four columns and stand-ins for 60 on one bias, from power-up
 .csparam t_dn_s={t_dn}
 .csparam tclk_s={tclk}
 .csparam vddd_v={vddd}
+.csparam vdd_v={vdd}
 .csparam t_lit={t_lon}
 .csparam t_lof={t_loff}
 .csparam nsg_s={nsg}
@@ -139,7 +140,7 @@ IPHR pdr 0 PWL(0 0 {tr_a-0.25u} 0 {tr_a-0.25u+1n} {iph_r} {tr_a+t_int+0.3u} {iph
 
 .control
 set num_threads=1
-save v(colr) v(rstn_p) v(cal_done_a) v(valid_a) i(vma) v(xb.s1_c3) v(xb.latch_c3)
+save v(colr) v(rstn_p) v(cal_done_a) v(valid_a) i(vma) v(xb.s1_c3) v(xb.s1_c0) v(xb.latch_c3)
 + v(col0) v(col1) v(col2) v(col3) v(out0) v(out1) v(out2) v(out3)
 + v(xb.vout0_c0) v(xb.vout0_c1) v(xb.vout0_c2) v(xb.vout0_c3)
 + v(xb.vdda_c3) v(xb.vss_c3) i(v.xb.vm_s) i(v.xb.vm_c0) i(v.xb.vm_c1) i(v.xb.vm_c2) i(v.xb.vm_c3)
@@ -235,6 +236,22 @@ foreach f a b c d
   meas tran t_s1 when v(xb.s1_c3)=1.0 fall=1 td=$&ts
   echo "raw t_valid $f $&tv"
   echo "raw t_s1 $f $&t_s1"
+  * time S1's edge at the far column, and from the near one
+  let v90 = 0.9*vdd_v
+  let v10 = 0.1*vdd_v
+  let v50 = 0.5*vdd_v
+  let t90 = 9.99e99
+  meas tran t90 when v(xb.s1_c3)=$&v90 fall=1 td=$&ts
+  let t10 = 9.99e99
+  meas tran t10 when v(xb.s1_c3)=$&v10 fall=1 td=$&ts
+  let tn = 9.99e99
+  meas tran tn when v(xb.s1_c0)=$&v50 fall=1 td=$&ts
+  let tf = 9.99e99
+  meas tran tf when v(xb.s1_c3)=$&v50 fall=1 td=$&ts
+  echo "raw s1_t90 $f $&t90"
+  echo "raw s1_t10 $f $&t10"
+  echo "raw s1_near $f $&tn"
+  echo "raw s1_far $f $&tf"
   foreach k 0 1 2 3
     let o = 9.99e99
     meas tran o find v(out$k) at=$&tv

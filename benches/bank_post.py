@@ -22,6 +22,8 @@ signoff judges as bank.NAME:
                         decision's LATCH edge, over the real columns and the six decisions
     vdda_pp_mv, vss_pp_mv   peak-to-peak of the far column's VDDA and VSS taps over a decision
     cal_sat_columns     real columns whose CAL_SAT is high at the end (code 0 or 63)
+    s1_edge_ns          S1's fall at the far column, 90 % to 10 % of VDDA, the slowest frame
+    s1_skew_ns          S1's fall at the far column after the near one (50 %), the largest
 
 A missing, repeated or garbled sample, or the deck's 9.99e99 (a measure that failed), ends the
 script with exit code 1 and no figure.
@@ -116,6 +118,8 @@ def figures(raw):
     f["vss_pp_mv"] = max(get(raw, "vss_max", j) - get(raw, "vss_min", j)
                          for j in range(1, DECISIONS + 1)) * 1e3
     f["cal_sat_columns"] = sum(get(raw, "cal_sat", k) > 0.5 * get(raw, "vddd") for k in range(REAL))
+    f["s1_edge_ns"] = max(get(raw, "s1_t10", fr) - get(raw, "s1_t90", fr) for fr in "abcd") * 1e9
+    f["s1_skew_ns"] = max(get(raw, "s1_far", fr) - get(raw, "s1_near", fr) for fr in "abcd") * 1e9
     f["swing_far_mv"] = swing("c", FAR) * 1e3
     f["swing_dark_mv"] = swing("c", DARK) * 1e3
     return f

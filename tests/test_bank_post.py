@@ -30,6 +30,10 @@ def samples():
     for f in "abcd":
         s[("t_valid", f)] = "3e-05"
         s[("t_s1", f)] = "2.8e-05"
+        s[("s1_t90", f)] = "2.8e-05"
+        s[("s1_t10", f)] = "2.8002e-05" if f == "b" else "2.8001e-05"
+        s[("s1_near", f)] = "2.8e-05"
+        s[("s1_far", f)] = "2.80005e-05" if f == "d" else "2.80002e-05"
         for k in range(4):
             s[("vout0", f, str(k))] = "0.9"
             s[("colr", f, str(k))] = "1.5"
@@ -69,6 +73,8 @@ def test_known_answer():
     assert f["vss_pp_mv"] == pytest.approx(3.0)
     assert f["swing_far_mv"] == pytest.approx(280.0)
     assert f["cal_sat_columns"] == 1
+    assert f["s1_edge_ns"] == pytest.approx(2.0)
+    assert f["s1_skew_ns"] == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("near,far,worst", [(-0.9, 0.5, -0.9), (0.5, -0.9, -0.9),
