@@ -5,7 +5,7 @@ calsign: calibration from a forced residual
 * name the settled-start controller
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/col_ctrl_settled.vvp"]
 * state the start
-.param pwr0=0 pwr_seq=1 t_ramp=4u t_clk=14u t_rel=14.025u t_start1=80u t_start2=81u iph=0 t_light=1 t_stop=23.4u pd0=0
+.param pwr0=0 pwr_seq=1 t_ramp=4u t_clk=14u t_rel=14.025u n_wait=1 t_start1=80u t_start2=81u iph=0 t_light=1 t_stop=23.4u pd0=0
 .param resid=0.012
 .csparam t_end={t_stop}
 * keep trtol 7 for XSPICE

@@ -1,5 +1,6 @@
 noise: input-referred noise estimate
 .include ../cells/col_bias.spice
+.include ../cells/bias_filt.spice
 .include ../cells/cds_ota.spice
 .include ../cells/cds_sw.spice
 .include ../cells/cds_caps.spice
@@ -13,7 +14,9 @@ noise: input-referred noise estimate
 
 .subckt cds_phase x inn out s1v=0 s2v=0 s3v=0 vsh=0 rnz=0
 Vdda  vdda 0 {vdd}
-XBIAS vdda 0 vbn vbnc vbp vbpc col_bias
+* bias as the bank ships it: filter's bypass open
+XBIAS vdda 0 vbni vbnc vbpi vbpc col_bias
+XFILT vdda 0 vbni vbpi vbn vbnc vbp vbpc 0 vdda bias_filt
 XREF  vref vout0 vtriml vtrimh cds_refs rnz={rnz}
 XCTL  s1 s1b s2 s2b s3 s3b dhi dlo cds_ctl_dc s1v={s1v} s2v={s2v} s3v={s3v}
 * drive the column line
@@ -49,7 +52,8 @@ Vddc  vddc 0 {vdd}
 Vrdc  vrdcs 0 {vrst_drain}
 Rrdc  vrdcs vrstc 1k noisy=0
 XCrdc vrstc 0 cap_cmim w=81.6u l=81.6u
-XBc   vddc 0 vbnl vbncl vbpl vbpcl col_bias
+XBc   vddc 0 vbnil vbncl vbpil vbpcl col_bias
+XFc   vddc 0 vbnil vbpil vbnl vbncl vbpl vbpcl 0 vddc bias_filt
 Vtxc  txcs 0 0
 Rtxc  txcs txc 1k noisy=0
 Vrsc  rstcs 0 {vdd}

@@ -5,7 +5,7 @@ offset: dark offset before and after trim
 * name the settled-start controller
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/col_ctrl_settled.vvp"]
 * state the start
-.param pwr0=0 pwr_seq=1 t_ramp=4u t_clk=14u t_rel=14.025u t_start1=0.1u t_startw=70u t_start2=80u dark1=1 dark2=1
+.param pwr0=0 pwr_seq=1 t_ramp=4u t_clk=14u t_rel=14.025u n_wait=1 t_start1=0.1u t_startw=70u t_start2=80u dark1=1 dark2=1
 .param iph=0 t_light=1 t_stop=26.95u pd0=0
 .csparam t_end={t_stop}
 .csparam t_clk1={t_clk+50n}

@@ -5,8 +5,9 @@
 + S1 S1B S2 S2B S3 S3B H HB TX RSTB SEL LATCH
 + S1_L S2_L S3_L H_L TX_L RSTB_L SEL_L LATCH_L BFAST_L
 
-* bias the bank
-xbias VDDA VSS VBN VBNC VBP VBPC col_bias
+* bias the bank, drive and filter its lines
+xbias VDDA VSS vbni VBNC vbpi VBPC col_bias
+xfilt VDDA VSS vbni vbpi VBN VBNC VBP VBPC bf bfb bias_filt
 * decouple the references
 xrefs VREF VOUT0 VTRIML VTRIMH VRST VSS col_refs
 

@@ -1,7 +1,7 @@
 * column_rig: whole column with its controller
 .param t_rel=11.025u t_start1=24u t_startw=300n t_start2=30u t_startw2=300n dark1=0 dark2=0 iph=0 t_light=29u
 .param t_stop=36u pwr0=0 t_clk=0 pd0=0
-.param cpd=2f t_ramp=1u pwr_seq=0 tclk=100n vrst_drain={vdd-0.4}
+.param cpd=2f t_ramp=1u pwr_seq=0 tclk=100n vrst_drain={vdd-0.4} n_wait=20
 
 * ramp the supplies
 VDDA  vdda_s 0 PWL(0 {vdd*pwr0} {0.1u+pwr_seq*1u} {vdd*pwr0} {0.1u+pwr_seq*1u+t_ramp} {vdd})
@@ -57,7 +57,10 @@ aobs [cal_done cal_sat valid code0 code1 code2 code3 code4 code5]
 * place a bank of one column
 xcol vdda vddd 0 vref vout0 vtriml vtrimh vrst pd col x out cmp_a
 + s1_l s2_l s3_l d0_l d1_l d2_l d3_l d4_l d5_l h_l tx_l rstb_l sel_l latch_l bfast_l bank1
-VBFL bfast_l 0 0
+* hold BFAST through reset and the wait (the controller's timing)
+VBFL bfast_s 0 PWL(0 0 0.1u 0 {0.1u+ternary_fcn(pwr_seq > 0.5, 1u, t_ramp)} {vddd} {t_rel+(2+n_wait)*tclk} {vddd}
++ {t_rel+(2+n_wait)*tclk+1n} 0)
+RBFL bfast_s bfast_l 50
 
 * light the bench photodiode
 CPD  pd 0 {cpd}

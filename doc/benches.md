@@ -52,6 +52,9 @@ column, offset and calsign benches drive it. It is hand-written; the including d
   START, RST_N, CLK}), and dac_bridges (0.2 ns edges) bring its outputs out at VDDD levels into
   the column's kit buffers. CMP comes back from the latch's VDDD inverter through an adc_bridge.
   The flags and the held code also leave through dac_bridges for observation only (*_a nodes).
+- BFAST (bank_shared's bypass of the VBN filter): a 0..VDDD source through 50 Ohm, high from
+  VDDD's ramp until t_rel + (2 + n_wait) cycles (the synchroniser and the controller's wait;
+  n_wait = 20, 1 for the settled-start controller), the timing the controller is to give it.
 - References: VREF 1.5 V, VOUT0 0.9 V, VTRIML 1.5 V, VTRIMH 1.7 V from the bench through 1 kOhm
   each (their 10 pF on chip sit inside column); the pixel's reset drain VRST, VDDA - 0.4 V
   (vrst_drain), likewise, ramping with VDDA (a level derived from VDDA stays below it).
@@ -127,7 +130,10 @@ referred to the column input:
 | ref_ktc_uv | kT/C of a reference's 10 pF, for comparison (~20 uV). |
 | input_uv | RSS of noise_r, noise_a, ktc, column and ref: the row's figure. |
 
-The column term: the pixel's source follower and SEL, the col_sink and its col_bias, on the 2 pF
+Bias: every copy takes the product's bias, col_bias with bias_filt (doc/blocks/bias-bank.md),
+bypass open (BF at 0 V, BFB at VDDA), a bank of one column's load on the lines.
+
+The column term: the pixel's source follower and SEL, the col_sink and its bias, on the 2 pF
 line with the CDS input capacitors (cds_caps, X and CFB held through 1 kOhm), FD held at its
 reset level (VRST + ~0.055 V after the RST release: benches/pixel.sp fd_vrst_mv) by a noiseless
 1 TH inductor, PD held below the TX barrier the same way, RST and TX off, SEL on. The band is set
@@ -151,6 +157,100 @@ dark level). Temperature: a 1 Ohm bench resistor with tc1 = 1/300.15 K reads T/3
 27 C). The deck also prints the measured C_X, Cin, their ratio, T, the COL level and the raw
 rms values; each analysis makes its own plot, so results are carried between them in shell
 variables.
+
+## bank_noise
+
+Noise common to the columns of one bank (FL-7), an ESTIMATE from .noise like the noise bench's.
+Two real columns share the bank's bias (col_bias and bias_filt, bypass open: BF = 0, BFB =
+VDDA) and references (bench sources through 1 kOhm, the VREF and VOUT0 resistors noisy, with
+col_refs on chip); the other 62 columns are their bias-gate load (rig/bank_load.spi). The bias
+lines run over a bus estimate of 3.84 mm of 1 um Metal2 (~0.1 Ohm/sq, 380 Ohm a line) as two
+190 Ohm segments, 31 stand-in columns at the middle and 31 with the two real ones at the far end.
+
+Each real column is built as the noise bench builds its terms: a CDS stage (cds_fixture's
+cds_stage, latch_pre included) on a line held at 1.7 V through 1 kOhm with 2 pF, and apart from
+it the column line (pixel with FD and PD held by 1 TH inductors, col_sink, 2 pF, cds_caps with X
+and CFB held through 1 kOhm). One circuit serves every analysis: the switch controls (bench
+sources through 1 kOhm, shared by the two stages) and the phase-A level shift are altered between
+analyses. Each figure comes from the sum and the difference of the two columns' nodes (E sources
+of gain -1 and 1 carry column 2): common power = (P_sum - P_diff)/4, one column's own power =
+(P_sum + P_diff)/4.
+
+| analysis (100 Hz..1 GHz, 20 points a decade) | node |
+|---|---|
+| C_X | AC at 1 MHz into column 1's X, S1 open, S2 closed; Cin on a copy of cds_caps |
+| phase R | X of each stage (S1, S2 closed) |
+| VOUT0 | CFB of each stage in phase R |
+| column line | COL of each column line |
+| phase A | OUT of each stage (S3 closed, X's DC set through 1 TH from OUT + 0.6 V) |
+
+The spectra are integrated in the deck (trapezoids in log f; within 0.03 % of ngspice's own
+integration on a test RC) over 10 kHz..1 GHz as in the noise bench, and referred to the input by
+its method: phase R times C_X/Cin, phase A / 4, the column line x sqrt(2), VOUT0 / 4. A term
+whose common power comes out negative (the columns anti-correlated) counts as zero.
+
+| Figure | Meaning |
+|---|---|
+| row_r_uv, row_a_uv, row_col_uv, row_vout0_uv | the common terms (phase R with VREF, phase A with VREF, column line, VOUT0) |
+| row_noise_uv | RSS of the common terms: the row's figure (judged: bank_row_noise, at most 40 uV) |
+| row_col_cds_uv | the column line's common spectrum weighted by the CDS's transfer 4 sin^2(pi f dt), dt = 2 us, over 100 Hz..1 GHz, in place of 10 kHz..1 GHz x sqrt(2) |
+| row_noise_cds_uv | row_noise_uv with row_col_cds_uv for the column term (reported) |
+| own_r_uv, own_a_uv, own_col_uv, ktc_uv | one column's terms by the same method (ktc as the noise bench's) |
+| own_noise_uv | one column's total (reported; compare noise.input_uv) |
+| row_ratio | row_noise_uv / own_noise_uv |
+
+The stand-ins (rig/bank_load.spi, n columns, hand-written): col_sink's devices with m (RF as
+one rhigh with m = n: RF / n and n times its noise, CF x 5n, the bottom pair and the cascode
+x 2n), the OTA's tail, folded sources, cascodes and mirror cascodes x n, latch_pre's tail pair
+x 2n and its cascode-gate source x n, sa_latch's VBP buffer gate and column.spice's 40 fF of
+wire per line x nw (nw counts the real columns too). Their drains and sources sit at column 1's
+levels through noiseless E copies, 1 TH inductors and 1 uF (DC only), so they load the lines as
+gates and add no noise of their own but RF's. Left out: the 62 columns' own noise coupled onto
+the shared lines and references (through their devices' Cgd and the S2 switches onto VOUT0).
+Cost: ~17 CPU-s a corner on the development host.
+
+## bank_bias
+
+The bank's lines from power-up, with the whole bank's gate load, and at the bypass's release.
+col_bias and bias_filt drive the lines over the same bus estimate as bank_noise to 63
+stand-in columns (31 mid-way, 32 at the far end) and one real column at the far end: pixel at
+reset (RSTB low, SEL high), 2 pF line, col_sink, CDS stage (cds_fixture, latch_pre included).
+The stand-ins' other terminals follow the real column's nodes through E sources. The supplies
+ramp from 0 V (0.1-1.1 us, through 1 Ohm, uic); BFAST comes from a 0..VDDD source through 50 Ohm,
+a kit sg13g2_buf_1 and a lvl_shift as in bank_shared, high until 13.2 us (RST_N at ~11 us plus
+22 cycles). The column's switches: phase R, then S1 opens at 11.7 us, S2 at 11.8, S3 closes at
+11.9 us, so that OUT / 4 reads the column's input-referred move across BF's fall. Transient of
+19.5 us, 5 ns steps.
+
+| Figure | Meaning |
+|---|---|
+| settle_vbn_us, settle_vbnc_us, settle_vbp_us, settle_vbpc_us | from the end of the ramp (1.1 us) to the last time the far column's line is 0.1 % off its level at 11.695 us |
+| settle_us | the worst of the four |
+| sink_us | the same for the far sink's filtered gate (VBNF) |
+| bf_vbn_mv .. bf_vbpc_mv | each line's largest move from its level at BF's fall over the next 6 us |
+| bf_col_mv | the column's largest move over those 6 us, OUT / 4 (input-referred) |
+
+Cost: ~25 CPU-s a corner. No row reads it yet.
+
+## bank_kick
+
+The other 63 columns' kicks on the bank's lines. As bank_bias's bank, from an operating point
+(BF = 0): an aggressor column (its line driven through 1 kOhm with 2 pF; col_sink, CDS stage,
+and a StrongARM on its latch_pre) whose 62 stand-ins follow its nodes through E sources, so that
+they kick the lines as 62 copies of it would; and a victim (pixel at reset, 2 pF line, col_sink,
+CDS stage). Both run a frame's switch order (cds_ctl_seq: S1 opens at 1.0 us, the reset sample).
+Three reads: quiet; a light frame next door (the aggressor's line falls 280 mV at 1.6-1.7 us,
+its OUT rises 1.1 V); a comparison next door (the aggressor's line 1 mV low from 1.3 us, its
+StrongARM clocked at 1.6 us with 5 ns edges). PD is held by 1 GOhm (a 1 TH inductor stalled the
+comparison's transient).
+
+| Figure | Meaning |
+|---|---|
+| kick_frame_mv | the victim's OUT / 4 move from 1.5 to 3.0 us (its second sample), light frame less quiet read |
+| kick_latch_mv | the same, comparison less quiet read |
+| col_frame_mv | the victim's line move over the same window, light frame less quiet read |
+
+Cost: ~100 CPU-s a corner (three transients of 3.2 us). No row reads it yet.
 
 ## settle
 

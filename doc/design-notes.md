@@ -145,6 +145,24 @@ behind them (each figure with the bench and corner that made it). All figures ar
   column's reset level): a measure's vector replaces a node's of the same name, and the find on
   it failed. Fix: node VRSTD.
 
+## Bank bias (cells/bias_filt.spice, benches bank_noise, bank_bias, bank_kick; doc/blocks/bias-bank.md)
+
+- Row noise 75-104 uV with col_bias on the bank's lines (limit 40): its noise on VBN reaches all
+  64 sinks at once. Fix: VBN through 1.9 MOhm of rhigh onto the bank's ~90 pF (a 1 kHz pole);
+  row noise 22-29 uV, the references' share.
+- With the bank's 70 pF on its VBN node col_bias overshot to 1.11 V and had not settled 35 us
+  after the ramp (~100 kOhm nodes). Fix: line drivers in bias_filt (VBN 6 units, 5.5 kOhm; VBP 2
+  units), the filter bypassed while BFAST is high: lines within 0.1 % in 5.6-7.4 us.
+- The bypass switch 4u/0.45u put 13 fC on VBN when BF fell: the column moved 0.19 mV over the
+  next 6 us at tt (limit 0.05). Fix: 2u/0.45u with a half-size dummy on BFB: 0.016 mV.
+- col_bias's own cascode replicas (~90 kOhm) recovered slowly from the 64 OTAs' kicks at each
+  switch of a read: VBNC and VBPC still moved 0.57 and 0.81 mV over the 6 us after BF fell at
+  ss_cold, the column 0.053 mV. Fix: two more replicas each in bias_filt: 0.005 / 0.009 mV, the
+  column 0.032 mV.
+- bank_kick's operating point failed (NaN) with the victim's PD floating; with PD on a 1 TH
+  inductor the comparison's transient stopped at the clock edge (timestep too small). Fix:
+  rshunt on every node and PD held by 1 GOhm.
+
 ## Crossings (doc/crossings.md)
 
 - Pixel bench at ss, 0 C, VDDA 3.6 V: ratio 2.73, its own charge check off by -89.8 % and
