@@ -13,6 +13,8 @@ bank_noise: noise common to a bank's columns
 .include rig/bank_load.spi
 * shunt every node (RL-5)
 .option rshunt=1e12
+* straight to gmin stepping (the direct operating point fails)
+.option noopiter
 
 
 * supply the bank

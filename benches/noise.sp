@@ -11,6 +11,8 @@ noise: input-referred noise estimate
 .include rig/cds_fixture.spi
 * shunt every node (RL-5)
 .option rshunt=1e12
+* straight to gmin stepping (the direct operating point fails)
+.option noopiter
 
 .subckt cds_phase x inn out s1v=0 s2v=0 s3v=0 vsh=0 rnz=0
 Vdda  vdda 0 {vdd}

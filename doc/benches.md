@@ -131,7 +131,9 @@ referred to the column input:
 | input_uv | RSS of noise_r, noise_a, ktc, column and ref: the row's figure. |
 
 Bias: every copy takes the product's bias, col_bias with bias_filt (doc/blocks/bias-bank.md),
-bypass open (BF at 0 V, BFB at VDDA), a bank of one column's load on the lines.
+bypass open (BF at 0 V, BFB at VDDA), a bank of one column's load on the lines. Each analysis's
+operating point needs gmin stepping; `.option noopiter` goes to it at once (the figures are
+identical to the default's at the five corners, 26 % less CPU at tt).
 
 The column term: the pixel's source follower and SEL, the col_sink and its bias, on the 2 pF
 line with the CDS input capacitors (cds_caps, X and CFB held through 1 kOhm), FD held at its

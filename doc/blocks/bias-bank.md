@@ -2,9 +2,11 @@
 
 This document tells you how a bank of 64 columns is biased, why bias_filt has its sizes, and
 what the bank's three bias benches show. "Run R" means `signoff sim signoff/colreadout.toml
-BENCH --corner C` into the folder /tmp/wb/R (this revision's schematics, cds_ota and cds_caps
-extracted); "before" means the same bench with col_bias wired straight to the lines (bias_filt
-replaced by four 1 mOhm wires in a scratch copy of the cell, not committed).
+BENCH --corner C` into the folder /tmp/wb/R on the development host (cds_ota and cds_caps
+extracted, the other cells schematic). "Before" is the parent revision 2207a65 (noise_before in
+the work tree before the change; offset_before and calsign_before in an export of 2207a65); for
+the bank benches, which it did not have, the same bench with bias_filt replaced by four 1 mOhm
+wires in a scratch copy of the cell (not committed).
 
 ## What bias_filt does
 
@@ -58,73 +60,113 @@ VBPC equal to col_bias's.
 
 ## Noise common to the bank's columns (bench bank_noise)
 
-Row noise by the noise row's method (row limit 40 uV rms at every corner); own = one column's
-total by the same method; ratio = row / own.
+Row noise by the noise row's method (row bank_row_noise, at most 40 uV rms at every corner); own
+= one column's total by the same method; ratio = row / own. Runs bn_before (col_bias straight to
+the lines) and bn_final2 (this revision).
 
-| figure, uV rms | tt | ss_hot | ss_cold | ff_cold | ff_hot | runs |
-|---|---|---|---|---|---|---|
-| row_noise_uv before | 87.4 | 92.8 | 74.9 | 85.4 | 104.1 | bn_before |
-| row_noise_uv after | 25.1 | 24.5 | 21.9 | 26.4 | 29.2 | bn_after |
-| row_noise_cds_uv before | 34.0 | 33.9 | 28.8 | 35.4 | 40.9 | bn_before |
-| row_noise_cds_uv after | 25.1 | 24.5 | 21.9 | 26.4 | 29.2 | bn_after |
-| own_noise_uv before / after | 295.4 / 283.4 | 312.5 / 299.4 | 268.9 / 259.2 | 286.7 / 275.2 | 331.0 / 315.6 | bn_before, bn_after |
-| row_ratio before / after | 0.30 / 0.089 | 0.30 / 0.082 | 0.28 / 0.085 | 0.30 / 0.096 | 0.31 / 0.093 | bn_before, bn_after |
+| figure, uV rms | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| row_noise_uv, before | 87.4 | 92.8 | 74.9 | 85.4 | 104.1 |
+| row_noise_uv, after | 25.1 | 24.5 | 21.9 | 26.4 | 29.2 |
+| row_noise_cds_uv, before | 34.0 | 33.9 | 28.8 | 35.4 | 40.9 |
+| row_noise_cds_uv, after | 25.1 | 24.5 | 21.9 | 26.4 | 29.2 |
+| own_noise_uv, before | 295.4 | 312.5 | 268.9 | 286.7 | 331.0 |
+| own_noise_uv, after | 283.4 | 299.4 | 259.2 | 275.2 | 315.6 |
+| row_ratio, before | 0.296 | 0.297 | 0.278 | 0.298 | 0.315 |
+| row_ratio, after | 0.089 | 0.082 | 0.085 | 0.096 | 0.093 |
 
-Before, the column line's common part was 72-100 uV (row_col_uv); after, the two columns' lines
-are anti-correlated rather than correlated (each sink's RF noise leaves through the shared line;
-the signed common part is printed) and the row noise is the references': VREF on X in phase R
-(19-26 uV) and at OUT in phase A (11-14 uV), VOUT0 on CFB (1.2-1.8 uV). The references' 1 kOhm
-and 10 pF (col_refs) are left as they are: the row meets its limit with them.
+Before, the column lines' common part was 72-100 uV (row_col_uv). After, the two column lines
+are anti-correlated (signed common part -12.8 to -14.8 uV: each sink's RF noise leaves through
+the shared line and moves the other sink the other way), that term counts as zero, and the row
+noise is the references': VREF on X in phase R (19-26 uV) and at OUT in phase A (11-14 uV), VOUT0
+on CFB (1.2-1.8 uV). The references' 1 kOhm and 10 pF (col_refs) are left as they are.
 
 ## The noise row (bench noise), col_bias with bias_filt, bypass open
 
-| figure, uV rms | tt | ss_hot | ss_cold | ff_cold | ff_hot | runs |
-|---|---|---|---|---|---|---|
-| input_uv before | 358.6 | 387.2 | 318.6 | 345.7 | 419.9 | noise_before |
-| input_uv after | 283.5 | 299.4 | 259.1 | 275.7 | 316.8 | noise_after |
-| column_uv before / after | 307.3 / 213.7 | 336.0 / 228.3 | 268.9 / 193.6 | 294.0 / 205.9 | 365.1 / 238.4 | noise_before, noise_after |
+Runs noise_before (this revision's parent) and noise_final.
 
-The noise row (limit 500) is met as before; its stretch (300) is now met at four corners and
-missed at ff_hot (316.8).
+| figure, uV rms | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| input_uv, before | 358.6 | 387.2 | 318.6 | 345.7 | 419.9 |
+| input_uv, after | 283.5 | 299.4 | 259.1 | 275.7 | 316.8 |
+| column_uv, before | 307.3 | 336.0 | 268.9 | 294.0 | 365.1 |
+| column_uv, after | 213.7 | 228.3 | 193.6 | 205.9 | 238.4 |
+
+The row (500) is met as before; the stretch (300) is now met at four corners and missed at ff_hot
+(316.8). The column's own term is left (RF's kT/C, the SF's 1/f): bank_noise's own_col_uv is the
+same with the bank's 1 kHz pole as with a bank of one's 4 kHz.
 
 ## Start-up with the bank's load and the bypass's release (bench bank_bias)
 
-The supplies ramp from 0 (0.1-1.1 us); BFAST is high until 13.2 us (RST_N at ~11 us plus 22
-cycles). The lines carry 64 columns' gates (one real column and 63 stand-ins, below) behind the
-bus estimate. Figures from the end of the ramp; a line "within 0.1 %" of its level just before
-the column's switches move (11.7 us).
+The supplies ramp from 0 (0.1-1.1 us); BFAST is high until 13.2 us. The lines carry 64 columns'
+gates (one real column and 63 stand-ins) behind the bus estimate. Times from the end of the
+ramp; "within 0.1 %" of the level just before the column's switches move (11.7 us). Run bb_final.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | runs |
-|---|---|---|---|---|---|---|
-| lines within 0.1 % (worst of four), us | 6.46 | 7.31 | 7.44 | 5.58 | 5.82 | bb_final |
-| the far sink's filtered gate within 0.1 %, us | 7.34 | 8.18 | 8.49 | 6.32 | 6.41 | bb_final |
-| largest move of VBN after BF falls (6 us), mV | 0.051 | 0.061 | 0.052 | 0.058 | 0.052 | bb_final |
-| column in phase A, OUT / 4, largest move over the 6 us, mV (limit 0.05) | 0.016 | 0.017 | 0.032 | 0.025 | 0.015 | bb_final |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| settle_us: the four lines within 0.1 % (worst), us (goal 10) | 6.46 | 7.31 | 7.44 | 5.58 | 5.82 |
+| sink_us: the far sink's filtered gate within 0.1 %, us | 7.34 | 8.18 | 8.49 | 6.32 | 6.41 |
+| bf_vbn_mv: VBN's largest move in the 6 us after BF falls, mV | 0.051 | 0.061 | 0.051 | 0.058 | 0.052 |
+| bf_vbp_mv / bf_vbnc_mv / bf_vbpc_mv, mV | 0.28 / 0.019 / 0.13 | 0.15 / 0.019 / 0.066 | 0.16 / 0.015 / 0.073 | 0.48 / 0.027 / 0.22 | 0.24 / 0.019 / 0.12 |
+| bf_col_mv: the column's largest move, OUT / 4, mV (goal 0.05) | 0.016 | 0.017 | 0.032 | 0.025 | 0.015 |
 
-Before (col_bias straight to the lines, tt, run bb_before_tt and that deck run to 40 us): the
-injector and the 70 pF on the core's VBN took VBN to 1.11 V at 2 us; at 13 us it was 46 mV above
-its final 0.921 V, which it reached only after ~35 us, and the column's OUT fell 0.3 V over the
-following 26 us.
+bf_col_mv holds the column's own settling after its switches at 11.7-11.9 us too, so it bounds
+the bypass's share. Before (col_bias straight to the lines, tt, run bb_before_tt and its deck
+run to 40 us, dbg.sp there): the start-up injector and the 70 pF on the core's VBN took VBN to
+1.11 V at 2 us; at 13 us it was 49 mV above its operating point (0.9186 V) and at 39 us still
+2.5 mV above; the column's OUT fell 0.31 V from 13 to 39 us.
+
+The bypass's charge stays on the line and leaves through 1.9 MOhm (180 us on the bank's ~93 pF,
+40 us on a bank of one's ~21 pF): after calibration a column's reads move by the step's share
+as it decays, about 0.05 mV in a bank and ~0.2 mV in a bank of one. Measured in a bank of one
+(offset bench, tt and ff_hot, mismatch samples 1 and 2; runs offset_before in the parent
+revision, offset_after): trimmed offset 0.152..0.153 -> 0.219..0.290 mV at tt, -0.004..0.002 ->
+0.059..0.122 mV at ff_hot; untrimmed 1.616..1.630 -> 1.670..1.743 and 1.466..1.486 ->
+1.529..1.593 mV; col_drift 0.001 -> -0.009 and 0 -> -0.011 mV; code 33 in all. calsign (runs
+calsign_before, calsign_after): +0.256 / -0.040 -> +0.341 / +0.044 mV at tt, +0.149 / +0.830 ->
++0.232 / +0.913 mV at ff_hot (from -12 / +12 mV), the same codes.
 
 ## Kicks from the other 63 columns (bench bank_kick)
 
-A victim column (dark) beside an aggressor whose 62 stand-ins follow it. Input-referred move of
-the victim between its two samples (1.0 and 3.0 us), less that of a quiet read.
+A dark victim column beside an aggressor whose 62 stand-ins follow it. Input-referred move of
+the victim between its two samples (1.0 and 3.0 us), less that of a quiet read. Runs
+bk_before_tt (tt, col_bias straight to the lines; the comparison from that folder's dbgL.sp,
+the same deck with the 5 ns clock edge), bk_after_tt and bk_after_4.
 
-| figure, mV | tt | ss_hot | ss_cold | ff_cold | ff_hot | runs |
-|---|---|---|---|---|---|---|
-| light frame next door (COL -280 mV, OUT +1.1 V), before | -0.084 | - | - | - | - | bk_before_tt |
-| light frame next door, after | -0.003 | -0.002 | -0.003 | -0.004 | -0.005 | bk_after_tt, bk_after_4 |
-| 64 comparators deciding (5 ns clock edge), after | 0.0004 | -0.002 | -0.003 | -0.008 | -0.002 | bk_after_tt, bk_after_4 |
+| figure, mV | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| kick_frame_mv (COL -280 mV, OUT +1.1 V next door), before | -0.084 | - | - | - | - |
+| kick_frame_mv, after | -0.003 | -0.002 | -0.003 | -0.004 | -0.005 |
+| kick_latch_mv (64 comparators on one edge), before | -0.006 | - | - | - | - |
+| kick_latch_mv, after | 0.0004 | -0.002 | -0.003 | -0.008 | -0.002 |
 
-Line moves at tt after (frame): VBNC 38 mV and VBPC 17 mV peak to peak, back within 0.1 mV and
-2.5 mV of a quiet read at the second sample; VBN 0.29 mV, VBP 0.43 mV peak to peak.
+Before, the victim moved through its sink: VBN's kick (0.67 mV peak to peak) reached its
+filtered gate (0.05 mV) and its line (0.078 mV). After, at tt: VBNC 38 mV and VBPC 17 mV peak to
+peak during the aggressors' step, back within 0.1 and 2.5 mV of a quiet read at the second
+sample; VBN 0.29 mV, VBP 0.43 mV peak to peak; the victim's line 0.002 mV.
+
+## The column bench (a bank of one, BFAST from the rig)
+
+Runs col_after (tt, ff_hot): every row of the bench met. supply_current 179.7 uA at tt (114.2
+before: bias_filt's 60 uA and the VBP driver's +3 %), gain 3.9888 / 3.9883 (3.991 / 3.990),
+column_drift -0.008 / -0.010 mV, calibration 111.27 cycles, swing 274.50 / 274.50 mV, sink margin
+0.818 / 0.520 V, repeat 0.0046 / 0.0047 mV (the README, CI run of 0a134b8, an earlier revision: 114.2 uA, 3.991 / 3.990, at most 0.002
+mV, 111.3, 274.8 / 274.7 mV, 0.82 / 0.52 V, 0.008 mV; the column bench was not run on 2207a65).
+
+## Cost
+
+CPU-s a run on the development host (8 cores shared; single-threaded runs): bank_noise 15-17
+alone, 31-42 with two others beside it; bank_bias 17-25; bank_kick ~50-100 (three transients).
+The noise bench's operating points (one per analysis) now need gmin stepping: 68 s at tt against
+29 s for its parent side by side; `.option noopiter` (straight to gmin stepping, every figure
+identical at the five corners) brings it to 50 s.
 
 ## What was run and what was not
 
-Run: bank_noise, noise and bank_bias at the five corners; bank_kick at the five corners (after)
-and tt (before); column at tt and ff_hot; calsign at tt and ff_hot; offset at tt and ff_hot with
-two mismatch samples (figures in doc/design-notes.md, bank bias). Not run: ota, loop, settle,
-inl, startup, startup_ramp, latch, latch_kick, pixel and the model bench, whose netlists hold
-col_bias alone and did not change; offset with 12 samples; the crossings; any mismatch in the
-bank benches (the bypass's step and the drivers' offsets under mismatch are not simulated).
+Run: bank_noise, noise and bank_bias at the five corners (before and after); bank_kick at the
+five corners (after) and at tt (before); column at tt and ff_hot; calsign at tt and ff_hot;
+offset at tt and ff_hot with mismatch samples 1 and 2 (before and after). Not run: ota, loop,
+settle, inl, startup, startup_ramp, latch, latch_kick, pixel and the model bench, whose netlists
+hold col_bias alone and did not change (the OTA in a bank sees VBP 8.5 mV lower than there);
+offset with 12 samples; column and calsign at ss_hot, ss_cold, ff_cold; the crossings; any
+mismatch in the bank benches (the bypass's step and the drivers' offsets under mismatch).
