@@ -5,7 +5,7 @@
 XDN1 DN VBPI VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u m=6
 XDN2 DN DN VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=6
 * filter VBN: rhigh 0.5u x 29 x 20u, 1.9 MOhm
-* ~1 kHz on the bank's ~90 pF; gates only, no drop
+* 0.9 kHz on the bank's 96 pF; gates only, no drop
 XRN DN VBN VSS rhigh w=0.5u l=20u b=28
 * bypass while BF: narrow, little charge
 XSN DN BF VBN VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

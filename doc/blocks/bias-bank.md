@@ -11,17 +11,19 @@ wires in a scratch copy of the cell (not committed).
 ## What bias_filt does
 
 col_bias (doc/blocks/pixel-bias.md) makes the bias contract from one beta-multiplier core. In a
-bank its four outputs would each carry 64 columns' gates: about 70 pF on VBN (the 64 sink
-filters, 64 pF behind 9.4 kOhm, and the OTA tails), 35 pF on VBP, 10 pF on VBNC and 7 pF on VBPC.
-The core's nodes are ~100 kOhm (1/gm of a 5 uA unit raised by the core's own loop), so they
-cannot settle that load in 10 us, and the core's noise on VBN reaches every sink at once: noise
-common to a row (FL-7).
+bank its outputs would carry 64 columns' gates: 77 pF on VBN (the 64 sink filters, 64 pF behind
+9.4 kOhm, and the OTA tails), 42 pF on VBP, 12 pF on VBNC and 8 pF on VBPC (AC at 10 kHz on
+bank_noise's lines, run bn_final2's deck). The core's VBN node is 82 kOhm at tt (1/gm of its
+5 uA diode, 34 kOhm, raised by the core's own loop; scratch deck /tmp/wb/t1/cb.sp), so it cannot
+settle that load in 10 us, and the core's noise on VBN reaches every sink at once: noise common
+to a row (FL-7).
 
 bias_filt sits between col_bias and the bank's lines (cells/bank.spice, bank_shared):
 
 - **VBN**: a driver (6 NU diodes fed by 6 PU from col_bias's VBP, 30 uA, 5.5 kOhm at tt) feeds
   the line through a 1.9 MOhm rhigh resistor. The line holds the bank's gate load plus 19 pF of
-  its own: a pole near 1 kHz in a bank (~4 kHz in a bank of one), below the band the CDS passes.
+  its own, 96 pF: a pole at 0.86 kHz in a bank (~4 kHz in a bank of one), below the band the CDS
+  passes.
   An nMOS switch shorts the resistor while BF is high (reset and the controller's 20-cycle wait),
   so the line settles at the driver's speed, and opens after it.
 - **VBP**: a driver (2 PU diodes fed by 2 NU from col_bias's VBN, 10 uA, 17 kOhm). Not filtered:
@@ -48,10 +50,10 @@ bias_filt sits between col_bias and the bank's lines (cells/bank.spice, bank_sha
 | XDC1-3 | 2 x (PU at VBP, NU cascode diode 2u/2u on triode 2u/7u) | col_bias's VBNC replica twice more: the line recovers from the 64 OTAs' switch kicks within the read |
 | XDD1-3 | 2 x (NU at VBN, PU cascode diode 6u/2u on triode 6u/7u) | the same for VBPC |
 
-Cost per bank: 60 uA of VDDA (bias_filt) beside col_bias's 21 uA, about 1 % of the bank's
-7.2 mA; in the single-column benches (a bank of one) the column bench's supply_current reads
-179.7 uA at tt against 114.2 before (run col_after; row limit 270 uA). Area: 4,800 um2 of MOS
-gate (XCN), a ~15 x 30 um rhigh serpentine and ~300 um2 of driver gates, once per bank.
+Cost per bank: 60.8 uA of VDDA (bias_filt) beside col_bias's 21.3 uA (tt, cb.sp), about 1 % of
+the bank's 7.2 mA; in the single-column benches (a bank of one) the column bench's supply_current
+reads 179.7 uA at tt against 114.2 before (run col_after; row limit 270 uA). Area: 4,800 um2 of
+MOS gate (XCN), a ~15 x 30 um rhigh serpentine and ~300 um2 of driver gates, once per bank.
 
 Systematic levels at tt (bank_noise operating point): the VBN line sits 80 uV below the driver
 (leakage through 1.9 MOhm), VBP 8.5 mV below col_bias's VBP (the driver's NU feeds at
@@ -150,8 +152,9 @@ sample; VBN 0.29 mV, VBP 0.43 mV peak to peak; the victim's line 0.002 mV.
 Runs col_after (tt, ff_hot): every row of the bench met. supply_current 179.7 uA at tt (114.2
 before: bias_filt's 60 uA and the VBP driver's +3 %), gain 3.9888 / 3.9883 (3.991 / 3.990),
 column_drift -0.008 / -0.010 mV, calibration 111.27 cycles, swing 274.50 / 274.50 mV, sink margin
-0.818 / 0.520 V, repeat 0.0046 / 0.0047 mV (the README, CI run of 0a134b8, an earlier revision: 114.2 uA, 3.991 / 3.990, at most 0.002
-mV, 111.3, 274.8 / 274.7 mV, 0.82 / 0.52 V, 0.008 mV; the column bench was not run on 2207a65).
+0.818 / 0.520 V, repeat 0.0046 / 0.0047 mV (the README, CI run of 0a134b8, an earlier revision:
+114.2 uA, 3.991 / 3.990, at most 0.002 mV, 111.3, 274.8 / 274.7 mV, 0.82 / 0.52 V, 0.008 mV; the
+column bench was not run on 2207a65).
 
 ## Cost
 
