@@ -209,7 +209,7 @@ wire per line x nw (nw counts the real columns too). Their drains and sources si
 levels through noiseless E copies, 1 TH inductors and 1 uF (DC only), so they load the lines as
 gates and add no noise of their own but RF's. Left out: the 62 columns' own noise coupled onto
 the shared lines and references (through their devices' Cgd and the S2 switches onto VOUT0).
-Cost: ~17 CPU-s a corner on the development host.
+Cost: 15-17 CPU-s a corner on the development host alone, 21-42 with two other runs beside it.
 
 ## bank_bias
 
@@ -232,7 +232,7 @@ a kit sg13g2_buf_1 and a lvl_shift as in bank_shared, high until 13.2 us (RST_N 
 | bf_vbn_mv .. bf_vbpc_mv | each line's largest move from its level at BF's fall over the next 6 us |
 | bf_col_mv | the column's largest move over those 6 us, OUT / 4 (input-referred) |
 
-Cost: ~25 CPU-s a corner. No row reads it yet.
+Cost: 17-25 CPU-s a corner. No row reads it yet.
 
 ## bank_kick
 
@@ -252,7 +252,7 @@ comparison's transient).
 | kick_latch_mv | the same, comparison less quiet read |
 | col_frame_mv | the victim's line move over the same window, light frame less quiet read |
 
-Cost: ~100 CPU-s a corner (three transients of 3.2 us). No row reads it yet.
+Cost: 27-63 CPU-s a corner (three transients of 3.2 us). No row reads it yet.
 
 ## settle
 

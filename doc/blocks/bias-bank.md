@@ -149,27 +149,37 @@ sample; VBN 0.29 mV, VBP 0.43 mV peak to peak; the victim's line 0.002 mV.
 
 ## The column bench (a bank of one, BFAST from the rig)
 
-Runs col_after (tt, ff_hot): every row of the bench met. supply_current 179.7 uA at tt (114.2
-before: bias_filt's 60 uA and the VBP driver's +3 %), gain 3.9888 / 3.9883 (3.991 / 3.990),
-column_drift -0.008 / -0.010 mV, calibration 111.27 cycles, swing 274.50 / 274.50 mV, sink margin
-0.818 / 0.520 V, repeat 0.0046 / 0.0047 mV (the README, CI run of 0a134b8, an earlier revision:
-114.2 uA, 3.991 / 3.990, at most 0.002 mV, 111.3, 274.8 / 274.7 mV, 0.82 / 0.52 V, 0.008 mV; the
-column bench was not run on 2207a65).
+Every row of the bench is met at the four corners run. Runs col_before_tt (2207a65), col_after
+and col_after_ss.
+
+| figure | tt before | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| supply_current, uA | 115.1 | 179.7 | 171.7 | 144.7 | 226.7 |
+| gain (V/V) | 3.9908 | 3.9888 | 3.9892 | 3.9870 | 3.9883 |
+| column_drift, mV | 0.001 | -0.008 | -0.005 | -0.004 | -0.010 |
+| calibration, cycles | 111.27 | 111.27 | 111.27 | 111.27 | 111.27 |
+| column_swing, mV | 274.48 | 274.50 | 274.32 | 274.42 | 274.50 |
+| sink_margin, V | 0.818 | 0.818 | 0.452 | 0.552 | 0.520 |
+| offset_repeat, mV | 0.0058 | 0.0046 | 0.0061 | 0.0048 | 0.0047 |
+
+The supply current rises by bias_filt's 61 uA and the VBP driver's ~3 % more PU current; the gain
+falls 0.05 % (the OTA sees VBP 8.5 mV lower; the two causes were not separated).
 
 ## Cost
 
 CPU-s a run on the development host (8 cores shared; single-threaded runs): bank_noise 15-17
-alone, 31-42 with two others beside it; bank_bias 17-25; bank_kick ~50-100 (three transients).
+alone, 21-42 with two others beside it; bank_bias 17-25; bank_kick 27-63 (three transients).
 The noise bench's operating points (one per analysis) now need gmin stepping: 68 s at tt against
 29 s for its parent side by side; `.option noopiter` (straight to gmin stepping, every figure
 identical at the five corners) brings it to 50 s.
 
 ## What was run and what was not
 
-Run: bank_noise, noise and bank_bias at the five corners (before and after); bank_kick at the
-five corners (after) and at tt (before); column at tt and ff_hot; calsign at tt and ff_hot;
-offset at tt and ff_hot with mismatch samples 1 and 2 (before and after). Not run: ota, loop,
+Run: bank_noise and noise at the five corners (before and after); bank_bias at the five corners
+(after) and at tt (before); bank_kick at the five corners (after) and at tt (before); column at
+tt and ff_hot; calsign at tt and ff_hot; offset at tt and ff_hot with mismatch samples 1 and 2
+(before and after); column also at ss_hot and ss_cold, and at tt on 2207a65. Not run: ota, loop,
 settle, inl, startup, startup_ramp, latch, latch_kick, pixel and the model bench, whose netlists
 hold col_bias alone and did not change (the OTA in a bank sees VBP 8.5 mV lower than there);
-offset with 12 samples; column and calsign at ss_hot, ss_cold, ff_cold; the crossings; any
-mismatch in the bank benches (the bypass's step and the drivers' offsets under mismatch).
+offset with 12 samples; column at ff_cold; calsign at ss_hot, ss_cold, ff_cold; the crossings;
+any mismatch in the bank benches (the bypass's step and the drivers' offsets under mismatch).
