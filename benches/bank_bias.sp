@@ -12,7 +12,10 @@ bank_bias: the bank's bias lines from power-up and at the bypass's release
 .include ../cells/latch_pre.spice
 .include rig/cds_fixture.spi
 .include rig/bank_load.spi
-.param t_bf=13.2u t_az=11.7u t_end=19.5u vrst_drain={vdd-0.4}
+.param t_bf=13.2u t_az=11.7u vrst_drain={vdd-0.4}
+.csparam t_bfv={t_bf}
+.csparam t_azv={t_az}
+.csparam t_end={t_bf+6.3u}
 
 * ramp the supplies: 0.1 to 1.1 us
 VDDA vdda_s 0 PWL(0 0 0.1u 0 1.1u {vdd})
@@ -110,11 +113,10 @@ XST1 vdda col1 x1 x1 out1 vref vout0 vtriml vtrimh s1 s1b s2 s2b s3 s3b dhi dlo 
 .control
 set num_threads=1
 save v(vbn) v(vbnc) v(vbp) v(vbpc) v(xs1.vbnf) v(out1)
-tran 5n 19.5u uic
+tran 5n $&t_end uic
 * settle with the bypass closed, before the column switches (t_az)
 let t_ramp = 1.1e-6
-let t_pre = 11.7e-6 - 5e-9
-let t_bfv = 13.2e-6
+let t_pre = t_azv - 5e-9
 let t_6 = t_bfv + 6e-6
 let settle_us = 0
 foreach line vbn vbnc vbp vbpc
