@@ -172,7 +172,7 @@ print rep_swing_mv
 print iph_pa
 resume
 * read the calibration's events (9.99e99: a measure that failed)
-let vh = vddd/2
+
 meas tran t_rel when v(rstn_p)=0.6 rise=1
 meas tran t_done when v(cal_done_a)=0.6 rise=1
 echo "raw t_up $&t_up_s"
