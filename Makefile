@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn fpn-bank linearity plots datasheet pydeps noiserun bank
+.PHONY: all rtl layout rules layout-png column sim test unit signoff citime pending clean crossings offset100 modelrun ptc fpn fpn-bank linearity plots datasheet pydeps noiserun bank bankdesign
 
 all: rtl layout
 
@@ -74,6 +74,11 @@ bank: all
 	$(call sim_keep,signoff/colreadout.toml bank --corner $(BANKCORNERS) --samples 0 -j $(JOBS) --out build/bank/corners,build/bank-corners.log)
 	$(call sim_keep,signoff/colreadout.toml bank --corner ff_hot --samples 12 -j $(JOBS) --out build/bank/ff_hot12,build/bank-ff_hot12.log)
 	$(PYTHON) tools/bank_table.py build/bank/corners build/bank/ff_hot12
+
+# the bank bias's design benches at every corner (outside CI; doc/blocks/bias-bank.md)
+bankdesign: all
+	@mkdir -p build
+	$(call sim_keep,sweeps/bank_design.toml bank_bias bank_kick --corner $(BANKCORNERS) --samples 0 -j $(JOBS) --out build/bankdesign,build/bankdesign.log)
 
 offset100: all
 	signoff sim signoff/colreadout.toml offset --corner ff_cold --samples 100 -j $(JOBS) --out build/offset100
