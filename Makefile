@@ -170,3 +170,34 @@ plots: pydeps modelrun
 DS_RUN ?= CI run of this revision (make test)
 datasheet:
 	$(PYTHON) tools/datasheet.py --run "$(DS_RUN)"
+
+# write the bank's stand-in from the cells (benches/rig/bank_standin.spi)
+.PHONY: standin standin-check standin-cost
+standin:
+	$(PYTHON) benches/rig/standin.py
+
+# the stand-in of 60 against 60 columns, plain ngspice at ff_hot (outside CI; ~1 CPU-h)
+# (a log without the PASS line, or without its figures, fails the target)
+STANDIN_OUT ?= build/standin
+KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+standin-check:
+	@mkdir -p $(STANDIN_OUT)
+	cd benches && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(KIT_NGSPICE) /usr/bin/time -f "%U %S %e" \
+	  -o $(abspath $(STANDIN_OUT))/check.time ngspice -b standin_check.sp \
+	  > $(abspath $(STANDIN_OUT))/check.log 2>&1 || true
+	@grep -E '^(part |  |window |worst |standin_check:)' $(STANDIN_OUT)/check.log
+	@read u s e < $(STANDIN_OUT)/check.time; echo "CPU-s $$u user + $$s system, $$e s wall ($(STANDIN_OUT)/check.log)"
+	@grep -q '^standin_check: PASS' $(STANDIN_OUT)/check.log
+
+# CPU of one column against stand-ins of 20 and 60 over 6.6 us (outside CI)
+STANDIN_COST_N ?= 0 20 60
+standin-cost:
+	@mkdir -p $(STANDIN_OUT)
+	@set -e; for n in $(STANDIN_COST_N); do \
+	  (cd benches && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(KIT_NGSPICE) /usr/bin/time -f "%U %S %e" \
+	    -o $(abspath $(STANDIN_OUT))/cost_$$n.time ngspice -b -D dut=$$n standin_cost.sp \
+	    > $(abspath $(STANDIN_OUT))/cost_$$n.log 2>&1) || true; \
+	  grep -q '^ia_ua' $(STANDIN_OUT)/cost_$$n.log || { echo "standin-cost: dut=$$n gave no figure ($(STANDIN_OUT)/cost_$$n.log)"; exit 1; }; \
+	  read u s e < $(STANDIN_OUT)/cost_$$n.time; \
+	  echo "dut=$$n (0: one column; n: standin n): $$(grep '^ia_ua' $(STANDIN_OUT)/cost_$$n.log), CPU-s $$u user + $$s system, $$e s wall, $$(grep -i 'transient timepoints\|tranpoints' $(STANDIN_OUT)/cost_$$n.log | head -1)"; \
+	done

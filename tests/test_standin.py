@@ -137,6 +137,13 @@ def test_garbled_cell_fails(tmp_path, capsys, cell, why):
     assert "standin:" in capsys.readouterr().err
 
 
+def test_uncalled_cell_may_hold_other_elements(tmp_path):
+    cells, std = tiny_lib(tmp_path)
+    (cells / "other.spice").write_text("* other: not called\n.subckt other A\nV1 A 0 1\n.ends other\n")
+    text = standin.standin(standin.library(str(cells), str(std)), top="top")
+    assert body(text) == TINY_ANSWER
+
+
 def test_node_name_clash_fails(tmp_path):
     # a top-level node a_mid meets cell a's own node mid
     top = TINY_TOP.replace("xw n1 VSS", "xw a_mid VSS")

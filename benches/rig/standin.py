@@ -10,10 +10,11 @@ parameter; cap_cmim and cparasitic take it from ngspice's m on a subcircuit call
 honours (benches/standin_check.sp measures both). Currents and charges scale by n, and every
 internal node keeps its time constant.
 
-A node inside a cell becomes PATH_NODE and a device PATH_DEVICE, PATH being the instances' names
+A node inside a cell becomes PATH_NODE and a device XPATH_DEVICE, PATH being the instances' names
 without their leading x (xlat, XCI: lat_CI). The cells' comments are kept. An element that is not
 a subcircuit call, a call of an unknown subcircuit, a port count that does not match, a name met
-twice or a line that cannot be read stops the script (exit status 1).
+twice or a line that cannot be read stops the script (exit status 1); a cell that the column
+does not call may hold anything.
 
     python3 benches/rig/standin.py                 # writes benches/rig/bank_standin.spi
     python3 benches/rig/standin.py --out -         # prints it
@@ -39,7 +40,7 @@ class Subckt:
         self.name = name
         self.ports = ports
         self.source = source
-        self.lines = []  # ("comment", text) or ("call", name, nodes, ref, params)
+        self.lines = []  # ("comment", text), ("call", name, nodes, ref, params), ("other", where, text)
 
 
 def logical_lines(text, source):
@@ -104,7 +105,8 @@ def parse(text, source):
                     raise NetlistError(f"{where}: cannot read parameter '{p}'")
             cur.lines.append(("call", tok[0], pos[1:-1], pos[-1], params))
         else:
-            raise NetlistError(f"{where}: '{tok[0]}' is not a subcircuit call of kit devices")
+            # written out only if a flattened cell holds it, and then refused
+            cur.lines.append(("other", where, line))
     if cur is not None:
         raise NetlistError(f"{source}: {cur.name} has no .ends")
     return subs
@@ -158,6 +160,9 @@ def flatten(sub, lib, nodes, path, out, made, seen):
         if item[0] == "comment":
             out.append(item[1])
             continue
+        if item[0] == "other":
+            raise NetlistError(f"{item[1]}: '{item[2].split()[0]}' is not a subcircuit call "
+                               "of kit devices")
         _, name, pins, ref, params = item
         inst = path + "_" + name[1:] if path else name[1:]
         mapped = [node(p) for p in pins]
