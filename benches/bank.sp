@@ -87,7 +87,7 @@ aod1 [d1_0 d1_1 d1_2 d1_3 d1_4 d1_5] [dl0_1 dl1_1 dl2_1 dl3_1 dl4_1 dl5_1] bridg
 aod2 [d2_0 d2_1 d2_2 d2_3 d2_4 d2_5] [dl0_2 dl1_2 dl2_2 dl3_2 dl4_2 dl5_2] bridge_out
 aod3 [d3_0 d3_1 d3_2 d3_3 d3_4 d3_5] [dl0_3 dl1_3 dl2_3 dl3_3 dl4_3 dl5_3] bridge_out
 * observe the flags
-aobs [cal_done valid sat0 sat1 sat2 sat3] [cal_done_a valid_a sat0_a sat1_a sat2_a sat3_a] bridge_out
+aobs [cal_done valid sat0 sat1 sat2 sat3] [cal_done_a valid_a sata0 sata1 sata2 sata3] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.2n t_fall=0.2n)
 
 * place the bank: 4 columns, a stand-in of 60
@@ -144,7 +144,7 @@ save v(colr) v(rstn_p) v(cal_done_a) v(valid_a) i(vma) v(xb.s1_c3) v(xb.s1_c0) v
 + v(col0) v(col1) v(col2) v(col3) v(out0) v(out1) v(out2) v(out3)
 + v(xb.vout0_c0) v(xb.vout0_c1) v(xb.vout0_c2) v(xb.vout0_c3)
 + v(xb.vdda_c3) v(xb.vss_c3) i(v.xb.vm_s) i(v.xb.vm_c0) i(v.xb.vm_c1) i(v.xb.vm_c2) i(v.xb.vm_c3)
-+ v(xb.vbn_c3) v(xb.vbp_c3) v(sat0_a) v(sat1_a) v(sat2_a) v(sat3_a)
++ v(xb.vbn_c3) v(xb.vbp_c3) v(sata0) v(sata1) v(sata2) v(sata3)
 * run the replica, set the light
 stop when time = $&t_rstop
 tran 10n $&t_end uic
@@ -272,15 +272,11 @@ end
 meas tran iall avg i(vma) from=$&t_rel to=$&tv
 echo "raw i_vdda $&iall"
 * read CAL_SAT of each column
-let last = length(time) - 1
-let sat0 = v(sat0_a)[last]
-let sat1 = v(sat1_a)[last]
-let sat2 = v(sat2_a)[last]
-let sat3 = v(sat3_a)[last]
-echo "raw cal_sat 0 $&sat0"
-echo "raw cal_sat 1 $&sat1"
-echo "raw cal_sat 2 $&sat2"
-echo "raw cal_sat 3 $&sat3"
+foreach k 0 1 2 3
+  let st = 9.99e99
+  meas tran st find v(sata$k) at=$&tv
+  echo "raw cal_sat $k $&st"
+end
 rusage time
 .endc
 .end
