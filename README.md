@@ -96,7 +96,7 @@ runs one bench at one corner.
 
 | target | what it does |
 |---|---|
-| `make` | builds everything built from source: the controllers for d_cosim (rtl/rtl.mk: col_ctrl, col_ctrl settled, a bank of 4), the channel model's harnesses, the drawn core's GDS |
+| `make` | builds everything built from source: the controllers for d_cosim (rtl/rtl.mk: col_ctrl, col_ctrl settled, a bank of 4, the bank bench's bank of 4 with a 2-cycle integration), the channel model's harnesses, the drawn core's GDS |
 | `make layout` | the drawn CDS core: build/layout/cds_ota.gds, cds_caps.gds (layout/core.py) |
 | `make rules` | own rule checks on it (LU.b, wide-metal spacing: layout/rules.py) |
 | `make layout-png` | doc/layout.png from the drawn core (layout/plot.py) |
@@ -109,6 +109,9 @@ runs one bench at one corner.
 | `make flow` | col_bank (64 columns) through the stock OpenROAD flow (flow/run.sh; build/flow), with its CPU time (build/flow-time.log; outside signoff) |
 | `make modelrun MCORNER=tt` | the model bench at one corner (build/modelrun): the channel model's parameters from block runs on transistors |
 | `make ptc`, `make fpn`, `make linearity` | sweeps of the model (outside CI; records in doc/ptc.md, fpn.md, linearity.md); fpn at ff_cold, the corner of the offset runs it reads (`make offset100`) |
+| `make bank` | the bank bench at the five corners and with 12 mismatch samples at ff_hot, and its tables (outside CI; record in doc/bank.md) |
+| `make bankdesign` | the bank bias's design benches bank_bias and bank_kick at the five corners (outside CI; doc/blocks/bias-bank.md) |
+| `make standin`, `make standin-check`, `make standin-cost` | the bank bench's stand-in netlist regenerated from the cells; its check against 60 repeated columns; its CPU against a column (outside CI; doc/bank.md) |
 | `make fpn-bank` | the bank harness (64 model columns under col_bank, a common row noise): fixed pattern and banding over dark reads (sweeps/bank.py; outside CI; doc/model.md) |
 | `make plots`, `make datasheet` | doc/ plots from recorded runs, and doc/datasheet.md's table from a CI run's values |
 | `make pydeps` | the Python packages that the plots and sweeps import, installed when missing |
