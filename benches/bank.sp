@@ -41,6 +41,10 @@ bank: four columns and stand-ins for 60 on one bias, from power-up
 VDDA  vdda_s 0 PWL(0 0 0.1u 0 {t_up} {vdd})
 VMA   vdda_s vdda_m 0
 RDDA  vdda_m vdda 1
+* supply the StrongARMs apart (VDDC, VSSC)
+VDDC  vddc_s 0 PWL(0 0 0.1u 0 {t_up} {vdd})
+VMC   vddc_s vddc_m 0
+RDDC  vddc_m vddc 1
 VDDD  vddd_s 0 PWL(0 0 0.1u 0 {t_up} {vddd})
 RDDD  vddd_s vddd 1
 * drive the references (1 kOhm)
@@ -92,7 +96,7 @@ aobs [cal_done valid sat0 sat1 sat2 sat3] [cal_done_a valid_a sata0 sata1 sata2 
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.2n t_fall=0.2n)
 
 * place the bank: 4 columns, a stand-in of 60
-xb vdda vddd 0 vref vout0 vtriml vtrimh vrst
+xb vdda vddd 0 vddc 0 vref vout0 vtriml vtrimh vrst
 + s1_l s2_l s3_l h_l tx_l rstb_l sel_l latch_l bfast_l
 + pd0 col0 out0 cmp0_a dl0_0 dl1_0 dl2_0 dl3_0 dl4_0 dl5_0
 + pd1 col1 out1 cmp1_a dl0_1 dl1_1 dl2_1 dl3_1 dl4_1 dl5_1
@@ -141,7 +145,7 @@ IPHR pdr 0 PWL(0 0 {tr_a-0.25u} 0 {tr_a-0.25u+1n} {iph_r} {tr_a+t_int+0.3u} {iph
 
 .control
 set num_threads=1
-save v(colr) v(rstn_p) v(cal_done_a) v(valid_a) i(vma) v(xb.s1_c3) v(xb.s1_c0) v(xb.latch_c3)
+save v(colr) v(rstn_p) v(cal_done_a) v(valid_a) i(vma) i(vmc) v(xb.s1_c3) v(xb.s1_c0) v(xb.latch_c3)
 + v(col0) v(col1) v(col2) v(col3) v(out0) v(out1) v(out2) v(out3)
 + v(xb.vout0_c0) v(xb.vout0_c1) v(xb.vout0_c2) v(xb.vout0_c3)
 + v(xb.vdda_c3) v(xb.vss_c3) i(v.xb.vm_s) i(v.xb.vm_c0) i(v.xb.vm_c1) i(v.xb.vm_c2) i(v.xb.vm_c3)
@@ -272,6 +276,8 @@ foreach f a b c d
 end
 * average the supply over calibration and frames
 meas tran iall avg i(vma) from=$&t_rel to=$&tv
+meas tran icmp avg i(vmc) from=$&t_rel to=$&tv
+let iall = iall + icmp
 echo "raw i_vdda $&iall"
 * read CAL_SAT of each column
 foreach k 0 1 2 3

@@ -63,7 +63,7 @@ IPHR pdr 0 PWL(0 0 {tr_a-0.25u*ks} 0 {tr_a-0.25u*ks+1n} {iph_r} {tr_a+4.0u*ks} {
 set num_threads=1
 
 save v(colr) v(rstn_p) v(cal_done_a) v(valid_a) v(cal_sat_a) v(xcol.s1) v(xcol.latch_clk) v(col) v(out) v(vout0)
-+ v(xcol.vbn) i(vdda) v(code0_a) v(code1_a) v(code2_a) v(code3_a) v(code4_a) v(code5_a)
++ v(xcol.vbn) i(vdda) i(vddc) v(code0_a) v(code1_a) v(code2_a) v(code3_a) v(code4_a) v(code5_a)
 * run the replica, set the light
 stop when time = $&t_rstop
 tran 10n $&t_end uic
@@ -129,6 +129,7 @@ meas tran vout0_da find v(vout0) at=t_vda
 meas tran vout0_db find v(vout0) at=t_vdb
 meas tran col_min_v min v(col) from=t_s1l to=t_vl
 meas tran idd avg i(vdda) from=t_rel to=t_vl
+meas tran idc avg i(vddc) from=t_rel to=t_vl
 let cal_cycles = (t_done - t_rel)/tclk_s
 let sw_d = colr_d - cols_d
 let sw_l = colr_l - cols_l
@@ -137,7 +138,7 @@ let swing_mv = sw_l*1e3
 let dark_swing_mv = sw_d*1e3
 let out_dark_mv = (out_d - vout0_l)*1e3
 let sink_margin_v = col_min_v - 0.45
-let idd_ua = -idd*1e6
+let idd_ua = -(idd + idc)*1e6
 let col_drift_mv = (col_dec6 - col_dec1)*1e3
 let vbn_drift_mv = (vbn_dec6 - vbn_dec1)*1e3
 let t_done_us = t_done*1e6

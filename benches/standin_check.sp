@@ -77,7 +77,7 @@ vr2 r2 0 1.0
 * a column with its bench loads
 .subckt col1 VDDA VDDD VSS VREF VOUT0 VTRIML VTRIMH VRST VBN VBNC VBP VBPC
 + S1 S1B S2 S2B S3 S3B H HB TX RSTB SEL LATCH D0_L D1_L D2_L D3_L D4_L D5_L
-xc VDDA VDDD VSS VREF VOUT0 VTRIML VTRIMH VRST pd col x out cmp VBN VBNC VBP VBPC
+xc VDDA VDDD VSS VDDA VSS VREF VOUT0 VTRIML VTRIMH VRST pd col x out cmp VBN VBNC VBP VBPC
 + S1 S1B S2 S2B S3 S3B H HB TX RSTB SEL LATCH D0_L D1_L D2_L D3_L D4_L D5_L column
 * photodiode 2 fF, line 2 pF, next stage 1 pF
 cpd pd VSS 2f
@@ -109,7 +109,7 @@ x10 VDDA VDDD VSS VREF VOUT0 VTRIML VTRIMH VRST VBN VBNC VBP VBPC
 .ends col10
 
 * the stand-in, loads x 60
-xsa vdda_a vddd_a 0 vref_a vout0_a vtriml_a vtrimh_a vrst_a pd_a col_a x_a out_a cmp_a
+xsa vdda_a vddd_a 0 vdda_a 0 vref_a vout0_a vtriml_a vtrimh_a vrst_a pd_a col_a x_a out_a cmp_a
 + vbn_a vbnc_a vbp_a vbpc_a s1 s1b s2 s2b s3 s3b h hb tx rstb sel latch
 + d0_l d1_l d2_l d3_l d4_l d5_l standin n=60
 cpda pd_a 0 120f

@@ -49,13 +49,13 @@ vrd vrst_s 0 {vdd-0.4}
 rrd vrst_s vrst 1k
 
 .if (dut == 0)
-xdut vdda vddd 0 vref vout0 vtriml vtrimh vrst pd col x out cmp vbn vbnc vbp vbpc
+xdut vdda vddd 0 vdda 0 vref vout0 vtriml vtrimh vrst pd col x out cmp vbn vbnc vbp vbpc
 + s1 s1b s2 s2b s3 s3b h hb tx rstb sel latch d0_l d1_l d2_l d3_l d4_l d5_l column
 cpd pd 0 2f
 ccol col 0 2p
 xcl out 0 cap_cmim w=25.8u l=25.8u
 .else
-xdut vdda vddd 0 vref vout0 vtriml vtrimh vrst pd col x out cmp vbn vbnc vbp vbpc
+xdut vdda vddd 0 vdda 0 vref vout0 vtriml vtrimh vrst pd col x out cmp vbn vbnc vbp vbpc
 + s1 s1b s2 s2b s3 s3b h hb tx rstb sel latch d0_l d1_l d2_l d3_l d4_l d5_l standin n={dut}
 * loads x n: photodiode, line, next stage
 cpd pd 0 {2f*dut}

@@ -49,12 +49,12 @@ xdlt  LATCH  lat_m   VDDD VSS sg13g2_buf_16
 .ends bank_shared
 
 * ---- a bank of one column ----
-.subckt bank1 VDDA VDDD VSS VREF VOUT0 VTRIML VTRIMH VRST PD COL X OUT CMP
+.subckt bank1 VDDA VDDD VSS VDDC VSSC VREF VOUT0 VTRIML VTRIMH VRST PD COL X OUT CMP
 + S1_L S2_L S3_L D0_L D1_L D2_L D3_L D4_L D5_L H_L TX_L RSTB_L SEL_L LATCH_L BFAST_L
 xsh VDDA VDDD VSS VREF VOUT0 VTRIML VTRIMH VRST vbn vbnc vbp vbpc
 + s1 s1b s2 s2b s3 s3b h hb tx rstb sel latch_clk
 + S1_L S2_L S3_L H_L TX_L RSTB_L SEL_L LATCH_L BFAST_L bank_shared
-xc1 VDDA VDDD VSS VREF VOUT0 VTRIML VTRIMH VRST PD COL X OUT CMP
+xc1 VDDA VDDD VSS VDDC VSSC VREF VOUT0 VTRIML VTRIMH VRST PD COL X OUT CMP
 + vbn vbnc vbp vbpc s1 s1b s2 s2b s3 s3b h hb tx rstb sel latch_clk
 + D0_L D1_L D2_L D3_L D4_L D5_L column
 .ends bank1

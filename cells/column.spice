@@ -1,5 +1,5 @@
 * column: one pixel column of a bank, wiring the leaf cells
-.subckt column VDDA VDDD VSS VREF VOUT0 VTRIML VTRIMH VRST PD COL X OUT CMP
+.subckt column VDDA VDDD VSS VDDC VSSC VREF VOUT0 VTRIML VTRIMH VRST PD COL X OUT CMP
 + VBN VBNC VBP VBPC S1 S1B S2 S2B S3 S3B H HB TX RSTB SEL LATCH
 + D0_L D1_L D2_L D3_L D4_L D5_L
 
@@ -14,7 +14,8 @@ xsw   X OUT cfb VOUT0 S1 S1B S2 S2B S3 S3B VDDA VSS cds_sw
 xdac  X VTRIML VTRIMH d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b H HB VDDA VSS trim_dac
 * compare: preamplifier, then StrongARM
 xpre  VDDA VSS OUT VOUT0 lat_p lat_n VBP latch_pre
-xlat  VDDA VDDD VSS lat_p lat_n LATCH VBP CMP sa_latch
+* StrongARM on its own supply: its spikes off VDDA
+xlat  VDDC VDDD VSSC lat_p lat_n LATCH VBP CMP sa_latch
 
 * buffer the code (kit buf_1, VDDD)
 xbd0  d0_b  D0_L   VDDD VSS sg13g2_buf_1

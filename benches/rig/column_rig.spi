@@ -6,6 +6,9 @@
 * ramp the supplies
 VDDA  vdda_s 0 PWL(0 {vdd*pwr0} {0.1u+pwr_seq*1u} {vdd*pwr0} {0.1u+pwr_seq*1u+t_ramp} {vdd})
 RDDA  vdda_s vdda 1
+* supply the StrongARM apart (VDDC, VSSC)
+VDDC  vddc_s 0 PWL(0 {vdd*pwr0} {0.1u+pwr_seq*1u} {vdd*pwr0} {0.1u+pwr_seq*1u+t_ramp} {vdd})
+RDDC  vddc_s vddc 1
 VDDD  vddd_s 0 PWL(0 {vddd*pwr0} 0.1u {vddd*pwr0} {0.1u+ternary_fcn(pwr_seq > 0.5, 1u, t_ramp)} {vddd})
 RDDD  vddd_s vddd 1
 
@@ -55,7 +58,7 @@ aobs [cal_done cal_sat valid code0 code1 code2 code3 code4 code5]
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.2n t_fall=0.2n)
 
 * place a bank of one column
-xcol vdda vddd 0 vref vout0 vtriml vtrimh vrst pd col x out cmp_a
+xcol vdda vddd 0 vddc 0 vref vout0 vtriml vtrimh vrst pd col x out cmp_a
 + s1_l s2_l s3_l d0_l d1_l d2_l d3_l d4_l d5_l h_l tx_l rstb_l sel_l latch_l bfast_l bank1
 
 * light the bench photodiode
