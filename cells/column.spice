@@ -12,8 +12,8 @@ xcaps COL X cfb VSS cds_caps
 xota  VDDA VSS VREF X OUT VBN VBNC VBP VBPC cds_ota
 xsw   X OUT cfb VOUT0 S1 S1B S2 S2B S3 S3B VDDA VSS cds_sw
 xdac  X VTRIML VTRIMH d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b H HB VDDA VSS trim_dac
-* compare: preamplifier, then StrongARM
-xpre  VDDA VSS OUT VOUT0 lat_p lat_n VBP latch_pre
+* compare: preamplifier (loads on VSSC), then StrongARM
+xpre  VDDA VSSC OUT VOUT0 lat_p lat_n VBP latch_pre
 * StrongARM on its own supply: its spikes off VDDA
 xlat  VDDC VDDD VSSC lat_p lat_n LATCH VBP CMP sa_latch
 

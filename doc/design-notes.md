@@ -163,6 +163,42 @@ behind them (each figure with the bench and corner that made it). All figures ar
   inductor the comparison's transient stopped at the clock edge (timestep too small). Fix:
   rshunt on every node and PD held by 1 GOhm.
 
+## Bank of columns (cells/bank.spice, column.spice, line_drv; benches/bank.sp; doc/blocks/bank.md, doc/bank.md)
+
+- Global line drivers in a bank of one: the first cut of line_drv (two inverters, 4u/8u then
+  16u/32u) made the single-column benches 35 % slower (column bench at tt, its first 19 us: 158
+  against 117 CPU-s, 22,613 against 19,798 Newton iterations; /tmp/prof V0 and B on this host).
+  Cause: 44 more MOS evaluated at every iteration and more iterations at their edges. Fix: one
+  inverting stage fed by the shifter's complement (V4: 154 CPU-s, 21,792 iterations), and KLU
+  with reltol 3e-4 on the whole-column benches (below).
+- KLU and reltol 3e-4 on the column, offset, calsign and bank benches: the offset bench at
+  ff_hot, samples 1 and 2, 339 against 238-242 CPU-s a run (/tmp/ab2/off_a, off_c; two runs
+  each, a loaded host), trimmed -0.1505 / -0.1872 against -0.14988 / -0.18708 mV, untrimmed
+  0.34875 / 0.3036 against 0.34965 / 0.30353 mV, codes 32 both; the column bench at tt 638
+  against 520 CPU-s (/tmp/ab2/col_a, col_c), gain 3.99074 against 3.99035, light swing 273.850
+  against 273.666 mV, dark offset -0.2151 against -0.2133 mV, repeat 0.0060 against 0.0060 mV,
+  code 32 both. Compared on these runs only, not on every sample of every corner.
+- The bank's crosstalk first read 0.91 mV at ff_hot (row 0.1 mV; /tmp/bk5): the dark column's
+  no-light read fell from frame to frame (5.15, 2.72, 1.82 mV input-referred in frames b, c, d)
+  while every shared line held within microvolts between its samples. Cause: the dark pixel's
+  history, not its neighbours. The bench's photodiode started at 0 V; the shutter resets it
+  through TX only to TX's subthreshold tail (~2.3 V at tt), so each transfer draws charge from
+  FD that shrinks over many frames (a pixel alone, /tmp/lag: 4.36, 2.35, 1.61, 1.23, 0.99 mV of
+  no-light swing in five frames; 0.016 mV and then -0.004 mV in every frame with PD starting at
+  the reset drain's level). Fix: the bank bench starts every photodiode at VRST (a dark pixel
+  then keeps no history) and compares the dark column in frames c (neighbours lit) and d (not),
+  both after a no-light frame. With it: -0.0045 mV at ff_hot (/tmp/bk6). The lag of a pixel whose
+  photodiode starts low or was exposed stays a property of the pixel as drawn (bright light).
+- 64 comparators deciding on one edge (FL-3): with the StrongARM on VDDA and VSS, the far
+  column's VDDA tap swung 70 mV and VSS 46 mV peak to peak over a decision at ff_hot, OUT - VOUT0
+  at a comparator moved 40.7 mV in the 100 ns after LATCH, and each column's line drifted
+  0.37-0.38 mV over the search, read at or 20 ns before the LATCH edge (/tmp/bk4, /tmp/bk6; rows
+  0.4 and 0.1 mV). Cause: each StrongARM draws ~7.7 pC and a 1.75 mA peak a decision (its 400 um2
+  input pair and the neutraliser's copies of it swing their channels with the tail and KX;
+  doc/bank.md, Stand-ins), 490 pC and ~105 mA a bank, through the shared buses. Fix: the StrongARM
+  on its own supply pins VDDC and VSSC, with their own buses: drift 0 mV, VDDA 6.7 mV and VSS
+  21 mV peak to peak, the comparator's pins 6.3 mV (/tmp/bk7).
+
 ## Crossings (doc/crossings.md)
 
 - Pixel bench at ss, 0 C, VDDA 3.6 V: ratio 2.73, its own charge check off by -89.8 % and
