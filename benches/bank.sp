@@ -215,8 +215,12 @@ repeat 6
     let dd = abs(v(out$k) - v(xb.vout0_c$k) - d0o + d0r)
     let km = 9.99e99
     meas tran km max dd from=$&t0 to=$&t1
+    let dv = abs(v(xb.vout0_c$k) - d0r)
+    let vk = 9.99e99
+    meas tran vk max dv from=$&t0 to=$&t1
     echo "raw col_dec $&j $k $&cl"
     echo "raw kick $&j $k $&km"
+    echo "raw vkick $&j $k $&vk"
   end
   let amax = 9.99e99
   meas tran amax max v(xb.vdda_c3) from=$&t0 to=$&t1

@@ -20,6 +20,7 @@ signoff judges as bank.NAME:
     idd_ua_per_column   the bank's VDDA current over calibration and frames, over 64 columns
     kick_mv             OUT - VOUT0 at a comparator's pins, largest move in the 100 ns after a
                         decision's LATCH edge, over the real columns and the six decisions
+    vout0_kick_mv       VOUT0 alone at a comparator's pin, its largest move in the same windows
     vdda_pp_mv, vss_pp_mv   peak-to-peak of the far column's VDDA and VSS taps over a decision
     cal_sat_columns     real columns whose CAL_SAT is high at the end (code 0 or 63)
     s1_edge_ns          S1's fall at the far column, 90 % to 10 % of VDDA, the slowest frame
@@ -113,6 +114,8 @@ def figures(raw):
     f["idd_ua_per_column"] = abs(get(raw, "i_vdda")) / NB * 1e6
     f["kick_mv"] = max(get(raw, "kick", j, k) for j in range(1, DECISIONS + 1)
                        for k in range(REAL)) * 1e3
+    f["vout0_kick_mv"] = max(get(raw, "vkick", j, k) for j in range(1, DECISIONS + 1)
+                             for k in range(REAL)) * 1e3
     f["vdda_pp_mv"] = max(get(raw, "vdda_max", j) - get(raw, "vdda_min", j)
                           for j in range(1, DECISIONS + 1)) * 1e3
     f["vss_pp_mv"] = max(get(raw, "vss_max", j) - get(raw, "vss_min", j)

@@ -27,6 +27,7 @@ def samples():
         for k in range(4):
             s[("col_dec", str(j), str(k))] = repr(1.5 + (j - 1) * 1e-5 * (k - 1))
             s[("kick", str(j), str(k))] = repr(1e-5 * j + 1e-6 * k)
+            s[("vkick", str(j), str(k))] = repr(1e-6 * j + 1e-7 * (3 - k))
     for f in "abcd":
         s[("t_valid", f)] = "3e-05"
         s[("t_s1", f)] = "2.8e-05"
@@ -69,6 +70,7 @@ def test_known_answer():
     assert f["gain_far"] == pytest.approx(3.99)
     assert f["idd_ua_per_column"] == pytest.approx(100.0)   # 6.4 mA over 64 columns
     assert f["kick_mv"] == pytest.approx(0.063)             # decision 6, column 3
+    assert f["vout0_kick_mv"] == pytest.approx(0.0063)      # decision 6, column 0
     assert f["vdda_pp_mv"] == pytest.approx(6.0)
     assert f["vss_pp_mv"] == pytest.approx(3.0)
     assert f["swing_far_mv"] == pytest.approx(280.0)

@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 FIGURES = ["cal_cycles_max", "offset_max_mv", "crosstalk_mv", "startup_us", "drift_mv", "s1_edge_ns", "s1_skew_ns",
-           "gain_far", "idd_ua_per_column", "kick_mv", "vdda_pp_mv", "vss_pp_mv",
+           "gain_far", "idd_ua_per_column", "kick_mv", "vout0_kick_mv", "vdda_pp_mv", "vss_pp_mv",
            "swing_far_mv"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
