@@ -14,6 +14,8 @@ xsw   X OUT cfb VOUT0 S1 S1B S2 S2B S3 S3B VDDA VSS cds_sw
 xdac  X VTRIML VTRIMH d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b H HB VDDA VSS trim_dac
 * compare: preamplifier (loads on VSSC), then StrongARM
 xpre  VDDA VSSC OUT VOUT0 lat_p lat_n VBP latch_pre
+* match OUT's next stage on VOUT0: 1 pF to VSS here
+xcv0  VOUT0 VSS cap_cmim w=25.8u l=25.8u
 * StrongARM on its own supply: its spikes off VDDA
 xlat  VDDC VDDD VSSC lat_p lat_n LATCH VBP CMP sa_latch
 

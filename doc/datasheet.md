@@ -2,67 +2,85 @@
 
 ## Description
 
-One pixel column for a wearable wound-imaging sensor. A 4T pixel with a pMOS hard reset drives a
-2 pF column line; a switched-capacitor correlated double sampling (CDS) amplifier with OTA
-auto-zero gives `OUT = VOUT0 + 4 (Vcol,reset - Vcol,signal)` into a 1 pF next stage. At start-up
-the same OTA, its auto-zero switch open, preamplifies the dark residual for a comparator
-(latch_pre and a StrongARM latch), and the controller's 6-bit successive-approximation search sets
-a charge-domain trim DAC on the summing node that nulls the residual, switch charge injection
-included; a half cell in the frames rounds the truncating search to within half an LSB. Analog
-on sg13_hv MOS at VDDA 3.0-3.6 V, logic on the kit's sg13g2 standard cells at VDDD 1.08-1.32 V,
-0 to 70 C. You get the cells as SPICE subcircuits (cells/), the drawn and extracted CDS core
-(layout/), the controller in synthesisable SystemVerilog (rtl/col_ctrl.sv) with its routed
-flow (flow/), and a real-number model of the channel (model/col_model.sv).
+A bank of 64 pixel columns on one bias for a wearable wound-imaging sensor (a sensor tiles banks).
+In each column a 4T pixel with a pMOS hard reset drives a 2 pF column line; a switched-capacitor
+correlated double sampling (CDS) amplifier with OTA auto-zero gives `OUT = VOUT0 + 4
+(Vcol,reset - Vcol,signal)` into a 1 pF next stage. At start-up the same OTA, its auto-zero
+switch open, preamplifies the dark residual for a comparator (latch_pre and a StrongARM latch),
+and each column's 6-bit successive-approximation register sets a charge-domain trim DAC on the
+summing node that nulls the residual, switch charge injection included; a half cell in the frames
+rounds the truncating search to within half an LSB. One sequencer, one bias with a low-noise
+filter, one set of reference decouplers and one driver for each global line serve the 64
+columns. Analog on sg13_hv MOS at VDDA 3.0-3.6 V, logic on the kit's sg13g2 standard cells at
+VDDD 1.08-1.32 V, 0 to 70 C. You get the cells as SPICE subcircuits (cells/: a column, the bank's
+shared parts, a bank of one), the drawn and extracted CDS core (layout/), the controller in
+synthesisable SystemVerilog (rtl/col_bank.sv: col_seq and 64 col_sar; rtl/col_ctrl.sv for one
+column) with its routed flow (flow/), and a real-number model of the channel and of a bank
+(model/).
 
 ## Block diagram
 
 ```
- VDDA 3.0-3.6 V domain (sg13_hv)                                            | VDDD 1.08-1.32 V
- PD (bench: C + Iph)                                                        |
-   |  +-------+ COL (2 pF line)  Cin 1 pF    X     +---------+ OUT          |
-   +--| pixel |--+--------------||-----+-----+---|-|         |--+-------> OUT (1 pF next stage)
-      |  4T   |  |                     |     |    | cds_ota |  |          |
-      +-------+  |           trim_dac -+     +-S1-|+ VREF   |--+          |
-   RSTB TX SEL   |   (6 b + half cell,  |          +---------+  |          |
-       ^    col_sink  VTRIML/H)      +--||--CFB--S3----------+            |
-       |       ^            Cf 0.25 pF       +--S2-- VOUT0               |
-       |    col_bias --> VBN VBNC VBP VBPC   latch_pre + sa_latch(OUT, VOUT0) --> CMP
-       |                                                                   |  |
-       +---- lvl_shift x13 <----- kit sg13g2_buf_1 <---- col_ctrl (SV) <--------+
+ VDDA 3.0-3.6 V (sg13_hv), VDDC/VSSC: the comparators' supply                 | VDDD 1.08-1.32 V
+ column k (x 64):                                                               |
+ PD  +-------+ COL (2 pF)  Cin 1 pF     X     +---------+ OUT_k                  |
+ ----| pixel |--+----------||-----+-----+---|-|         |--+----> OUT_k (1 pF next stage)
+     |  4T   |  |                 |     |    | cds_ota |  |                      |
+     +-------+  |       trim_dac -+     +-S1-|+ VREF   |--+                      |
+   TX RSTB SEL  |   (6 b + half cell)   |    +---------+  |                      |
+      ^    col_sink      ^         +--||--CFB--S3-------+                        |
+      |       ^          |   Cf 0.25 pF    +--S2-- VOUT0                         |
+      |       |     lvl_shift x6 <- buf x6 <-- D_k <-- col_sar k                 |
+      |       |          latch_pre (VDDA/VSSC) + sa_latch (VDDC/VSSC) --> CMP_k -+
+      |       |                                                                  |
+ bank_shared (x 1): col_bias -> bias_filt --> VBN VBNC VBP VBPC (every column)   |
+      |       col_refs: 10 pF on VREF, VOUT0, VTRIML, VTRIMH, VRST               |
+      +------ line_drv x 11 <- lvl_shift x 8 <- buf <-- col_seq: S1 S2 S3 H TX   |
+              LATCH: sg13g2_buf_4 -> sg13g2_buf_16 (VDDD)    RSTB SEL LATCH BFAST|
 ```
 
-| block | file | what it does |
-|---|---|---|
-| pixel | cells/pixel.spice | 4T pixel: TX, pMOS hard reset, source follower, row select |
-| col_sink | cells/col_sink.spice | cascoded column current sink |
-| col_bias | cells/col_bias.spice | constant-gm bias with a sense-and-inject start-up |
-| cds_ota | cells/cds_ota.spice, layout/core.py | folded-cascode OTA (drawn, extracted) |
-| cds_caps | cells/cds_caps.spice, layout/core.py | Cin 1 pF / Cf 0.25 pF, common centroid with dummies (drawn, extracted) |
-| cds_sw | cells/cds_sw.spice | S1 (auto-zero), S2 (CFB to VOUT0), S3 (CFB to OUT) |
-| trim_dac | cells/trim_dac.spice | 6-bit binary MIM units on X, plates at VTRIML/VTRIMH, half cell |
-| latch_pre, sa_latch | cells/latch_pre.spice, cells/sa_latch.spice | trim comparator: preamplifier, StrongARM, SR latch |
-| lvl_shift | cells/lvl_shift.spice | 1.2 V logic to VDDA switch levels (13 of them) |
-| col_ctrl | rtl/col_ctrl.sv | sequencer and SAR |
+| block | file | what it does | per |
+|---|---|---|---|
+| pixel | cells/pixel.spice | 4T pixel: TX, pMOS hard reset, source follower, row select | column |
+| col_sink | cells/col_sink.spice | cascoded column current sink, its gate filtered | column |
+| cds_ota | cells/cds_ota.spice, layout/core.py | folded-cascode OTA (drawn, extracted) | column |
+| cds_caps | cells/cds_caps.spice, layout/core.py | Cin 1 pF / Cf 0.25 pF, common centroid with dummies (drawn, extracted) | column |
+| cds_sw | cells/cds_sw.spice | S1 (auto-zero), S2 (CFB to VOUT0), S3 (CFB to OUT) | column |
+| trim_dac | cells/trim_dac.spice | 6-bit binary MIM units on X, plates at VTRIML/VTRIMH, half cell | column |
+| latch_pre, sa_latch | cells/latch_pre.spice, cells/sa_latch.spice | trim comparator: preamplifier, StrongARM, SR latch (on VDDC and VSSC) | column |
+| lvl_shift | cells/lvl_shift.spice | 1.2 V logic to VDDA levels: 6 a column (the code), 8 a bank | column, bank |
+| column | cells/column.spice | wires a column's leaves | column |
+| col_bias | cells/col_bias.spice | constant-gm bias with a sense-and-inject start-up | bank |
+| bias_filt | cells/bias_filt.spice | the bank's line drivers, VBN's 1 kHz filter and its start-up bypass | bank |
+| col_refs | cells/col_refs.spice | 10 pF decoupling on each reference | bank |
+| line_drv | cells/line_drv.spice | one inverter for a global line's 64 loads | bank |
+| bank_shared, bank1 | cells/bank.spice | what a bank holds once; a bank of one column | bank |
+| col_seq, col_sar, col_bank | rtl/ | one sequencer, one SAR a column, the bank's controller (col_ctrl: one column) | bank, column |
 
 ## Pins
 
+A bank's pins; the per-column pins repeat for k = 0..63.
+
 | pin | dir | level | function |
 |---|---|---|---|
-| VDDA | supply | 3.0-3.6 V | analog: pixel, column, CDS, latch core, level shifters |
-| VDDD | supply | 1.08-1.32 V | logic, kit buffers, latch output inverter |
+| VDDA | supply | 3.0-3.6 V | analog: pixel, column, CDS, latch_pre's tail, level shifters and line drivers |
+| VDDC, VSSC | supply | VDDA's level, 0 | the comparators' StrongARMs (and latch_pre's loads): their decision spikes kept off VDDA and VSS |
+| VDDD | supply | 1.08-1.32 V | logic, kit buffers, LATCH driver, latch output inverters |
 | VSS | supply | 0 | ground |
 | VREF | in | 1.5 V | OTA input common mode; from outside through 1 kOhm, 10 pF on chip |
 | VOUT0 | in | 0.9 V | output dark level and comparator reference; 1 kOhm, 10 pF on chip |
 | VTRIML, VTRIMH | in | 1.5 V, 1.7 V | trim DAC plate levels; 1 kOhm, 10 pF on chip each |
 | VRST | in | VDDA - 0.4 V (+- 0.1 V), never above VDDA | the pixel's reset drain (FD's reset level); 1 kOhm, 10 pF on chip; ramps with VDDA (doc/power-up.md) |
 | CLK | in | VDDD | 10 MHz controller clock |
-| RST_N | in | VDDD | active-low reset; release >= 10 us after VDDA and VDDD stop rising |
+| RST_N | in | VDDD | active-low reset; release >= 10 us after VDDA, VDDC and VDDD stop rising |
 | START | in | VDDD | frame request, taken after CAL_DONE |
-| DARK | in | VDDD | with START: a dark frame (pixel held at reset, no transfer) |
-| OUT | out | 0.9-2.1 V | CDS output into a 1 pF next stage; valid while VALID = 1 |
-| CAL_DONE, CAL_SAT | out | VDDD | calibration finished; code saturated at 0 or 63 |
+| DARK | in | VDDD | with START: a dark frame (pixels held at reset, no transfer) |
+| OUT_k | out | 0.9-2.1 V | column k's CDS output into a 1 pF next stage; valid while VALID = 1 |
+| CAL_DONE | out | VDDD | calibration of every column finished |
+| CAL_SAT_k | out | VDDD | column k's code saturated at 0 or 63 |
+| CODE_k[5:0] | out | VDDD | column k's held trim code (observation) |
 | VALID | out | VDDD | OUT valid (2 cycles) |
-| CODE[5:0] | out | VDDD | the held trim code (observation) |
+| PD_k | - | - | column k's photodiode node (a bench element in every bench) |
 
 ## Trim and calibration timing
 
@@ -94,11 +112,11 @@ while VALID is high.
 
 ## Power-up sequence
 
-| step | you do | the column does |
+| step | you do | the bank does |
 |---|---|---|
-| 1 | ramp VDDA and VDDD in either order, VRST (VDDA - 0.4 V) with VDDA, RST_N held low | col_bias starts by itself; level-shifter outputs are undefined until VDDD passes ~0.5 V |
-| 2 | wait until both supplies have stopped rising | bias started 0.58-0.76 us after current can flow (`startup` bench, every corner, CI run of 0a134b8) |
-| 3 | release RST_N at least 10 us after step 2 ends | the controller synchronises RST_N and waits 20 cycles |
+| 1 | ramp VDDA with VDDC and VDDD in either order, VRST (VDDA - 0.4 V) with VDDA, RST_N held low | col_bias starts by itself; while RST_N is low the controller holds BFAST high, so bias_filt's bypass is closed and the bank's lines charge at the drivers' speed; level-shifter outputs are undefined until VDDD passes ~0.5 V |
+| 2 | wait until the supplies have stopped rising | the bias core starts within 10 us of current flowing (`startup`: col_bias alone from a forced zero-current state; `bank`: the bank's supply currents at 90 % with the whole bank's line load: the figures in the bank section) |
+| 3 | release RST_N at least 10 us after step 2 ends | the controller synchronises RST_N and waits 20 cycles with BFAST high, then opens the bypass (VBN's 1 kHz filter) before phase R |
 | 4 | keep CLK running | phase R, the search; CAL_DONE 111 cycles after the release |
 | 5 | raise START (DARK with it for a dark frame) | frames; START before CAL_DONE is ignored |
 
