@@ -67,12 +67,15 @@ crossings: all
 	-signoff sim crossings/crossings.toml column --corner $(WORST) --at t_ramp=1m --out build/crossings/column_ramp
 	cat build/crossings/blocks/spec/table.md build/crossings/column/spec/table.md build/crossings/column_ramp/spec/table.md
 
-# run the bank at every corner, and 12 mismatch samples at ff_hot (a missed row is recorded)
+# run the bank at every corner, and 12 mismatch samples at ff_hot, side by side (a missed row is
+# recorded; BANK_JOBS: the samples' runs at once, beside the five corners)
 BANKCORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+BANK_JOBS ?= 6
 bank: all
 	@mkdir -p build
-	$(call sim_keep,signoff/colreadout.toml bank --corner $(BANKCORNERS) --samples 0 -j $(JOBS) --out build/bank/corners,build/bank-corners.log)
-	$(call sim_keep,signoff/colreadout.toml bank --corner ff_hot --samples 12 -j $(JOBS) --out build/bank/ff_hot12,build/bank-ff_hot12.log)
+	@( $(call sim_keep,signoff/colreadout.toml bank --corner $(BANKCORNERS) --samples 0 -j 5 --out build/bank/corners,build/bank-corners.log) ) & c=$$!; \
+	( $(call sim_keep,signoff/colreadout.toml bank --corner ff_hot --samples 12 -j $(BANK_JOBS) --out build/bank/ff_hot12,build/bank-ff_hot12.log) ) & s=$$!; \
+	wait $$c; rc1=$$?; wait $$s; rc2=$$?; test $$rc1 -eq 0 -a $$rc2 -eq 0
 	$(PYTHON) tools/bank_table.py build/bank/corners build/bank/ff_hot12
 
 # the bank bias's design benches at every corner (outside CI; doc/blocks/bias-bank.md)
