@@ -158,13 +158,13 @@ fpn: pydeps modelrun
 
 # sweep a bank of 64 model columns: fixed pattern and banding
 # (spreads: the untrimmed residual's sigma over the 100 offset runs at ff_cold and the
-# comparator's sigma, as doc/fpn.md has them; the trim step's spread and the row noise are
-# assumed, no run measures them yet)
+# comparator's sigma, as doc/fpn.md has them; the trim step's spread is assumed; the row noise
+# is bank_noise's row_noise_uv at tt, 25.1 uV (doc/blocks/bias-bank.md, run bn_final2))
 BANK_READS ?= 16
 BANK_RES_SD_MV ?= 0.039
 BANK_CMP_SD_MV ?= $(CMP_SIGMA_MV)
 BANK_STEP_SD_PCT ?= 1
-BANK_ROW_NOISE_UV ?= 100
+BANK_ROW_NOISE_UV ?= 25.1
 fpn-bank: modelrun build/model/bank.vvp
 	$(PYTHON) sweeps/bank.py --args $(MARGS) --reads $(BANK_READS) --res-sd-mv $(BANK_RES_SD_MV) --step-sd-pct $(BANK_STEP_SD_PCT) --cmp-sd-mv $(BANK_CMP_SD_MV) --row-noise-uv $(BANK_ROW_NOISE_UV)
 
