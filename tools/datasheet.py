@@ -35,13 +35,15 @@ SUMMARY_ROWS = [
     ("settling", "OUT settling to 0.1 % of a 1.2 V step"),
     ("inl", "INL over a 300 mV swing"),
     ("calibration_cycles", "calibration, cycles from reset release"),
-    ("supply_current", "VDDA current, whole column"),
+    ("supply_current", "VDDA and VDDC current, a bank of one column"),
     ("ota_gain", "OTA open-loop gain"),
     ("cds_phase_margin", "CDS loop phase margin, amplify phase"),
     ("reset_phase_margin", "CDS loop phase margin, reset phase"),
     ("bias_startup", "bias start-up from zero current"),
     ("column_swing", "light frame's column swing (stated light level)"),
     ("model_agreement", "model against transistors, slow ramp"),
+    ("bank_row_noise", "noise common to a bank's columns (row noise, estimate)"),
+    ("bank_crosstalk", "bank: a dark column under lit neighbours (ss_hot, ff_hot)"),
 ]
 # the model bench's printed parameters: (name, unit)
 MODEL_FIGURES = [("gain", "V/V"), ("res_mv", "mV"), ("step_mv", "mV"), ("half_mv", "mV"),
