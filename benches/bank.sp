@@ -14,8 +14,8 @@ bank: four columns and stand-ins for 60 on one bias, from power-up
 .param t_st={t_dn-1u} t_stw={14.5u} t_dk={t_dn+1.5u}
 * light frame C's integration (frame B's VALID ~t_dn+7.6 us)
 .param t_lon={t_dn+7.9u} t_loff={t_dn+10.6u} t_stop={t_dn+16.1u}
-* start PD at the reset drain: a dark pixel then keeps no history
-.param cpd=2f nsg=60 vrst_drain={vdd-0.4} pd_start={vrst_drain}
+* start the dark PD at the reset drain (no history), lit PDs full (the shutter empties them)
+.param cpd=2f nsg=60 vrst_drain={vdd-0.4} pd_dark={vrst_drain} pd_lit=0
 .csparam t_end={t_stop}
 .csparam t_rel_s={t_rel}
 .csparam t_up_s={t_up}
@@ -110,7 +110,7 @@ CPD1 pd1 0 {cpd}
 CPD2 pd2 0 {cpd}
 CPD3 pd3 0 {cpd}
 CPG1 pdg1 0 {nsg*cpd}
-.ic v(pd0)={pd_start} v(pd1)={pd_start} v(pd2)={pd_start} v(pd3)={pd_start} v(pdg1)={pd_start}
+.ic v(pd0)={pd_lit} v(pd1)={pd_lit} v(pd2)={pd_dark} v(pd3)={pd_lit} v(pdg1)={pd_lit}
 IPH0 pd0 0 PWL(0 0 1 0)
 IPH1 pd1 0 PWL(0 0 1 0)
 IPH2 pd2 0 0
@@ -139,7 +139,7 @@ RRSR rstbr_s rstbr 1k
 VSLR selr_s 0 PWL(0 0 {t_up} 0 {t_up+2n} {vdd})
 RSLR selr_s selr 1k
 CPDR pdr 0 {cpd}
-.ic v(pdr)={pd_start}
+.ic v(pdr)={pd_lit}
 IPHR pdr 0 PWL(0 0 {tr_a-0.25u} 0 {tr_a-0.25u+1n} {iph_r} {tr_a+t_int+0.3u} {iph_r}
 + {tr_a+t_int+0.3u+1n} 0)
 
