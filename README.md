@@ -1,31 +1,39 @@
 # dobcolreadout: self-calibrating pixel column readout on IHP SG13G2
 
-One pixel column for a wearable wound-imaging sensor: a 4T pixel (pMOS hard reset) drives a 2 pF
-column line; a switched-capacitor correlated double sampling (CDS) amplifier with OTA auto-zero
-gives `OUT = VOUT0 + 4 (Vcol,reset - Vcol,signal)` into a 1 pF next stage. At start-up the same
-OTA, with its auto-zero switch open, preamplifies the dark residual for a StrongARM latch, and a
-SystemVerilog successive-approximation search sets a 6-bit charge-domain trim DAC (plus a half
-cell) that nulls it, switch charge injection included. Analog on sg13_hv MOS at VDDA 3.0-3.6 V,
-logic on the kit's sg13g2 standard cells at VDDD 1.08-1.32 V, 0 to 70 C.
+A bank of 64 pixel columns on one bias for a wearable wound-imaging sensor. In each column a 4T
+pixel (pMOS hard reset) drives a 2 pF column line; a switched-capacitor correlated double
+sampling (CDS) amplifier with OTA auto-zero gives `OUT = VOUT0 + 4 (Vcol,reset - Vcol,signal)`
+into a 1 pF next stage. At start-up the same OTA, with its auto-zero switch open, preamplifies the
+dark residual for a comparator (latch_pre and a StrongARM latch), and a SystemVerilog
+successive-approximation search sets a 6-bit charge-domain trim DAC (plus a half cell) that nulls
+it, switch charge injection included. One bias with a low-noise filter, one set of reference
+decouplers, one sequencer and one driver for each global line serve the 64 columns
+(doc/blocks/bank.md). Analog on sg13_hv MOS at VDDA 3.0-3.6 V, logic on the kit's sg13g2
+standard cells at VDDD 1.08-1.32 V, 0 to 70 C.
 
 Every circuit is a hand-written SPICE subcircuit of kit devices (cells/), simulated in ngspice;
-the controller (rtl/col_ctrl.sv: the sequencer col_seq and the SAR col_sar) runs beside the
-transistors through ngspice's d_cosim (Icarus); rtl/col_bank.sv is the controller of a bank of
-columns, one sequencer and a SAR a column.
+cells/bank.spice holds what a bank holds once and a bank of one column, through which the
+single column's benches run. The controller (rtl/col_bank.sv: the sequencer col_seq and a SAR
+col_sar a column; rtl/col_ctrl.sv for one column) runs beside the transistors through ngspice's
+d_cosim (Icarus).
 
 ```
- VDDA 3.0-3.6 V domain (sg13_hv)                                            | VDDD 1.08-1.32 V
- PD (bench: C + Iph)                                                        |
-   |  +-------+ COL (2 pF line)  Cin 1 pF    X     +---------+ OUT          |
-   +--| pixel |--+--------------||-----+-----+---|-|         |--+-------> OUT (1 pF next stage)
-      |  4T   |  |                     |     |    | cds_ota |  |          |
-      +-------+  |           trim_dac -+     +-S1-|+ VREF   |--+          |
-   RSTB TX SEL   |   (6 b + half cell,  |          +---------+  |          |
-       ^    col_sink  VTRIML/H)      +--||--CFB--S3----------+            |
-       |       ^            Cf 0.25 pF       +--S2-- VOUT0               |
-       |    col_bias --> VBN VBNC VBP VBPC   latch_pre + sa_latch(OUT, VOUT0) --> CMP
-       |                                                                   |  |
-       +---- lvl_shift x13 <----- kit sg13g2_buf_1 <---- col_ctrl (SV; d_cosim in benches)
+ VDDA 3.0-3.6 V (sg13_hv), VDDC/VSSC: the comparators' supply                 | VDDD 1.08-1.32 V
+ column k (x 64):                                                               |
+ PD  +-------+ COL (2 pF)  Cin 1 pF     X     +---------+ OUT_k                  |
+ ----| pixel |--+----------||-----+-----+---|-|         |--+----> OUT_k (1 pF next stage)
+     |  4T   |  |                 |     |    | cds_ota |  |                      |
+     +-------+  |       trim_dac -+     +-S1-|+ VREF   |--+                      |
+   TX RSTB SEL  |   (6 b + half cell)   |    +---------+  |                      |
+      ^    col_sink      ^         +--||--CFB--S3-------+                        |
+      |       ^          |   Cf 0.25 pF    +--S2-- VOUT0                         |
+      |       |     lvl_shift x6 <- buf x6 <-- D_k <-- col_sar k                 |
+      |       |          latch_pre (VDDA/VSSC) + sa_latch (VDDC/VSSC) --> CMP_k -+
+      |       |                                                                  |
+ bank_shared (x 1): col_bias -> bias_filt --> VBN VBNC VBP VBPC (every column)   |
+      |       col_refs: 10 pF on VREF, VOUT0, VTRIML, VTRIMH, VRST               |
+      +------ line_drv x 11 <- lvl_shift x 8 <- buf <-- col_seq: S1 S2 S3 H TX   |
+              LATCH: sg13g2_buf_4 -> sg13g2_buf_16 (VDDD)    RSTB SEL LATCH BFAST|
 ```
 
 ## Results
@@ -131,23 +139,28 @@ per step as they run.
 
 ## Pins
 
+A bank's pins; the per-column pins repeat for k = 0..63.
+
 | pin | dir | level | function |
 |---|---|---|---|
-| VDDA | supply | 3.0-3.6 V | analog: pixel, column, CDS, latch core, level shifters |
-| VDDD | supply | 1.08-1.32 V | logic, kit buffers, latch output inverter |
+| VDDA | supply | 3.0-3.6 V | analog: pixel, column, CDS, latch_pre's tail, level shifters and line drivers |
+| VDDC, VSSC | supply | VDDA's level, 0 | the comparators' StrongARMs (and latch_pre's loads): their decision spikes kept off VDDA and VSS |
+| VDDD | supply | 1.08-1.32 V | logic, kit buffers, LATCH driver, latch output inverters |
 | VSS | supply | 0 | ground |
 | VREF | in | 1.5 V | OTA input common mode; from outside through 1 kOhm, 10 pF on chip |
-| VOUT0 | in | 0.9 V | output dark level and latch reference; 1 kOhm, 10 pF on chip |
+| VOUT0 | in | 0.9 V | output dark level and comparator reference; 1 kOhm, 10 pF on chip |
 | VTRIML, VTRIMH | in | 1.5 V, 1.7 V | trim DAC plate levels; 1 kOhm, 10 pF on chip each |
 | VRST | in | VDDA - 0.4 V (+- 0.1 V), never above VDDA | the pixel's reset drain (FD's reset level); 1 kOhm, 10 pF on chip; ramps with VDDA (doc/power-up.md) |
 | CLK | in | VDDD | 10 MHz controller clock |
-| RST_N | in | VDDD | active-low reset; release >= 10 us after VDDA and VDDD stop rising (doc/power-up.md) |
+| RST_N | in | VDDD | active-low reset; release >= 10 us after VDDA, VDDC and VDDD stop rising |
 | START | in | VDDD | frame request, taken after CAL_DONE |
-| DARK | in | VDDD | with START: a dark frame (pixel held at reset, no transfer) |
-| OUT | out | 0.9-2.1 V | CDS output into a 1 pF next stage; valid while VALID = 1 |
-| CAL_DONE, CAL_SAT | out | VDDD | calibration finished; code saturated at 0 or 63 |
+| DARK | in | VDDD | with START: a dark frame (pixels held at reset, no transfer) |
+| OUT_k | out | 0.9-2.1 V | column k's CDS output into a 1 pF next stage; valid while VALID = 1 |
+| CAL_DONE | out | VDDD | calibration of every column finished |
+| CAL_SAT_k | out | VDDD | column k's code saturated at 0 or 63 |
+| CODE_k[5:0] | out | VDDD | column k's held trim code (observation) |
 | VALID | out | VDDD | OUT valid (2 cycles) |
-| PD | - | - | the photodiode's node (a bench element in every bench) |
+| PD_k | - | - | column k's photodiode node (a bench element in every bench) |
 
 ## Trim and calibration timing (10 MHz, 100 ns a cycle)
 

@@ -239,18 +239,18 @@ Records made with the model (outside CI; each page names its run):
 
 ## The controller's flow
 
-col_ctrl goes through the kit's stock OpenROAD flow (sg13g2_stdcell) at 10 MHz by one script,
-flow/run.sh, and is timed routed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-with a 5 % derate (doc/flow.md, runs R2 and R3 there; the CI run's `flow` bench repeats it: its
-rows are in the table above).
+col_bank, the bank's controller (the sequencer col_seq and 64 SARs col_sar), goes through the
+kit's stock OpenROAD flow (sg13g2_stdcell) at 10 MHz by one script, flow/run.sh, and is timed
+routed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % derate (doc/flow.md,
+run R there; the CI run's `flow` bench repeats it: its rows are in the table above).
 
 | figure | value |
 |---|---|
 | routed DRC, antenna, slew/cap/fanout and constraint violations | 0 |
-| worst setup slack (slow / fast) | 78.5 / 79.3 ns |
-| worst hold slack (slow / fast) | 0.55 / 0.19 ns |
-| cells | 437 (62 flip-flops), 7,029 um2 of cells, die 155.8 x 155.8 um |
-| power at 10 MHz (vectorless estimate, slow / fast) | 45.5 / 69.5 uW |
+| worst setup slack (slow / fast) | 78.2 / 79.1 ns |
+| worst hold slack (slow / fast) | 0.54 / 0.19 ns |
+| cells | 4,258 (882 flip-flops: 13 a SAR, 50 in the sequencer), 84,228 um2 of cells, die 411.1 x 411.1 um |
+| power at 10 MHz (vectorless estimate, slow / fast) | 753 / 1,164 uW, 11.8 / 18.2 uW a column |
 
 ## Plots
 

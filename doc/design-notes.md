@@ -198,6 +198,28 @@ behind them (each figure with the bench and corner that made it). All figures ar
   doc/bank.md, Stand-ins), 490 pC and ~105 mA a bank, through the shared buses. Fix: the StrongARM
   on its own supply pins VDDC and VSSC, with their own buses: drift 0 mV, VDDA 6.7 mV and VSS
   21 mV peak to peak, the comparator's pins 6.3 mV (/tmp/bk7).
+- With VDDC and VSSC the comparator's pins still moved 6.3 mV after a decision (row
+  bank_comparator_kick 0.4 mV, OUT - VOUT0 in the 100 ns after LATCH; /tmp/bk7, ff_hot). Three
+  more attempts, each a whole bank run at ff_hot:
+  a local copy of VOUT0 at each comparator (a cell cmp_ref: an S2-sized nMOS and a half-size
+  dummy sample VOUT0 in phase R onto 1.1 pF, OUT's load less latch_pre's; the issue's first
+  option): the pins' kick 2.64 mV, but the trimmed offset -4.10 mV against the row's 2 mV, the
+  copy holding the switch's charge and VOUT0's state at S2's edge (/tmp/bk8): not kept.
+  latch_pre's loads and kick-neutralising capacitors on VSSC with the StrongARM: 1.68 mV, VSS
+  6.6 mV peak to peak (/tmp/bk9): kept. 1 pF of MIM from VOUT0 to VSS beside each comparator,
+  the twin of OUT's next stage, so that 64 decisions move VOUT0 and OUT alike: 0.758 mV, VOUT0
+  alone 3.1 mV (/tmp/bk10): kept. The row stays unmet with 0.758 mV (signoff/pending); the
+  line's drift over the search, which is what the decisions see, is 0.02 mV (row 0.1 mV).
+- The bank at ss_hot read crosstalk 0.4555 mV and the far column's gain 3.697 (rows 0.1 mV and
+  3.88-4.12; the CI run of 181bc5b, ff_hot 0.003 mV and 3.989). Cause: the fix above also started
+  the replica pixel's and the lit pixels' photodiodes at VRST, above the level that TX (at VDDA)
+  can reach: light first discharges a dead zone before any charge transfers. The replica then read
+  117.7 mV for 900 pA at ss_hot (187.8 at ff_hot) where a full photodiode reads 264.1 mV, and the
+  light scaled from it was 2.2x too high: the lit lines swung past full scale and OUT clipped.
+  (Replica alone at ss_hot, /tmp/rep: 65.8 / 133.0 / 264.1 mV for 225 / 450 / 900 pA from 0 V;
+  1.3 / 1.5 / 117.7 mV from VRST.) Fix: the replica and the lit photodiodes start full at 0 V,
+  as in the column bench, and the shutter of frame a empties them; only the dark column's starts
+  at VRST.
 
 ## Crossings (doc/crossings.md)
 

@@ -159,8 +159,21 @@ Build them with `make model` (build/model/; the same iverilog as rtl/rtl.mk), th
   Run: `python3 sweeps/bank.py --args A --reads 16 --res-sd-mv 0.039 --step-sd-pct 1
   --cmp-sd-mv 0.80 --row-noise-uv 100` (seed 1), A being tests/cases/model/tt.args without its
   comments; the spreads are make fpn-bank's defaults (the Makefile names their sources; the trim
-  step's spread and the row noise are assumed). `make fpn-bank` itself, on a model bench run's
-  parameters, was not run.
+  step's spread and the row noise are assumed).
+
+  `make fpn-bank MCORNER=tt` on a clean clone of revision 3bb699c (/tmp/fb2: the model bench at
+  tt, then the harness with the row noise of bank_noise at tt, 25.1 uV; 153 CPU-s):
+
+  | figure (64 columns, 16 dark reads, seed 1) | value |
+  |---|---|
+  | codes; CAL_SAT | 31 to 33; 0 |
+  | fixed pattern, rms over columns, input-referred | 511.3 uV (the read noise left in a 16-read mean: 70.9 uV) |
+  | banding, rms over reads of the row mean | 53.8 uV (row noise 25.1 uV with the columns' own noise averaged: 43.4 uV expected) |
+  | mean dark level; farthest column | +10.2 uV; column 50 at -1327.0 uV |
+
+  The banding left by the bank's row noise is about a tenth of the fixed pattern; the fixed
+  pattern is the comparators' offset (0.80 mV sigma) through the search's rounding. Against the
+  bank bench at tt (doc/bank.md, make bank): see there.
 - `model/col_channel.sv` wires col_ctrl to the model; `model/frame_tb.sv` (build/model/frame.vvp)
   runs it from reset: calibration, then `+frames` frames at `+iph_a` (every `+dark_every`-th
   dark), printing the held code, OUT at each VALID and settle_us, the time from the transfer's
