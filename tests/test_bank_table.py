@@ -12,8 +12,8 @@ import bank_table  # noqa: E402
 def run(tmp_path, name, figures):
     d = tmp_path / "spec" / "bank" / name
     d.mkdir(parents=True)
-    (d / "run.log").write_text("raw t_done 2e-05\nrep_swing_mv = 280\n"
-                               + "".join(f"{k} = {v}\n" for k, v in figures.items()))
+    (d / "run.log").write_text("raw t_done 2e-05\nrep_swing_mv = 280\n")
+    (d / "post.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
     return tmp_path
 
 
@@ -43,6 +43,15 @@ def test_garbled_figure_fails(tmp_path):
 def test_run_without_figures_fails(tmp_path, capsys):
     d = tmp_path / "spec" / "bank" / "tt"
     d.mkdir(parents=True)
-    (d / "run.log").write_text("ngspice stopped\n")
+    (d / "post.log").write_text("bank_post: ERROR no sample 'cal_sat 0'\n")
     assert bank_table.main(["x", str(tmp_path)]) == 1
     assert bank_table.main(["x", str(tmp_path / "none")]) == 1
+
+
+def test_run_without_post_fails(tmp_path):
+    run(tmp_path, "tt", {"gain_far": 3.99})
+    d = tmp_path / "spec" / "bank" / "ss_hot"
+    d.mkdir(parents=True)
+    (d / "run.log").write_text("ngspice had not finished\n")
+    with pytest.raises(bank_table.TableError, match="no post.log"):
+        bank_table.corner_table(tmp_path)

@@ -3,11 +3,11 @@
 
     python3 tools/bank_table.py CORNERS_RUN [SAMPLES_RUN]
 
-CORNERS_RUN and SAMPLES_RUN are `signoff sim ... bank --out DIR` folders: each run's log is
-DIR/spec/bank/CORNER[_sample_N]/run.log, whose `name = value` lines (benches/bank_post.py) hold
-the figures. Prints a markdown table of the figures at each corner, then for the samples the
-least, greatest and worst (farthest from zero) of each figure. A run with no figures, or a
-figure that is not a number, ends the script with exit code 1 after the tables.
+CORNERS_RUN and SAMPLES_RUN are `signoff sim ... bank --out DIR` folders: each run's folder is
+DIR/spec/bank/CORNER[_sample_N], and its post.log (benches/bank_post.py's output) holds the
+figures as `name = value` lines. Prints a markdown table of the figures at each corner, then for the samples the
+least, greatest and worst (farthest from zero) of each figure. A run with no post.log or no
+figures, or a figure that is not a number, ends the script with exit code 1 after the tables.
 """
 import math
 import re
@@ -16,7 +16,7 @@ from pathlib import Path
 
 FIGURES = ["cal_cycles_max", "offset_max_mv", "crosstalk_mv", "startup_us", "drift_mv", "s1_edge_ns", "s1_skew_ns",
            "gain_far", "idd_ua_per_column", "kick_mv", "vout0_kick_mv", "vdda_pp_mv", "vss_pp_mv",
-           "swing_far_mv"]
+           "swing_far_mv", "swing_dark_mv", "cal_sat_columns"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -48,13 +48,16 @@ def read_run(log):
 
 
 def runs(folder):
-    """{run name: log path} under FOLDER/spec/bank."""
+    """{run name: post.log path} under FOLDER/spec/bank."""
     base = Path(folder) / "spec" / "bank"
     if not base.is_dir():
         raise TableError(f"{base}: no bank runs")
-    found = {p.parent.name: p for p in sorted(base.glob("*/run.log"))}
+    found = {d.name: d / "post.log" for d in sorted(base.iterdir()) if d.is_dir()}
     if not found:
-        raise TableError(f"{base}: no run.log")
+        raise TableError(f"{base}: no run folder")
+    for name, log in found.items():
+        if not log.is_file():
+            raise TableError(f"{log.parent}: no post.log (the run or its post stopped)")
     return found
 
 
