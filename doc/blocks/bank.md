@@ -11,7 +11,7 @@ has its own document, doc/blocks/bias-bank.md; the bank bench and its record are
 | bias | bank | col_bias, bias_filt | the beta-multiplier core; the VBN driver with its 1 kHz filter and start-up bypass; VBP, VBNC, VBPC drivers |
 | references | bank | col_refs | 10 pF MIM on each of VREF, VOUT0, VTRIML, VTRIMH and VRST (the pins' 1 kOhm source outside) |
 | global lines | bank | bank_shared: kit sg13g2_buf_1, lvl_shift, line_drv | S1, S1B, S2, S2B, S3, S3B, H, HB, TX, RSTB, SEL at VDDA; LATCH at VDDD (sg13g2_buf_4, then sg13g2_buf_16); BFAST to bias_filt's bypass (BF, BFB) |
-| column | column | column | pixel, col_sink, cds_caps, cds_ota, cds_sw, trim_dac, latch_pre, sa_latch, and the code path: 6 kit sg13g2_buf_1 and 6 lvl_shift for D0..D5 |
+| column | column | column | pixel, col_sink, cds_caps, cds_ota, cds_sw, trim_dac, latch_pre, sa_latch, 1 pF on VOUT0 at the comparator, and the code path: 6 kit sg13g2_buf_1 and 6 lvl_shift for D0..D5 |
 | controller | bank | col_bank (rtl/) | col_seq (one sequencer) and one col_sar a column (doc/blocks/controller.md) |
 
 `bank_shared` holds everything a bank has once; `bank1` is a bank of one column (bank_shared and
@@ -25,6 +25,7 @@ real columns and a stand-in for the other 60 on a bus with its resistance per se
 | port | level | from |
 |---|---|---|
 | VDDA, VDDD, VSS | supplies | the bank's buses |
+| VDDC, VSSC | the comparators' supply and ground | their own buses (below) |
 | VREF, VOUT0, VTRIML, VTRIMH, VRST | references | col_refs, along the bank |
 | VBN, VBNC, VBP, VBPC | bias | bias_filt, along the bank |
 | S1, S1B, S2, S2B, S3, S3B, H, HB, TX, RSTB, SEL | 0..VDDA | the bank's line drivers |
@@ -63,3 +64,23 @@ The five reference decouplers that each column held (five 10 pF MIM squares of 8
 the drawn core's area) are held once per bank. Their 1 kOhm source resistance and 10 pF set the
 references' noise, which is common to the bank's columns: bank_noise's row noise is now the
 references' (doc/blocks/bias-bank.md), 21.9-29.2 uV against the 40 uV row.
+
+## The comparators on their own supply: VDDC and VSSC
+
+The 64 comparators decide on one LATCH edge. Each StrongARM draws a 1.75 mA peak and 7.6-7.8 pC
+a decision at ff_hot (doc/bank.md, Stand-ins), 105 mA and ~490 pC a bank. On the shared VDDA and
+VSS that moved the far column's VDDA by 70 mV and VSS by 46 mV peak to peak, and each column's
+line by 0.37 mV over the search (doc/design-notes.md, Bank of columns). So sa_latch sits on VDDC
+and VSSC, and latch_pre's loads and kick-neutralising capacitors on VSSC, each pair on its own
+buses to its own pins; latch_pre's tail current stays on VDDA. Tie VDDC to VDDA's level and
+VSSC to VSS off chip, or at the pads, never along the bank.
+
+## VOUT0 at each comparator
+
+OUT and VOUT0 are the comparator's two inputs. OUT carries the 1 pF next stage; VOUT0 is shared
+by 64 comparators through the reference bus and col_refs' 10 pF. Each column puts 1 pF of MIM
+from VOUT0 to VSS beside its comparator, the twin of OUT's load, so that the decisions' kick
+moves both inputs alike: OUT - VOUT0 at a comparator moved 0.76 mV after a decision at ff_hot,
+VOUT0 itself 3.1 mV (bank run /tmp/bk10; without the 1 pF 1.68 mV, /tmp/bk9). The row
+bank_comparator_kick asks 0.4 mV: it stands in signoff/pending.
+
