@@ -5,12 +5,15 @@ Every finding of the reviews, what the design does about it, and the run that co
 find the failing case of each finding in full in the review it comes from: the architecture
 review (DR), the second review of the plan (SR, its cases 1 to 3), the review of the first
 landing (RL), the review of the revised plan (RV), the review of the plan beyond the
-specification (EX) and the review of the third landing (RT). Severity: S serious, M moderate.
+specification (EX), the review of the third landing (RT), the review of the fourth landing (FL)
+and the review of the bright-light and power plan (PR). Severity: S serious, M moderate.
 
-Unless a row names another run, figures come from the CI run of this revision (``make test``:
-``signoff run`` on signoff/colreadout.toml and signoff/core.toml; each run's deck and log are in
-build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]): the CI run of 0a134b8, whose later changes are
-documentation and comments. Corners are tt / ss_hot / ss_cold / ff_cold / ff_hot.
+Unless a row names another run, figures come from a CI run (``make test``: ``signoff run`` on
+signoff/colreadout.toml and signoff/core.toml; each run's deck and log are in
+build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]): the rows up to RT-2 from the CI run of
+0a134b8, the single column before the bank; the rows of the bank (FL-3, FL-7, PR-6 and the bank's
+part of EX-1 and EX-2) name their runs. The README's Results give every row of this revision's
+CI run. Corners are tt / ss_hot / ss_cold / ff_cold / ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -246,8 +249,8 @@ documentation and comments. Corners are tt / ss_hot / ss_cold / ff_cold / ff_hot
        a settled bias, one dark frame), the start-up fault on the 40 us forced start
      - CI run at ff_hot: ``noise``, ``settle``, ``pixel``, ``column``; ``make citime``
      - fixed for the column: noise 420 uV, settling 0.97 us, pixel 1.003, swing 274.7 mV at
-       ff_hot; CI 1.82 CPU-h (limit 2.0). Open for the bank: the offset and whole-column lines
-       are over the plan's (signoff/pending, ci_time), the bank not built (multicolumn)
+       ff_hot; CI 1.82 CPU-h (limit 2.0) on the host of that run. With the bank built, the CI
+       run is over the developers' 7,200 CPU-s on this host (signoff/pending, ci_time)
      - partly
    * - EX-2
      - the latch kick at ff_hot locked without a fix; the bank multiplies it on VOUT0
@@ -259,7 +262,10 @@ documentation and comments. Corners are tt / ss_hot / ss_cold / ff_cold / ff_hot
        loads 2.2u/22u (doc/blocks/latch-pre.md); the cascodes keep >= 0.49 V under the kick
      - ``latch_kick`` at every corner; ``make crossings``
      - fixed for the column: 0.016-0.046 mV at the five corners, 0.019-0.057 mV at the four
-       crossings. The bank's shared VOUT0 under 64 kicks: not built (multicolumn)
+       crossings. The bank's shared VOUT0 under 64 kicks, simulated (bank bench, row
+       bank_comparator_kick 0.4 mV at OUT - VOUT0): 0.621 / 0.758 mV at ss_hot / ff_hot in CI,
+       0.57-1.04 mV over the five corners (make bank); the StrongARM on VDDC/VSSC and 1 pF on
+       VOUT0 at each comparator took it from 40.7 mV; open (signoff/pending)
      - partly
    * - EX-3
      - settling at gains 8 and 1
@@ -299,3 +305,39 @@ documentation and comments. Corners are tt / ss_hot / ss_cold / ff_cold / ff_hot
        absent at first
      - closed: "pydeps: matplotlib missing ..., installing it", then both targets rc 0 (make
        linearity too); make fpn not run (it reads make offset100's 100 samples)
+   * - FL-3
+     - a column's supply current is a train of spikes; stand-ins that draw DC would hide it
+     - S
+     - ff_hot, column bench: each SAR decision draws a 1.78 mA peak and ~8 pC from VDDA; 64
+       columns on one edge 114 mA
+     - stand-ins of kit devices with m = n (PR-6) draw the spikes; on the bank bench the 64
+       decisions moved the far column's VDDA 70 mV and VSS 46 mV peak to peak and each line
+       0.37 mV over the search: the StrongARMs and latch_pre's loads on their own supply pins
+       VDDC and VSSC (doc/blocks/bank.md)
+     - ``bank`` at ss_hot and ff_hot: rows bank_drift and bank_crosstalk, the VDDA and VSS
+       excursions reported; ``make bank`` (five corners, 12 samples at ff_hot); ``make
+       standin-check``
+     - closed: drift -0.02 to -0.03 mV, crosstalk -0.001 to -0.0023 mV, VDDA 3.1-5.8 mV and VSS
+       5.1-9.4 mV peak to peak over the five corners (make bank)
+   * - FL-7
+     - the shared bias's noise becomes row noise (banding) in a bank
+     - S
+     - col_bias carries 51-57 % of the column line's noise power: 181 uV at tt and 240 uV at
+       ff_hot input-referred with the CDS weighting, 0.7x a column's own
+     - bias_filt: VBN through a ~1 kHz rhigh filter whose bypass (BFAST from the sequencer)
+       is closed while the bank starts; drivers for VBP, VBNC and VBPC (doc/blocks/bias-bank.md)
+     - ``bank_noise`` at every corner: row bank_row_noise (<= 40 uV); ``bank``: bank_startup
+     - met: 21.9-29.2 uV (74.9-104.1 uV before the filter); start-up 2.2-3.2 us with the whole
+       bank's load (make bank)
+   * - PR-6
+     - stand-ins as copies with m of the project's own subcircuits
+     - M
+     - m on an own subcircuit is against the house rules (ngspice may drop it); 60 repeated
+       comparators add ~10,000 MOS
+     - benches/rig/standin.py writes `standin`: one column flat in kit devices, each with m = n,
+       the standard cells in their MOS (doc/bank.md, Stand-ins); tests/test_standin.py fails
+       when a cell changes and the stand-in is not regenerated
+     - ``make standin-check`` (a stand-in of 60 against 60 repeated columns, ff_hot);
+       tests/test_standin.py in CI
+     - closed: peaks, supply charges and the VOUT0 and VBP kicks within 0.006 % of 60 repeated
+       columns (make standin-check on a clean clone of 3bb699c, /tmp/sc; doc/bank.md)

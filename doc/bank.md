@@ -35,6 +35,49 @@ benches/bank_post.py computes the figures from the samples the deck prints (test
 known answers, the worst of near and far columns in both orders, a missing, garbled, repeated or
 failed sample).
 
+
+## What `make bank` read
+
+`make bank` on a clean clone of revision 9957c71 (/tmp/mbank: the five corners at once beside the
+12 samples at ff_hot, six at once, 8 cores; the tables are tools/bank_table.py's). Without
+mismatch, at each corner:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| cal_cycles_max | 111.3 | 111.3 | 111.3 | 111.3 | 111.3 |
+| offset_max_mv | -0.1938 | -0.189 | -0.1913 | -0.2015 | -0.177 |
+| crosstalk_mv | -0.0015 | -0.00175 | -0.001 | -0.0015 | -0.00225 |
+| startup_us | 2.643 | 3.058 | 3.227 | 2.223 | 2.415 |
+| drift_mv | -0.02 | -0.03 | -0.03 | -0.03 | -0.02 |
+| s1_edge_ns | 0.7 | 0.9 | 0.8 | 0.6 | 0.7 |
+| s1_skew_ns | 0.2 | 0.2 | 0.2 | 0.2 | 0.1 |
+| gain_far | 3.989 | 3.99 | 3.99 | 3.988 | 3.989 |
+| idd_ua_per_column | 93.17 | 89.42 | 75.08 | 102.8 | 117.2 |
+| kick_mv | 0.7402 | 0.6212 | 0.5676 | 1.037 | 0.7584 |
+| vout0_kick_mv | 3.953 | 2.676 | 3.303 | 5.024 | 3.137 |
+| vdda_pp_mv | 4.53 | 3.13 | 3.82 | 5.83 | 3.74 |
+| vss_pp_mv | 7.291 | 5.057 | 5.704 | 9.417 | 6.229 |
+| swing_far_mv | 271.7 | 271.7 | 271.3 | 272.4 | 272.3 |
+| swing_dark_mv | -6.41 | -5.24 | -5.39 | -6.61 | -5.61 |
+| cal_sat_columns | 0 | 0 | 0 | 0 | 0 |
+
+SAMPLES_TABLE
+
+Every row holds at every corner and over the samples except bank_comparator_kick: 0.57-1.04 mV
+against 0.4 mV, worst at ff_cold (signoff/pending, with its attempts in doc/design-notes.md).
+idd_ua_per_column is the bank's VDDA and VDDC over 64; a single column in a bank of one draws
+180.4 / 172.2 / 227.3 uA at tt / ss_hot / ff_hot (column bench, signoff sim of 3bb699c), its own
+bias and bias_filt included. Each run took 1,870-2,297 s of ngspice analysis with 11 runs on the 8
+cores; ss_hot alone took 1,450 CPU-s (/tmp/b_ss_hot, 3bb699c).
+
+Against the model: `make fpn-bank MCORNER=tt` (doc/model.md) gives a banding of 53.8 uV rms over
+reads from bank_noise's row noise at tt (25.1 uV), and a fixed pattern of 511 uV rms over 64
+columns from its assumed spreads. The bank bench holds no temporal noise and, without mismatch,
+no fixed pattern: at tt its four real columns read -0.112, -0.155, -0.187 and -0.194 mV after
+trim (columns 0, 21, 42 and 63, raw dark-frame samples of the tt run: a gradient of 0.08 mV along
+the bus), and the 12 samples at ff_hot put the worst of four columns at SAMPLES_OFFSET_RANGE mV. The model's fixed pattern is far wider than the transistor columns'
+spread (signoff/pending, model_bank_fpn).
+
 ## Stand-ins
 
 The bank bench holds four real columns and stands in for the other 60 with one `standin n=60`
@@ -86,40 +129,40 @@ current is read in its source. Sequence: phase R (pixel at reset, selected, code
 300 ns, S2 at 350 ns, S3 closes at 400 ns; LATCH high 600-700 ns (decision 1); the code goes to
 16 at 800 ns (D5 falls, D4 rises); LATCH high 1100-1200 ns (decision 2); stop at 1.3 us.
 
-Figures of the run `make standin-check STANDIN_OUT=/tmp/ws/standin_check_60` on the cells of
-revision 2207a65, before the StrongARM and latch_pre's loads moved to VDDC and VSSC (the
-stand-in is regenerated from the cells; the check was not rerun on the later cells, so its supply
-figures are those of the StrongARM on VDDA) (log /tmp/ws/standin_check_60/check.log): 4,715 CPU-s of user time (1.31 CPU-h, this host),
-3,259 timepoints. Windows: decision 1 595-795 ns, code change 795-1095 ns, decision 2
-1095-1295 ns. A charge from a supply is its charge over the window less the current of the 45 ns
-before it times the window; a line's kick is the largest excursion of its charge from the
-window's start (positive: into the circuits).
+Figures of the run `make standin-check STANDIN_OUT=/tmp/sc/check` on a clean clone of revision
+3bb699c (/tmp/sc; log /tmp/sc/check/check.log): 4,923 CPU-s of user time (1.37 CPU-h, this host),
+3,310 timepoints. Both sides tie VDDC to VDDA and VSSC to VSS, so "VDDA" below is VDDA and VDDC
+together. Windows: decision 1 595-795 ns, code change 795-1095 ns, decision 2 1095-1295 ns. A
+charge from a supply is its charge over the window less the current of the 45 ns before it times
+the window; a line's kick is the largest excursion of its charge from the window's start
+(positive: into the circuits). (A first run on the cells of 2207a65, with the StrongARM on VDDA,
+/tmp/ws/standin_check_60, gave the same figures within 0.5 %.)
 
 | figure (60 columns) | window | stand-in n = 60 | 60 columns | difference | a column |
 |---|---|---|---|---|---|
-| VDDA peak current | decision 1 | 105.215 mA | 105.215 mA | 0 % | 1.754 mA |
+| VDDA peak current | decision 1 | 105.21 mA | 105.21 mA | 0 % | 1.754 mA |
 | VDDA peak current | code change | 30.944 mA | 30.944 mA | 0 % | 0.516 mA |
-| VDDA peak current | decision 2 | 105.205 mA | 105.205 mA | 0 % | 1.753 mA |
-| VDDA charge | decision 1 | 469.770 pC | 469.769 pC | 0.00004 % | 7.83 pC |
-| VDDA charge | code change | 34.501 pC | 34.499 pC | 0.0058 % | 0.575 pC |
-| VDDA charge | decision 2 | 456.965 pC | 456.964 pC | 0.0002 % | 7.62 pC |
-| VDDD peak current | decision 1 / code / decision 2 | 5.538 / 15.366 / 5.549 mA | the same | 0 % | 0.092 / 0.256 / 0.092 mA |
-| VDDD charge | decision 1 / code / decision 2 | 1.6527 / 3.9234 / 1.6533 pC | the same | < 0.0001 % | 27.5 / 65.4 / 27.6 fC |
-| VOUT0 kick | decision 1 | +251.43 fC | +251.41 fC | 0.008 % | +4.19 fC |
-| VOUT0 kick | code change | -696.74 fC | -696.75 fC | 0.001 % | -11.6 fC |
-| VOUT0 kick | decision 2 | -6.62 fC | -6.63 fC | 0.16 % | -0.11 fC |
-| VBP kick | decision 1 / code / decision 2 | -0.888 / +2.401 / -0.055 fC | -0.887 / +2.401 / -0.055 fC | 0.012 / 0.002 / 0.004 % | -0.015 / +0.040 / -0.001 fC |
-| VREF kick (reported) | decision 1 / code / decision 2 | 3.02 / 17.00 / -0.11 fC | the same | 0.0004 / 0 / 0.03 % | 0.05 / 0.28 / 0.00 fC |
-| VTRIML kick (reported) | code change | -2,092.9 fC | -2,092.9 fC | 0 % | -34.9 fC |
+| VDDA peak current | decision 2 | 105.22 mA | 105.22 mA | 0 % | 1.754 mA |
+| VDDA charge | decision 1 | 469.715 pC | 469.714 pC | 0.00004 % | 7.83 pC |
+| VDDA charge | code change | 34.452 pC | 34.450 pC | 0.0058 % | 0.574 pC |
+| VDDA charge | decision 2 | 457.005 pC | 457.006 pC | 0.0002 % | 7.62 pC |
+| VDDD peak current | decision 1 / code / decision 2 | 5.562 / 15.373 / 5.545 mA | the same | 0 % | 0.093 / 0.256 / 0.092 mA |
+| VDDD charge | decision 1 / code / decision 2 | 1.6528 / 3.9231 / 1.6526 pC | the same | < 0.0001 % | 27.5 / 65.4 / 27.5 fC |
+| VOUT0 kick | decision 1 | +251.59 fC | +251.57 fC | 0.008 % | +4.19 fC |
+| VOUT0 kick | code change | -696.76 fC | -696.77 fC | 0.001 % | -11.6 fC |
+| VOUT0 kick | decision 2 | -6.61 fC | -6.62 fC | 0.19 % | -0.11 fC |
+| VBP kick | decision 1 / code / decision 2 | -0.888 / +2.401 / -0.055 fC | -0.888 / +2.401 / -0.055 fC | 0.012 / 0.002 / 0.005 % | -0.015 / +0.040 / -0.001 fC |
+| VREF kick (reported) | decision 1 / code / decision 2 | 3.02 / 17.00 / -0.11 fC | the same | 0.0007 / 0 / 0.04 % | 0.05 / 0.28 / 0.00 fC |
+| VTRIML kick (reported) | code change | -2,093.0 fC | -2,093.0 fC | 0 % | -34.9 fC |
 | VTRIMH kick (reported) | code change | +1,267.1 fC | +1,267.1 fC | 0 % | +21.1 fC |
-| VBN kick (reported) | decision 1 / code | -0.240 / -1.331 fC | the same | 0.0001 / 0 % | - |
+| VBN kick (reported) | decision 1 / code | -0.240 / -1.331 fC | the same | 0.001 / 0.0001 % | - |
 | part a (kit devices, m = 60 against 60) | op, ac at 1 MHz | ratio 1 for every device | | 1.6e-13 % at most | - |
 
 Every comparator decided alike (CMP high after each window on the stand-in, on the first and on
 the 60th column). The judged figures (peaks, supply charges, VOUT0 and VBP kicks) agree within
 0.006 % (limit 1 %, or 1 uA / 1 fC apart); the worst of the reported ones is VTRIMH in decision
-2, 0.26 % of 0.32 fC. The differences are the solver's: both sides share the run's time points.
-At ff_hot a column's decision draws 1.75 mA peak and 7.6-7.8 pC from VDDA, FL-3's 1.78 mA and
+2, 0.06 % of 0.32 fC. The differences are the solver's: both sides share the run's time points.
+At ff_hot a column's decision draws 1.75 mA peak and 7.6-7.8 pC from VDDA and VDDC, FL-3's 1.78 mA and
 ~8 pC; 60 on one edge draw 105 mA.
 
 The check holds every line on an ideal source, so these are charges, not the lines' movement:
@@ -201,6 +244,6 @@ Run: `make standin-check` (parts a and b, one run at ff_hot, 60 columns), `make 
 (three runs), the scratch runs named above (/tmp/ws/mtest, /tmp/ws/chk1, /tmp/ws/sotest,
 /tmp/ws/cost_stiff, /tmp/ws/cost_tol), tests/test_standin.py. Not run: the check at other
 corners (the stand-in and the repeated columns share every model, so the corner does not bear on
-their agreement), a stand-in under mismatch against 60 columns' mismatch samples, a stand-in from
-power-up, the stand-in inside a bank bench (benches/bank.sp is not built), a stand-in of the
-extracted core.
+their agreement), a stand-in under mismatch against 60 columns' mismatch samples, a stand-in of the
+extracted core. The stand-in from power-up and inside the bank runs in every bank bench run
+(below).

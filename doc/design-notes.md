@@ -603,6 +603,19 @@ old_ffc_s4..12, O_cs_ffc, O_col_tt (committed); sweep/ (starts); prof_ffc1, prof
   the column runs did not run. Fix: its runs are recorded whatever they read; a run that leaves no
   table still fails the target.
 
+### With the bank: the host and one more lever
+
+- The CI run on record of 181bc5b (the bank's first landing attempt) took 18,599 + 100 CPU-s
+  against the developers' 7,200, on a host like this one: the landed revision c24355c's column
+  bench at tt takes 281 CPU-s here (`signoff sim ... column --corner tt`, /tmp/basecl, with two
+  other runs beside it) against 119 s in the fourth landing's review run, 2.4x. At that rate the
+  plan's 7,200 would be ~17,000 here.
+- method=trap in place of gear on the offset bench, ff_hot samples 1 and 2 (/tmp/lev_gear,
+  /tmp/lev_trap, 14 runs on 8 cores): 6,787 / 6,772 timepoints against 7,700 / 7,685, 232 / 227
+  against 262 / 254 s; trimmed -0.1724 / -0.0647 against -0.1721 / -0.0663 mV, untrimmed 0.3151 /
+  0.4264 against 0.3162 / 0.4248 mV. 11 % less CPU for up to 0.0016 mV: not adopted, since
+  adopting it asks every figure of every bench before and after (a CI run each).
+
 ### House-style pass
 
 - The first clean-clone CI of the house-style revision (35200ac) ended SIGNOFF FAIL: the planted
