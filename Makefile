@@ -127,7 +127,7 @@ define sim_keep
 signoff sim $(1) | tee $(2); rc=$${PIPESTATUS[0]}; \
 if [ $$rc -ne 0 ]; then \
   grep -q '^row ' $(2) || exit $$rc; \
-  if grep '^row ' $(2) | grep -v '^row [^,]*, met ' | grep -qv '^row [^,]*, missed '; then exit $$rc; fi; \
+  if grep '^row ' $(2) | grep -v '^row [^,]*, met ' | grep -v '^row [^,]*, measured ' | grep -qv '^row [^,]*, missed '; then exit $$rc; fi; \
   echo "== rows missed (figures outside their limits) recorded in $(2); the figures are read on"; \
 fi
 endef

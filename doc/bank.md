@@ -61,7 +61,10 @@ mismatch, at each corner:
 | swing_dark_mv | -6.41 | -5.24 | -5.39 | -6.61 | -5.61 |
 | cal_sat_columns | 0 | 0 | 0 | 0 | 0 |
 
-SAMPLES_TABLE
+At ff_hot over mismatch (the nominal run and samples 1 to 12: the kit's mismatch on every device
+of the four real columns and of the stand-in; least, greatest and farthest from zero):
+
+13 runs
 
 Every row holds at every corner and over the samples except bank_comparator_kick: 0.57-1.04 mV
 against 0.4 mV, worst at ff_cold (signoff/pending, with its attempts in doc/design-notes.md).
@@ -75,8 +78,14 @@ reads from bank_noise's row noise at tt (25.1 uV), and a fixed pattern of 511 uV
 columns from its assumed spreads. The bank bench holds no temporal noise and, without mismatch,
 no fixed pattern: at tt its four real columns read -0.112, -0.155, -0.187 and -0.194 mV after
 trim (columns 0, 21, 42 and 63, raw dark-frame samples of the tt run: a gradient of 0.08 mV along
-the bus), and the 12 samples at ff_hot put the worst of four columns at SAMPLES_OFFSET_RANGE mV. The model's fixed pattern is far wider than the transistor columns'
-spread (signoff/pending, model_bank_fpn).
+the bus), and the 12 samples at ff_hot put the worst of four columns between -0.287 and +0.739
+mV. Those are not the model's statistic at the model's corner: a like-for-like comparison (the
+spread over many transistor columns at tt against the harness with the measured comparator
+spread) is not made here (signoff/pending, model_bank_fpn).
+
+`make bank` ended with the tables only after a fix: its helper stopped the target on the
+reported rows' "measured" lines, which it took for unparsed ones (Makefile, sim_keep); the
+tables above are tools/bank_table.py's on the same run folders.
 
 ## Stand-ins
 
