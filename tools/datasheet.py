@@ -201,7 +201,8 @@ def summary(configs, run):
         config, r, benches, vals = rows[name]
         v = vals.get(name, {})
         allv = [x for c in CORNERS for x in v.get(c, [])]
-        typ = cell(v.get("tt", [])) or "not measured"
+        typ = cell(v.get("tt", [])) or ("-" if "tt" not in r.get("corners", CORNERS)
+                                          else "not measured")
         rng = cell(allv) if allv else "not measured"
         out.append(f"| {words} | {limit(r)} | {typ} | {rng} | {r.get('unit', '')} | "
                    f"{source(r, benches.get(r['figure'].split('.')[0]), config)} |")

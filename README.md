@@ -38,46 +38,56 @@ d_cosim (Icarus).
 
 ## Results
 
-Figures from the CI run of revision 0a134b8 (a clean clone, `bash .ci/run`: `make test`, which
-runs `signoff run` on signoff/colreadout.toml and signoff/core.toml; each run's deck and log are
-in build/signoff/CONFIG/spec/BENCH/CORNER, or CORNER_sample_N); the CI run of 32072d2, after the
-house-style pass, gave the same values.csv line for line (README, CI time). The datasheet
-(doc/datasheet.md) gives every figure at every corner with its source, the pins and the timing.
-"core extracted": the bench simulates cds_ota and cds_caps from their drawn, C-extracted layout
-(layout/core.py) and every other cell from its schematic; "schematic": the bench holds no core
-cell. "met" or "missed" against the locked limit at every corner. `signoff/core.toml` ends
-SIGNOFF PASS; `signoff/colreadout.toml` ends SIGNOFF OPEN, every open item being in
-`signoff/pending`.
+Figures from the CI run of revision 2efe755 (a clean clone, `bash .ci/run` with an empty HOME:
+`make test`, which runs `signoff run` on signoff/colreadout.toml and signoff/core.toml; each
+run's deck and log are in build/signoff/CONFIG/spec/BENCH/CORNER, or CORNER_sample_N). The
+datasheet (doc/datasheet.md) gives every figure at every corner with its source, the pins and the
+timing. "core extracted": the bench simulates cds_ota and cds_caps from their drawn, C-extracted
+layout (layout/core.py) and every other cell from its schematic; "schematic": the bench holds no
+core cell. The single-column rows run a bank of one (cells/bank.spice: one column with the
+bank's bias, references and line drivers). "met" or "missed" against the locked limit at every
+corner. `signoff/core.toml` ends SIGNOFF PASS; `signoff/colreadout.toml` ends SIGNOFF OPEN, every
+open item being in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| noise at the column input (estimate: .noise + kT/C), uV rms | <= 500 (stretch 300) | 359 | 387 | 319 | 346 | 420 | core extracted | met (stretch missed) |
-| offset after trim, mV, 12 samples a corner: range | +-2 (stretch +-1) | -0.11..+0.02 | -0.56..+0.48 | -0.56..+0.53 | -0.47..+0.68 | -0.27..-0.14 | core extracted | met (stretch met) |
-| offset after trim: mean / sigma, mV | - | -0.06 / 0.03 | +0.25 / 0.37 | +0.21 / 0.44 | -0.15 / 0.46 | -0.22 / 0.04 | core extracted | reported |
-| offset before trim, mV (reported) | - | 1.36..1.48 | 0.85..0.96 | 0.90..1.01 | 2.00..2.15 | 1.20..1.33 | core extracted | reported |
+| noise at the column input (estimate: .noise + kT/C), uV rms | <= 500 (stretch 300) | 284 | 299 | 259 | 276 | 317 | core extracted | met (stretch missed at ff_hot) |
+| offset after trim, mV, 12 samples a corner: range | +-2 (stretch +-1) | -0.18..+0.08 | -0.21..+0.03 | -0.21..+0.06 | -0.15..+0.16 | -0.19..+0.07 | core extracted | met (stretch met) |
+| offset after trim: mean / sigma, mV | - | -0.11 / 0.08 | -0.14 / 0.07 | -0.13 / 0.08 | -0.05 / 0.09 | -0.11 / 0.07 | core extracted | reported |
+| offset before trim, mV (reported) | - | 0.29..0.55 | 0.27..0.50 | 0.27..0.53 | 0.33..0.64 | 0.30..0.56 | core extracted | reported |
 | CDS settling to 0.1 % of 1.2 V, us | <= 1.5 | 1.03 | 1.18 | 1.10 | 0.91 | 0.97 | core extracted | met |
 | OTA open-loop gain (worst over OUT 0.9-2.1 V), dB | >= 60 | 70.3 | 69.3 | 70.7 | 70.7 | 68.3 | core extracted | met |
 | CDS-loop phase margin, amplify / reset phase, deg | >= 60 | 89.2 / 82.6 | 89.2 / 80.3 | 89.2 / 82.0 | 89.2 / 82.9 | 89.1 / 79.7 | core extracted | met |
 | INL over a 300 mV swing, % FS | <= 0.25 | 0.014 | 0.012 | 0.015 | 0.015 | 0.011 | core extracted | met |
 | calibration, cycles from reset release | <= 160 | 111.3 | 111.3 | 111.3 | 111.3 | 111.3 | core extracted | met |
-| VDDA current, whole column, uA | <= 270 (tt) | 114.2 | - | - | - | - | core extracted | met |
-| CDS gain, light against dark frame, V/V | 3.94-4.06 tt, 3.88-4.12 | 3.991 | 3.991 | 3.991 | 3.991 | 3.990 | core extracted | met |
+| VDDA and VDDC current, a bank of one column (its own bias, bias_filt and drivers included), uA | <= 270 (tt) | 180.4 | - | - | - | - | core extracted | met |
+| CDS gain, light against dark frame, V/V | 3.94-4.06 tt, 3.88-4.12 | 3.988 | 3.989 | 3.989 | 3.988 | 3.988 | core extracted | met |
 | bias start-up from zero current / a 1 ms ramp, us | <= 10 | 0.67 / 0 | 0.76 / 0 | 0.76 / 0 | 0.58 / 0 | 0.62 / 0 | schematic | met |
 | model against transistors, slow ramp, % FS | <= 0.5 | 0.013 | 0.012 | 0.013 | 0.023 | 0.019 | model vs core extracted | met |
 | logic bench failures / outputs unknown after reset (Icarus) | 0 / 0 | 0 / 0 | - | - | - | - | logic | met |
-| routed flow: violations; worst setup / hold slack, ns (slow and fast, 5 % derate) | 0; >= 0 | 0; 78.5 / 0.19 | - | - | - | - | OpenROAD | met |
+| routed flow of col_bank (64 columns): violations; worst setup / hold slack, ns (slow and fast, 5 % derate) | 0; >= 0 | 0; 78.2 / 0.19 | - | - | - | - | OpenROAD | met |
 
-The project's own rows (same runs, tt / ss_hot / ss_cold / ff_cold / ff_hot): level shifter at
-VDDA 3.6 V / VDDD 1.08 V flips in 1.25 / 1.64 / 1.46 / 0.99 / 1.16 ns (limit 10); latch decision
-16.8 / 18.8 / 18.5 / 15.4 / 14.9 ns (limit 20); the StrongARM's kick at OUT 0.027 / 0.016 / 0.018
-/ 0.046 / 0.019 mV (limit 0.4); every comparator node between -0.25 V and VDDA + 0.19 V (rows
--0.3 V and VDDA + 0.3 V); pixel faint-to-full light response 1.002 / 1.003 / 1.002 / 1.001 /
-1.003 (0.97-1.03); light-frame column swing 274.8 / 274.4 / 274.4 / 275.1 / 274.7 mV (250-300,
-the light level computed by the bench from a replica pixel); the column's drift over the search
-at most 0.002 mV (limit 0.1); sink margin 0.82 / 0.45 / 0.55 / 1.18 / 0.52 V; calibration from a
-forced -12 / +12 mV residual ends at +0.03 / +0.78 mV tt, +0.38 / +0.31 ss_hot, +0.43 / +0.36
-ss_cold, +0.71 / +0.36 ff_cold, +0.85 / +0.60 ff_hot (limit +-2); a later dark frame repeats the
-first within 0.008 mV (limit 0.2; column bench, no mismatch: `signoff/pending`,
+The bank's rows (the project's own; the bank bench at ss_hot / ff_hot in CI, four real columns and
+a stand-in for 60 from power-up; `make bank` runs the five corners and 12 samples, doc/bank.md):
+every column's calibration 111.3 cycles (limit 160); trimmed dark offset, worst of four columns,
+-0.189 / -0.177 mV (+-2); a dark column under lit neighbours -0.0018 / -0.0023 mV (+-0.1); the
+bank's bias start-up with the whole line load 3.06 / 2.41 us (10); a column's drift over its
+search -0.03 / -0.02 mV (+-0.1); the far column's gain 3.990 / 3.989 (3.88-4.12); VDDA and VDDC a
+column 89.4 / 117.2 uA (180.8, a single column's figure + 5 %); OUT - VOUT0 at a comparator after
+the 64 decisions 0.62 / 0.76 mV (limit 0.4: missed, pending). Noise common to the bank's columns
+(row noise, bank_noise) 25.1 / 24.5 / 21.9 / 26.4 / 29.2 uV at the five corners (limit 40).
+
+The project's own rows of the column (same runs, tt / ss_hot / ss_cold / ff_cold / ff_hot): level
+shifter at VDDA 3.6 V / VDDD 1.08 V flips in 1.25 / 1.64 / 1.46 / 0.99 / 1.16 ns (limit 10); latch
+decision 16.8 / 18.8 / 18.5 / 15.4 / 14.9 ns (limit 20); the StrongARM's kick at OUT 0.027 / 0.016
+/ 0.018 / 0.046 / 0.019 mV (limit 0.4); every comparator node between -0.25 V and VDDA + 0.19 V
+(rows -0.3 V and VDDA + 0.3 V); pixel faint-to-full light response 1.002 / 1.003 / 1.002 / 1.001 /
+1.003 (0.97-1.03); light-frame column swing 273.7 / 273.4 / 273.6 / 273.8 / 273.6 mV (250-300, the
+light level computed by the bench from a replica pixel); the column's drift over the search at
+most 0.014 mV (limit 0.1); sink margin 0.80 / 0.44 / 0.54 / 1.15 / 0.50 V; calibration from a
+forced -12 / +12 mV residual ends at +0.98 / +0.68 mV tt, +0.90 / +0.64 ss_hot, +0.90 / +0.64
+ss_cold, +0.04 / +0.73 ff_cold, -0.005 / +0.68 ff_hot (limit +-2); a later dark frame repeats the
+first within 0.006 mV (limit 0.2; column bench, no mismatch: `signoff/pending`,
 offset_repeat_samples); comparator (latch_pre + StrongARM) offset sigma 0.39 mV over 12 samples
 at tt (limit 1); StrongARM alone 1.38 mV (limit 1: missed, pending). The drawn core alone
 (signoff/core.toml, extracted): OTA gain 70.3 / 69.3 / 70.7 / 70.7 / 68.3 dB, Cin/Cf 3.9963 /
@@ -182,39 +192,35 @@ signoff/colreadout.toml and signoff/core.toml, whose runs go in parallel on the 
 then `make citime` (tools/ci_time.py: seconds per bench, from each run's folder), then
 the pending list. `/usr/bin/time` around `make test` gives the whole CPU time.
 
-The CI run of revision 32072d2 (a clean clone, `bash .ci/run`, empty HOME, nothing else running),
-on 8 cores: 879 s (14.7 min) wall, 6,307 (+42 of system) CPU-s of user time (1.76 CPU-hours; the
-developers' limit 2.0, CI's ceiling 3). On a 2-core machine that is about 53 minutes against CI's
-120. Its values.csv equals that of the CI run of 0a134b8, which the Results quote, line for line
-(the revisions between change comments, documents, make targets and the fault patches' context).
-The same host's speed moved between runs of identical netlists: 0a134b8 took 6,512 + 47 CPU-s
-(one more ngspice run beside it), and a house-style run without its faults and core.toml 7,084 +
-47 (doc/design-notes.md, House-style pass). Against the budget of the plan (architecture, "CI
-with the fifth corner and the bank"):
+The CI run of revision 2efe755 (a clean clone, `bash .ci/run`, empty HOME, nothing else
+running), on this 8-core host: 3,788 s (63 min) wall, 19,844 (+114 of system) CPU-s of user time
+(5.5 CPU-hours), against the developers' 2.0 and CI's ceiling of 3: over (signoff/pending,
+ci_time). This host is slower than the one the plan's budget was measured on: the landed revision
+c24355c's column bench at tt takes 281 CPU-s here against 119 s in the fourth landing's review
+run (2.4x), and the CI run of 32072d2 took 6,307 CPU-s there. At 2.4x this run would be about
+8,400 CPU-s there, over the 7,200 by about the bank's own line. The CI run on record of 181bc5b
+(the first landing attempt with the bank, on the CI's host) took 18,599 + 100 CPU-s. Against the
+plan's budget (architecture, "CI with the fifth corner and the bank"; `make citime` of the run):
 
-| bench | runs | seconds, all runs | budget |
+| bench | runs | seconds, all runs | budget (at the plan's host's rates) |
 |---|---|---|---|
-| offset (12 samples x 5 corners, 129 clocked cycles each) | 60 | 3,625 | <= 3,000 (over: signoff/pending, ci_time) |
-| column (5 corners, from power-up, with its light-level replica and two dark frames) | 5 | 598 | |
-| latch (12 samples at tt, nominal at 5 corners, the column's timing) | 17 | 557 | |
-| calsign (2 residuals x 5 corners) | 10 | 535 | |
-| latch_kick (5 corners) | 5 | 253 | |
-| column, calsign, latch, latch_kick together | 37 | 1,943 | <= 1,900 (over) |
-| startup (forced start), startup_ramp (1 ms ramp), 5 corners each | 10 | 162 | |
-| planted start-up fault (the forced start at 5 corners) | 5 | 64 | |
-| startup and its fault together | 15 | 226 | <= 500 |
-| noise, pixel, settle, inl, loop, lvl_shift, ota (5 corners each) | 35 | 212 | |
-| core.toml: ota, caps_ratio (its DRC, LVS and extraction: ~10 s more) | 10 | 12 | |
-| small benches and core.toml together | 45 | 224 | <= 300 |
-| model (block runs, the agreement ramp, the model in Icarus; 5 corners) | 5 | 193 | |
-| flow (col_ctrl through OpenROAD, timing at slow and fast; 2 threads) | 1 | 103 (wall) | |
-| logic, and the planted cascode and SAR faults | 7 | 11 | |
-| model, logic, flow and their faults together | 13 | 307 | <= 400 |
-| bank | - | not built (signoff/pending, multicolumn) | <= 1,100 |
-| all runs | 170 | 6,324 | <= 7,200 |
+| offset (12 samples x 5 corners, 129 clocked cycles each) | 60 | 9,873 | <= 3,000 |
+| column (5 corners, from power-up, a bank of one) | 5 | 1,612 | |
+| latch (12 samples at tt, nominal at 5 corners) | 17 | 1,439 | |
+| calsign (2 residuals x 5 corners) | 10 | 1,034 | |
+| latch_kick (5 corners) | 5 | 554 | |
+| column, calsign, latch, latch_kick together | 37 | 4,639 | <= 1,900 |
+| startup, startup_ramp and the planted start-up fault (5 corners each) | 15 | 538 | <= 500 |
+| noise, bank_noise, settle, pixel, inl, loop, ota, lvl_shift (5 corners each); core.toml's ota and caps_ratio | 50 | 708 | <= 300 |
+| model (5 corners) | 5 | 654 | |
+| flow (col_bank, 64 columns, through OpenROAD; 2 threads; wall) | 1 | 542 | |
+| logic, and the planted cascode and SAR faults | 7 | 55 | |
+| model, logic, flow and their faults together | 13 | 1,251 | <= 400 |
+| bank (from power-up, ss_hot and ff_hot) | 2 | 3,080 | <= 1,100 |
+| all runs | 177 | 20,089 | <= 7,200 |
 
 Seconds per run are its wall time with one ngspice thread a run and no more runs than cores (the
-flow runs on two threads: its CPU time is ~120 CPU-s for 98 s of wall, doc/flow.md). What cut
+flow runs on two threads: its CPU time was 785-865 CPU-s for 7.8-8.5 min of wall in doc/flow.md's runs). What cut
 the whole-column benches by more than half was CLK's bench-side kit buffer: its edges set the
 time step of the whole column on every clock edge; CLK now goes into the controller's bridge
 through 50 Ohm, the buffer stays in the netlist, static, so that every mismatch sample keeps its

@@ -79,9 +79,9 @@ columns from its assumed spreads. The bank bench holds no temporal noise and, wi
 no fixed pattern: at tt its four real columns read -0.112, -0.155, -0.187 and -0.194 mV after
 trim (columns 0, 21, 42 and 63, raw dark-frame samples of the tt run: a gradient of 0.08 mV along
 the bus), and the 12 samples at ff_hot put the worst of four columns between -0.287 and +0.739
-mV. Those are not the model's statistic at the model's corner: a like-for-like comparison (the
-spread over many transistor columns at tt against the harness with the measured comparator
-spread) is not made here (signoff/pending, model_bank_fpn).
+mV. Those are not the model's statistic at the model's corner; the offset bench's 12 single
+columns at tt are closer to it: 0.076 mV sigma after trim (CI run of 2efe755), about a seventh
+of the harness's 511 uV. The harness's spreads need a look (signoff/pending, model_bank_fpn).
 
 `make bank` ended with the tables only after a fix: its helper stopped the target on the
 reported rows' "measured" lines, which it took for unparsed ones (Makefile, sim_keep); the

@@ -607,6 +607,14 @@ them. Transient to 23.4 us with uic.
 | resid_mv | the same at CAL_DONE (held code) |
 | code | the held trim code at the end |
 
+## bank
+
+Four real columns and a stand-in for 60 on one bias and one set of references, from power-up:
+calibration, then a dark frame, a no-light frame, a light frame (every column lit but column 2)
+and a no-light frame. Its rig (benches/rig/bank_rig.spi, with its generator), the stand-in, the
+light level from a replica pixel, its figures and rows, and what `make bank` read are in
+doc/bank.md; benches/bank_post.py computes the figures from the samples the deck prints.
+
 ## caps_ratio
 
 Cin/Cf of cds_caps by AC charge into X held at its DC level; run on the extracted cds_caps
