@@ -14,7 +14,7 @@ and over 12 mismatch samples; then how the stand-ins for 60 columns are built an
 | start | supplies ramp from 0 V over 1 us (VDDA, VDDC, VDDD together, 1 Ohm each), references at their levels through 1 kOhm, RST_N released 10 us after the ramp's end, CLK from 1 us before it; the dark column's photodiode (2 fF) starts at VRST, where its transfer gate never conducts, so it carries no charge from frame to frame; the lit ones (2 fF, 120 fF for the stand-in) and the replica's start full at 0 V, and the shutter of frame a empties them to the gate's transfer level |
 | light | a replica pixel, read in the power-up wait, sets the photocurrent for a 280 mV swing (as the column bench does; it starts as the lit pixels do); columns 0, 1, 3 and the stand-in are lit in frame c only |
 | sequence | power-up, calibration, then four frames with START held: a (dark frame, pixels held at reset), b (no light), c (light), d (no light) |
-| options | gear, reltol 3e-4, KLU, xtrtol 7 (as the column bench) |
+| options | gear, reltol 3e-4, KLU, xtrtol 7 (as the column bench); a 90-minute time-out in signoff/colreadout.toml (`minutes`), since a run takes 24-38 CPU-min on this host and signoff's default is 30 |
 
 | figure | row | limit | what it is |
 |---|---|---|---|
