@@ -1,7 +1,5 @@
 standin_check: stand-in of 60 against 60 columns
-* Outside CI (make standin-check). Plain ngspice at ff_hot: ff, 70 C, VDDA 3.0 V, VDDD 1.08 V,
-* bcs passives. Part a: one kit device with m = 60 against 60 instances. Part b: standin n = 60
-* against 60 repeated columns, driven alike; VDDA, VDDD and the references' currents compared.
+* set the corner: ff_hot
 .lib cornerMOSlv.lib mos_ff
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs

@@ -1,9 +1,5 @@
 standin_cost: CPU of a stand-in against a column
-* Outside CI (make standin-cost). Plain ngspice at ff_hot: one real column (dut = 0) or one
-* standin of n = dut columns (ngspice -D dut=N), each with its bench loads x n, on one col_bias,
-* references through 1 kOhm and 10 pF, through a calibration's switch order and 6 SAR bits of
-* 1 us (trial bit, LATCH for 100 ns, decision); the column bench's options and step. Prints
-* the mean VDDA current and the run's CPU time.
+* set the corner: ff_hot
 .lib cornerMOSlv.lib mos_ff
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs

@@ -5,9 +5,10 @@
 
 CORNERS_RUN and SAMPLES_RUN are `signoff sim ... bank --out DIR` folders: each run's folder is
 DIR/spec/bank/CORNER[_sample_N], and its post.log (benches/bank_post.py's output) holds the
-figures as `name = value` lines. Prints a markdown table of the figures at each corner, then for the samples the
-least, greatest and worst (farthest from zero) of each figure. A run with no post.log or no
-figures, or a figure that is not a number, ends the script with exit code 1 after the tables.
+figures as `name = value` lines. Prints a markdown table of the figures at each corner, then for
+the samples the least, greatest and worst (farthest from zero) of each figure. A run with no
+post.log or no figures, or a figure that is not a number, ends the script with exit code 1 after
+the tables.
 """
 import math
 import re

@@ -220,6 +220,12 @@ behind them (each figure with the bench and corner that made it). All figures ar
   1.3 / 1.5 / 117.7 mV from VRST.) Fix: the replica and the lit photodiodes start full at 0 V,
   as in the column bench, and the shutter of frame a empties them; only the dark column's starts
   at VRST.
+- The bank's runs at ff_cold stopped at signoff's 30-minute time-out on a loaded host (1,739
+  CPU-s in 30 min, /tmp/b_ff_cold), and the first `make bank` reached no table: its helper
+  (Makefile, sim_keep) took the reported rows' "measured" lines for unreadable ones, and
+  tools/bank_table.py looked for the figures in run.log, where signoff writes the post's output to
+  post.log. Fix: a 90-minute time-out on the bank bench (24-38 min a run here), sim_keep accepts
+  "measured", bank_table reads post.log and fails on a run without one (tests/test_bank_table.py).
 
 ## Crossings (doc/crossings.md)
 
@@ -367,6 +373,10 @@ behind them (each figure with the bench and corner that made it). All figures ar
   against the offset bench's -0.51..+0.65 mV. Both are right: a part's calibration decides on
   noisy residuals. Fix: two passes over the same columns, read noise off (0.487 mV, against the
   transistors' 0.486 mV) and on (0.528 mV) (doc/fpn.md).
+- The model bench failed at every corner in the CI run on record of 181bc5b ("unknown subckt
+  ... bias_filt" in m_noise.sp): the noise deck's fixture now holds bias_filt, but the model
+  bench's own cell list in signoff/colreadout.toml did not. Fix: bias_filt in that list; at tt
+  agreement 0.013 % and noise ratio 0.989 (`signoff sim ... model --corner tt`, /tmp/s1).
 
 ## Controller: its flow and its own benches (doc/flow.md, doc/model.md)
 
