@@ -264,7 +264,7 @@ CI run. Corners are tt / ss_hot / ss_cold / ff_cold / ff_hot.
      - fixed for the column: 0.016-0.046 mV at the five corners, 0.019-0.057 mV at the four
        crossings. The bank's shared VOUT0 under 64 kicks, simulated (bank bench, row
        bank_comparator_kick 0.4 mV at OUT - VOUT0): 0.621 / 0.758 mV at ss_hot / ff_hot (CI run
-       of 2efe755),
+       of d57e9ac),
        0.57-1.04 mV over the five corners (make bank); the StrongARM on VDDC/VSSC and 1 pF on
        VOUT0 at each comparator took it from 40.7 mV; open (signoff/pending)
      - partly
@@ -328,7 +328,7 @@ CI run. Corners are tt / ss_hot / ss_cold / ff_cold / ff_hot.
      - bias_filt: VBN through a ~1 kHz rhigh filter whose bypass (BFAST from the sequencer)
        is closed while the bank starts; drivers for VBP, VBNC and VBPC (doc/blocks/bias-bank.md)
      - ``bank_noise`` at every corner: row bank_row_noise (<= 40 uV); ``bank``: bank_startup
-     - met: 21.9-29.2 uV at the five corners (CI run of 2efe755; 74.9-104.1 uV before the
+     - met: 21.9-29.2 uV at the five corners (CI run of d57e9ac; 74.9-104.1 uV before the
        filter); start-up 2.2-3.2 us with the whole bank's load (make bank)
    * - PR-6
      - stand-ins as copies with m of the project's own subcircuits

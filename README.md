@@ -38,7 +38,8 @@ d_cosim (Icarus).
 
 ## Results
 
-Figures from the CI run of revision 2efe755 (a clean clone, `bash .ci/run` with an empty HOME:
+Figures from the CI run of revision d57e9ac (a clean clone, `bash .ci/run`; the CI run of 2efe755,
+with an empty HOME, gave the same values.csv line for line:
 `make test`, which runs `signoff run` on signoff/colreadout.toml and signoff/core.toml; each
 run's deck and log are in build/signoff/CONFIG/spec/BENCH/CORNER, or CORNER_sample_N). The
 datasheet (doc/datasheet.md) gives every figure at every corner with its source, the pins and the
@@ -192,32 +193,34 @@ signoff/colreadout.toml and signoff/core.toml, whose runs go in parallel on the 
 then `make citime` (tools/ci_time.py: seconds per bench, from each run's folder), then
 the pending list. `/usr/bin/time` around `make test` gives the whole CPU time.
 
-The CI run of revision 2efe755 (a clean clone, `bash .ci/run`, empty HOME, nothing else
-running), on this 8-core host: 3,788 s (63 min) wall, 19,844 (+114 of system) CPU-s of user time
-(5.5 CPU-hours), against the developers' 2.0 and CI's ceiling of 3: over (signoff/pending,
-ci_time). This host is slower than the one the plan's budget was measured on: the landed revision
-c24355c's column bench at tt takes 281 CPU-s here against 119 s in the fourth landing's review
-run (2.4x), and the CI run of 32072d2 took 6,307 CPU-s there. At 2.4x this run would be about
-8,400 CPU-s there, over the 7,200 by about the bank's own line. The CI run on record of 181bc5b
-(the first landing attempt with the bank, on the CI's host) took 18,599 + 100 CPU-s. Against the
-plan's budget (architecture, "CI with the fifth corner and the bank"; `make citime` of the run):
+The CI run of revision d57e9ac (a clean clone, `bash .ci/run`, nothing else running), on this
+8-core host: 3,837 s (64 min) wall, 20,821 (+122 of system) CPU-s of user time (5.8 CPU-hours),
+against the developers' 2.0 and CI's ceiling of 3: over (signoff/pending, ci_time). Its
+values.csv equals that of the CI run of 2efe755 line for line (19,844 + 114 CPU-s on the same
+host: the host's speed moves by ~5 % between runs). This host is slower than the one the plan's
+budget was measured on: the landed revision c24355c's column bench at tt takes 281 CPU-s here
+against 119 s in the fourth landing's review run (2.4x), and the CI run of 32072d2 took 6,307
+CPU-s there. At 2.4x this run would be about 8,700 CPU-s there, over the 7,200 by more than the
+bank's own line. The CI run on record of 181bc5b (the first landing attempt with the bank, on the
+CI's host) took 18,599 + 100 CPU-s. Against the plan's budget (architecture, "CI with the fifth
+corner and the bank"; `make citime` of the run):
 
 | bench | runs | seconds, all runs | budget (at the plan's host's rates) |
 |---|---|---|---|
-| offset (12 samples x 5 corners, 129 clocked cycles each) | 60 | 9,873 | <= 3,000 |
-| column (5 corners, from power-up, a bank of one) | 5 | 1,612 | |
-| latch (12 samples at tt, nominal at 5 corners) | 17 | 1,439 | |
-| calsign (2 residuals x 5 corners) | 10 | 1,034 | |
-| latch_kick (5 corners) | 5 | 554 | |
-| column, calsign, latch, latch_kick together | 37 | 4,639 | <= 1,900 |
-| startup, startup_ramp and the planted start-up fault (5 corners each) | 15 | 538 | <= 500 |
-| noise, bank_noise, settle, pixel, inl, loop, ota, lvl_shift (5 corners each); core.toml's ota and caps_ratio | 50 | 708 | <= 300 |
-| model (5 corners) | 5 | 654 | |
-| flow (col_bank, 64 columns, through OpenROAD; 2 threads; wall) | 1 | 542 | |
-| logic, and the planted cascode and SAR faults | 7 | 55 | |
-| model, logic, flow and their faults together | 13 | 1,251 | <= 400 |
-| bank (from power-up, ss_hot and ff_hot) | 2 | 3,080 | <= 1,100 |
-| all runs | 177 | 20,089 | <= 7,200 |
+| offset (12 samples x 5 corners, 129 clocked cycles each) | 60 | 10,020 | <= 3,000 |
+| column (5 corners, from power-up, a bank of one) | 5 | 1,442 | |
+| latch (12 samples at tt, nominal at 5 corners) | 17 | 1,648 | |
+| calsign (2 residuals x 5 corners) | 10 | 1,436 | |
+| latch_kick (5 corners) | 5 | 755 | |
+| column, calsign, latch, latch_kick together | 37 | 5,281 | <= 1,900 |
+| startup, startup_ramp and the planted start-up fault (5 corners each) | 15 | 497 | <= 500 |
+| noise, bank_noise, settle, pixel, inl, loop, ota, lvl_shift (5 corners each); core.toml's ota and caps_ratio | 50 | 894 | <= 300 |
+| model (5 corners) | 5 | 579 | |
+| flow (col_bank, 64 columns, through OpenROAD; 2 threads; wall) | 1 | 628 | |
+| logic, and the planted cascode and SAR faults | 7 | 39 | |
+| model, logic, flow and their faults together | 13 | 1,246 | <= 400 |
+| bank (from power-up, ss_hot and ff_hot) | 2 | 3,004 | <= 1,100 |
+| all runs | 177 | 20,943 | <= 7,200 |
 
 Seconds per run are its wall time with one ngspice thread a run and no more runs than cores (the
 flow runs on two threads: its CPU time was 785-865 CPU-s for 7.8-8.5 min of wall in doc/flow.md's runs). What cut

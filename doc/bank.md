@@ -80,7 +80,7 @@ no fixed pattern: at tt its four real columns read -0.112, -0.155, -0.187 and -0
 trim (columns 0, 21, 42 and 63, raw dark-frame samples of the tt run: a gradient of 0.08 mV along
 the bus), and the 12 samples at ff_hot put the worst of four columns between -0.287 and +0.739
 mV. Those are not the model's statistic at the model's corner; the offset bench's 12 single
-columns at tt are closer to it: 0.076 mV sigma after trim (CI run of 2efe755), about a seventh
+columns at tt are closer to it: 0.076 mV sigma after trim (CI run of d57e9ac), about a seventh
 of the harness's 511 uV. The harness's spreads need a look (signoff/pending, model_bank_fpn).
 
 `make bank` ended with the tables only after a fix: its helper stopped the target on the
