@@ -38,10 +38,10 @@ d_cosim (Icarus).
 
 ## Results
 
-Figures from the CI run of revision d57e9ac (a clean clone, `bash .ci/run`; the CI run of 2efe755,
-with an empty HOME, gave the same values.csv line for line:
-`make test`, which runs `signoff run` on signoff/colreadout.toml and signoff/core.toml; each
-run's deck and log are in build/signoff/CONFIG/spec/BENCH/CORNER, or CORNER_sample_N). The
+Figures from the CI run of revision d57e9ac (a clean clone, `bash .ci/run`: `make test`, which
+runs `signoff run` on signoff/colreadout.toml and signoff/core.toml; each run's deck and log are
+in build/signoff/CONFIG/spec/BENCH/CORNER, or CORNER_sample_N); the CI run of 2efe755, with an
+empty HOME, gave the same values.csv line for line. The
 datasheet (doc/datasheet.md) gives every figure at every corner with its source, the pins and the
 timing. "core extracted": the bench simulates cds_ota and cds_caps from their drawn, C-extracted
 layout (layout/core.py) and every other cell from its schematic; "schematic": the bench holds no
