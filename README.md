@@ -53,8 +53,8 @@ open item being in `signoff/pending`.
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | noise at the column input (estimate: .noise + kT/C), uV rms | <= 500 (stretch 300) | 284 | 299 | 259 | 276 | 317 | core extracted | met (stretch missed at ff_hot) |
-| offset after trim, mV, 12 samples a corner: range | +-2 (stretch +-1) | -0.18..+0.08 | -0.21..+0.03 | -0.21..+0.06 | -0.15..+0.16 | -0.19..+0.07 | core extracted | met (stretch met) |
-| offset after trim: mean / sigma, mV | - | -0.11 / 0.08 | -0.14 / 0.07 | -0.13 / 0.08 | -0.05 / 0.09 | -0.11 / 0.07 | core extracted | reported |
+| offset after trim, on a dark frame (pixel held at reset), mV, 12 samples a corner: range | +-2 (stretch +-1) | -0.18..+0.08 | -0.21..+0.03 | -0.21..+0.06 | -0.15..+0.16 | -0.19..+0.07 | core extracted | met (stretch met) |
+| offset after trim, on a dark frame: mean / sigma, mV | - | -0.11 / 0.08 | -0.14 / 0.07 | -0.13 / 0.08 | -0.05 / 0.09 | -0.11 / 0.07 | core extracted | reported |
 | offset before trim, mV (reported) | - | 0.29..0.55 | 0.27..0.50 | 0.27..0.53 | 0.33..0.64 | 0.30..0.56 | core extracted | reported |
 | CDS settling to 0.1 % of 1.2 V, us | <= 1.5 | 1.03 | 1.18 | 1.10 | 0.91 | 0.97 | core extracted | met |
 | OTA open-loop gain (worst over OUT 0.9-2.1 V), dB | >= 60 | 70.3 | 69.3 | 70.7 | 70.7 | 68.3 | core extracted | met |
@@ -67,6 +67,9 @@ open item being in `signoff/pending`.
 | model against transistors, slow ramp, % FS | <= 0.5 | 0.013 | 0.012 | 0.013 | 0.023 | 0.019 | model vs core extracted | met |
 | logic bench failures / outputs unknown after reset (Icarus) | 0 / 0 | 0 / 0 | - | - | - | - | logic | met |
 | routed flow of col_bank (64 columns): violations; worst setup / hold slack, ns (slow and fast, 5 % derate) | 0; >= 0 | 0; 78.2 / 0.19 | - | - | - | - | OpenROAD | met |
+
+A normal frame with no light reads higher than the offset rows by the pixel's no-light drop
+(fd_drop_mv in the datasheet's model table), which the calibration does not remove.
 
 The bank's rows (the project's own; the bank bench at ss_hot / ff_hot in CI, four real columns and
 a stand-in for 60 from power-up; `make bank` runs the five corners and 12 samples, doc/bank.md):
@@ -166,7 +169,7 @@ A bank's pins; the per-column pins repeat for k = 0..63.
 | RST_N | in | VDDD | active-low reset; release >= 10 us after VDDA, VDDC and VDDD stop rising |
 | START | in | VDDD | frame request, taken after CAL_DONE |
 | DARK | in | VDDD | with START: a dark frame (pixels held at reset, no transfer) |
-| OUT_k | out | 0.9-2.1 V | column k's CDS output into a 1 pF next stage; valid while VALID = 1 |
+| OUT_k | out | 0.9-2.1 V | column k's CDS output into a 1 pF next stage; valid while VALID = 1. Keep the 1 pF next stage on OUT from the transfer on; a sampling capacitor connected only while VALID is high is not settled within VALID. |
 | CAL_DONE | out | VDDD | calibration of every column finished |
 | CAL_SAT_k | out | VDDD | column k's code saturated at 0 or 63 |
 | CODE_k[5:0] | out | VDDD | column k's held trim code (observation) |
@@ -183,8 +186,11 @@ clock, decide), hold 2: CAL_DONE 111 cycles after release. A trial bit is kept w
 phase R and the whole search, so the search truncates (residual 0 to +1 LSB); in frames and dark
 frames it steps to VTRIMH with the plates, taking half an LSB off: the residual is rounded to
 within +-0.5 LSB. Frame: shutter 2, integrate 20 (module parameter), reset pulse 2, phase R 10,
-switch order 3, transfer 2, settle 15, VALID 2; a dark frame keeps the pixel at reset, pulses TX only in the shutter and
-skips the integration. Power-up: doc/power-up.md.
+switch order 3, transfer 2, settle 15, VALID 2; a dark frame keeps the pixel at reset, pulses
+TX only in the shutter and skips the integration. The column has no anti-eclipse clamp. A pixel
+lit far above full scale, whose photodiode the light drives below ground during phase R,
+discharges FD through TX before the reset sample, so OUT reads dark instead of clipping.
+Power-up: doc/power-up.md.
 
 ## CI time
 

@@ -75,7 +75,7 @@ A bank's pins; the per-column pins repeat for k = 0..63.
 | RST_N | in | VDDD | active-low reset; release >= 10 us after VDDA, VDDC and VDDD stop rising |
 | START | in | VDDD | frame request, taken after CAL_DONE |
 | DARK | in | VDDD | with START: a dark frame (pixels held at reset, no transfer) |
-| OUT_k | out | 0.9-2.1 V | column k's CDS output into a 1 pF next stage; valid while VALID = 1 |
+| OUT_k | out | 0.9-2.1 V | column k's CDS output into a 1 pF next stage; valid while VALID = 1. Keep the 1 pF next stage on OUT from the transfer on; a sampling capacitor connected only while VALID is high is not settled within VALID. |
 | CAL_DONE | out | VDDD | calibration of every column finished |
 | CAL_SAT_k | out | VDDD | column k's code saturated at 0 or 63 |
 | CODE_k[5:0] | out | VDDD | column k's held trim code (observation) |
@@ -108,7 +108,10 @@ A frame (START taken in idle after CAL_DONE, DARK with it): shutter 2, integrate
 parameter INT_CYCLES), reset pulse 2, phase R 10, switch order 3 (the half cell steps one cycle
 after S1 opens), transfer 2, settle 15, VALID 2, break 1: 57 cycles. A dark frame keeps the
 pixel at reset, pulses TX only in the shutter and skips the integration: 37 cycles. Read OUT
-while VALID is high.
+while VALID is high. Keep the 1 pF next stage on OUT from the transfer on; a sampling capacitor
+connected only while VALID is high is not settled within VALID. The column has no anti-eclipse
+clamp. A pixel lit far above full scale, whose photodiode the light drives below ground during
+phase R, discharges FD through TX before the reset sample, so OUT reads dark instead of clipping.
 
 ## Power-up sequence
 
@@ -136,7 +139,7 @@ From the CI run of d57e9ac; sources and every corner in the full table below.
 |---|---|---|---|---|---|
 | CDS gain, light against dark frame | >= 3.880, <= 4.120 | 3.988 | 3.988..3.989 | V/V | transistors, core extracted |
 | temporal noise at the column input (estimate) | <= 500.0 | 283.5 | 259.1..316.8 | uV rms | transistors, core extracted |
-| offset after trim, 12 mismatch samples a corner | >= -2.000, <= 2.000 | -0.1823..0.0816 | -0.2075..0.1570 | mV | transistors, core extracted |
+| offset after trim, on a dark frame (pixel held at reset), 12 mismatch samples a corner | >= -2.000, <= 2.000 | -0.1823..0.0816 | -0.2075..0.1570 | mV | transistors, core extracted |
 | OUT settling to 0.1 % of a 1.2 V step | <= 1.500 | 1.033 | 0.9135..1.179 | us | transistors, core extracted |
 | INL over a 300 mV swing | <= 0.2500 | 0.0140 | 0.0108..0.0153 | % FS | transistors, core extracted |
 | calibration, cycles from reset release | <= 160.0 | 111.3 | 111.3..111.3 | cycles | transistors, core extracted |
@@ -150,6 +153,9 @@ From the CI run of d57e9ac; sources and every corner in the full table below.
 | noise common to a bank's columns (row noise, estimate) | <= 40.00 | 25.09 | 21.94..29.23 | uV rms | transistors, core extracted |
 | bank: a dark column under lit neighbours (ss_hot, ff_hot) | >= -0.1000, <= 0.1000 | - | -0.0022..-0.0018 | mV | transistors, core extracted |
 <!-- end of summary -->
+
+A normal frame with no light reads higher by the pixel's no-light drop (fd_drop_mv in the model
+table), which the calibration does not remove.
 
 ## The bank
 
