@@ -199,34 +199,31 @@ signoff/colreadout.toml and signoff/core.toml, whose runs go in parallel on the 
 then `make citime` (tools/ci_time.py: seconds per bench, from each run's folder), then
 the pending list. `/usr/bin/time` around `make test` gives the whole CPU time.
 
-The CI run of revision d57e9ac (a clean clone, `bash .ci/run`, nothing else running), on this
-8-core host: 3,837 s (64 min) wall, 20,821 (+122 of system) CPU-s of user time (5.8 CPU-hours),
-against the developers' 2.0 and CI's ceiling of 3: over (signoff/pending, ci_time). Its
-values.csv equals that of the CI run of 2efe755 line for line (19,844 + 114 CPU-s on the same
-host: the host's speed moves by ~5 % between runs). This host is slower than the one the plan's
-budget was measured on: the landed revision c24355c's column bench at tt takes 281 CPU-s here
-against 119 s in the fourth landing's review run (2.4x), and the CI run of 32072d2 took 6,307
-CPU-s there. At 2.4x this run would be about 8,700 CPU-s there, over the 7,200 by more than the
-bank's own line. The CI run on record of 181bc5b (the first landing attempt with the bank, on the
-CI's host) took 18,599 + 100 CPU-s. Against the plan's budget (architecture, "CI with the fifth
-corner and the bank"; `make citime` of the run):
+The CI run of revision b933862 (a clean clone, `bash .ci/run` with an empty HOME, nothing else
+running), on this 8-core host: 1,822 s (30 min) wall, 9,417 (+81 of system) CPU-s of user time
+(2.6 CPU-hours), against the developers' 2.0 and CI's ceiling of 3: over the 2.0
+(signoff/pending, ci_time). Its figures are those of the CI run of d57e9ac (tools/datasheet.py
+on its values rewrites doc/datasheet.md unchanged), which took 20,821 + 122 CPU-s on the host
+of that session: hosts of this kind differ by about 2.2x between sessions. Against the plan's
+budget (architecture, "CI with the fifth corner and the bank"; `make citime` of the run of
+b933862):
 
 | bench | runs | seconds, all runs | budget (at the plan's host's rates) |
 |---|---|---|---|
-| offset (12 samples x 5 corners, 129 clocked cycles each) | 60 | 10,020 | <= 3,000 |
-| column (5 corners, from power-up, a bank of one) | 5 | 1,442 | |
-| latch (12 samples at tt, nominal at 5 corners) | 17 | 1,648 | |
-| calsign (2 residuals x 5 corners) | 10 | 1,436 | |
-| latch_kick (5 corners) | 5 | 755 | |
-| column, calsign, latch, latch_kick together | 37 | 5,281 | <= 1,900 |
-| startup, startup_ramp and the planted start-up fault (5 corners each) | 15 | 497 | <= 500 |
-| noise, bank_noise, settle, pixel, inl, loop, ota, lvl_shift (5 corners each); core.toml's ota and caps_ratio | 50 | 894 | <= 300 |
-| model (5 corners) | 5 | 579 | |
-| flow (col_bank, 64 columns, through OpenROAD; 2 threads; wall) | 1 | 628 | |
-| logic, and the planted cascode and SAR faults | 7 | 39 | |
-| model, logic, flow and their faults together | 13 | 1,246 | <= 400 |
-| bank (from power-up, ss_hot and ff_hot) | 2 | 3,004 | <= 1,100 |
-| all runs | 177 | 20,943 | <= 7,200 |
+| offset (12 samples x 5 corners, 129 clocked cycles each) | 60 | 4,425 | <= 3,000 |
+| column (5 corners, from power-up, a bank of one) | 5 | 807 | |
+| latch (12 samples at tt, nominal at 5 corners) | 17 | 633 | |
+| calsign (2 residuals x 5 corners) | 10 | 595 | |
+| latch_kick (5 corners) | 5 | 262 | |
+| column, calsign, latch, latch_kick together | 37 | 2,297 | <= 1,900 |
+| startup, startup_ramp and the planted start-up fault (5 corners each) | 15 | 233 | <= 500 |
+| noise, bank_noise, settle, pixel, inl, loop, ota, lvl_shift (5 corners each); core.toml's ota and caps_ratio | 50 | 373 | <= 300 |
+| model (5 corners) | 5 | 306 | |
+| flow (col_bank, 64 columns, through OpenROAD; 2 threads; wall) | 1 | 263 | |
+| logic, and the planted cascode and SAR faults | 7 | 20 | |
+| model, logic, flow and their faults together | 13 | 589 | <= 400 |
+| bank (from power-up, ss_hot and ff_hot) | 2 | 1,556 | <= 1,100 |
+| all runs | 177 | 9,472 | <= 7,200 |
 
 Seconds per run are its wall time with one ngspice thread a run and no more runs than cores (the
 flow runs on two threads: its CPU time was 785-865 CPU-s for 7.8-8.5 min of wall in doc/flow.md's runs). What cut
